@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and
+working concrete cases through it. A second set of cases came from a later reading of the
+plan. The table keeps each finding that held, with its fix and the test or run that covers
+it. A row covered by a pending item names that item of ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Supply ripple passes an LDO in dropout into a ring whose lv nMOS tails follow vring
+       (Kvdd near 1 GHz/V), giving 33 to 160 ps pk-pk against 10 ps.
+     - blocker
+     - npn13G2 tails with emitter degeneration, load replica referred to vring,
+       Kvdd at most 100 MHz/V, LDO output capacitor of at least 300 pF and a vdd18 to vring
+       transfer of at most -11 dB at 10 MHz at 1.69 V.
+     - ``kvdd_mhz_per_v`` of the bands bench, ``ldo_psrr`` bench at the slow corner, then
+       the ``ripple`` row (pending)
+   * - DR-2
+     - The band search bounces between neighbours on a count read to plus or minus one and
+       can end in cal_fail.
+     - major
+     - Accept within the larger of half the larger neighbouring step and 2 counts, stop on a
+       bracket, and rewrite the table entry with every count.
+     - Logic bench and ``relock`` row (pending, logic not built)
+   * - DR-3
+     - End bands are rejected, jumps leave the bank and a dead ring divides by zero.
+     - major
+     - Clamp jumps, accept an end band within 10 % of 4N, end in cal_fail without dividing,
+       and size the bank for band 0 at 4.6 GHz or more (slow) and band 15 at 2.0 GHz or less
+       (fast).
+     - Preset frequencies of bands 0 and 15 in the bands bench; logic cases (pending)
+   * - DR-4
+     - The start-up sweep counts while the filtered bias is still rising, and a resistive
+       vpreset leaves Vi short during the count.
+     - major
+     - ``fast_start`` shorts the bias filter, the sweep waits ten time constants, the table
+       is refreshed at every count, and vpreset is buffered to settle Ci within 5 mV in
+       16 ns.
+     - ``cp_int_preset`` and ``bandgap_start`` benches; model cold start (pending)
+   * - DR-5
+     - The PFD keeps clocking UP during a search, so loop close starts with a full-cycle
+       pulse and a cycle slip.
+     - major
+     - Both PFD flops are held reset by ``hold`` and released with the divider.
+     - ``pfd_hold`` bench (first pulse under 1 ns)
+   * - DR-6
+     - The lock detector samples DN with the reference and cannot see a leading feedback
+       edge.
+     - major
+     - DN is sampled by the feedback through a copy of the same delay cells, window at most
+       50 ps, and lock needs exactly 32 feedback edges in 32 cycles.
+     - ``pfd_window`` bench at slow and fast; logic cases (pending)
+   * - DR-7
+     - The proportional path passes through the load replica loop, which costs phase margin
+       below 50 MHz of replica bandwidth.
+     - major
+     - Replica bandwidth of at least 50 MHz or the proportional current fed forward.
+     - ``ring_mod`` bench (dynamic against DC gain), ``phase_margin`` row (pending)
+   * - DR-8
+     - With Ip fixed, the bandwidth moves by x1.44 with Vi inside a band.
+     - major
+     - Ip and Ii are copies of the ring's DC tail current.
+     - ``cp_currents`` bench with ring_tune's bias; ``bandwidth_low`` and
+       ``bandwidth_high`` rows (pending)
+   * - DR-9
+     - The band targets leave no room for extraction and corner spread.
+     - major
+     - Unit/fixed capacitance near 0.2, band 0 at 4.6 GHz or more (slow) and band 15 at
+       2.0 GHz or less (fast) in the schematic, re-centred after layout.
+     - ``range_low``, ``range_high``, ``overlap`` rows of the bands bench
+   * - DR-10
+     - The longest runs overrun the 30-minute CI aim.
+     - major
+     - Short windows from ``.ic``, a loop bench that characterises only N = 24, timed runs,
+       and the two-run form where the loop deck exceeds 30 minutes.
+     - CPU minutes in the README; CI wall time
+   * - DR-11
+     - Relock settling is set by the integral zero, lowest at the slow corner.
+     - minor
+     - Settling budget of 0.75 us and at most three counts for every change of N.
+     - ``relock`` row (pending)
+   * - DR-12
+     - Bandwidth was undefined.
+     - minor
+     - Bandwidth is the open-loop unity-gain frequency.
+     - Model unit test (pending, model not built)
+   * - DR-13
+     - The Rp and Gp noise term was low in the jitter budget.
+     - minor
+     - Budget carries 4.5 ps for it.
+     - ``jitter`` row (pending)
+   * - DR-14
+     - The power sum was light.
+     - minor
+     - Budget reads 25.6 mW.
+     - ``power`` row (pending)
+   * - R2-1
+     - The bank's inner plates have no DC path. At -40 C, vring rising from 0 V couples
+       about 1.1 V onto them, so a band gate at 1.2 V leaves the switch off.
+     - major
+     - A weak pull-down on every inner plate.
+     - ``ring_ramp`` bench (codes switch after a ramp of vring from 0 V)
+   * - R2-2
+     - Refreshing one table entry after the ring has drifted makes a table step negative,
+       so a healthy ring is judged dead.
+     - major
+     - Judge a dead ring from raw counts, and take steps from an unmodified copy of the
+       start-up sweep.
+     - Logic bench case (pending, logic not built)
+   * - R2-3
+     - vrefp tunes the ring at about 3.75 GHz/V through Vp, and is in neither the ripple nor
+       the jitter budget.
+     - major
+     - ring_tune takes vp against vrefp with a matched differential input.
+     - ``ring_tune`` schematic; ``ripple`` and ``jitter`` rows (pending)
+   * - R2-4
+     - The lock window has no lower bound and can fall below the static offset allowed.
+     - major
+     - Both window edges measured at every corner against offset plus peak jitter.
+     - ``pfd_window`` bench
+   * - R2-5
+     - The counter is specified at 1.3 GHz while band 0 can reach 1.77 GHz after the
+       divide-by-4 with fast passives and slow MOS.
+     - major
+     - Counter and divide-by-4 specified for band 0's highest frequency with slow MOS.
+     - ``counter`` bench, band 0 in the ``count`` bench

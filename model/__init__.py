@@ -1,0 +1,1 @@
+"""CULVR loop model."""
