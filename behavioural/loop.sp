@@ -24,8 +24,8 @@ Vm2 m2 0 {vdd12}
 Ven en 0 {vdd12}
 Vfast fast_start 0 0
 Vcnt cnt_en 0 0
-Vgate cnt_gate 0 0
-Vclear cnt_clear 0 0
+
+
 Vpreset preset 0 0
 
 * Release the divider and PFD and close the loop
@@ -36,17 +36,17 @@ Vhold hold 0 PWL(0 {vdd12} {release} {vdd12} {release+50e-12} 0)
 Vloop loop_en 0 PWL(0 0 {release} 0 {release+50e-12} {vdd12})
 
 * Start Vi 2 % fast
-.ic v(xcore.vi)=0.633
+.ic v(xloop.vi)=0.633
 
-Xcore vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 hold loop_en preset en fast_start en en
-+ cnt_en cnt_gate cnt_clear clk_p clk_n fb up_late dn_late c0 c1 c2 c3 c4 c5 c6 c7 culvr_core
+Xloop vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 hold loop_en preset en fast_start en en
++ cnt_en clk_p clk_n fb up_late dn_late quarter_p quarter_n vbcml culvr_loop
 
 .options method=trap
 .tran 2p 1u 0 6p
 
 .control
-save v(ref_in) v(fb) v(clk_p) v(clk_n) v(xcore.vi) v(xcore.vp)
+save v(ref_in) v(fb) v(clk_p) v(clk_n) v(xloop.vi) v(xloop.vp)
 run
-wrdata loop.txt v(ref_in) v(fb) v(clk_p,clk_n) v(xcore.vi) v(xcore.vp)
+wrdata loop.txt v(ref_in) v(fb) v(clk_p,clk_n) v(xloop.vi) v(xloop.vp)
 .endc
 .end

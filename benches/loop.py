@@ -24,7 +24,7 @@ COUNT_WINDOW = 32e-9
 # Release time and run length
 # The ring needs a few ns to reach full swing before the divider is let go.
 T_RELEASE = 8e-9
-T_STOP = 1.2e-6
+T_STOP = 1.0e-6
 
 
 def first_guess_band(counts, n_div):
@@ -72,7 +72,7 @@ def deck_text(header, netlist, band, vi0, ref_delay, t_stop, step):
     for k, bit in enumerate(m_bits):
         lines.append(control(f"m{k}", bit))
     for name, value in (("bias_en", 1), ("fast_start", 0), ("ldo_en", 1), ("ring_en", 1),
-                        ("cnt_en", 0), ("cnt_gate", 0), ("cnt_clear", 1), ("preset", 0)):
+                        ("cnt_en", 0), ("preset", 0)):
         lines.append(control(name, value))
     lines += [
         "* Divider hold and loop enable, released together",
@@ -81,24 +81,24 @@ def deck_text(header, netlist, band, vi0, ref_delay, t_stop, step):
         f"Vloop loop_en_src 0 PWL(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd12}})",
         "Rloop loop_en_src loop_en 1k",
         "",
-        "Xcore vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en preset",
-        "+ bias_en fast_start ldo_en ring_en cnt_en cnt_gate cnt_clear clk_p clk_n fb up_late dn_late",
-        "+ count0 count1 count2 count3 count4 count5 count6 count7 culvr_core",
+        "Xloop vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en preset",
+        "+ bias_en fast_start ldo_en ring_en cnt_en clk_p clk_n fb up_late dn_late quarter_p",
+        "+ quarter_n vbcml culvr_loop",
         "",
         "* Output load: 100 fF per side",
         "Xload_p clk_p 0 cparasitic C=100f",
         "Xload_n clk_n 0 cparasitic C=100f",
         "",
         "* Start Vi off lock and kick the ring",
-        f".ic v(xcore.vi)={vi0:.4f} v(xcore.vp)=0.6",
-        ".options method=trap",
+        f".ic v(xloop.vi)={vi0:.4f} v(xloop.vp)=0.6",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save ref_in fb clk_p clk_n xcore.vi xcore.vp",
-        f"tran {step:.3e} {t_stop:.4e} 0 {step:.3e}",
-        "wrdata loop.dat v(ref_in) v(fb) v(clk_p)-v(clk_n) v(xcore.vi) v(xcore.vp)",
+        "save ref_in fb clk_p clk_n xloop.vi xloop.vp",
+        f"tran 1p {t_stop:.4e} 0 {step:.3e}",
+        "wrdata loop.dat v(ref_in) v(fb) v(clk_p)-v(clk_n) v(xloop.vi) v(xloop.vp)",
         "quit",
         ".endc",
         ".end",
@@ -136,7 +136,8 @@ def analyse(data, vdd12):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", type=float, default=T_STOP)
-    parser.add_argument("--step", type=float, default=2e-12)
+    parser.add_argument("--step", type=float, default=6e-12,
+                        help="largest time step: 50 a cycle at 3 GHz")
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]

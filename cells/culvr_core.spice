@@ -1,11 +1,13 @@
 * CULVR core
 
-* Level above the leaf cells, written by hand. The leaf subcircuits come from the
+* Levels above the leaf cells, written by hand. The leaf subcircuits come from the
 * netlists of cells/*.sch (build/netlist/), supplied by signoff or by the bench.
+* culvr_loop holds everything that takes part in lock. The loop bench simulates it
+* alone, because the counter behind div4_cml is static while the loop runs.
 
-.subckt culvr_core vdd18 vdd12 vss ref_in band0 band1 band2 band3 m0 m1 m2
-+ div_hold loop_en preset bias_en fast_start ldo_en ring_en cnt_en cnt_gate cnt_clear
-+ clk_p clk_n fb up_late dn_late count0 count1 count2 count3 count4 count5 count6 count7
+.subckt culvr_loop vdd18 vdd12 vss ref_in band0 band1 band2 band3 m0 m1 m2
++ div_hold loop_en preset bias_en fast_start ldo_en ring_en cnt_en
++ clk_p clk_n fb up_late dn_late quarter_p quarter_n vbcml
 
 * Bias and regulator
 Xbias vdd18 vss bias_en fast_start vref vrefp vpreset vbcml ib_ring ib_ldo bandgap
@@ -32,11 +34,8 @@ Xpfd vdd12 vss ref_in fb div_hold up dn up_late dn_late pfd
 Xprop vdd12 vss loop_en up dn ip_bias vrefp vp cp_prop
 Xint vdd12 vss loop_en preset up dn ii_bias vpreset vi cp_int
 
-* Calibration count path
+* Calibration divider
 Xdiv4 vdd18 vss vbcml cnt_en osc_p osc_n quarter_p quarter_n div4_cml
-Xlevel4 vdd18 vdd12 vss vbcml quarter_p quarter_n count_clk cml2cmos
-Xcount vdd12 vss count_clk cnt_gate cnt_clear count0 count1 count2 count3 count4 count5
-+ count6 count7 counter_tspc
 
 * Estimated wire loads between blocks
 * Each is about 100 to 300 um of minimum-width metal at 0.1 fF/um.
@@ -53,9 +52,24 @@ Xw10 ph_n vss cparasitic C=10f
 Xw11 vbcml vss cparasitic C=50f
 Xw12 quarter_p vss cparasitic C=10f
 Xw13 quarter_n vss cparasitic C=10f
-Xw14 count_clk vss cparasitic C=15f
 Xw15 out2 vss cparasitic C=10f
 Xw16 up vss cparasitic C=10f
 Xw17 dn vss cparasitic C=10f
+
+.ends culvr_loop
+
+.subckt culvr_core vdd18 vdd12 vss ref_in band0 band1 band2 band3 m0 m1 m2
++ div_hold loop_en preset bias_en fast_start ldo_en ring_en cnt_en cnt_gate cnt_clear
++ clk_p clk_n fb up_late dn_late count0 count1 count2 count3 count4 count5 count6 count7
+
+Xloop vdd18 vdd12 vss ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en preset
++ bias_en fast_start ldo_en ring_en cnt_en clk_p clk_n fb up_late dn_late quarter_p
++ quarter_n vbcml culvr_loop
+
+* Calibration counter
+Xlevel4 vdd18 vdd12 vss vbcml quarter_p quarter_n count_clk cml2cmos
+Xcount vdd12 vss count_clk cnt_gate cnt_clear count0 count1 count2 count3 count4 count5
++ count6 count7 counter_tspc
+Xwire count_clk vss cparasitic C=15f
 
 .ends culvr_core

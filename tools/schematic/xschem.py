@@ -1,5 +1,6 @@
 """Hand-placed xschem schematics"""
 
+import math
 import os
 
 HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -11,6 +12,13 @@ PINS = {
     "npn": [(20, -30), (-20, 0), (20, 30), (20, 0)],
     "two": [(0, -30), (0, 30)],
 }
+
+# Standard cell pins, inputs first
+ONE_INPUT = [(-40, 0), (40, 0)]
+TWO_INPUTS = [(-60, -20), (-60, 20), (60, 0)]
+FLOP = [(-90, -20), (-90, 0), (-90, 20), (90, -20), (90, 0)]
+CELL_PINS = {"inv": ONE_INPUT, "buf": ONE_INPUT, "dlygate4sd1": ONE_INPUT,
+             "nand2": TWO_INPUTS, "and2": TWO_INPUTS, "nor2": TWO_INPUTS, "dfrbp": FLOP}
 
 PITCH = 300
 COLUMNS = 8
@@ -66,14 +74,25 @@ class Sheet:
         attributes = f"name={name} model=cap_cmim w={w} l={l} m={m} spiceprefix=X"
         self.place("sg13g2_pr/cap_cmim.sym", attributes, PINS["two"], [plus, minus], reason)
 
-    def wire_load(self, name, net, c):
+    def wire_load(self, name, net, c, reason=""):
         attributes = f"name={name} model=cparasitic C={c} spiceprefix=X"
-        self.place("sg13g2_pr/cap_cpara.sym", attributes, PINS["two"], [net, "vss"])
+        self.place("sg13g2_pr/cap_cpara.sym", attributes, PINS["two"], [net, "vss"], reason)
+
+    def cell(self, kind, name, nets, reason=""):
+        """Standard cell on vdd12, nets in symbol pin order (inputs, then outputs)"""
+        attributes = f"name={name} VDD=vdd12 VSS=vss prefix=sg13g2_"
+        pins = CELL_PINS[kind.rsplit("_", 1)[0]]
+        self.place(f"sg13g2_stdcells/sg13g2_{kind}.sym", attributes, pins, nets, reason)
 
     def write(self, path):
         with open(path, "w") as sheet:
             sheet.write("\n".join(self.lines) + "\n")
         print(f"wrote {os.path.relpath(path)} ({self.devices} devices)")
+
+
+def fingers(width, limit=5):
+    """Gate fingers for a width such as 12u, none wider than limit um"""
+    return max(1, math.ceil(float(width.rstrip("u")) / limit))
 
 
 def project_path(*parts):

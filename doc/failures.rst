@@ -1,0 +1,137 @@
+Design failures
+===============
+
+Each note gives a failure met while designing, its cause and its fix. Figures are from the
+schematic unless a note says otherwise.
+
+Bias and regulator
+------------------
+
+vref at 0.255 V
+   The bottom resistor of the VBE multiplier drew 70 uA against a 10 uA branch, so its
+   transistor never turned on. Fixed with rhigh 150 kOhm and 27 kOhm and a 30 uA branch.
+
+vrefp and vpreset 150 to 250 mV high, then 24 mV low at the slow corner
+   Body effect on the pMOS pull-down of the diamond followers, then an open-loop level shift
+   that moved with the corner. Fixed with wider level shifts and then a slow servo that sets
+   the followers' common input so that vpreset equals its tap.
+
+Ripple through the LDO pass device (DR-1)
+   A 1 mm pass device at 0.19 V drop sits deep in triode (gds 19.5 mS at 6 mA, slow corner),
+   so it passed ripple whatever its gate did: -7.1 dB at 10 MHz against -11 dB. Fixed with a
+   5 mm pass device, 600 pF of cmim on vring, and a real second stage that holds the gate to
+   vdd18. The transfer is now -13.3 dB at the slow corner (``ldo_psrr``).
+
+LDO second stage
+   A follower could not take the wider pass gate near vdd18, and a mirror with a 10 uA floor
+   forced a 4 mA minimum pass current. Fixed with a mirror-and-diode stage at 1:100 without
+   the floor, widened until it held 6 mA at the slow corner.
+
+LDO phase margin
+   42 degrees at the fast corner and 2 mA. Fixed by moving the compensation zero from 0.7 to
+   0.36 MHz and lowering the first-stage gain (51.5 degrees or more at every corner).
+
+Bandgap start-up sensed the wrong node
+   The supply ramp could leave the core's base node near 0.5 V with ``en`` low, so the start-up
+   read "running" and the core stayed off. Fixed by sensing a mirror of the core current.
+
+ib_ring needed 4 us after fast_start was released
+   The nMOS fast_start switch was nearly off at the slow corner and its charge injection
+   disturbed the filter. Fixed with a parallel pMOS switch and a slow gate edge (0.12 us or
+   less at every corner).
+
+ib lines 12 % high
+   A 25 mV offset in the V-to-I amplifier and channel-length modulation in short mirrors.
+   Fixed with a wider, longer input pair and mirrors of L = 6 um.
+
+vpreset settling error at the slow corner
+   An early bench drove Ci through its own copy of the preset switch, four times smaller
+   than cp_int's, and read 18 mV. The bench now instantiates cp_int.
+
+Ring and tuning
+---------------
+
+Wide lv pMOS outside the model
+   An lv pMOS of 62 um with one finger drew 11 uA instead of 155 uA. Fixed with fingers of
+   5 um or less.
+
+Supply gain of ring_tune
+   Channel-length modulation and drains returned to vring gave 13 %/V. Fixed with cascodes
+   and matched diode loads on the dump sides.
+
+Cascode bias deadlock
+   The cascode bias needed the current that it enabled, so the ring stayed dead after a
+   power-up ramp (found by ``ring_ramp``). Fixed with an uncascoded branch for the bias.
+
+Vi range on a 1.5 V supply
+   0.3 to 0.9 V fits neither a pMOS nor an nMOS pair. Fixed with pMOS followers ahead of
+   nMOS pairs.
+
+Operating point with .ic on the ring
+   At the fast corner 29 of 50 band runs found no operating point. Fixed with a 200 uA,
+   100 ps current kick on one ring node.
+
+A .spiceinit written by a command bench
+   It hid the one that the sign-off command supplies, so the OSDI models were not loaded.
+   Command benches no longer write one.
+
+CML blocks and dividers
+-----------------------
+
+Latch clock level on 1.8 V
+   An emitter follower drops the latch clock by a full VBE and saturates the tail. Fixed in
+   div2_cml and div4_cml with a resistive level shift of 0.37 V bypassed by a cmim, and in
+   div23_cml with a clock buffer whose load sets the clock high level near 1.33 V.
+
+Gating inside the 2/3 latch
+   A stacked gate would need three levels, which 1.8 V cannot hold. Fixed with single-level
+   OR inputs against a half-swing reference.
+
+Bias replica too weak
+   A 100 uA vbcml replica feeding about 120 unit bases left the tails 20 % short. The benches
+   use a replica of ten units, and the bandgap drives vbcml through an nMOS follower.
+
+div2 restart too weak
+   At the slow corner the output kept toggling while held. Fixed with a 20 um hv nMOS and
+   600 Ohm.
+
+div4 second stage swing
+   300 uA into 750 Ohm gave 225 mV. Fixed with 1 kOhm loads.
+
+Counter
+-------
+
+Count at a window edge
+   When the gate edges fall on clock edges, a count one off is legitimate, so a speed test
+   there cannot tell a miss from a right count. The test clock is delayed by a quarter period.
+
+Benches
+-------
+
+Ratio from edge counts
+   Counting edges over a window that is not a whole number of cycles read 0.483 for a divide
+   by 2. The benches average whole output periods.
+
+Time step at 1.0 GHz in the divider chain
+   A 20 ps step stopped with "timestep too small" at the bias replica. Fixed with 10 ps.
+
+clk-to-out of the 2/3 cell
+   For a divide by 3 it read 990 ps, because it was referred to a clock edge that does not
+   move the output. It is referred to the last clock edge before the output edge.
+
+Variables in ngspice control blocks
+   Inside ``.control`` a name such as ``vdd12`` is the node vector, not the parameter, and
+   vectors made after a ``tran`` belong to that run's plot. The decks compare against the
+   last sample of the node and create vectors before the first ``tran``.
+
+Behavioural loop
+----------------
+
+Lock flags on every cycle
+   Sampling UP or DN alone flags every locked cycle, because both are high for the reset
+   delay. The flags sample a lone UP or a lone DN.
+
+Interpolated spur
+   Linear interpolation of ngspice's uneven steps, which repeat every reference cycle,
+   showed a spur near -74 dBc that is not in the circuit. The spur measurement resamples with
+   a cubic spline.
