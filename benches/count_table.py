@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Typical-corner count table
 
+import argparse
 import pathlib
 import re
 import subprocess
@@ -26,12 +27,19 @@ def preset_frequencies(text):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--log", type=pathlib.Path,
+                        help="read this bands log instead of running the bench")
+    args = parser.parse_args()
+
     # Run the bands bench at the typical corner
-    if "--reuse" not in sys.argv:
+    log = args.log
+    if log is None:
         print("running the bands bench at the typical corner", flush=True)
-        subprocess.run(["signoff", "sim", "signoff/culvr.toml", "bands", "--corner", "typical", "--samples", "0"],
-                       cwd=ROOT, check=True)
-    frequencies = preset_frequencies(LOG.read_text())
+        subprocess.run(["signoff", "sim", "signoff/culvr.toml", "bands", "--corner", "typical",
+                        "--samples", "0"], cwd=ROOT, check=True)
+        log = LOG
+    frequencies = preset_frequencies(log.read_text())
 
     # Write the table
     counts = [round(frequency * COUNT_WINDOW) for frequency in frequencies]

@@ -4,20 +4,20 @@
 # Rerun it after a change to the ring; do not edit by hand.
 
 TYPICAL_COUNTS = [
-    193,  # band 0, 6.0234 GHz
-    166,  # band 1, 5.1740 GHz
-    143,  # band 2, 4.4790 GHz
-    126,  # band 3, 3.9458 GHz
-    112,  # band 4, 3.4959 GHz
-    101,  # band 5, 3.1478 GHz
-    91,  # band 6, 2.8535 GHz
-    84,  # band 7, 2.6102 GHz
-    77,  # band 8, 2.3989 GHz
-    71,  # band 9, 2.2222 GHz
-    66,  # band 10, 2.0680 GHz
-    62,  # band 11, 1.9331 GHz
-    58,  # band 12, 1.8155 GHz
-    55,  # band 13, 1.7095 GHz
-    52,  # band 14, 1.6155 GHz
-    49,  # band 15, 1.5299 GHz
+    193,  # band 0, 6.0170 GHz
+    165,  # band 1, 5.1683 GHz
+    143,  # band 2, 4.4740 GHz
+    126,  # band 3, 3.9413 GHz
+    112,  # band 4, 3.4918 GHz
+    101,  # band 5, 3.1441 GHz
+    91,  # band 6, 2.8502 GHz
+    83,  # band 7, 2.6071 GHz
+    77,  # band 8, 2.3961 GHz
+    71,  # band 9, 2.2196 GHz
+    66,  # band 10, 2.0656 GHz
+    62,  # band 11, 1.9309 GHz
+    58,  # band 12, 1.8133 GHz
+    55,  # band 13, 1.7075 GHz
+    52,  # band 14, 1.6136 GHz
+    49,  # band 15, 1.5280 GHz
 ]
