@@ -12,8 +12,8 @@ CENTRE_W = "63u"
 CASCODE_BIAS_W = "20u"
 INTEGRAL_R_W, INTEGRAL_R_L = "1e-6", "46.6e-6"
 PROPORTIONAL_R_W, PROPORTIONAL_R_L = "1e-6", "3.6e-6"
-INTEGRAL_COPY_W = "4.41u"
-CENTRE_COPY_W = "2.34u"
+INTEGRAL_COPY_W = "4.62u"
+CENTRE_COPY_W = "2.45u"
 PROPORTIONAL_OUT_W = "40u"
 PROPORTIONAL_TAIL_W = "19.5u"
 
@@ -44,7 +44,7 @@ nmos("MEN4", "en_r", "en_n", "vss", "0.3u", SWITCH_L, reason="logic")
 pmos("MPB", "ib_ring", "ib_ring", "vring", "4u", MIRROR_L, reason="low overdrive at 10 uA")
 pmos("MPS", "vbc", "en_n", "ib_ring", "1u", SWITCH_L, reason="gate line switch")
 pmos("MPU", "vbc", "en_r", "vring", "1u", SWITCH_L, reason="turns the sources off")
-pmos("MPC", "nc", "vbc", "vring", CENTRE_W, MIRROR_L, reason="centre current, 143 uA")
+pmos("MPC", "nc", "vbc", "vring", CENTRE_W, MIRROR_L, reason="centre current, 150 uA")
 pmos("MKC", "itail_i", "vcas", "nc", CENTRE_W, CASCODE_L, reason="cascode: holds Kvdd down")
 # Stack two diodes in weak inversion so that vring - vcas hardly moves with the current of MNCB,
 # which follows vring by 2 % per 100 mV
@@ -60,8 +60,8 @@ nmos("MNX", "vbn", "en_n", "vss", "0.5u", SWITCH_L, reason="turns the tails off"
 
 # Level shifters
 for name, gate, out in [("V", "vi", "svi"), ("R", "vrefp", "svr"), ("P", "vp", "svp")]:
-    pmos(f"MF{name}", "vss", gate, out, "10u", CASCODE_L, body=out, reason="weak inversion: small V_SG")
-    pmos(f"MFB{name}", out, "vbc", "vring", "4u", MIRROR_L, reason="10 uA")
+    pmos(f"MF{name}", "vss", gate, out, "30u", CASCODE_L, body=out, reason="weak inversion: small V_SG")
+    pmos(f"MFB{name}", out, "vbc", "vring", "12u", MIRROR_L, reason="30 uA: svp pole near 1 GHz")
 
 # Integral transconductor
 nmos("MGI1", "di1", "svi", "si1", "10u", MIRROR_L, reason="long: di1 follows vring")
@@ -92,7 +92,7 @@ pmos("MKP", "itail_p", "vcas", "np", PROPORTIONAL_OUT_W, CASCODE_L, reason="casc
 pmos("MPCC", "icopy", "vbc", "vring", CENTRE_COPY_W, MIRROR_L, reason="centre and DC of itail_p over 37.5")
 nmos("MNC", "icopy", "icopy", "vss", "2u", MIRROR_L, reason="10 uA at a 3 mA lock current")
 nmos("MNII", "ii_bias", "icopy", "vss", "2u", MIRROR_L, reason="1:1")
-nmos("MNIP", "ip_bias", "icopy", "vss", "4u", MIRROR_L, reason="1:2")
+sheet.nmos("MNIP", "ip_bias", "icopy", "vss", "vss", "4u", MIRROR_L, ng=2, reason="1:2, fingers as MNII")
 
 # Wire loads
 for net, c in [("itail_i", "20f"), ("itail_p", "20f"), ("vbc", "10f"), ("dp1", "5f"), ("di1", "5f"),
