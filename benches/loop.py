@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-from model.count_table import TYPICAL_COUNTS  # noqa: E402
+from model.count_table import COUNTS  # noqa: E402
 
 F_REF = 125e6
 N_DIV = 24
@@ -24,7 +24,7 @@ COUNT_WINDOW = 32e-9
 # Release time and run length
 # The ring needs a few ns to reach full swing before the divider is let go.
 T_RELEASE = 8e-9
-T_STOP = 1.0e-6
+T_STOP = 0.7e-6
 
 
 def first_guess_band(counts, n_div):
@@ -89,8 +89,12 @@ def deck_text(header, netlist, band, vi0, ref_delay, t_stop, step):
         "Xload_p clk_p 0 cparasitic C=100f",
         "Xload_n clk_n 0 cparasitic C=100f",
         "",
-        "* Start Vi off lock and kick the ring",
+        "* Start Vi off lock",
         f".ic v(xloop.vi)={vi0:.4f} v(xloop.vp)=0.6",
+        "",
+        "* Kick the ring off its balanced operating point",
+        "Ikick xloop.ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)",
+        "",
         ".options method=trap klu",
         "",
         ".control",
@@ -136,8 +140,8 @@ def analyse(data, vdd12):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", type=float, default=T_STOP)
-    parser.add_argument("--step", type=float, default=6e-12,
-                        help="largest time step: 50 a cycle at 3 GHz")
+    parser.add_argument("--step", type=float, default=10e-12,
+                        help="largest time step: 33 a cycle at 3 GHz")
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -145,8 +149,14 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd12 = float(os.environ["SIGNOFF_VDD12"])
 
-    band = first_guess_band(TYPICAL_COUNTS, N_DIV)
-    vi0 = start_vi(TYPICAL_COUNTS[band], N_DIV * F_REF, 0.02)
+    # Start where the band search would leave the loop
+    # The count table of the corner stands in for the start-up sweep at that corner.
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in COUNTS:
+        raise SystemExit(f"no count table for corner {corner}")
+    counts = COUNTS[corner]
+    band = first_guess_band(counts, N_DIV)
+    vi0 = start_vi(counts[band], N_DIV * F_REF, 0.02)
 
     # Reference phase
     # The first feedback edge comes about 24 ring cycles and the divider latency after

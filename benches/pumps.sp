@@ -1,14 +1,19 @@
 CULVR static phase offset of pfd and cp_int
 
-.param rbuf=100 err=0
+.param err=0
 
-* Supply the pumps and the 0.6 V lines
+* Supply the pumps
 Vdd12 vdd12 0 {vdd12}
 Ip ip_bias 0 20u
 Ii ii_bias 0 10u
-Vmid mid 0 0.6
-Rrefp mid vrefp {rbuf}
-Rpre mid vpreset {rbuf}
+
+* Take vrefp and vpreset from the bandgap
+Vdd18 vdd18 0 {vdd}
+Xbias vdd18 0 en 0 vref vrefp vpreset vbcml ib_ring ib_ldo bandgap
+Xring_load ib_ring ib_ring vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
+Xldo_load ib_ldo ib_ldo vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
+Xcml_load vbcml vbcml ecml 0 npn13G2 Nx=1
+Xcml_res ecml 0 0 rppd w=1e-6 l=7e-6 m=1 b=0
 
 * Drive reference and feedback through 50 ohm, feedback late by err
 Vref refs 0 PULSE(0 {vdd12} 1n 50p 50p 3.95n 8n)

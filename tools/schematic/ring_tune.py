@@ -9,7 +9,7 @@ PROPORTIONAL_L = "0.5u"
 CASCODE_L = "0.5u"
 SWITCH_L = "0.13u"
 CENTRE_W = "63u"
-CASCODE_BIAS_W = "20u"
+CASCODE_BIAS_W = "80u"
 INTEGRAL_R_W, INTEGRAL_R_L = "1e-6", "46.6e-6"
 PROPORTIONAL_R_W, PROPORTIONAL_R_L = "1e-6", "3.6e-6"
 INTEGRAL_COPY_W = "4.62u"
@@ -47,12 +47,13 @@ pmos("MPU", "vbc", "en_r", "vring", "1u", SWITCH_L, reason="turns the sources of
 pmos("MPC", "nc", "vbc", "vring", CENTRE_W, MIRROR_L, reason="centre current, 150 uA")
 pmos("MKC", "itail_i", "vcas", "nc", CENTRE_W, CASCODE_L, reason="cascode: holds Kvdd down")
 # Stack two diodes in weak inversion so that vring - vcas hardly moves with the current of MNCB,
-# which follows vring by 2 % per 100 mV
+# which follows vring by 2 % per 100 mV. MNCB runs at 40 uA because vcas starts at vring and
+# must fall across the cascode gates before any tail current flows.
 pmos("MCB", "vcb", "vcb", "vring", CASCODE_BIAS_W, MIRROR_L, reason="weak inversion, about 0.45 V")
 pmos("MCB2", "vcas", "vcas", "vcb", CASCODE_BIAS_W, MIRROR_L, body="vcb", reason="matches MCB, own well")
-nmos("MNCB", "vcas", "vbs", "vss", "8u", "4u", reason="long: vcas must follow vring")
-pmos("MPS2", "vbs", "vbc", "vring", "16u", "4u", reason="no cascode, so vcas starts alone")
-nmos("MNS2", "vbs", "vbs", "vss", "8u", "4u", reason="matches MNCB")
+nmos("MNCB", "vcas", "vbs", "vss", "8u", MIRROR_L, reason="40 uA: vcas slews 1.4 pF in 30 ns")
+pmos("MPS2", "vbs", "vbc", "vring", "4u", MIRROR_L, reason="no cascode, so vcas starts alone")
+nmos("MNS2", "vbs", "vbs", "vss", "2u", MIRROR_L, reason="unit of MNCB")
 pmos("MPN", "nn", "vbc", "vring", "4u", MIRROR_L, reason="10 uA to the nMOS bias")
 pmos("MKN", "vbn", "vcas", "nn", "4u", CASCODE_L, reason="cascode: tails must not follow vring")
 nmos("MNB", "vbn", "vbn", "vss", "4u", TAIL_L, reason="low overdrive at 10 uA")

@@ -1,0 +1,40 @@
+Loop bring-up
+=============
+
+The loop was first closed with behavioural views of every block, and the transistor
+blocks were then swapped in a group at a time, keeping the loop locked after each swap.
+You can repeat any step with ``behavioural/swap.py``, which writes a configuration that
+takes the named leaves from ``build/netlist/`` and the rest from ``behavioural/``, and runs
+``behavioural/loop.sp`` at N = 24 through ``benches/loop_report.py``:
+
+.. code-block:: sh
+
+   python3 behavioural/swap.py swap3 bandgap ldo vco_buf outbuf_cml div2_cml div4_cml
+
+The behavioural views are bring-up and fallback views. They are never part of the IP's
+netlist, and no sign-off row is judged on them.
+
+Swap sequence
+-------------
+
+Each run starts 2 % fast (Vi = 0.633 V by ``.ic``) in band 5 of the behavioural ring and
+runs 1 us at the typical corner. Lock error is the largest phase error at the PFD over the
+last 16 reference cycles.
+
+========  ====================================================  ==========  ===========  =========
+Run       Transistor leaves                                     Lock error  Start error  Settled
+========  ====================================================  ==========  ===========  =========
+swap1     none                                                  4.4 ps      524 ps       yes
+swap2     bandgap, ldo                                          9.8 ps      312 ps       yes
+swap3     swap2 and vco_buf, outbuf_cml, div2_cml, div4_cml     4.4 ps      156 ps       yes
+swap4     swap3 and div23_cml, cml2cmos, cmos2cml, div23_cmos   13.1 ps     3047 ps      yes
+swap5     swap4 and pfd, cp_prop, cp_int                        SWAP5_LOCK  SWAP5_START  SWAP5_OK
+========  ====================================================  ==========  ===========  =========
+
+The last step, with ring_core and ring_tune as transistors, is the ``loop`` bench of
+``signoff/culvr.toml``, which simulates every block of the loop on transistors.
+
+The behavioural PFD resolves edges to one time step (6 ps), so lock errors under about
+6 ps read as 0 or 6 ps in these runs. The start error of swap4 is large because the
+transistor divider chain, released from hold, gives its first feedback edge about 7 ns
+after release instead of a whole divide cycle; the loop still settles within 450 ns.
