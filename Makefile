@@ -3,13 +3,23 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test signoff check loop clean
 
 all: netlist
+
+# Set up the Python environment
+$(PYTHON_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -21,11 +31,11 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "netlist of $< not written"; exit 1; }
 
-test: netlist
+test: netlist $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration
-signoff: netlist
+signoff: netlist $(PYTHON_READY)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -34,7 +44,7 @@ signoff: netlist
 check: test signoff
 
 # Run the closed loop at the typical corner and plot it
-loop: netlist
+loop: netlist $(PYTHON_READY)
 	signoff sim signoff/culvr.toml loop --corner typical
 	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop/spec/loop/typical doc/img/lock_transient.png
 

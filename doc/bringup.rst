@@ -28,8 +28,13 @@ swap1     none                                                  4.4 ps      524 
 swap2     bandgap, ldo                                          9.8 ps      312 ps       yes
 swap3     swap2 and vco_buf, outbuf_cml, div2_cml, div4_cml     4.4 ps      156 ps       yes
 swap4     swap3 and div23_cml, cml2cmos, cmos2cml, div23_cmos   13.1 ps     3047 ps      yes
-swap5     swap4 and pfd, cp_prop, cp_int                        SWAP5_LOCK  SWAP5_START  SWAP5_OK
+swap5     swap4 and pfd, cp_prop, cp_int                        none        none         no
 ========  ====================================================  ==========  ===========  =========
+
+swap5 did not finish its microsecond within the 90 minutes that its run allows: with the
+PFD and both pumps on transistors the time step falls at every reference edge, on top of the
+6 ps that the ring needs. The next step therefore went straight to the whole transistor loop
+with a shorter run and a 10 ps largest step.
 
 The last step, with ring_core and ring_tune as transistors, is the ``loop`` bench of
 ``signoff/culvr.toml``, which simulates every block of the loop on transistors.

@@ -57,7 +57,29 @@ Wide lv pMOS outside the model
 
 Supply gain of ring_tune
    Channel-length modulation and drains returned to vring gave 13 %/V. Fixed with cascodes
-   and matched diode loads on the dump sides.
+   and matched diode loads on the dump sides, and later with a weak-inversion diode stack
+   for the cascode bias, which had moved 7 mV per 100 mV of vring (now about 2.5 %/V).
+
+Ring supply gain of 680 MHz/V (DR-1)
+   The replica amplifier's output nMOS had its drain on a node that follows vring, at
+   L = 0.26 um, so the swing offset moved 11 mV per 100 mV of vring. Fixed with an npn copy
+   of the amplifier tail as the sink, wider loads and a 2 um input pair. Kvdd is now 65.6,
+   53.8 and 88.9 MHz/V at typical, slow and fast (``bands``).
+
+Replica loop margin
+   Once the offset was fixed the replica loop had 42 and 24 degrees at typical and fast.
+   Fixed with a 2 um input pair and 600 fF of cmim from the load bias to vring.
+
+Band span collapsed when hot
+   Overlap was -18.6 % at the slow corner, with each band spanning only x1.14. Gi compressed
+   above Vi = 0.8 V because the follower left the transconductor in triode. Wider followers
+   and longer transconductor devices brought the overlap to 33 % at slow.
+
+Proportional path lag (DR-7, open)
+   The ring lags a 50 MHz tail-current step by 34, 54 and 25 degrees at typical, slow and
+   fast, against 15 degrees. ring_tune's proportional path gives about 15 degrees and the
+   ring about 19 at typical. Feeding the proportional current forward into the load bias is
+   not tried yet.
 
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a
@@ -98,6 +120,28 @@ div2 restart too weak
 div4 second stage swing
    300 uA into 750 Ohm gave 225 mV. Fixed with 1 kOhm loads.
 
+Lock window follows gate delay (open)
+   The window is the difference of two matched gate chains, so it scales with gate delay:
+   46 to 49 ps at typical, 59 to 64 ps at slow and 34 to 36 ps at fast against 40 to 50 ps.
+   Two attempts to set the increment with an rppd and cmim delay were worse (90 to 117 ps),
+   because the sampling flop's setup time with a delayed D input is far shorter than the old
+   path implied, and because rppd and cmim move with the MOS corners in this kit (RC about
+   x1.22 at slow and x0.80 at fast). The original circuit is kept.
+
+Window flop never flagged
+   The first PFD sampled UP and not DN, a pulse that starts after the setup time of the
+   sampling flop. Fixed by sampling the flop output itself at the end of a replica reset
+   pulse, with a dummy flop and buffer matching the replica's load to the real reset net.
+
+Static offset of the pumps
+   The DN output switch closed one gate after its dump switch opened, while UP did the
+   opposite, which gave 25 to 76 ps of offset over five samples. Fixed by driving DN through
+   an and2, so that both pumps close the output switch before opening the dump switch.
+
+Charge sharing at the integral pump's dump node
+   A dump node held at 0.6 V shares about 40 fF with Vi every cycle, which acts as a leak of
+   about 1 ns of offset at Vi = 0.3 V. Fixed by dumping into a buffered copy of Vi.
+
 Counter
 -------
 
@@ -123,6 +167,27 @@ Variables in ngspice control blocks
    Inside ``.control`` a name such as ``vdd12`` is the node vector, not the parameter, and
    vectors made after a ``tran`` belong to that run's plot. The decks compare against the
    last sample of the node and create vectors before the first ``tran``.
+
+Closed loop
+-----------
+
+No operating point at the fast corner
+   At -40 C the whole loop deck finds no operating point while Vi and Vp are set by
+   ``.ic``: gmin and source stepping both fail, with singular nodes at the ring's tail
+   mirror inputs and inside a dummy flop of the PFD. Without the ``.ic`` the operating point
+   is found, but the first time step fails at a ring tail. More source steps, a larger gmin,
+   a shunt conductance and the default solver were tried and did not help. Open, so the loop
+   rows are pending at the fast corner.
+
+Pump bench on the bandgap
+   With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples
+   of the ``pumps`` bench find no operating point. The bandgap is needed there because the
+   pumps' 0.6 V lines come from it on vdd18. Open.
+
+Loop deck run time
+   The loop deck holds about 490 devices and, at a largest step of 6 ps, runs about
+   167,000 time points a microsecond, which took over 50 minutes a run. The bench now runs
+   0.7 us at a largest step of 10 ps.
 
 Behavioural loop
 ----------------

@@ -18,14 +18,57 @@ microseconds of a change of N.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a simulation of the schematics with estimated wire loads (no
+block is drawn yet). None comes from the model, which is not built yet. The bench names
+are those of `signoff/culvr.toml`; each figure was read from a `signoff sim` run of that
+bench at the corner given.
+
+| Figure | Typical | Slow | Fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Closed loop on transistors, lock error at N = 24 | LOOP_LOCK | not closed | no operating point | 50 ps | loop |
+| Phase error at the start of that run | LOOP_START | | | at least 250 ps | loop |
+| Reference spur at 3.0 GHz, settled window | LOOP_SPUR | | | -35 dBc | loop |
+| Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
+| Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
+| Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
+| Band 0 / band 15 at the preset Vi | 6.03 / 1.53 GHz | 5.14 / 1.34 GHz | 7.03 / 1.78 GHz | 4.6 GHz or more (slow) / 2.0 GHz or less (fast) | bands |
+| Ring supply gain Kvdd | 65.6 MHz/V | 53.8 MHz/V | 88.9 MHz/V | 100 MHz/V | bands |
+| vdd18 to vring at 10 MHz, 1.69 V, worst load | -18.1 dB | -13.3 dB | -17.5 dB | -11 dB at slow | ldo_psrr |
+| Count error, mid band / band 0 | 0.02 / 0.12 | 0.51 / 0.53 | 0.29 / 0.37 | 1 count | count |
+| Counter, highest clock counted right | 1.8 GHz or more | 1.8 GHz or more | 1.8 GHz or more | 1.8 GHz | counter |
+| First UP pulse after hold is released | 0.55 ns | 0.78 ns | 0.40 ns | 1 ns | pfd_hold |
+| Lock window, lead / lag | 48.8 / 46.3 ps | 63.8 / 58.8 ps | 36.3 / 33.8 ps | 40 to 50 ps | pfd_window |
+| Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.5 / 1.3 mV | 3.1 / 2.4 mV | 0.5 / 0.7 mV | 5 mV | bandgap_preset |
+| Static phase offset, nominal and three of five mismatch samples | 20.3 ps; 1.9 to 14.1 ps | | | 25 ps | pumps |
+| Ring frequency lag behind a 50 MHz tail-current step | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
+
+The slow and fast loop runs are not closed yet (see `signoff/pending`). Random jitter is not
+estimated yet: ngspice devices are silent in transient, and the noise estimate comes with the
+model.
+
+CPU time of one run of each bench, single ngspice thread, on a machine shared with other
+runs (seconds, typical / slow / fast where measured):
+
+| Bench | CPU | Bench | CPU |
+|---|---|---|---|
+| loop | LOOP_CPU | bands | 538 / 438 / 625 |
+| count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
+| pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
+| pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
+| bandgap_start | 8 / 10 / 11 | ldo_dc | 4 / 4 / 4 |
+| ldo_psrr | 21 / 20 / 22 | ring_mod | 165 / 154 / 231 |
+| ring_ramp | 229 | vco_buf | 10 / 14 / 12 |
+| div2 | 29 / 32 / 39 | div4 | 141 / 170 / 126 |
+| div23_cml | 29 / 27 / 28 | divchain | 390 / 462 / 410 |
 
 ## Getting started
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem and the IHP SG13G2 PDK
 under `$PDK_ROOT`, which this machine provides. `signoff` is the project's sign-off: only a
-run whose last line reads `SIGNOFF PASS` is signed off. Python packages are listed in
-`requirements.txt`.
+run whose last line reads `SIGNOFF PASS` is signed off, and until the rows of
+`signoff/pending` are met its last line reads `SIGNOFF OPEN`. Both commands below set up a
+Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib and
+pytest, all served by the package index) before they run.
 
 Run the closed loop on transistors at the typical corner. It prints the lock figures and
 writes the lock-transient plot `doc/img/lock_transient.png`:
@@ -40,7 +83,9 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make check
 ```
 
-`.ci/run` installs what both need on a fresh machine and then runs `make check`.
+`.ci/run` installs the system packages that both need and then runs `make check`. Any
+single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
+reaches the block benches that no row uses (for example `divchain` or `div4`).
 
 ## Layout of the project
 
