@@ -45,7 +45,7 @@ check: test signoff
 
 # Run the closed loop at the typical corner and plot it
 loop: netlist $(PYTHON_READY)
-	signoff sim signoff/culvr.toml loop --corner typical
+	signoff sim benches/loop.toml loop --corner typical
 	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop/spec/loop/typical doc/img/lock_transient.png
 
 clean:

@@ -67,7 +67,8 @@ Findings
        below 50 MHz of replica bandwidth.
      - major
      - Replica bandwidth of at least 50 MHz or the proportional current fed forward.
-     - ``ring_mod`` bench (dynamic against DC gain), ``phase_margin`` row (pending)
+     - ``ring_mod`` bench (dynamic against DC gain) and its ``replica_lag`` row, both
+       pending, and the ``phase_margin`` row (pending)
    * - DR-8
      - With Ip fixed, the bandwidth moves by x1.44 with Vi inside a band.
      - major
@@ -85,7 +86,9 @@ Findings
      - major
      - Short windows from ``.ic``, a loop bench that characterises only N = 24, timed runs,
        and the two-run form where the loop deck exceeds 30 minutes.
-     - CPU minutes in the README; CI wall time
+     - CPU time of each bench in the README. The whole transistor loop deck ran over
+       45 minutes at typical, so it runs as ``make loop`` outside CI and the two-run form
+       is pending (``two_run_loop``)
    * - DR-11
      - Relock settling is set by the integral zero, lowest at the slow corner.
      - minor
@@ -111,7 +114,8 @@ Findings
        about 1.1 V onto them, so a band gate at 1.2 V leaves the switch off.
      - major
      - A weak pull-down on every inner plate.
-     - ``ring_ramp`` bench (codes switch after a ramp of vring from 0 V)
+     - ``bank_after_ramp`` row of the ``ring_ramp`` bench (codes switch after a ramp of
+       vring from 0 V)
    * - R2-2
      - Refreshing one table entry after the ring has drifted makes a table step negative,
        so a healthy ring is judged dead.
@@ -129,10 +133,12 @@ Findings
      - The lock window has no lower bound and can fall below the static offset allowed.
      - major
      - Both window edges measured at every corner against offset plus peak jitter.
-     - ``pfd_window`` bench
+     - ``window_lead`` and ``window_lag`` rows of the ``pfd_window`` bench (40 to 50 ps,
+       pending: the window follows gate delay)
    * - R2-5
      - The counter is specified at 1.3 GHz while band 0 can reach 1.77 GHz after the
        divide-by-4 with fast passives and slow MOS.
      - major
      - Counter and divide-by-4 specified for band 0's highest frequency with slow MOS.
-     - ``counter`` bench, band 0 in the ``count`` bench
+     - ``counter_speed`` row of the ``counter`` bench and ``count_band0`` row of the
+       ``count`` bench

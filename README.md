@@ -25,9 +25,6 @@ bench at the corner given.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Closed loop on transistors, lock error at N = 24 | LOOP_LOCK | not closed | no operating point | 50 ps | loop |
-| Phase error at the start of that run | LOOP_START | | | at least 250 ps | loop |
-| Reference spur at 3.0 GHz, settled window | LOOP_SPUR | | | -35 dBc | loop |
 | Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
 | Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
 | Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
@@ -42,16 +39,22 @@ bench at the corner given.
 | Static phase offset, nominal and three of five mismatch samples | 20.3 ps; 1.9 to 14.1 ps | | | 25 ps | pumps |
 | Ring frequency lag behind a 50 MHz tail-current step | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
 
-The slow and fast loop runs are not closed yet (see `signoff/pending`). Random jitter is not
-estimated yet: ngspice devices are silent in transient, and the noise estimate comes with the
-model.
+The whole loop has been closed with behavioural blocks and then with every block but the
+ring on transistors (`doc/bringup.rst`). The deck with every block on transistors (`make
+loop`, about 490 devices) runs longer than CI's aim: a 1 us run at a 6 ps largest step had
+not finished after 75 minutes, and a 0.7 us run at 10 ps had not finished after 45
+minutes, at the typical corner. At the fast corner its operating point is not found. Its
+rows stay open in `signoff/pending` until the two-run form of the loop bench (a settling
+run with fitted behavioural ring and dividers, and ten reference cycles on transistors) is
+built. Random jitter is not estimated yet: ngspice devices are silent in transient, and the
+noise estimate comes with the model.
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with other
 runs (seconds, typical / slow / fast where measured):
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop | LOOP_CPU | bands | 538 / 438 / 625 |
+| loop (0.7 us) | over 45 minutes at typical (not finished) | bands | 538 / 438 / 625 |
 | count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
 | pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
 | pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
