@@ -115,10 +115,9 @@ def run_ngspice(deck, folder):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text and "simulation interrupted" in text.lower():
+    text = log.read_text(errors="replace").lower()
+    if result.returncode != 0 or "aborted" in text or "interrupted" in text:
         raise RuntimeError(f"ngspice failed, see {log}")
-    return text
 
 
 def analyse(data, vdd12):
@@ -158,9 +157,9 @@ def main():
     band = first_guess_band(counts, N_DIV)
     vi0 = start_vi(counts[band], N_DIV * F_REF, 0.02)
 
-    # Reference phase
-    # The first feedback edge comes about 24 ring cycles and the divider latency after
-    # release; the reference is placed 400 ps ahead of that.
+    # Place the reference ahead of the first feedback edge
+    # The estimate counts 24 ring cycles from release. The divider's latency and its held
+    # state move the real first edge, so the start error is measured, not assumed.
     ref_delay = T_RELEASE + N_DIV / (N_DIV * F_REF * 1.02) - 0.4e-9
     print(f"band {band}, start Vi {vi0:.3f} V, reference delay {ref_delay * 1e9:.2f} ns",
           file=sys.stderr)

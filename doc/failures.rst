@@ -184,10 +184,13 @@ Pump bench on the bandgap
    of the ``pumps`` bench find no operating point. The bandgap is needed there because the
    pumps' 0.6 V lines come from it on vdd18. Open.
 
-Loop deck run time
-   The loop deck holds about 490 devices and, at a largest step of 6 ps, runs about
-   167,000 time points a microsecond, which took over 50 minutes a run. The bench now runs
-   0.7 us at a largest step of 10 ps.
+Loop deck run time (open)
+   The loop deck holds about 490 devices. A 1 us run at a largest step of 6 ps (about
+   167,000 time points) had not finished after 75 minutes, and a 0.7 us run at 10 ps had
+   not finished after 45 minutes. A behavioural-ring run with the PFD and pumps on
+   transistors also ran past 90 minutes, because the time step falls at every PFD edge. The
+   deck runs outside CI as ``make loop``, and the two-run form (a settling run with fitted
+   behavioural ring and dividers, and ten reference cycles on transistors) is next.
 
 Behavioural loop
 ----------------

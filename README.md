@@ -37,10 +37,11 @@ bench at the corner given.
 | Lock window, lead / lag | 48.8 / 46.3 ps | 63.8 / 58.8 ps | 36.3 / 33.8 ps | 40 to 50 ps | pfd_window |
 | Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.5 / 1.3 mV | 3.1 / 2.4 mV | 0.5 / 0.7 mV | 5 mV | bandgap_preset |
 | Static phase offset, nominal and three of five mismatch samples | 20.3 ps; 1.9 to 14.1 ps | | | 25 ps | pumps |
-| Ring frequency lag behind a 50 MHz tail-current step | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
+| Ring frequency lag behind a 50 MHz tail-current modulation | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
 
-The whole loop has been closed with behavioural blocks and then with every block but the
-ring on transistors (`doc/bringup.rst`). The deck with every block on transistors (`make
+The loop has been closed with behavioural blocks, and then with the bias, regulator, CML
+buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
+(`doc/bringup.rst`). The deck with every block on transistors (`make
 loop`, about 490 devices) runs longer than CI's aim: a 1 us run at a 6 ps largest step had
 not finished after 75 minutes, and a 0.7 us run at 10 ps had not finished after 45
 minutes, at the typical corner. At the fast corner its operating point is not found. Its
