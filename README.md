@@ -25,6 +25,9 @@ bench at the corner given.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
+| Closed loop on transistors at N = 24: largest phase error over the last 16 cycles | 9.8 ps | not run to the end | no operating point | 50 ps | loop (`make loop`) |
+| Phase error at the start of that run | 357 ps | | | 250 ps or more | loop (`make loop`) |
+| Reference spur at 3.0 GHz, last 16 cycles | -50.8 dBc | | | -35 dBc | loop (`make loop`) |
 | Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
 | Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
 | Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
@@ -39,15 +42,19 @@ bench at the corner given.
 | Static phase offset, nominal and three of five mismatch samples | 20.3 ps; 1.9 to 14.1 ps | | | 25 ps | pumps |
 | Ring frequency lag behind a 50 MHz tail-current modulation | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
 
-The loop has been closed with behavioural blocks, and then with the bias, regulator, CML
+The loop was first closed with behavioural blocks, and then with the bias, regulator, CML
 buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
-(`doc/bringup.rst`). The deck with every block on transistors (`make
-loop`, about 490 devices) runs longer than CI's aim: a 1 us run at a 6 ps largest step had
-not finished after 75 minutes, and a 0.7 us run at 10 ps had not finished after 45
-minutes, at the typical corner. At the fast corner its operating point is not found. Its
-rows stay open in `signoff/pending` until the two-run form of the loop bench (a settling
-run with fitted behavioural ring and dividers, and ten reference cycles on transistors) is
-built. Random jitter is not estimated yet: ngspice devices are silent in transient, and the
+(`doc/bringup.rst`). With every block of the loop on transistors (`make loop`, about 490
+devices, 0.7 us at a 10 ps largest step) it locks at the typical corner: it starts in band 5
+with Vi at 0.549 V, settles to 50 ps within about 0.45 us and ends with Vi at 0.445 V. That
+run took 53.7 CPU minutes, which is past CI's aim, so CI does not run it and its rows stay
+open in `signoff/pending` until the two-run form of the loop bench (a settling run with
+fitted behavioural ring and dividers, and ten reference cycles on transistors) is built. At
+the fast corner the deck finds no operating point, and the slow corner has not been run to
+the end.
+
+![Lock transient](doc/img/lock_transient.png)
+ Random jitter is not estimated yet: ngspice devices are silent in transient, and the
 noise estimate comes with the model.
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with other
@@ -55,7 +62,7 @@ runs (seconds, typical / slow / fast where measured):
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (0.7 us) | over 45 minutes at typical (not finished) | bands | 538 / 438 / 625 |
+| loop (0.7 us) | 3220 at typical | bands | 538 / 438 / 625 |
 | count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
 | pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
 | pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
