@@ -35,7 +35,7 @@ def first_guess_band(counts, n_div):
 
 
 def start_vi(count, f_target, offset):
-    """Vi that puts the band `offset` away from f_target, from the plan's Gi/I_L slope."""
+    """Vi that puts the band `offset` away from f_target, from the design slope Gi / I_L."""
     f_preset = count / COUNT_WINDOW
     slope = 0.6  # Gi * 1 V / I_L: relative frequency per volt of Vi
     vi = 0.6 + (f_target * (1 + offset) / f_preset - 1) / slope

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and
-working concrete cases through it. A second set of cases came from a later reading of the
+Before design work the plan was read against the specification, and concrete cases were
+worked through it. A second set of cases came from a later reading of the
 plan. The table keeps each finding that held, with its fix and the test or run that covers
 it. A row covered by a pending item names that item of ``signoff/pending``.
 
