@@ -10,7 +10,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test signoff check loop clean
+.PHONY: all netlist test signoff check lock loop clean
+
+CORNER ?= typical
 
 all: netlist
 
@@ -43,10 +45,17 @@ signoff: netlist $(PYTHON_READY)
 
 check: test signoff
 
-# Run the closed loop at the typical corner and plot it
+# Run the loop bench (settling run and transistor run) and plot it
+lock: netlist $(PYTHON_READY)
+	signoff sim signoff/culvr.toml loop --corner $(CORNER)
+	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop/spec/loop/$(CORNER) $(CORNER) \
+	  doc/img/lock_transient.png
+
+# Run the whole transistor loop deck, outside CI
 loop: netlist $(PYTHON_READY)
-	signoff sim benches/loop.toml loop --corner typical
-	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop/spec/loop/typical doc/img/lock_transient.png
+	signoff sim benches/loop.toml loop_whole --corner $(CORNER)
+	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop_whole/spec/loop_whole/$(CORNER) \
+	  $(CORNER) build/loop_whole_$(CORNER).png
 
 clean:
 	rm -rf build

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-# Closed-loop lock run
+# Closed loop at N = 24
 
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -14,72 +14,199 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-from model.count_table import COUNTS  # noqa: E402
+from model.ring import BandLaw, vi_for_frequency  # noqa: E402
 
 F_REF = 125e6
 N_DIV = 24
-M_DIV = N_DIV // 2
-COUNT_WINDOW = 32e-9
+F_TARGET = N_DIV * F_REF
+VI_LOW, VI_HIGH = 0.3, 0.9
+START_OFFSET = 0.02
+START_PHASE = 400e-12
+LOCK_CYCLES = 16
 
-# Release time and run length
-# The ring needs a few ns to reach full swing before the divider is let go.
-T_RELEASE = 8e-9
-T_STOP = 0.7e-6
+# Ring runs: the ring is steady 2 ns after its kick
+RING_START = 2e-9
+RING_STOP = 4.5e-9
+T_RELEASE = 3e-9
+
+# Settling run
+SETTLE_TIME = 0.6e-6
+SETTLE_STEP = 20e-12
+
+# Transistor run: 8 cycles in lock, then a reference step and 10 more
+SETTLED_CYCLES = 8
+STEP_CYCLES = 10
+REF_STEP = 100e-12
+
+# Largest time step: 50 steps a ring cycle wherever the ring is transistors
+# At 10 ps the transistor ring runs 0.3 % slower than at 6.7 ps, so the transistor run would
+# not start in lock from a law fitted at the finer step.
+RING_STEP = 1 / (50 * F_TARGET)
+WHOLE_STEP = 10e-12
+
+# Whole transistor deck (make loop)
+WHOLE_TIME = 0.7e-6
 
 
-def first_guess_band(counts, n_div):
-    """Band whose table count is nearest 4N, as the band search starts."""
-    target = 4 * n_div
-    errors = [abs(count - target) for count in counts]
-    return int(np.argmin(errors))
+class SimulationError(RuntimeError):
+    pass
 
 
-def start_vi(count, f_target, offset):
-    """Vi that puts the band `offset` away from f_target, from the design slope Gi / I_L."""
-    f_preset = count / COUNT_WINDOW
-    slope = 0.6  # Gi * 1 V / I_L: relative frequency per volt of Vi
-    vi = 0.6 + (f_target * (1 + offset) / f_preset - 1) / slope
-    return float(np.clip(vi, 0.32, 0.88))
+def source(name, value):
+    """Control line driven through 1 kOhm, as a logic output drives it."""
+    level = "{vdd12}" if value else "0"
+    return f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} 1k"
 
 
-def deck_text(header, netlist, band, vi0, ref_delay, t_stop, step):
-    bits = [(band >> k) & 1 for k in range(4)]
-    m_code = M_DIV - 8
-    m_bits = [(m_code >> k) & 1 for k in range(3)]
-    level = "{vdd12}"
+def release(name, at, rising):
+    """Control line that changes state at `at`, with a 50 ps edge."""
+    before, after = ("0", "{vdd12}") if rising else ("{vdd12}", "0")
+    if at is None:
+        return source(name, not rising)
+    return (f"V{name} {name}_src 0 PWL(0 {before} {at:.4e} {before} {at + 50e-12:.4e} {after})\n"
+            f"R{name} {name}_src {name} 1k")
 
-    def control(name, value):
-        return f"V{name} {name}_src 0 {level if value else 0}\nR{name} {name}_src {name} 1k\n"
 
-    lines = [
-        "CULVR closed loop at N = 24",
-        f".include {header}",
-        f".include {netlist}",
+def codes(band, preset=False, cnt_en=False):
+    lines = [source(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    m_code = N_DIV // 2 - 8
+    lines += [source(f"m{bit}", (m_code >> bit) & 1) for bit in range(3)]
+    lines += [source("bias_en", 1), source("fast_start", 0), source("ldo_en", 1),
+              source("ring_en", 1), source("cnt_en", cnt_en), source("preset", preset)]
+    return "\n".join(lines)
+
+
+def header_lines(title):
+    return [
+        title,
+        "",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'culvr_core.spice'}",
         "",
         "* Supplies",
         "Vdd18 vdd18 0 {vdd}",
         "Vdd12 vdd12 0 {vdd12}",
         "",
-        "* Reference through 50 ohm with 50 ps edges",
-        f"Vref ref_src 0 PULSE(0 {{vdd12}} {ref_delay:.4e} 50p 50p 3.95n 8n)",
+    ]
+
+
+def control_lines(data, vectors, stop, step):
+    return [
+        ".options method=trap klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 1p {stop:.4e} 0 {step:.3e}",
+        f"wrdata {data} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def ring_deck(band, vi=None, release_at=None, stop=RING_STOP):
+    """culvr_control and culvr_clock with the loop open, ammeters between them.
+
+    With vi None, Vi sits at the preset. The divider and PFD stay held unless
+    release_at is given.
+    """
+    lines = header_lines(f"CULVR ring run, band {band}")
+    lines += [
+        "* Reference held low",
+        "Vref ref_src 0 0",
         "Rref ref_src ref_in 50",
         "",
-        "* Static codes",
+        "* Codes and controls",
+        codes(band, preset=vi is None),
+        source("loop_en", 0),
+        release("div_hold", release_at, rising=False),
+        "",
+        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
+        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
+        "",
+        "* Ammeters on the tail inputs and the ring supply",
+        "Vsense_i itail_i ring_i 0",
+        "Vsense_p itail_p ring_p 0",
+        "Vsense_r vring ring_s 0",
+        "",
+        "Xclock vdd18 vdd12 0 ring_s vbcml ring_i ring_p band0 band1 band2 band3 m0 m1 m2",
+        "+ div_hold cnt_en clk_p clk_n fb quarter_p quarter_n culvr_clock",
+        "Xw5 fb 0 cparasitic C=15f",
+        "Xw11 vbcml 0 cparasitic C=50f",
+        "",
+        "* Output load: 100 fF per side",
+        "Xload_p clk_p 0 cparasitic C=100f",
+        "Xload_n clk_n 0 cparasitic C=100f",
+        "",
+        "* Kick the ring off its balanced operating point",
+        "Ikick xclock.ph_p 0 PULSE(0 200u 20p 50p 50p 50p 1)",
+        "",
     ]
-    for k, bit in enumerate(bits):
-        lines.append(control(f"band{k}", bit))
-    for k, bit in enumerate(m_bits):
-        lines.append(control(f"m{k}", bit))
-    for name, value in (("bias_en", 1), ("fast_start", 0), ("ldo_en", 1), ("ring_en", 1),
-                        ("cnt_en", 0), ("preset", 0)):
-        lines.append(control(name, value))
+    if vi is not None:
+        lines += [f".ic v(xcontrol.vi)={vi:.4f}", ""]
+    vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "v(fb)", "i(Vsense_i)+i(Vsense_p)",
+               "i(Vsense_r)", "v(xcontrol.vi)"]
+    lines += control_lines("ring.dat", vectors, stop, RING_STEP)
+    return "\n".join(lines) + "\n"
+
+
+def settling_deck(band, vi0, law, supply, phase0, ref_delay):
+    lines = header_lines(f"CULVR settling run, band {band}, fitted ring and divider")
     lines += [
-        "* Divider hold and loop enable, released together",
-        f"Vhold div_hold_src 0 PWL(0 {{vdd12}} {T_RELEASE:.4e} {{vdd12}} {T_RELEASE + 50e-12:.4e} 0)",
-        "Rhold div_hold_src div_hold 1k",
-        f"Vloop loop_en_src 0 PWL(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd12}})",
-        "Rloop loop_en_src loop_en 1k",
+        f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}",
+        "",
+        "* Reference through 50 ohm with 50 ps edges",
+        f"Vref ref_src 0 PULSE(0 {{vdd12}} {ref_delay:.5e} 50p 50p 3.95n 8n)",
+        "Rref ref_src ref_in 50",
+        "",
+        "* Codes and controls",
+        codes(band),
+        release("loop_en", T_RELEASE, rising=True),
+        release("div_hold", T_RELEASE, rising=False),
+        "",
+        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
+        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
+        "Xclock vdd18 vdd12 0 vring vbcml itail_i itail_p band0 band1 band2 band3 m0 m1 m2",
+        "+ div_hold cnt_en clk_p clk_n fb quarter_p quarter_n culvr_clock_fit",
+        f"+ law0={law.coefficients[0]:.6f} law1={law.coefficients[1]:.6f} "
+        f"law2={law.coefficients[2]:.6f}",
+        f"+ iscale={law.scale:.5e} imin={law.i_min:.5e} imax={law.i_max:.5e}",
+        f"+ n_div={N_DIV} phase0={phase0:.6f} supply0={supply[0]:.5e} supply1={supply[1]:.5f}",
+        "Xw5 fb 0 cparasitic C=15f",
+        "Xw11 vbcml 0 cparasitic C=50f",
+        "",
+        "* Start Vi off lock",
+        f".ic v(xcontrol.vi)={vi0:.4f}",
+        "",
+    ]
+    vectors = ["v(ref_in)", "v(fb)", "v(xcontrol.vi)", "v(xcontrol.vp)"]
+    lines += control_lines("settle.dat", vectors, T_RELEASE + SETTLE_TIME, SETTLE_STEP)
+    return "\n".join(lines) + "\n"
+
+
+def reference_pwl(first_edge, edges, step_at=None, step=0.0):
+    """Reference edges every 8 ns from first_edge, delayed by `step` from edge step_at on."""
+    points = ["0 0"]
+    for k in range(edges):
+        rise = first_edge + k / F_REF + (step if step_at is not None and k >= step_at else 0.0)
+        points += [f"{rise - 25e-12:.5e} 0", f"{rise + 25e-12:.5e} {{vdd12}}",
+                   f"{rise + 3.975e-9:.5e} {{vdd12}}", f"{rise + 4.025e-9:.5e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data):
+    lines = header_lines(title)
+    lines += [
+        "* Reference through 50 ohm with 50 ps edges",
+        f"Vref ref_src 0 {reference}",
+        "Rref ref_src ref_in 50",
+        "",
+        "* Codes and controls",
+        codes(band),
+        release("loop_en", T_RELEASE if loop_closed else None, rising=True),
+        release("div_hold", T_RELEASE, rising=False),
         "",
         "Xloop vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en preset",
         "+ bias_en fast_start ldo_en ring_en cnt_en clk_p clk_n fb up_late dn_late quarter_p",
@@ -89,103 +216,253 @@ def deck_text(header, netlist, band, vi0, ref_delay, t_stop, step):
         "Xload_p clk_p 0 cparasitic C=100f",
         "Xload_n clk_n 0 cparasitic C=100f",
         "",
-        "* Start Vi off lock",
-        f".ic v(xloop.vi)={vi0:.4f} v(xloop.vp)=0.6",
-        "",
         "* Kick the ring off its balanced operating point",
-        "Ikick xloop.ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)",
+        "Ikick xloop.xclock.ph_p 0 PULSE(0 200u 20p 50p 50p 50p 1)",
         "",
-        ".options method=trap klu",
+        "* Start Vi where the loop holds it",
+        f".ic v(xloop.xcontrol.vi)={vi:.5f}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "save ref_in fb clk_p clk_n xloop.vi xloop.vp",
-        f"tran 1p {t_stop:.4e} 0 {step:.3e}",
-        "wrdata loop.dat v(ref_in) v(fb) v(clk_p)-v(clk_n) v(xloop.vi) v(xloop.vp)",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    vectors = ["v(ref_in)", "v(fb)", "v(xloop.xclock.osc_p)-v(xloop.xclock.osc_n)",
+               "v(clk_p)-v(clk_n)", "v(xloop.xcontrol.vi)", "v(xloop.xcontrol.vp)"]
+    lines += control_lines(data, vectors, stop, step)
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, folder):
-    log = folder / "loop.log"
+def run_ngspice(folder, name, text):
+    """Run one deck in the bench's folder and return its wrdata columns."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    data_name = text.split("wrdata ")[1].split()[0]
+    data_path = folder / data_name
+    target = folder / f"{name}.dat"
+    for stale in (data_path, target):
+        stale.unlink(missing_ok=True)
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace").lower()
     if result.returncode != 0 or "aborted" in text or "interrupted" in text:
-        raise RuntimeError(f"ngspice failed, see {log}")
+        raise SimulationError(f"{name}: ngspice failed, see {log}")
+    data_path.rename(target)
+    return measure.read_wrdata(target)
 
 
-def analyse(data, vdd12):
+def search_band(preset_frequency, target, bands=16):
+    """Band whose preset frequency is nearest target, by bisection.
+
+    The frequency falls as the code rises, so the search measures about
+    five of the sixteen bands and picks the one the whole table would give.
+    Returns the band and the frequencies measured.
+    """
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = preset_frequency(band)
+        return measured[band]
+
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    if frequency(low) <= frequency(high):
+        raise ValueError(f"band {low} is not faster than band {high}")
+    if frequency(low) < target:
+        return low, measured
+    if frequency(high) > target:
+        return high, measured
+    nearer = low if frequency(low) - target <= target - frequency(high) else high
+    return nearer, measured
+
+
+def ring_figures(data, start=RING_START):
+    """Frequency, tail input current and ring supply current of a ring run."""
     time_s = data[:, 0]
-    ref_edges = measure.crossings(time_s, data[:, 1], vdd12 / 2, "rise")
-    fb_edges = measure.crossings(time_s, data[:, 2], vdd12 / 2, "rise")
-    errors = measure.phase_error_ps(ref_edges, fb_edges)
-    if len(errors) < 20:
-        raise RuntimeError(f"only {len(errors)} reference cycles with a feedback edge")
-    start_error = measure.start_error_ps(ref_edges, fb_edges)
-    lock_error = measure.lock_error_ps(ref_edges, fb_edges, last=16)
+    frequency = measure.frequency(time_s, data[:, 1], level=0.0, start=start)
+    window = time_s >= start
+    current = float(np.mean(data[window, 3]))
+    supply = float(np.mean(data[window, 4]))
+    return frequency, current, supply
 
-    # Spur from the settled window: the last 16 reference periods
-    window = time_s >= time_s[-1] - 16 / F_REF
-    spur = measure.spur_dbc(time_s[window], data[window, 3], N_DIV * F_REF, F_REF)
-    return errors, start_error, lock_error, spur
+
+def first_feedback_edge(data, vdd12, after):
+    edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise SimulationError("no feedback edge after release")
+    return float(edges[0])
+
+
+def settle_ns(errors_ps, limit_ps=50):
+    """Time from the first paired edge until the error stays within the limit."""
+    outside = np.flatnonzero(np.abs(np.asarray(errors_ps)) >= limit_ps)
+    if outside.size == 0:
+        return 0.0
+    return 1e9 * (outside[-1] + 1) / F_REF
+
+
+def say(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def characterise(folder):
+    """Band search, the start band's law and tuning curve, and the start Vi."""
+    frequencies = {}
+
+    def preset_frequency(band):
+        data = run_ngspice(folder, f"band{band:02d}_preset", ring_deck(band))
+        frequencies[band] = ring_figures(data) + (float(np.mean(data[data[:, 0] >= RING_START, 5])),)
+        say(f"band {band:2d} at the preset: {frequencies[band][0] / 1e9:.4f} GHz")
+        return frequencies[band][0]
+
+    band, _ = search_band(preset_frequency, F_TARGET)
+    say(f"start band {band}")
+
+    # Fit the start band over the Vi range
+    points = {frequencies[band][3]: frequencies[band][:3]}
+    for vi in (VI_LOW, VI_HIGH):
+        data = run_ngspice(folder, f"band{band:02d}_vi{round(vi * 10)}", ring_deck(band, vi=vi))
+        points[vi] = ring_figures(data)
+        say(f"band {band:2d} at Vi = {vi} V: {points[vi][0] / 1e9:.4f} GHz, "
+            f"{points[vi][1] * 1e6:.1f} uA")
+    vi = np.array(sorted(points))
+    f_ring, current, supply = (np.array([points[v][k] for v in vi]) for k in range(3))
+    law = BandLaw(current, f_ring)
+    supply_fit = np.polyfit(current, supply, 1)[::-1]
+    return band, law, supply_fit, vi, f_ring
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=T_STOP)
-    parser.add_argument("--step", type=float, default=10e-12,
-                        help="largest time step: 33 a cycle at 3 GHz")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole transistor deck from the start point instead")
     args = parser.parse_args()
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd12 = float(os.environ["SIGNOFF_VDD12"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    say(f"loop at {corner}: characterising the ring")
 
-    # Start where the band search would leave the loop
-    # The count table of the corner stands in for the start-up sweep at that corner.
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in COUNTS:
-        raise SystemExit(f"no count table for corner {corner}")
-    counts = COUNTS[corner]
-    band = first_guess_band(counts, N_DIV)
-    vi0 = start_vi(counts[band], N_DIV * F_REF, 0.02)
+    band, law, supply, vi_points, f_points = characterise(folder)
+    vi0 = vi_for_frequency(vi_points, f_points, F_TARGET * (1 + START_OFFSET))
+    say(f"law: ln f = {law.coefficients[0]:.4f} + {law.coefficients[1]:.4f} x "
+        f"+ {law.coefficients[2]:.4f} x^2, x = ln(I / {law.scale * 1e6:.1f} uA); "
+        f"start Vi {vi0:.4f} V")
 
-    # Place the reference ahead of the first feedback edge
-    # The estimate counts 24 ring cycles from release. The divider's latency and its held
-    # state move the real first edge, so the start error is measured, not assumed.
-    ref_delay = T_RELEASE + N_DIV / (N_DIV * F_REF * 1.02) - 0.4e-9
-    print(f"band {band}, start Vi {vi0:.3f} V, reference delay {ref_delay * 1e9:.2f} ns",
-          file=sys.stderr)
-
-    deck = folder / "loop.sp"
-    deck.write_text(deck_text(header, netlist, band, vi0, ref_delay, args.stop, args.step))
-    started = time.process_time()
-    wall = time.time()
-    run_ngspice(deck, folder)
-    cpu_min = (time.process_time() - started + child_cpu()) / 60
-    print(f"ngspice done in {(time.time() - wall) / 60:.1f} min", file=sys.stderr)
-
-    data = measure.read_wrdata(folder / "loop.dat")
-    errors, start_error, lock_error, spur = analyse(data, vdd12)
-    np.savetxt(folder / "phase_error_ps.txt", errors)
+    # Measure the start frequency and the first feedback edge
+    data = run_ngspice(folder, "start", ring_deck(band, vi=vi0, release_at=T_RELEASE,
+                                                  stop=T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9))
+    f_start, i_start, _ = ring_figures(data)
+    first_edge = first_feedback_edge(data, vdd12, T_RELEASE)
+    cycles_to_first = (first_edge - T_RELEASE) * f_start / N_DIV
+    law_error = 100 * (law.frequency(i_start) / f_start - 1)
+    say(f"start: {f_start / 1e9:.4f} GHz, first feedback edge {cycles_to_first:.3f} "
+        f"divided cycles after release, law off by {law_error:+.2f} %")
     print(f"band = {band}")
+    print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.2f}")
+    print(f"law_error_pct = {abs(law_error):.2f}")
+
+    if args.whole:
+        return whole(folder, vdd12, band, vi0, first_edge)
+
+    # Settling run: feedback leads by 400 ps at its first edge
+    ref_delay = first_edge + START_PHASE - 25e-12
+    data = run_ngspice(folder, "settle", settling_deck(band, vi0, law, supply,
+                                                       -cycles_to_first, ref_delay))
+    ref_edges = measure.crossings(data[:, 0], data[:, 1], vdd12 / 2, "rise")
+    fb_edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
+    errors = measure.phase_error_ps(ref_edges, fb_edges)
+    np.savetxt(folder / "settle_phase_error_ps.txt", errors)
+    lock_error = measure.lock_error_ps(ref_edges, fb_edges, last=LOCK_CYCLES)
+    start_error = measure.start_error_ps(ref_edges, fb_edges)
+    window = data[:, 0] >= ref_edges[-LOCK_CYCLES]
+    vi_lock = float(np.mean(data[window, 3]))
+    say(f"settling run: {errors.size} paired edges, locks at Vi {vi_lock:.4f} V")
     print(f"start_error_ps = {start_error:.1f}")
     print(f"lock_error_ps = {lock_error:.1f}")
+    print(f"settle_ns = {settle_ns(errors):.0f}")
+
+    # Pilot: the transistor deck with the loop open finds the first feedback edge
+    # The transistor run starts at the same Vi with no other change before its first
+    # reference edge, so it reuses the pilot's operating point and edge. A small Vi change
+    # there has cost the operating point at the slow corner.
+    pilot_stop = T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9
+    data = run_ngspice(folder, "pilot", transistor_deck(
+        band, vi_lock, pilot_stop, RING_STEP, "0", False, "CULVR loop, open, at the settled Vi",
+        "pilot.dat"))
+    f_pilot = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
+    edge_run = first_feedback_edge(data, vdd12, T_RELEASE)
+    say(f"pilot: {f_pilot / 1e9:.4f} GHz at Vi {vi_lock:.4f} V, first edge at "
+        f"{edge_run * 1e9:.3f} ns")
+    print(f"pilot_freq_error_pct = {100 * (f_pilot / F_TARGET - 1):.3f}")
+
+    # Transistor run
+    edges = SETTLED_CYCLES + STEP_CYCLES + 1
+    reference = reference_pwl(edge_run, edges, step_at=SETTLED_CYCLES + 1, step=REF_STEP)
+    stop = edge_run + (edges - 1) / F_REF + REF_STEP + 0.5e-9
+    data = run_ngspice(folder, "transistor", transistor_deck(
+        band, vi_lock, stop, RING_STEP, reference, True, "CULVR loop on transistors, in lock",
+        "transistor.dat"))
+    return transistor_figures(folder, data, vdd12)
+
+
+def transistor_figures(folder, data, vdd12):
+    time_s = data[:, 0]
+    ref_edges = measure.crossings(time_s, data[:, 1], vdd12 / 2, "rise")
+    fb_edges = measure.crossings(time_s, data[:, 2], vdd12 / 2, "rise")
+    clock_rises = measure.crossings(time_s, data[:, 3], 0.0, "rise")
+    errors = measure.phase_error_ps(ref_edges, fb_edges)
+    np.savetxt(folder / "transistor_phase_error_ps.txt", errors)
+    edges = SETTLED_CYCLES + STEP_CYCLES + 1
+    if ref_edges.size != edges or errors.size != edges:
+        raise SimulationError(f"transistor run: {errors.size} of {ref_edges.size} reference "
+                              f"edges paired, expected {edges} of {edges}")
+    say("transistor run errors (ps): " + " ".join(f"{e:.1f}" for e in errors))
+
+    counts = measure.cycles_between(clock_rises, fb_edges)
+    count_error = int(np.max(np.abs(counts - N_DIV)))
+    correction = measure.step_correction_pct(errors, SETTLED_CYCLES + 1, STEP_CYCLES - 1)
+
+    # Spur over the settled cycles
+    first, last = ref_edges[0], ref_edges[SETTLED_CYCLES]
+    window = (time_s >= first - 0.1e-9) & (time_s <= last)
+    spur = measure.spur_dbc(time_s[window], data[window, 4], F_TARGET, F_REF)
+
+    print(f"transistor_start_error_ps = {abs(errors[0]):.1f}")
+    print(f"count_error_cycles = {count_error}")
+    print(f"correction_pct = {correction:.1f}")
     print(f"spur_dbc = {spur:.1f}")
-    print(f"cpu_minutes = {cpu_min:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    return 0
 
 
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+def whole(folder, vdd12, band, vi0, first_edge):
+    """Whole transistor deck from the start point, for make loop."""
+    ref_delay = first_edge + START_PHASE
+    edges = int(WHOLE_TIME * F_REF) + 1
+    data = run_ngspice(folder, "loop", transistor_deck(
+        band, vi0, T_RELEASE + WHOLE_TIME, WHOLE_STEP, reference_pwl(ref_delay, edges), True,
+        "CULVR closed loop on transistors at N = 24", "loop.dat"))
+    ref_edges = measure.crossings(data[:, 0], data[:, 1], vdd12 / 2, "rise")
+    fb_edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
+    print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.1f}")
+    print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges, last=LOCK_CYCLES):.1f}")
+    window = data[:, 0] >= data[-1, 0] - LOCK_CYCLES / F_REF
+    print(f"spur_dbc = {measure.spur_dbc(data[window, 0], data[window, 4], F_TARGET, F_REF):.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

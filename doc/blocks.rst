@@ -84,3 +84,24 @@ Gp, Gi                   3.75 mS and 1.8 mS of total ring tail current per volt 
                          (vp - vrefp) and of vi, at a 3 mA lock current
 Vi range, preset         0.3 to 0.9 V, 0.6 V
 =======================  ============================================================
+
+Levels above the leaves
+-----------------------
+
+``cells/culvr_core.spice`` is written by hand. It splits the loop at the ring's tail inputs
+and its supply, so that the loop bench can replace the GHz half with a fitted model.
+
+=============  ===========================================================================
+Level          Contents
+=============  ===========================================================================
+culvr_control  bandgap, ldo, ring_tune, pfd, cp_prop and cp_int, with their wire loads
+culvr_clock    ring_core, vco_buf, outbuf_cml, the feedback divider and div4_cml
+culvr_loop     culvr_control and culvr_clock joined at vring, itail_i, itail_p and vbcml
+culvr_core     culvr_loop with the calibration counter behind div4_cml
+=============  ===========================================================================
+
+``behavioural/culvr_clock_fit.spice`` has the ports of culvr_clock. It loads itail_i and
+itail_p with copies of the ring's mirror input devices, draws the ring's supply current
+from vring, and gives a feedback edge each time the divided phase passes a whole cycle.
+The loop bench fits its frequency law at the corner it runs, and it is never part of the
+IP's netlist.

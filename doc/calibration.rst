@@ -30,7 +30,8 @@ live          the same counts, each entry rewritten by every later count of its 
               first guess for a new N is the live entry nearest 4N.
 ============  ============================================================================
 
-The reset values of both copies are the typical-corner counts of ``model/count_table.py``.
+The reset values of both copies are the typical-corner counts. No bench reads a stored
+table: the loop bench finds its own start band at the corner it runs.
 
 Search
 ------

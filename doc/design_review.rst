@@ -86,9 +86,10 @@ Findings
      - major
      - Short windows from ``.ic``, a loop bench that characterises only N = 24, timed runs,
        and the two-run form where the loop deck exceeds 30 minutes.
-     - CPU time of each bench in the README. The whole transistor loop deck ran over
-       45 minutes at typical, so it runs as ``make loop`` outside CI and the two-run form
-       is pending (``two_run_loop``)
+     - CPU time of each bench in the README. The whole transistor loop deck took 54 CPU
+       minutes at typical, so it runs as ``make loop`` outside CI, and the ``loop`` bench
+       in CI is the two-run form (settling run with the fitted ring and dividers, then 19
+       reference cycles on transistors)
    * - DR-11
      - Relock settling is set by the integral zero, lowest at the slow corner.
      - minor

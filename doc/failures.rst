@@ -171,26 +171,53 @@ Variables in ngspice control blocks
 Closed loop
 -----------
 
-No operating point at the fast corner
+No operating point at the fast corner (open)
    At -40 C the whole loop deck finds no operating point while Vi and Vp are set by
    ``.ic``: gmin and source stepping both fail, with singular nodes at the ring's tail
    mirror inputs and inside a dummy flop of the PFD. Without the ``.ic`` the operating point
    is found, but the first time step fails at a ring tail. More source steps, a larger gmin,
-   a shunt conductance and the default solver were tried and did not help. Open, so the loop
-   rows are pending at the fast corner.
+   a shunt conductance and the default solver were tried and did not help. The loop bench's
+   ring runs (culvr_control and culvr_clock with the loop open) meet the same wall: the
+   operating point is found by gmin stepping, and the first time step then fails at the held
+   div2 master tail, with or without the ring's kick, with Gear integration, 200 iterations a
+   step, reltol 1e-4, a gmin of 1e-10, 100 gmin and source steps, and with the HBTs' self-heating
+   switched off in a test copy. Open, so the loop rows are pending at the fast corner.
 
 Pump bench on the bandgap
    With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples
    of the ``pumps`` bench find no operating point. The bandgap is needed there because the
    pumps' 0.6 V lines come from it on vdd18. Open.
 
-Loop deck run time (open)
+Loop deck run time
    The loop deck holds about 490 devices. A 1 us run at a largest step of 6 ps (about
-   167,000 time points) had not finished after 75 minutes, and a 0.7 us run at 10 ps had
-   not finished after 45 minutes. A behavioural-ring run with the PFD and pumps on
-   transistors also ran past 90 minutes, because the time step falls at every PFD edge. The
-   deck runs outside CI as ``make loop``, and the two-run form (a settling run with fitted
-   behavioural ring and dividers, and ten reference cycles on transistors) is next.
+   167,000 time points) had not finished after 75 minutes, and a 0.7 us run at 10 ps took
+   54 CPU minutes. A behavioural-ring run with the PFD and pumps on transistors also ran past
+   90 minutes, because the time step falls at every PFD edge. Fixed by the two-run form of
+   the loop bench, with the whole deck kept as ``make loop`` outside CI.
+
+Cost of the settling run
+   With the ring and dividers behavioural, culvr_control alone still takes about 0.9 CPU
+   seconds per ns at a 20 ps largest step, and almost all of it is device evaluation (the
+   PFD's kit flops and gates, the bandgap and ring_tune: about 2200 equations). A 50 ps step
+   moved feedback edges by up to 10 ps and a 100 ps step by up to 50 ps against a 10 ps
+   step, while 20 ps stayed within 1.5 ps. Tighter reltol or trtol with a long step took
+   longer than the 20 ps step. The settling run keeps 20 ps and runs 0.6 us.
+
+Running integrator at the operating point
+   The fitted ring-and-divider block integrates its phase into a 1 F capacitor. The first
+   settling deck found no operating point, because a non-zero integrator current has no DC
+   solution. The integrator now runs only for time > 0 and while the divider is released.
+
+Early feedback edge from the fitted divider
+   The real chain gives its first edge 1.02 divided cycles after release at the typical
+   corner, so the fitted block starts its phase at -1.02. Its free waveform then rose at
+   -1, 0.02 cycles after release, an edge the chain never gives. The block now holds its
+   output low until a quarter cycle before the first real edge.
+
+Time step too small at the ring's kick
+   A ring run at the typical corner stopped at 40 ps in the held div2 latch with a 5.7 ps
+   largest step and the 20 ps edges of the kick current, and ran with a 6 ps step. The loop
+   bench's kick now has 50 ps edges.
 
 Behavioural loop
 ----------------

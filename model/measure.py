@@ -207,3 +207,35 @@ def count_error(count, f_ring, window_s, divide=4):
             and np.isfinite(count)):
         raise ValueError("need finite inputs, window_s > 0 and divide > 0")
     return count - f_ring * window_s / divide
+
+
+def cycles_between(clock_rises, fb_edges):
+    """Clock rising edges within each feedback period (fb[k], fb[k+1]]."""
+    clock = _edges(clock_rises, "clock_rises")
+    fb = _edges(fb_edges, "fb_edges")
+    if fb.size < 2:
+        raise ValueError("need at least two feedback edges")
+    if clock.size == 0 or clock[0] > fb[0] or clock[-1] < fb[-1]:
+        raise ValueError("the clock record does not span the feedback edges")
+    counts = np.searchsorted(clock, fb, side="right")
+    return np.diff(counts)
+
+
+def step_correction_pct(errors_ps, step_index, cycles):
+    """Share of a phase step removed `cycles` reference cycles after it, in %.
+
+    errors_ps holds the phase error at each reference edge, and the step
+    first shows at errors_ps[step_index]. The edge before it is the baseline.
+    A loop that corrects with the wrong sign gives a negative value.
+    """
+    errors = np.asarray(errors_ps, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors_ps must be a 1-D array of finite values")
+    if step_index < 1 or cycles < 1 or step_index + cycles >= errors.size:
+        raise ValueError(f"need edges {step_index - 1} to {step_index + cycles}, "
+                         f"have {errors.size}")
+    step = errors[step_index] - errors[step_index - 1]
+    if abs(step) < 1.0:
+        raise ValueError(f"no phase step at edge {step_index} ({step:.2f} ps)")
+    remaining = errors[step_index + cycles] - errors[step_index - 1]
+    return float(100.0 * (1.0 - remaining / step))

@@ -261,3 +261,57 @@ def test_count_error():
 def test_count_error_bad_window():
     with pytest.raises(ValueError):
         measure.count_error(96, 3.0e9, 0.0)
+
+
+# Ring cycles per feedback period
+
+def test_cycles_between_counts_each_period():
+    clock = np.arange(0, 100) * 1.0
+    fb = np.array([0.5, 24.5, 48.5, 71.5])
+    assert list(measure.cycles_between(clock, fb)) == [24, 24, 23]
+
+
+def test_cycles_between_edge_on_a_clock_edge_counts_once():
+    clock = np.arange(0, 60) * 1.0
+    fb = np.array([0.0, 24.0, 48.0])
+    assert list(measure.cycles_between(clock, fb)) == [24, 24]
+
+
+def test_cycles_between_short_clock_record_fails():
+    with pytest.raises(ValueError):
+        measure.cycles_between(np.arange(10, 40) * 1.0, np.array([5.0, 29.0]))
+    with pytest.raises(ValueError):
+        measure.cycles_between(np.arange(0, 40) * 1.0, np.array([5.0]))
+
+
+# Correction after a phase step
+
+def step_response(step, decay, cycles=20, at=9):
+    errors = np.full(cycles, 3.0)
+    k = np.arange(cycles - at)
+    errors[at:] += step * decay ** k
+    return errors
+
+
+def test_step_correction_known():
+    # 100 ps step, 0.8 left after each cycle: 0.8^9 = 13.4 % left after 9 cycles
+    errors = step_response(100.0, 0.8)
+    assert measure.step_correction_pct(errors, 9, 9) == pytest.approx(86.58, abs=0.05)
+
+
+def test_step_correction_either_sign_of_step():
+    assert measure.step_correction_pct(step_response(-100.0, 0.8), 9, 9) == pytest.approx(86.58, abs=0.05)
+
+
+def test_step_correction_wrong_sign_is_negative():
+    errors = step_response(100.0, 1.05)
+    assert measure.step_correction_pct(errors, 9, 9) < 0
+
+
+def test_step_correction_no_step_or_short_record_fails():
+    with pytest.raises(ValueError):
+        measure.step_correction_pct(np.full(20, 3.0), 9, 9)
+    with pytest.raises(ValueError):
+        measure.step_correction_pct(step_response(100.0, 0.8), 9, 12)
+    with pytest.raises(ValueError):
+        measure.step_correction_pct([1.0, np.nan, 100.0, 50.0], 2, 1)
