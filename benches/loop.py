@@ -76,6 +76,19 @@ def codes(band, preset=False, cnt_en=False):
     return "\n".join(lines)
 
 
+def output_load(ring_node):
+    """Output load, and the kick that starts the ring off its balanced operating point."""
+    return "\n".join([
+        "* Output load: 100 fF per side",
+        "Xload_p clk_p 0 cparasitic C=100f",
+        "Xload_n clk_n 0 cparasitic C=100f",
+        "",
+        "* Kick the ring off its balanced operating point",
+        f"Ikick {ring_node} 0 PULSE(0 200u 20p 50p 50p 50p 1)",
+        "",
+    ])
+
+
 def header_lines(title):
     return [
         title,
@@ -136,13 +149,7 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP):
         "Xw5 fb 0 cparasitic C=15f",
         "Xw11 vbcml 0 cparasitic C=50f",
         "",
-        "* Output load: 100 fF per side",
-        "Xload_p clk_p 0 cparasitic C=100f",
-        "Xload_n clk_n 0 cparasitic C=100f",
-        "",
-        "* Kick the ring off its balanced operating point",
-        "Ikick xclock.ph_p 0 PULSE(0 200u 20p 50p 50p 50p 1)",
-        "",
+        output_load("xclock.ph_p"),
     ]
     if vi is not None:
         lines += [f".ic v(xcontrol.vi)={vi:.4f}", ""]
@@ -212,13 +219,7 @@ def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data):
         "+ bias_en fast_start ldo_en ring_en cnt_en clk_p clk_n fb up_late dn_late quarter_p",
         "+ quarter_n vbcml culvr_loop",
         "",
-        "* Output load: 100 fF per side",
-        "Xload_p clk_p 0 cparasitic C=100f",
-        "Xload_n clk_n 0 cparasitic C=100f",
-        "",
-        "* Kick the ring off its balanced operating point",
-        "Ikick xloop.xclock.ph_p 0 PULSE(0 200u 20p 50p 50p 50p 1)",
-        "",
+        output_load("xloop.xclock.ph_p"),
         "* Start Vi where the loop holds it",
         f".ic v(xloop.xcontrol.vi)={vi:.5f}",
         "",

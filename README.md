@@ -19,15 +19,21 @@ microseconds of a change of N.
 ## Results
 
 Every figure below is from a simulation of the schematics with estimated wire loads (no
-block is drawn yet). None comes from the model, which is not built yet. The bench names
-are those of `signoff/culvr.toml`; each figure was read from a `signoff sim` run of that
-bench at the corner given.
+block is drawn yet). The settling figures of the loop bench come from its settling run, in
+which the ring, its buffer and the dividers are a behavioural block fitted to transistor
+runs of the same bench at the same corner, while the bandgap, regulator, ring tuning, PFD
+and pumps are transistors. None comes from the model, which is not built yet. The bench
+names are those of `signoff/culvr.toml`; each figure was read from a `signoff sim` run of
+that bench at the corner given.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Closed loop on transistors at N = 24: largest phase error over the last 16 cycles | 9.8 ps | not run to the end | no operating point | 50 ps | loop (`make loop`) |
-| Phase error at the start of that run | 357 ps | | | 250 ps or more | loop (`make loop`) |
-| Reference spur at 3.0 GHz, last 16 cycles | -50.8 dBc | | | -35 dBc | loop (`make loop`) |
+| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | @T_LOCK@ | @S_LOCK@ | not run (see below) | 50 ps | loop |
+| Phase error at the start of the settling run | @T_START@ | @S_START@ | | 250 ps or more | loop |
+| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | @T_SPUR@ | @S_SPUR@ | | -35 dBc | loop |
+| Ring cycles per feedback period less 24, transistor run | @T_COUNT@ | @S_COUNT@ | | 0 (project row) | loop |
+| Share of a 100 ps reference step removed 9 cycles later, transistor run | @T_CORR@ | @S_CORR@ | | 25 % or more (project row) | loop |
+| Whole transistor loop at N = 24, largest phase error over the last 16 cycles | @W_LOCK@ | | | 50 ps | loop_whole (`make loop`) |
 | Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
 | Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
 | Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
@@ -44,17 +50,30 @@ bench at the corner given.
 
 The loop was first closed with behavioural blocks, and then with the bias, regulator, CML
 buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
-(`doc/bringup.rst`). With every block of the loop on transistors (`make loop`, about 490
-devices, 0.7 us at a 10 ps largest step) it locks at the typical corner: it starts in band 5
-with Vi at 0.549 V, settles to 50 ps within about 0.45 us and ends with Vi at 0.445 V. That
-run took 53.7 CPU minutes, which is past CI's aim, so CI does not run it and its rows stay
-open in `signoff/pending` until the two-run form of the loop bench (a settling run with
-fitted behavioural ring and dividers, and ten reference cycles on transistors) is built. At
-the fast corner the deck finds no operating point, and the slow corner has not been run to
-the end.
+(`doc/bringup.rst`). The whole loop on transistors (about 490 devices) needs a time step of
+a few ps for 0.7 us, which takes about an hour a corner, so it is kept as a recorded run
+(`make loop`) and CI runs the loop bench in two runs:
+
+1. The bench finds the start band at its corner by bisection over short transistor runs of
+   the ring at the preset Vi (the band whose count would be nearest 4N), measures that band
+   at Vi = 0.3 and 0.9 V, and fits its frequency against the tail current. It places Vi 2 %
+   fast and measures, on transistors, the frequency there and the delay from release to the
+   first feedback edge.
+2. The settling run holds culvr_control on transistors and the fitted ring-and-divider block
+   (`behavioural/culvr_clock_fit.spice`), starts with the feedback edge 400 ps ahead of the
+   reference, and runs 0.6 us at a 20 ps largest step. It gives the lock and start errors.
+3. The transistor run holds the whole loop on transistors at the settled Vi, with the
+   reference placed on the first feedback edge that a loop-open run of the same deck gives.
+   After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
+   cycles show the correction. Every feedback period is checked for 24 ring cycles.
+
+At the fast corner (-40 C) the bench's first ring run finds an operating point but stops at
+its first time step, as the whole deck did before (`doc/failures.rst`), so the loop rows are
+open there.
 
 ![Lock transient](doc/img/lock_transient.png)
- Random jitter is not estimated yet: ngspice devices are silent in transient, and the
+
+Random jitter is not estimated yet: ngspice devices are silent in transient, and the
 noise estimate comes with the model.
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with other
@@ -62,7 +81,8 @@ runs (seconds, typical / slow / fast where measured):
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (0.7 us) | 3220 at typical | bands | 538 / 438 / 625 |
+| loop (two runs) | @T_CPU@ / @S_CPU@ | bands | 538 / 438 / 625 |
+| loop_whole (0.7 us) | @W_CPU@ at typical | | |
 | count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
 | pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
 | pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
@@ -81,11 +101,12 @@ run whose last line reads `SIGNOFF PASS` is signed off, and until the rows of
 Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib and
 pytest, all served by the package index) before they run.
 
-Run the closed loop on transistors at the typical corner. It prints the lock figures and
-writes the lock-transient plot `doc/img/lock_transient.png`:
+Run the loop bench at the typical corner (the settling run and the transistor run, about
+@T_MIN@ CPU minutes). It prints the lock figures and writes the lock-transient plot
+`doc/img/lock_transient.png`:
 
 ```
-make loop
+make lock
 ```
 
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
@@ -94,7 +115,8 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make check
 ```
 
-`.ci/run` installs the system packages that both need and then runs `make check`. Any
+`.ci/run` installs the system packages that both need and then runs `make check`. The whole
+transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
 reaches the block benches that no row uses (for example `divchain` or `div4`).
 
@@ -103,10 +125,10 @@ reaches the block benches that no row uses (for example `divchain` or `div4`).
 | Folder | Contents |
 |---|---|
 | `cells/` | one xschem schematic per leaf block, and `culvr_core.spice`, the level above them |
-| `tools/schematic/` | the Python scripts that write the schematics in `cells/` |
+| `tools/schematic/` | the Python scripts that wrote the schematics in `cells/` |
 | `benches/` | ngspice decks and bench scripts |
-| `behavioural/` | behavioural views of every block, for bring-up only, and the swap script |
-| `model/` | Python package: waveform measurements (the loop model will live here too) |
+| `behavioural/` | behavioural views of every block for bring-up, the swap script, and the fitted ring-and-divider block of the loop bench's settling run |
+| `model/` | Python package: waveform measurements and the ring's frequency law (the loop model will live here too) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | block ports, design review, design failures |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
