@@ -39,8 +39,9 @@ STEP_CYCLES = 10
 REF_STEP = 100e-12
 
 # Largest time step: 50 steps a ring cycle wherever the ring is transistors
-# At 10 ps the transistor ring runs 0.3 % slower than at 6.7 ps, so the transistor run would
-# not start in lock from a law fitted at the finer step.
+# At 10 ps the transistor ring runs 0.2 to 0.3 % slower than at 6.7 ps, so the transistor
+# run would not start in lock from a law fitted at the finer step. The whole deck finds its
+# own lock point and keeps 10 ps.
 RING_STEP = 1 / (50 * F_TARGET)
 WHOLE_STEP = 10e-12
 

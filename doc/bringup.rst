@@ -36,12 +36,16 @@ PFD and both pumps on transistors the time step falls at every reference edge, o
 6 ps that the ring needs. The next step therefore went straight to the whole transistor loop
 with a shorter run and a 10 ps largest step.
 
-The last step, with every block of the loop on transistors, is the ``loop`` bench
-(``make loop``, configuration ``benches/loop.toml``). It starts in band 5, the band whose
-typical-corner count is nearest 4N, with Vi at 0.549 V and the reference placed ahead of
-the first feedback edge, and runs 0.7 us at a 10 ps largest step. At the typical corner it
-locks: the largest phase error over the last 16 cycles is 9.8 ps, the start error 357 ps
-and the reference spur -50.8 dBc, in 53.7 CPU minutes (``doc/img/lock_transient.png``).
+The last step, with every block of the loop on transistors, is the whole transistor deck,
+kept outside CI as ``make loop`` (bench ``loop_whole`` of ``benches/loop.toml``). Its first
+form started in band 5, taken from a stored count table, with Vi at 0.549 V and the
+reference ahead of the first feedback edge, and locked at the typical corner: 9.8 ps over
+the last 16 cycles, a start error of 357 ps and a spur of -50.8 dBc, in 53.7 CPU minutes.
+It now starts where the loop bench starts, from the bench's own band search: band 6, Vi at
+0.708 V (2.4 % fast) and the feedback edge 400 ps ahead of the reference. At the typical
+corner it gives 9.0 ps over the last 16 cycles, a start error of 371.7 ps and a spur of
+-52.6 dBc, in 61.3 CPU minutes. CI runs the two-run form of the ``loop`` bench instead
+(README, "Results").
 
 The behavioural PFD resolves edges to one time step (6 ps), so lock errors under about
 6 ps read as 0 or 6 ps in these runs. The start error of swap4 is large because the

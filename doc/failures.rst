@@ -214,6 +214,21 @@ Early feedback edge from the fitted divider
    -1, 0.02 cycles after release, an edge the chain never gives. The block now holds its
    output low until a quarter cycle before the first real edge.
 
+Operating point of the transistor run at the slow corner
+   The first transistor run started at a Vi corrected by 3.5 mV from the settled value, to
+   cancel the 0.13 % that the fitted law was off, and found no operating point (gmin, source
+   stepping and the transient operating point all failed), while the loop-open run at the
+   settled Vi had found one. The transistor run now starts at the settled Vi itself, with
+   no change from the loop-open run before its first reference edge, and the 0.13 % is left
+   for the loop to correct.
+
+Frequency error of a 10 ps step
+   With a 10 ps largest step (33 steps a cycle) the transistor ring ran 0.26 % slower at
+   typical and 0.20 % at slow than at 6.7 ps, so a run at 10 ps could not start in lock from
+   a law fitted at 6.7 ps. Every run of the loop bench with the ring on transistors now takes
+   50 steps a cycle. The whole deck of ``make loop`` keeps 10 ps, because it finds its own
+   lock point.
+
 Time step too small at the ring's kick
    A ring run at the typical corner stopped at 40 ps in the held div2 latch with a 5.7 ps
    largest step and the 20 ps edges of the kick current, and ran with a 6 ps step. The loop

@@ -28,12 +28,12 @@ that bench at the corner given.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | @T_LOCK@ | @S_LOCK@ | not run (see below) | 50 ps | loop |
-| Phase error at the start of the settling run | @T_START@ | @S_START@ | | 250 ps or more | loop |
-| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | @T_SPUR@ | @S_SPUR@ | | -35 dBc | loop |
-| Ring cycles per feedback period less 24, transistor run | @T_COUNT@ | @S_COUNT@ | | 0 (project row) | loop |
-| Share of a 100 ps reference step removed 9 cycles later, transistor run | @T_CORR@ | @S_CORR@ | | 25 % or more (project row) | loop |
-| Whole transistor loop at N = 24, largest phase error over the last 16 cycles | @W_LOCK@ | | | 50 ps | loop_whole (`make loop`) |
+| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | 3.6 ps | 10.6 ps | not run (see below) | 50 ps | loop |
+| Phase error at the start of the settling run | 344.8 ps | 345.3 ps | | 250 ps or more | loop |
+| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc | -50.2 dBc | | -35 dBc | loop |
+| Ring cycles per feedback period less 24, transistor run | 0 | 0 | | 0 (project row) | loop |
+| Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % | 84.3 % | | 25 % or more (project row) | loop |
+| Whole transistor loop at N = 24, largest phase error over the last 16 cycles | 9.0 ps | | | 50 ps | loop_whole (`make loop`) |
 | Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
 | Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
 | Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
@@ -52,7 +52,8 @@ The loop was first closed with behavioural blocks, and then with the bias, regul
 buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
 (`doc/bringup.rst`). The whole loop on transistors (about 490 devices) needs a time step of
 a few ps for 0.7 us, which takes about an hour a corner, so it is kept as a recorded run
-(`make loop`) and CI runs the loop bench in two runs:
+(`make loop`), and CI runs the loop bench, which characterises the ring and then runs the
+loop twice:
 
 1. The bench finds the start band at its corner by bisection over short transistor runs of
    the ring at the preset Vi (the band whose count would be nearest 4N), measures that band
@@ -67,9 +68,13 @@ a few ps for 0.7 us, which takes about an hour a corner, so it is kept as a reco
    After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
    cycles show the correction. Every feedback period is checked for 24 ring cycles.
 
-At the fast corner (-40 C) the bench's first ring run finds an operating point but stops at
-its first time step, as the whole deck did before (`doc/failures.rst`), so the loop rows are
-open there.
+The transistor run starts within 0.2 ps of lock at both corners, and the fitted law is
+within 0.13 % of the transistor ring at the settled Vi (0.04 % at typical). The whole deck
+of `make loop`, started from the same band, Vi and phase error at the typical corner, gives
+a start error of 371.7 ps, a lock error of 9.0 ps and a spur of -52.6 dBc over its last
+16 cycles. At the fast corner (-40 C) the bench's first ring run finds an operating point
+but stops at its first time step, as the whole deck did before (`doc/failures.rst`), so the
+loop rows are open there.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -77,12 +82,14 @@ Random jitter is not estimated yet: ngspice devices are silent in transient, and
 noise estimate comes with the model.
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with other
-runs (seconds, typical / slow / fast where measured):
+runs (seconds, typical / slow / fast where measured). The loop bench takes about 37 minutes
+a corner, over the 15 minutes planned for it: its settling run alone takes about 11
+minutes, because the PFD's kit cells need short steps at every edge.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (two runs) | @T_CPU@ / @S_CPU@ | bands | 538 / 438 / 625 |
-| loop_whole (0.7 us) | @W_CPU@ at typical | | |
+| loop (two runs) | 2208 / 2130 | bands | 538 / 438 / 625 |
+| loop_whole (0.7 us) | 3678 at typical | | |
 | count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
 | pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
 | pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
@@ -102,7 +109,7 @@ Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplo
 pytest, all served by the package index) before they run.
 
 Run the loop bench at the typical corner (the settling run and the transistor run, about
-@T_MIN@ CPU minutes). It prints the lock figures and writes the lock-transient plot
+37 CPU minutes). It prints the lock figures and writes the lock-transient plot
 `doc/img/lock_transient.png`:
 
 ```
