@@ -68,12 +68,12 @@ def release(name, at, rising):
             f"R{name} {name}_src {name} 1k")
 
 
-def codes(band, preset=False, cnt_en=False):
+def codes(band, preset=False):
     lines = [source(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
     m_code = N_DIV // 2 - 8
     lines += [source(f"m{bit}", (m_code >> bit) & 1) for bit in range(3)]
     lines += [source("bias_en", 1), source("fast_start", 0), source("ldo_en", 1),
-              source("ring_en", 1), source("cnt_en", cnt_en), source("preset", preset)]
+              source("ring_en", 1), source("cnt_en", 0), source("preset", preset)]
     return "\n".join(lines)
 
 
@@ -313,7 +313,7 @@ def say(message):
 
 
 def characterise(folder):
-    """Band search, the start band's law and tuning curve, and the start Vi."""
+    """Band search, then the start band's law, supply current and tuning curve."""
     frequencies = {}
 
     def preset_frequency(band):

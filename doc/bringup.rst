@@ -42,9 +42,9 @@ form started in band 5, taken from a stored count table, with Vi at 0.549 V and 
 reference ahead of the first feedback edge, and locked at the typical corner: 9.8 ps over
 the last 16 cycles, a start error of 357 ps and a spur of -50.8 dBc, in 53.7 CPU minutes.
 It now starts where the loop bench starts, from the bench's own band search: band 6, Vi at
-0.708 V (2.4 % fast) and the feedback edge 400 ps ahead of the reference. At the typical
-corner it gives 9.0 ps over the last 16 cycles, a start error of 371.7 ps and a spur of
--52.6 dBc, in 61.3 CPU minutes. CI runs the two-run form of the ``loop`` bench instead
+0.708 V (2.4 % fast) and the feedback edge 400 ps ahead of the reference. On the
+schematic at the typical corner it gives 9.0 ps over the last 16 cycles, a start error of
+371.7 ps and a spur of -52.6 dBc, in 61.3 CPU minutes. CI runs the two-run form of the ``loop`` bench instead
 (README, "Results").
 
 The behavioural PFD resolves edges to one time step (6 ps), so lock errors under about
