@@ -1,6 +1,6 @@
 * Behavioural CML 2/3 cell
 
-.subckt div23_cml vdd18 vss vbcml p in_p in_n mod_in_p mod_in_n out_p out_n mod_out_p mod_out_n
+.subckt div23_cml vdd18 vss vbcml p in_p in_n mod_in_p mod_in_n out_p out_n mod_out_p mod_out_n hold
 
 * Sample the inputs
 Bclock clock vss V = v(in_p,in_n)

@@ -1,6 +1,6 @@
 * Behavioural CMOS 2/3 cell
 
-.subckt div23_cmos vdd12 vss p in mod_in out mod_out
+.subckt div23_cmos vdd12 vss p in mod_in out mod_out hold
 
 * Sample the inputs
 Aclock [in] [dclock] from_cmos

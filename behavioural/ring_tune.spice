@@ -1,6 +1,6 @@
 * Behavioural ring tuning
 
-.subckt ring_tune vring vdd12 vss en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias
+.subckt ring_tune vring vdd12 vss en fast_start vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias
 + gi=1.8m gp=3.75m mirror=8 split=1m centre=300
 
 * Take the reference current

@@ -53,7 +53,7 @@ Xpump_i ii_bias ii_bias vdd12 vdd12 sg13_lv_pmos w=2u l=1u ng=1 m=1
 Ven en_src 0 {{vdd12}}
 Ren en_src en 500
 {bands}
-Xtune vring vdd12 0 en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
+Xtune vring vdd12 0 en 0 vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
 Xdut vring 0 itail_i itail_p band0 band1 band2 band3 ph_p ph_n ring_core
 
 * Buffer input pair as the tap load

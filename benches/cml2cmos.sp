@@ -16,7 +16,7 @@ Vclkn sn 0 PULSE(1.8 1.5 0 40p 40p {tin/2-40p} {tin})
 Rclkp sp in_p 1k
 Rclkn sn in_n 1k
 
-Xdut vdd18 vdd12 0 vbcml in_p in_n out cml2cmos
+Xdut vdd18 vdd12 0 vbcml in_p in_n out vdd12 cml2cmos
 
 * Counter first stage as the load: a clocked inverter pair and wire
 XMl1n l1 out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1

@@ -63,11 +63,11 @@ Rgate gate_src gate 500
 Ikick 0 ph_p PULSE(0 200u 0.1n 20p 20p 100p 1)
 
 * Count path
-Xtune vring vdd12 0 en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
+Xtune vring vdd12 0 en 0 vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
 Xring vring 0 itail_i itail_p band0 band1 band2 band3 ph_p ph_n ring_core
 Xbuf vdd18 0 vbcml ph_p ph_n osc_p osc_n vco_buf
 Xdiv4 vdd18 0 vbcml en osc_p osc_n quarter_p quarter_n div4_cml
-Xlevel vdd18 vdd12 0 vbcml quarter_p quarter_n count_clk cml2cmos
+Xlevel vdd18 vdd12 0 vbcml quarter_p quarter_n count_clk en cml2cmos
 Xcount vdd12 0 count_clk gate clear count0 count1 count2 count3 count4 count5 count6 count7 counter_tspc
 
 * Wire loads between blocks

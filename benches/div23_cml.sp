@@ -24,10 +24,10 @@ Vmin vmn 0 1.5
 Rmip vdd18 mi_p 1k
 Rmin vmn mi_n 1k
 
-Xdut vdd18 0 vbcml p in_p in_n mi_p mi_n out_p out_n mo_p mo_n div23_cml
+Xdut vdd18 0 vbcml p in_p in_n mi_p mi_n out_p out_n mo_p mo_n 0 div23_cml
 
 * Next cell as the load
-Xnext vdd18 0 vbcml 0 out_p out_n mi_p mi_n n_p n_n nmo_p nmo_n div23_cml
+Xnext vdd18 0 vbcml 0 out_p out_n mi_p mi_n n_p n_n nmo_p nmo_n 0 div23_cml
 Cmop mo_p 0 5f
 Cmon mo_n 0 5f
 

@@ -31,11 +31,11 @@ XMn2 p2 b2n 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMp2 p2 b2n vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * Chain
-X1 vdd18 0 vbcml p0 in_p in_n m2_p m2_n o1_p o1_n m1_p m1_n div23_cml
-X2 vdd18 0 vbcml p1 o1_p o1_n m3_p m3_n o2_p o2_n m2_p m2_n div23_cml
-Xc2m vdd18 vdd12 0 vbcml o2_p o2_n ck3 cml2cmos
-X3 vdd12 0 p2 ck3 vdd12 o3 fb div23_cmos
-Xm2c vdd12 vdd18 0 vbcml fb m3_p m3_n cmos2cml
+X1 vdd18 0 vbcml p0 in_p in_n m2_p m2_n o1_p o1_n m1_p m1_n 0 div23_cml
+X2 vdd18 0 vbcml p1 o1_p o1_n m3_p m3_n o2_p o2_n m2_p m2_n 0 div23_cml
+Xc2m vdd18 vdd12 0 vbcml o2_p o2_n ck3 vdd12 cml2cmos
+X3 vdd12 0 p2 ck3 vdd12 o3 fb 0 div23_cmos
+Xm2c vdd12 vdd18 0 vbcml fb m3_p m3_n 0 cmos2cml
 Cm1p m1_p 0 5f
 Cm1n m1_n 0 5f
 Co3 o3 0 5f

@@ -33,7 +33,7 @@ Rb1 b1_src band1 500
 Rb2 b2_src band2 500
 Rb3 b3_src band3 500
 
-Xtune vring vdd12 0 en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
+Xtune vring vdd12 0 en 0 vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
 Vsense_i itail_i core_i 0
 Vsense_p itail_p core_p 0
 Xdut vring 0 core_i core_p band0 band1 band2 band3 ph_p ph_n ring_core

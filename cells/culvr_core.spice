@@ -15,7 +15,8 @@ Xbias vdd18 vss bias_en fast_start vref vrefp vpreset vbcml ib_ring ib_ldo bandg
 Xldo vdd18 vss ldo_en vref ib_ldo vring ldo
 
 * Ring tuning
-Xtune vring vdd12 vss ring_en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
+Xtune vring vdd12 vss ring_en fast_start vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias
++ ring_tune
 
 * Phase detector and pumps
 Xpfd vdd12 vss ref_in fb div_hold up dn up_late dn_late pfd
@@ -44,11 +45,13 @@ Xout vdd18 vss vbcml osc_p osc_n clk_p clk_n outbuf_cml
 
 * Feedback divider, N = 2 (8 + 4 m2 + 2 m1 + m0)
 Xdiv2 vdd18 vss vbcml div_hold osc_p osc_n half_p half_n div2_cml
-Xcell1 vdd18 vss vbcml m0 half_p half_n mod2_p mod2_n out1_p out1_n mod1_p mod1_n div23_cml
-Xcell2 vdd18 vss vbcml m1 out1_p out1_n mod3_p mod3_n out2_p out2_n mod2_p mod2_n div23_cml
-Xlevel2 vdd18 vdd12 vss vbcml out2_p out2_n out2 cml2cmos
-Xcell3 vdd12 vss m2 out2 vdd12 out3 fb div23_cmos
-Xlevel3 vdd12 vdd18 vss vbcml fb mod3_p mod3_n cmos2cml
+Xcell1 vdd18 vss vbcml m0 half_p half_n mod2_p mod2_n out1_p out1_n mod1_p mod1_n div_hold
++ div23_cml
+Xcell2 vdd18 vss vbcml m1 out1_p out1_n mod3_p mod3_n out2_p out2_n mod2_p mod2_n div_hold
++ div23_cml
+Xlevel2 vdd18 vdd12 vss vbcml out2_p out2_n out2 vdd12 cml2cmos
+Xcell3 vdd12 vss m2 out2 vdd12 out3 fb div_hold div23_cmos
+Xlevel3 vdd12 vdd18 vss vbcml fb mod3_p mod3_n div_hold cmos2cml
 
 * Calibration divider
 Xdiv4 vdd18 vss vbcml cnt_en osc_p osc_n quarter_p quarter_n div4_cml
@@ -90,7 +93,7 @@ Xloop vdd18 vdd12 vss ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en p
 + quarter_n vbcml culvr_loop
 
 * Calibration counter
-Xlevel4 vdd18 vdd12 vss vbcml quarter_p quarter_n count_clk cml2cmos
+Xlevel4 vdd18 vdd12 vss vbcml quarter_p quarter_n count_clk cnt_en cml2cmos
 Xcount vdd12 vss count_clk cnt_gate cnt_clear count0 count1 count2 count3 count4 count5
 + count6 count7 counter_tspc
 Xwire count_clk vss cparasitic C=15f

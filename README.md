@@ -131,8 +131,7 @@ reaches the block benches that no row uses (for example `divchain` or `div4`).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one xschem schematic per leaf block, and `culvr_core.spice`, the level above them |
-| `tools/schematic/` | the Python scripts that wrote the schematics in `cells/` |
+| `cells/` | one hand-edited xschem schematic per leaf block, and `culvr_core.spice`, the level above them |
 | `benches/` | ngspice decks and bench scripts |
 | `behavioural/` | behavioural views of every block for bring-up, the swap script, and the fitted ring-and-divider block of the loop bench's settling run |
 | `model/` | Python package: waveform measurements and the ring's frequency law (the loop model will live here too) |
