@@ -23,6 +23,6 @@ Bvbcml vbcml_source vss V = 1.0*v(enable,vss)
 Rvbcml vbcml_source vbcml 100
 
 * Sink the bias currents
-Bib_ring ib_ring vss I = 10u*v(filtered,vss)*tanh(v(ib_ring,vss)/0.05)
+Bib_ring ib_ring vss I = 50u*v(filtered,vss)*tanh(v(ib_ring,vss)/0.05)
 Bib_ldo ib_ldo vss I = 10u*v(enable,vss)*tanh(v(ib_ldo,vss)/0.05)
 .ends bandgap

@@ -1,7 +1,7 @@
 * Behavioural ring tuning
 
 .subckt ring_tune vring vdd12 vss en fast_start vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias
-+ gi=1.8m gp=3.75m mirror=8 split=1m centre=300
++ gi=1.8m gp=3.75m mirror=8 split=1m centre=60
 
 * Take the reference current
 Vsense_ref reference ib_ring 0

@@ -10,9 +10,9 @@ Rpst pst preset 100
 * One bandgap for each starting level
 X1 vdd18 0 en 0 vref vrefp vpreset vbcml ib_ring ib_ldo bandgap
 X2 vdd18 0 en 0 vref2 vrefp2 vpreset2 vbcml2 ib_ring2 ib_ldo2 bandgap
-XMr ib_ring ib_ring vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
+XMr ib_ring ib_ring vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=5
 XMl ib_ldo ib_ldo vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
-XMr2 ib_ring2 ib_ring2 vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
+XMr2 ib_ring2 ib_ring2 vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=5
 XMl2 ib_ldo2 ib_ldo2 vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
 
 * Integral pumps held off, presetting Ci

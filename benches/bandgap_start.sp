@@ -12,11 +12,13 @@ Rfs fsr fast_start 200
 X1 vdd18 0 en fast_start vref vrefp vpreset vbcml ib_ring ib_ldo bandgap
 X2 vdd18 0 en 0 vref2 vrefp2 vpreset2 vbcml2 ib_ring2 ib_ldo2 bandgap
 
-* Receiving diodes on the bias pins
+* Receiving diodes on the bias pins, ib_ring's as ring_tune holds it
 Vmr ring_pin ib_ring 0
-XMr ring_pin ring_pin vring vring sg13_lv_pmos w=2u l=1u ng=1 m=1
+XMr ring_pin ring_pin ring_s vring sg13_lv_pmos w=40u l=2u ng=5 m=1
+XRr vring ring_s 0 rppd w=1e-6 l=7.42e-6 m=1 b=0
 Vmr2 ring_pin2 ib_ring2 0
-XMr2 ring_pin2 ring_pin2 vring vring sg13_lv_pmos w=2u l=1u ng=1 m=1
+XMr2 ring_pin2 ring_pin2 ring_s2 vring sg13_lv_pmos w=40u l=2u ng=5 m=1
+XRr2 vring ring_s2 0 rppd w=1e-6 l=7.42e-6 m=1 b=0
 Vml ldo_pin ib_ldo 0
 XMl ldo_pin ldo_pin vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
 XMl2 ib_ldo2 ib_ldo2 vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
@@ -72,5 +74,20 @@ echo "ib_ring_ua = $&ib_ring_ua"
 echo "ib_ldo_ua = $&ib_ldo_ua"
 echo "ib_ring_settle_after_release_us = $&settle_fast_us"
 echo "ib_ring_settle_without_fast_start_us = $&settle_slow_us"
+
+* Drains of the lv nMOS followers, which the kit limits to 1.6 V from drain to bulk
+meas tran vd_p3 find v(x1.dp3) at=29.9u
+meas tran vd_r3 find v(x1.dr3) at=29.9u
+meas tran vd_p5 find v(x1.dp5) at=29.9u
+meas tran vd_r5 find v(x1.dr5) at=29.9u
+meas tran vd_v2 find v(x1.dv2) at=29.9u
+let drains = vector(5)
+let drains[0] = vd_p3
+let drains[1] = vd_r3
+let drains[2] = vd_p5
+let drains[3] = vd_r5
+let drains[4] = vd_v2
+let lv_drain_max_v = vecmax(drains)
+echo "lv_drain_max_v = $&lv_drain_max_v"
 .endc
 .end

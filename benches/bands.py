@@ -18,7 +18,7 @@ KVDD_BAND = 8
 KVDD_STEP = 0.05
 START = 2e-9
 STOP = 7e-9
-PARALLEL = 2
+PARALLEL = 1
 
 # Regulator, references and bias are bench sources until the ldo and bandgap join the deck.
 SUPPLIES = """\
@@ -26,7 +26,7 @@ Vregulator regulated 0 {vring}
 Rregulator regulated vring 2
 Vvrefp vrefp_src 0 0.6
 Rvrefp vrefp_src vrefp 1k
-Iring ib_ring 0 10u
+Iring ib_ring 0 50u
 """
 
 DECK = """\
@@ -70,7 +70,10 @@ Xrr vdd18 lo_p 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 * Kick the ring off its balanced operating point; an .ic on the ring nodes
 * leaves the fast-corner operating point without convergence.
 Ikick ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)
-.options method=trap itl1=400 itl6=200
+
+* Start the operating point with gmin stepping
+* At the fast corner the operating point is found only when the plain Newton solve is skipped.
+.options method=trap itl1=400 itl6=200 noopiter
 .tran 4p {stop} 0 4p
 
 .control

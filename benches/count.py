@@ -39,7 +39,7 @@ Vmid mid 0 0.6
 Rvi mid vi 1k
 Rvp mid vp 1k
 Rvrefp mid vrefp 1k
-Iring ib_ring 0 10u
+Iring ib_ring 0 50u
 
 * Pump bias pins as the pumps present them
 Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1
@@ -87,7 +87,9 @@ Xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends
 {loads}
 
-.options method=trap
+* Start the operating point with gmin stepping
+* At the fast corner the operating point is found only when the plain Newton solve is skipped.
+.options method=trap noopiter
 .control
 tran 1p {stop} 0 {max_step}
 let ring = v(ph_p) - v(ph_n)

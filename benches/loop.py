@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Closed loop at N = 24
+# Closed loop on transistors
 
 import argparse
 import os
@@ -42,11 +42,28 @@ REF_STEP = 100e-12
 # At 10 ps the transistor ring runs 0.2 to 0.3 % slower than at 6.7 ps, so the transistor
 # run would not start in lock from a law fitted at the finer step. The whole deck finds its
 # own lock point and keeps 10 ps.
-RING_STEP = 1 / (50 * F_TARGET)
 WHOLE_STEP = 10e-12
 
 # Whole transistor deck (make loop)
 WHOLE_TIME = 0.7e-6
+
+# Ripple run: 10 MHz, 20 mV on vdd18 from loop close, time error read after 2 cycles
+RIPPLE_FREQUENCY = 10e6
+RIPPLE_AMPLITUDE = 20e-3
+RIPPLE_SETTLE = 2
+RIPPLE_CYCLES = 13
+
+# Power run at 3.5 GHz: supply currents averaged over the last 4 of 6 cycles
+POWER_N = 28
+POWER_CYCLES = 6
+POWER_AVERAGE = 4
+
+# Blocks on the regulated ring supply
+REGULATED = ("ring_core", "ring_tune")
+
+
+def ring_step(n):
+    return 1 / (50 * n * F_REF)
 
 
 class SimulationError(RuntimeError):
@@ -68,9 +85,9 @@ def release(name, at, rising):
             f"R{name} {name}_src {name} 1k")
 
 
-def codes(band, preset=False):
+def codes(band, preset=False, n=N_DIV):
     lines = [source(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
-    m_code = N_DIV // 2 - 8
+    m_code = n // 2 - 8
     lines += [source(f"m{bit}", (m_code >> bit) & 1) for bit in range(3)]
     lines += [source("bias_en", 1), source("fast_start", 0), source("ldo_en", 1),
               source("ring_en", 1), source("cnt_en", 0), source("preset", preset)]
@@ -90,7 +107,7 @@ def output_load(ring_node):
     ])
 
 
-def header_lines(title):
+def header_lines(title, vdd18="{vdd}"):
     return [
         title,
         "",
@@ -99,20 +116,23 @@ def header_lines(title):
         f".include {ROOT / 'cells' / 'culvr_core.spice'}",
         "",
         "* Supplies",
-        "Vdd18 vdd18 0 {vdd}",
+        f"Vdd18 vdd18 0 {vdd18}",
         "Vdd12 vdd12 0 {vdd12}",
         "",
     ]
 
 
 def control_lines(data, vectors, stop, step):
+    # ngspice takes its first time step from the print step. With a 1 ps print step
+    # (a first step of 0.1 ps) the first time point does not converge at the fast
+    # corner, so the print step is 10 ps. wrdata writes every computed point anyway.
     return [
         ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran 1p {stop:.4e} 0 {step:.3e}",
+        f"tran 10p {stop:.4e} 0 {step:.3e}",
         f"wrdata {data} {' '.join(vectors)}",
         "quit",
         ".endc",
@@ -120,7 +140,7 @@ def control_lines(data, vectors, stop, step):
     ]
 
 
-def ring_deck(band, vi=None, release_at=None, stop=RING_STOP):
+def ring_deck(band, vi=None, release_at=None, stop=RING_STOP, n=N_DIV):
     """culvr_control and culvr_clock with the loop open, ammeters between them.
 
     With vi None, Vi sits at the preset. The divider and PFD stay held unless
@@ -133,7 +153,7 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP):
         "Rref ref_src ref_in 50",
         "",
         "* Codes and controls",
-        codes(band, preset=vi is None),
+        codes(band, preset=vi is None, n=n),
         source("loop_en", 0),
         release("div_hold", release_at, rising=False),
         "",
@@ -156,7 +176,7 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP):
         lines += [f".ic v(xcontrol.vi)={vi:.4f}", ""]
     vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "v(fb)", "i(Vsense_i)+i(Vsense_p)",
                "i(Vsense_r)", "v(xcontrol.vi)"]
-    lines += control_lines("ring.dat", vectors, stop, RING_STEP)
+    lines += control_lines("ring.dat", vectors, stop, ring_step(n))
     return "\n".join(lines) + "\n"
 
 
@@ -204,15 +224,16 @@ def reference_pwl(first_edge, edges, step_at=None, step=0.0):
     return "PWL(" + " ".join(points) + ")"
 
 
-def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data):
-    lines = header_lines(title)
+def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data, n=N_DIV,
+                    vdd18="{vdd}"):
+    lines = header_lines(title, vdd18)
     lines += [
         "* Reference through 50 ohm with 50 ps edges",
         f"Vref ref_src 0 {reference}",
         "Rref ref_src ref_in 50",
         "",
         "* Codes and controls",
-        codes(band),
+        codes(band, n=n),
         release("loop_en", T_RELEASE if loop_closed else None, rising=True),
         release("div_hold", T_RELEASE, rising=False),
         "",
@@ -312,23 +333,24 @@ def say(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def characterise(folder):
+def characterise(folder, n=N_DIV):
     """Band search, then the start band's law, supply current and tuning curve."""
     frequencies = {}
 
     def preset_frequency(band):
-        data = run_ngspice(folder, f"band{band:02d}_preset", ring_deck(band))
+        data = run_ngspice(folder, f"band{band:02d}_preset", ring_deck(band, n=n))
         frequencies[band] = ring_figures(data) + (float(np.mean(data[data[:, 0] >= RING_START, 5])),)
         say(f"band {band:2d} at the preset: {frequencies[band][0] / 1e9:.4f} GHz")
         return frequencies[band][0]
 
-    band, _ = search_band(preset_frequency, F_TARGET)
+    band, _ = search_band(preset_frequency, n * F_REF)
     say(f"start band {band}")
 
     # Fit the start band over the Vi range
     points = {frequencies[band][3]: frequencies[band][:3]}
     for vi in (VI_LOW, VI_HIGH):
-        data = run_ngspice(folder, f"band{band:02d}_vi{round(vi * 10)}", ring_deck(band, vi=vi))
+        data = run_ngspice(folder, f"band{band:02d}_vi{round(vi * 10)}",
+                           ring_deck(band, vi=vi, n=n))
         points[vi] = ring_figures(data)
         say(f"band {band:2d} at Vi = {vi} V: {points[vi][0] / 1e9:.4f} GHz, "
             f"{points[vi][1] * 1e6:.1f} uA")
@@ -341,13 +363,22 @@ def characterise(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--whole", action="store_true",
-                        help="run the whole transistor deck from the start point instead")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--whole", action="store_true",
+                      help="run the whole transistor deck from the start point instead")
+    mode.add_argument("--ripple", action="store_true",
+                      help="time error added by supply ripple, loop started in lock")
+    mode.add_argument("--power", action="store_true",
+                      help="supply power at N = 28, loop started in lock")
     args = parser.parse_args()
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd12 = float(os.environ["SIGNOFF_VDD12"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    if args.ripple:
+        return ripple(folder, vdd12)
+    if args.power:
+        return power(folder, vdd12)
     say(f"loop at {corner}: characterising the ring")
 
     band, law, supply, vi_points, f_points = characterise(folder)
@@ -395,8 +426,8 @@ def main():
     # there has cost the operating point at the slow corner.
     pilot_stop = T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9
     data = run_ngspice(folder, "pilot", transistor_deck(
-        band, vi_lock, pilot_stop, RING_STEP, "0", False, "CULVR loop, open, at the settled Vi",
-        "pilot.dat"))
+        band, vi_lock, pilot_stop, ring_step(N_DIV), "0", False,
+        "CULVR loop, open, at the settled Vi", "pilot.dat"))
     f_pilot = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
     edge_run = first_feedback_edge(data, vdd12, T_RELEASE)
     say(f"pilot: {f_pilot / 1e9:.4f} GHz at Vi {vi_lock:.4f} V, first edge at "
@@ -408,8 +439,8 @@ def main():
     reference = reference_pwl(edge_run, edges, step_at=SETTLED_CYCLES + 1, step=REF_STEP)
     stop = edge_run + (edges - 1) / F_REF + REF_STEP + 0.5e-9
     data = run_ngspice(folder, "transistor", transistor_deck(
-        band, vi_lock, stop, RING_STEP, reference, True, "CULVR loop on transistors, in lock",
-        "transistor.dat"))
+        band, vi_lock, stop, ring_step(N_DIV), reference, True,
+        "CULVR loop on transistors, in lock", "transistor.dat"))
     return transistor_figures(folder, data, vdd12)
 
 
@@ -439,8 +470,7 @@ def transistor_figures(folder, data, vdd12):
     print(f"count_error_cycles = {count_error}")
     print(f"correction_pct = {correction:.1f}")
     print(f"spur_dbc = {spur:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    report_cpu()
     return 0
 
 
@@ -457,9 +487,187 @@ def whole(folder, vdd12, band, vi0, first_edge):
     print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges, last=LOCK_CYCLES):.1f}")
     window = data[:, 0] >= data[-1, 0] - LOCK_CYCLES / F_REF
     print(f"spur_dbc = {measure.spur_dbc(data[window, 0], data[window, 4], F_TARGET, F_REF):.1f}")
+    report_cpu()
+    return 0
+
+
+def start_in_lock(folder, vdd12, n, title):
+    """Band, Vi and first feedback edge for a run that starts in lock at N.
+
+    Vi comes from the start band's tuning curve at N times the reference. A
+    loop-open run of the transistor deck there gives the frequency, Vi is
+    moved by the ratio it is off, and a second loop-open run gives the first
+    feedback edge, on which the reference is placed.
+    """
+    target = n * F_REF
+    band, _, _, vi_points, f_points = characterise(folder, n)
+    vi = vi_for_frequency(vi_points, f_points, target)
+    stop = T_RELEASE + 1.3 / F_REF + 1e-9
+    for attempt in (1, 2):
+        data = run_ngspice(folder, f"pilot{attempt}", transistor_deck(
+            band, vi, stop, ring_step(n), "0", False, f"{title}, loop open",
+            f"pilot{attempt}.dat", n=n))
+        f_pilot = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
+        edge = first_feedback_edge(data, vdd12, T_RELEASE)
+        say(f"pilot {attempt}: band {band}, Vi {vi:.4f} V, {f_pilot / 1e9:.4f} GHz, "
+            f"first edge at {edge * 1e9:.3f} ns")
+        if attempt == 1:
+            vi = vi_for_frequency(vi_points, f_points, target * target / f_pilot)
+    print(f"pilot_freq_error_pct = {100 * (f_pilot / target - 1):.3f}")
+    return band, vi, edge
+
+
+def ripple(folder, vdd12):
+    """Time error added by a 10 MHz sine on vdd18: runs with and without it.
+
+    The figure is the peak-to-peak of the edge-by-edge difference between the
+    two runs, so what is left of the start transient cancels.
+    """
+    band, vi, edge = start_in_lock(folder, vdd12, N_DIV, "CULVR ripple run")
+    edges = RIPPLE_SETTLE + RIPPLE_CYCLES + 1
+    reference = reference_pwl(edge, edges)
+    stop = edge + (edges - 1) / F_REF + 0.2e-9
+    supplies = {
+        "quiet": "{vdd}",
+        "ripple": f"SIN({{vdd}} {RIPPLE_AMPLITUDE:.3e} {RIPPLE_FREQUENCY:.3e} {T_RELEASE:.3e})",
+    }
+    rises = {}
+    for name, supply in supplies.items():
+        data = run_ngspice(folder, name, transistor_deck(
+            band, vi, stop, ring_step(N_DIV), reference, True,
+            f"CULVR loop on transistors, vdd18 {name}", f"{name}.dat", vdd18=supply))
+        clock = measure.crossings(data[:, 0], data[:, 4], 0.0, "rise")
+        rises[name] = clock[clock >= edge + RIPPLE_SETTLE / F_REF]
+        spread = measure.time_error_pp_ps(rises[name], 1 / F_TARGET)
+        say(f"{name}: time error {spread:.2f} ps pk-pk over {rises[name].size} clock edges")
+        print(f"{name}_pp_ps = {spread:.2f}")
+    added = measure.paired_difference_pp_ps(rises["ripple"], rises["quiet"], 1 / F_TARGET)
+    print(f"added_pp_ps = {added:.2f}")
+    report_cpu()
+    return 0
+
+
+def flatten_levels(text, top):
+    """Body of the hand-written level `top` with its level instances expanded.
+
+    Every level instance must name its nets exactly as its subcircuit names its
+    ports, so the expanded body is the same circuit with each leaf at the top,
+    where ngspice can probe its power.
+    """
+    levels, name, body = {}, None, []
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            name, ports, body = tokens[1], tokens[2:], []
+        elif tokens[0].lower() == ".ends":
+            levels[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(tokens)
+    if top not in levels:
+        raise ValueError(f"no level {top}")
+
+    def expand(level):
+        flat = []
+        for tokens in levels[level][1]:
+            cell = tokens[-1]
+            if tokens[0][0] in "xX" and cell in levels:
+                ports = levels[cell][0]
+                if tokens[1:-1] != ports:
+                    raise ValueError(f"{tokens[0]} in {level} does not name its nets as "
+                                     f"{cell} names its ports")
+                flat += expand(cell)
+            else:
+                flat.append(tokens)
+        return flat
+
+    return [" ".join("0" if token == "vss" else token for token in tokens)
+            for tokens in expand(top)]
+
+
+def split_supplies(lines):
+    """Give every leaf its own supply nets, each joined to the rail by an ammeter.
+
+    The ring and ring_tune take vring from the regulator, so their vring is
+    split too, and the regulator's own vring is its output.
+    """
+    split, ammeters, probes = [], [], []
+    for line in lines:
+        tokens = line.split()
+        if tokens[0][0] not in "xX" or tokens[-1].startswith("C="):
+            split.append(line)
+            continue
+        leaf = tokens[0].lower()
+        rails = ["vdd18", "vdd12"] + (["vring"] if tokens[-1] in REGULATED else [])
+        for rail in rails:
+            if rail in tokens[1:-1]:
+                tokens = [f"{rail}_{leaf}" if token == rail else token for token in tokens]
+                ammeters.append(f"Vi_{rail}_{leaf} {rail} {rail}_{leaf} 0")
+                probes.append((leaf, rail))
+        split.append(" ".join(tokens))
+    return split, ammeters, probes
+
+
+def power(folder, vdd12):
+    """Supply power of the whole core at N = 28, loop started in lock."""
+    n = POWER_N
+    band, vi, edge = start_in_lock(folder, vdd12, n, "CULVR power run")
+    edges = POWER_CYCLES + 1
+    stop = edge + (edges - 1) / F_REF + 0.2e-9
+    core = flatten_levels((ROOT / "cells" / "culvr_core.spice").read_text(), "culvr_core")
+    core, ammeters, probes = split_supplies(core)
+    lines = header_lines(f"CULVR power at N = {n}, loop on transistors in lock")
+    lines += [
+        "* Reference through 50 ohm with 50 ps edges",
+        f"Vref ref_src 0 {reference_pwl(edge, edges)}",
+        "Rref ref_src ref_in 50",
+        "",
+        "* Codes and controls",
+        codes(band, n=n),
+        release("loop_en", T_RELEASE, rising=True),
+        release("div_hold", T_RELEASE, rising=False),
+        source("cnt_gate", 0),
+        source("cnt_clear", 1),
+        "",
+        "* Core with an ammeter on each supply of each block",
+        *core,
+        *ammeters,
+        "",
+        output_load("ph_p"),
+        f".ic v(vi)={vi:.5f}",
+        "",
+    ]
+    vectors = ["i(Vdd18)", "i(Vdd12)", "v(ref_in)", "v(fb)", "v(vring)"]
+    vectors += [f"i(Vi_{rail}_{leaf})" for leaf, rail in probes]
+    lines += control_lines("power.dat", vectors, stop, ring_step(n))
+    data = run_ngspice(folder, "power", "\n".join(lines) + "\n")
+
+    fb_edges = measure.crossings(data[:, 0], data[:, 4], vdd12 / 2, "rise")
+    if fb_edges.size < POWER_CYCLES:
+        raise SimulationError(f"power run: {fb_edges.size} feedback edges, "
+                              f"expected {POWER_CYCLES}")
+    window = data[:, 0] >= stop - 0.2e-9 - POWER_AVERAGE / F_REF
+    levels = {"vdd18": float(os.environ["SIGNOFF_VDD"]), "vdd12": vdd12,
+              "vring": float(np.mean(data[window, 5]))}
+    total = -1e3 * (levels["vdd18"] * np.mean(data[window, 1])
+                    + vdd12 * np.mean(data[window, 2]))
+    for k, (leaf, rail) in enumerate(probes):
+        current = np.mean(data[window, 6 + k])
+        print(f"power_{leaf[1:]}_{rail}_mw = {1e3 * levels[rail] * current:.3f}")
+    print(f"total_mw = {total:.2f}")
+    report_cpu()
+    return 0
+
+
+def report_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":

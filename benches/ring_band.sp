@@ -15,7 +15,10 @@ Vvp vp_src 0 {vp_set}
 Rvp vp_src vp 1k
 Vvrefp vrefp_src 0 0.6
 Rvrefp vrefp_src vrefp 1k
-Iring ib_ring 0 10u
+
+* Ring bias from the bandgap, its regulator pin held as the LDO holds it
+Xbias vdd18 0 en 0 vref vrefp_bias vpreset vbcml_bias ib_ring ib_ldo bandgap
+Xldo_pin ib_ldo ib_ldo vdd18 vdd18 sg13_hv_pmos w=10u l=1u ng=1 m=1
 
 * Pump bias pins as the pumps present them
 Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1

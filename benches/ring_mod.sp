@@ -16,7 +16,7 @@ Bvp vp_src 0 V='0.6 + (time < 20n ? -step : time < start ? step : tone*(sin(6.28
 Rvp vp_src vp 1k
 Vvrefp vrefp_src 0 0.6
 Rvrefp vrefp_src vrefp 1k
-Iring ib_ring 0 10u
+Iring ib_ring 0 50u
 
 * Pump bias pins as the pumps present them
 Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1
@@ -62,7 +62,10 @@ Bq50 q50 0 V='v(fi)*cos(3.1416e8*(time-start))'
 * Kick the ring off its balanced operating point; an .ic on the ring nodes
 * leaves the fast-corner operating point without convergence.
 Ikick ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)
-.options method=trap itl1=400 itl6=200
+
+* Start the operating point with gmin stepping
+* At the fast corner the operating point is found only when the plain Newton solve is skipped.
+.options method=trap itl1=400 itl6=200 noopiter
 .tran 4p 140n 0 4p
 
 * Static slope from the two steps

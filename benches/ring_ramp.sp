@@ -15,7 +15,7 @@ Vvp vp_src 0 {vp_set}
 Rvp vp_src vp 1k
 Vvrefp vrefp_src 0 0.6
 Rvrefp vrefp_src vrefp 1k
-Iring ib_ring 0 10u
+Iring ib_ring 0 50u
 
 * Pump bias pins as the pumps present them
 Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1
@@ -50,8 +50,14 @@ Xrt lo_e 0 0 rppd w=1e-6 l=7e-6 m=4 b=0
 Xrl vdd18 lo_n 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 Xrr vdd18 lo_p 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 
-* Every node starts at 0 V, so the inner plates see the full vring step. The tails need
-* about 100 ns to start, because ib_ring slews the centre mirror gates, so the first
+* Start the tail-bias filter charged
+* Its 1.7 us time constant holds the bias through this run, and fast_start stays low so the
+* filter resistors are not shorted. The gate line's capacitor is returned to vring, so its
+* node starts 0.72 V below vring's 0 V and follows the ramp.
+* The kit's cmim holds its charge on an inner node behind 55 mOhm, so that node is set too.
+.ic v(xtune.vbcf)=-0.72 v(xtune.xcf1.1)=-0.72 v(xtune.vbnf)=0.39 v(xtune.xcf2.1)=0.39
+
+* Every other node starts at 0 V, so the inner plates see the full vring step. The first
 * window opens at 130 ns.
 .options method=trap itl1=400 itl6=200
 .tran 4p 230n 0 4p uic

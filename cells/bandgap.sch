@@ -184,15 +184,15 @@ C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=R8 w=1u l=115u model=rppd body=vss spi
 T {30 kOhm: 20 uA from 0.6 V} 2140 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 870 0 1 {name=l104 lab=x}
 C {lab_pin.sym} 2100 930 0 1 {name=l105 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MB1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {10 uA unit} 40 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MB1 l=1u w=10.22u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+T {ib_ring, 50 uA: five units, W trimmed so the ring's tails match the 10 uA design at typical} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 1 {name=l106 lab=vdd18}
 C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=pgx}
 C {lab_pin.sym} 20 1230 0 1 {name=l108 lab=nr}
 C {lab_pin.sym} 20 1200 0 1 {name=l109 lab=vdd18}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MB2 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L = 6 um: matches MB4 at a higher drain} 340 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1170 0 1 {name=l110 lab=nr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MB2 l=6u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L = 6 um, matches MB4} 340 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1170 0 1 {name=l110 lab=nm}
 C {lab_pin.sym} 280 1200 0 0 {name=l111 lab=nr}
 C {lab_pin.sym} 320 1230 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 320 1200 0 1 {name=l113 lab=vss}
@@ -224,9 +224,9 @@ C {lab_pin.sym} 2120 1170 0 1 {name=l126 lab=nr}
 C {lab_pin.sym} 2080 1200 0 0 {name=l127 lab=fsb}
 C {lab_pin.sym} 2120 1230 0 1 {name=l128 lab=nrf}
 C {lab_pin.sym} 2120 1200 0 1 {name=l129 lab=nr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MB4 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MB4 l=6u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {L = 6 um: output resistance} 40 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1470 0 1 {name=l130 lab=ib_ring}
+C {lab_pin.sym} 20 1470 0 1 {name=l130 lab=no}
 C {lab_pin.sym} -20 1500 0 0 {name=l131 lab=nrf}
 C {lab_pin.sym} 20 1530 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l133 lab=vss}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 0 1770 0 1 {name=l162 lab=erep}
 C {lab_pin.sym} 0 1830 0 1 {name=l163 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MV2 l=0.26u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower carries the tail base currents} 340 1740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1770 0 1 {name=l164 lab=vdd18}
+C {lab_pin.sym} 320 1770 0 1 {name=l164 lab=dv2}
 C {lab_pin.sym} 280 1800 0 0 {name=l165 lab=crep}
 C {lab_pin.sym} 320 1830 0 1 {name=l166 lab=vbcml}
 C {lab_pin.sym} 320 1800 0 1 {name=l167 lab=vss}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1820 2130 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 1820 2100 0 1 {name=l213 lab=aP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2100 0 0 {name=MDP3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sets the output quiescent current} 2140 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 2070 0 1 {name=l214 lab=vdd18}
+C {lab_pin.sym} 2120 2070 0 1 {name=l214 lab=dp3}
 C {lab_pin.sym} 2080 2100 0 0 {name=l215 lab=din}
 C {lab_pin.sym} 2120 2130 0 1 {name=l216 lab=bP}
 C {lab_pin.sym} 2120 2100 0 1 {name=l217 lab=vss}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 20 2430 0 1 {name=l220 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l221 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MDP5 l=0.5u w=1u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 T {class AB output, low impedance at 50 MHz} 340 2340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2370 0 1 {name=l222 lab=vdd18}
+C {lab_pin.sym} 320 2370 0 1 {name=l222 lab=dp5}
 C {lab_pin.sym} 280 2400 0 0 {name=l223 lab=aP}
 C {lab_pin.sym} 320 2430 0 1 {name=l224 lab=vpreset}
 C {lab_pin.sym} 320 2400 0 1 {name=l225 lab=vss}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1220 2430 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 1220 2400 0 1 {name=l237 lab=aR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MDR3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sets the output quiescent current} 1540 2340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 2370 0 1 {name=l238 lab=vdd18}
+C {lab_pin.sym} 1520 2370 0 1 {name=l238 lab=dr3}
 C {lab_pin.sym} 1480 2400 0 0 {name=l239 lab=din}
 C {lab_pin.sym} 1520 2430 0 1 {name=l240 lab=bR}
 C {lab_pin.sym} 1520 2400 0 1 {name=l241 lab=vss}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 1820 2430 0 1 {name=l244 lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l245 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=MDR5 l=0.5u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 T {class AB output} 2140 2340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 2370 0 1 {name=l246 lab=vdd18}
+C {lab_pin.sym} 2120 2370 0 1 {name=l246 lab=dr5}
 C {lab_pin.sym} 2080 2400 0 0 {name=l247 lab=aR}
 C {lab_pin.sym} 2120 2430 0 1 {name=l248 lab=vrefp}
 C {lab_pin.sym} 2120 2400 0 1 {name=l249 lab=vss}
@@ -469,3 +469,61 @@ C {lab_pin.sym} 300 3330 0 1 {name=l287 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 3300 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 3270 0 1 {name=l288 lab=fsg}
 C {lab_pin.sym} 600 3330 0 1 {name=l289 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MB13 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 uA unit for the cascode bias} 40 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3570 0 1 {name=l300 lab=vdd18}
+C {lab_pin.sym} -20 3600 0 0 {name=l301 lab=pgx}
+C {lab_pin.sym} 20 3630 0 1 {name=l302 lab=ncg}
+C {lab_pin.sym} 20 3600 0 1 {name=l303 lab=vdd18}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MB12 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/20 of the cascodes' W/L per uA: about 0.2 V across MB2 and MB4} 340 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3570 0 1 {name=l304 lab=ncg}
+C {lab_pin.sym} 280 3600 0 0 {name=l305 lab=ncg}
+C {lab_pin.sym} 320 3630 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 320 3600 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MB14 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MB11, so MB2 and MB4 see the same drain} 640 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3570 0 1 {name=l308 lab=nr}
+C {lab_pin.sym} 580 3600 0 0 {name=l309 lab=ncg}
+C {lab_pin.sym} 620 3630 0 1 {name=l310 lab=nm}
+C {lab_pin.sym} 620 3600 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MB11 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: ib_ring must not follow the pin, which rides on vring} 940 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3570 0 1 {name=l312 lab=ib_ring}
+C {lab_pin.sym} 880 3600 0 0 {name=l313 lab=ncg}
+C {lab_pin.sym} 920 3630 0 1 {name=l314 lab=no}
+C {lab_pin.sym} 920 3600 0 1 {name=l315 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 3600 0 0 {name=CB model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF, 324 um2: quiets the cascode gates} 1240 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3570 0 1 {name=l316 lab=ncg}
+C {lab_pin.sym} 1200 3630 0 1 {name=l317 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3600 0 0 {name=MKP3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv cascode: MDP3's drain stays near 1 V, inside the lv limit} 1540 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3570 0 1 {name=l318 lab=vdd18}
+C {lab_pin.sym} 1480 3600 0 0 {name=l319 lab=vdd18}
+C {lab_pin.sym} 1520 3630 0 1 {name=l320 lab=dp3}
+C {lab_pin.sym} 1520 3600 0 1 {name=l321 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3600 0 0 {name=MKR3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches MKP3} 1840 3540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 3570 0 1 {name=l322 lab=vdd18}
+C {lab_pin.sym} 1780 3600 0 0 {name=l323 lab=vdd18}
+C {lab_pin.sym} 1820 3630 0 1 {name=l324 lab=dr3}
+C {lab_pin.sym} 1820 3600 0 1 {name=l325 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=MKP5 l=0.45u w=10u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {hv cascode, wide enough for the preset current into Ci} 40 3840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3870 0 1 {name=l326 lab=vdd18}
+C {lab_pin.sym} -20 3900 0 0 {name=l327 lab=vdd18}
+C {lab_pin.sym} 20 3930 0 1 {name=l328 lab=dp5}
+C {lab_pin.sym} 20 3900 0 1 {name=l329 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3900 0 0 {name=MKR5 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv cascode} 340 3840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3870 0 1 {name=l330 lab=vdd18}
+C {lab_pin.sym} 280 3900 0 0 {name=l331 lab=vdd18}
+C {lab_pin.sym} 320 3930 0 1 {name=l332 lab=dr5}
+C {lab_pin.sym} 320 3900 0 1 {name=l333 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3900 0 0 {name=MKV2 l=0.45u w=10u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
+T {hv cascode, very wide: near-threshold VGS keeps MV2 out of triode, so crep stays below vdd18} 640 3840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3870 0 1 {name=l334 lab=vdd18}
+C {lab_pin.sym} 580 3900 0 0 {name=l335 lab=vdd18}
+C {lab_pin.sym} 620 3930 0 1 {name=l336 lab=dv2}
+C {lab_pin.sym} 620 3900 0 1 {name=l337 lab=vss}

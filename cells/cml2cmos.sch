@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RT w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
 T {unit tail resistor} 940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 1 {name=l12 lab=re}
-C {lab_pin.sym} 900 30 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 900 30 0 1 {name=l13 lab=rt}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RP w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {0.4 V swing at 200 uA} 1240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -30 0 1 {name=l14 lab=vdd18}
@@ -49,11 +49,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MN1p l=0.13u w=1u ng=1 m=1 model
 T {gain at the trip point} 2140 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -30 0 1 {name=l20 lab=y_p}
 C {lab_pin.sym} 2080 0 0 0 {name=l21 lab=a_p}
-C {lab_pin.sym} 2120 30 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 2120 30 0 1 {name=l22 lab=vf}
 C {lab_pin.sym} 2120 0 0 1 {name=l23 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {trip point near 0.6 V} 40 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 1 {name=l24 lab=vdd12}
+C {lab_pin.sym} 20 270 0 1 {name=l24 lab=vh}
 C {lab_pin.sym} -20 300 0 0 {name=l25 lab=a_p}
 C {lab_pin.sym} 20 330 0 1 {name=l26 lab=y_p}
 C {lab_pin.sym} 20 300 0 1 {name=l27 lab=vdd12}
@@ -61,8 +61,8 @@ C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RFp w=0.5e-6 l=50e-6 model=rppd body=vs
 T {26 kOhm: bias, 4 ns with CC} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 270 0 1 {name=l28 lab=a_p}
 C {lab_pin.sym} 300 330 0 1 {name=l29 lab=y_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second gain stage} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.2 um: trips low, so a held input rests at out low} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 1 {name=l30 lab=z_p}
 C {lab_pin.sym} 580 300 0 0 {name=l31 lab=y_p}
 C {lab_pin.sym} 620 330 0 1 {name=l32 lab=vss}
@@ -93,11 +93,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN1n l=0.13u w=1u ng=1 m=1 model=
 T {gain at the trip point} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l46 lab=y_n}
 C {lab_pin.sym} -20 600 0 0 {name=l47 lab=a_n}
-C {lab_pin.sym} 20 630 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l48 lab=vf}
 C {lab_pin.sym} 20 600 0 1 {name=l49 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {trip point near 0.6 V} 340 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 570 0 1 {name=l50 lab=vdd12}
+C {lab_pin.sym} 320 570 0 1 {name=l50 lab=vh}
 C {lab_pin.sym} 280 600 0 0 {name=l51 lab=a_n}
 C {lab_pin.sym} 320 630 0 1 {name=l52 lab=y_n}
 C {lab_pin.sym} 320 600 0 1 {name=l53 lab=vdd12}
@@ -187,3 +187,43 @@ C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cout model=cparasitic C=5f spicep
 T {estimated wire load} 640 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1170 0 1 {name=l106 lab=out}
 C {lab_pin.sym} 600 1230 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MEN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail switch, costs 3 % of the tail current at slow} 940 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1170 0 1 {name=l108 lab=rt}
+C {lab_pin.sym} 880 1200 0 0 {name=l109 lab=en}
+C {lab_pin.sym} 920 1230 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 920 1200 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l112 lab=en_n}
+C {lab_pin.sym} 1180 1200 0 0 {name=l113 lab=en}
+C {lab_pin.sym} 1220 1230 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1220 1200 0 1 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l116 lab=vdd12}
+C {lab_pin.sym} 1480 1200 0 0 {name=l117 lab=en}
+C {lab_pin.sym} 1520 1230 0 1 {name=l118 lab=en_n}
+C {lab_pin.sym} 1520 1200 0 1 {name=l119 lab=vdd12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPH l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first stage header, shared by both sides} 1840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1170 0 1 {name=l120 lab=vdd12}
+C {lab_pin.sym} 1780 1200 0 0 {name=l121 lab=en_n}
+C {lab_pin.sym} 1820 1230 0 1 {name=l122 lab=vh}
+C {lab_pin.sym} 1820 1200 0 1 {name=l123 lab=vdd12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MNF l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage footer, shared by both sides} 2140 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1170 0 1 {name=l124 lab=vf}
+C {lab_pin.sym} 2080 1200 0 0 {name=l125 lab=en}
+C {lab_pin.sym} 2120 1230 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 2120 1200 0 1 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off: a_p to vss, so out rests high} 40 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1470 0 1 {name=l128 lab=a_p}
+C {lab_pin.sym} -20 1500 0 0 {name=l129 lab=en_n}
+C {lab_pin.sym} 20 1530 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l131 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off: a_n to vdd12} 340 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1470 0 1 {name=l132 lab=vdd12}
+C {lab_pin.sym} 280 1500 0 0 {name=l133 lab=en}
+C {lab_pin.sym} 320 1530 0 1 {name=l134 lab=a_n}
+C {lab_pin.sym} 320 1500 0 1 {name=l135 lab=vdd12}

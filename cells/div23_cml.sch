@@ -344,3 +344,23 @@ C {sg13g2_pr/cap_cpara.sym} 600 2400 0 0 {name=Cck_n model=cparasitic C=8f spice
 T {clock wire to four latches} 640 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 2370 0 1 {name=l204 lab=ck_n}
 C {lab_pin.sym} 600 2430 0 1 {name=l205 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 2400 0 0 {name=RHO w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.7 kOhm: out_p 0.45 V under its low level} 940 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2370 0 1 {name=l206 lab=out_p}
+C {lab_pin.sym} 900 2430 0 1 {name=l207 lab=ho}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MHO l=0.45e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv: drain sees vdd18 when off} 1240 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2370 0 1 {name=l208 lab=ho}
+C {lab_pin.sym} 1180 2400 0 0 {name=l209 lab=hold}
+C {lab_pin.sym} 1220 2430 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 2400 0 0 {name=RHS w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {out and sw only: latches 1 and 3 are transparent while held} 1540 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 2370 0 1 {name=l212 lab=sw_p}
+C {lab_pin.sym} 1500 2430 0 1 {name=l213 lab=hs}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2400 0 0 {name=MHS l=0.45e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches MHO} 1840 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 2370 0 1 {name=l214 lab=hs}
+C {lab_pin.sym} 1780 2400 0 0 {name=l215 lab=hold}
+C {lab_pin.sym} 1820 2430 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 1820 2400 0 1 {name=l217 lab=vss}

@@ -403,3 +403,9 @@ C {sg13g2_pr/cap_cpara.sym} 900 2700 0 0 {name=Cout model=cparasitic C=5f spicep
 T {estimated wire load} 940 2640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 2670 0 1 {name=l278 lab=out}
 C {lab_pin.sym} 900 2730 0 1 {name=l279 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MNH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold: x2 low sets out high, beats the 0.3 um keeper} 1240 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2670 0 1 {name=l280 lab=x2}
+C {lab_pin.sym} 1180 2700 0 0 {name=l281 lab=hold}
+C {lab_pin.sym} 1220 2730 0 1 {name=l282 lab=vss}
+C {lab_pin.sym} 1220 2700 0 1 {name=l283 lab=vss}

@@ -64,12 +64,12 @@ C {lab_pin.sym} 20 270 0 1 {name=l32 lab=s5}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=en}
 C {lab_pin.sym} 20 330 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l35 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R1 w=1u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {zero near the output pole} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R1 w=1u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {26 kOhm: zero at 130 kHz, under the light-load crossover} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 270 0 1 {name=l36 lab=n1}
 C {lab_pin.sym} 300 330 0 1 {name=l37 lab=nz}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=150u l=150u m=1 spiceprefix=X}
-T {dominant pole of the loop} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=180u l=180u m=1 spiceprefix=X}
+T {49 pF: dominant pole, 44 deg or more from 12 uA to 6 mA} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 1 {name=l38 lab=nz}
 C {lab_pin.sym} 600 330 0 1 {name=l39 lab=vdd18}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M7 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -118,12 +118,12 @@ C {lab_pin.sym} 620 570 0 1 {name=l66 lab=vdd18}
 C {lab_pin.sym} 580 600 0 0 {name=l67 lab=ng}
 C {lab_pin.sym} 620 630 0 1 {name=l68 lab=vring}
 C {lab_pin.sym} 620 600 0 1 {name=l69 lab=vdd18}
-C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=R2 w=0.5u l=17u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kOhm over 200 kOhm: 1.5 V from 1.2 V} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R2 w=4u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 kOhm over 4 kOhm: 1.5 V from 1.2 V and a 300 uA minimum load} 940 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 570 0 1 {name=l70 lab=vring}
 C {lab_pin.sym} 900 630 0 1 {name=l71 lab=fb}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R3 w=0.5u l=68u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kOhm over 200 kOhm: 1.5 V from 1.2 V} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R3 w=4u l=61.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {The minimum load keeps the output pole above 50 kHz before ring_en} 1240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 1 {name=l72 lab=fb}
 C {lab_pin.sym} 1200 630 0 1 {name=l73 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C2 model=cap_cmim w=70u l=70u m=82 spiceprefix=X}

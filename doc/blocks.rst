@@ -19,14 +19,16 @@ Block         Ports, in subcircuit order
 bandgap       vdd18 vss en fast_start vref vrefp vpreset vbcml ib_ring ib_ldo
 ldo           vdd18 vss en vref ib_ldo vring
 ring_core     vring vss itail_i itail_p band0 band1 band2 band3 ph_p ph_n
-ring_tune     vring vdd12 vss en vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias
+ring_tune     vring vdd12 vss en fast_start vp vrefp vi ib_ring itail_i itail_p ip_bias
+              ii_bias
 vco_buf       vdd18 vss vbcml in_p in_n out_p out_n
 outbuf_cml    vdd18 vss vbcml in_p in_n clk_p clk_n
 div2_cml      vdd18 vss vbcml restart in_p in_n out_p out_n
 div23_cml     vdd18 vss vbcml p in_p in_n mod_in_p mod_in_n out_p out_n mod_out_p mod_out_n
-cml2cmos      vdd18 vdd12 vss vbcml in_p in_n out
-cmos2cml      vdd12 vdd18 vss vbcml in out_p out_n
-div23_cmos    vdd12 vss p in mod_in out mod_out
+              hold
+cml2cmos      vdd18 vdd12 vss vbcml in_p in_n out en
+cmos2cml      vdd12 vdd18 vss vbcml in out_p out_n hold
+div23_cmos    vdd12 vss p in mod_in out mod_out hold
 div4_cml      vdd18 vss vbcml en in_p in_n out_p out_n
 counter_tspc  vdd12 vss clk gate clear count0 count1 count2 count3 count4 count5 count6 count7
 pfd           vdd12 vss ref_in fb hold up dn up_late dn_late
@@ -59,12 +61,13 @@ Line               Meaning
 vbcml              base voltage of every CML tail. A unit tail is one npn13G2 (Nx=1)
                    over an rppd emitter resistor of w = 1 um, l = 7 um (about 1.9 kOhm),
                    and carries 100 uA. A block scales its tails with m on both devices.
-ib_ring, ib_ldo    10 uA each, sunk by the bandgap from the pin. The receiving block
-                   holds a diode-connected pMOS to its own supply on the pin. ib_ring is
-                   filtered in the bandgap (corner 50 to 100 kHz, shorted while
-                   fast_start is asserted).
+ib_ring, ib_ldo    50 uA and 10 uA, sunk by the bandgap from the pin. The receiving
+                   block holds a diode-connected pMOS to its own supply on the pin.
+                   ib_ring is filtered in the bandgap and again in ring_tune after its
+                   last mirror (two 75 kHz sections), both shorted while fast_start is
+                   asserted.
 ip_bias, ii_bias   sunk by ring_tune from the pump's pin, a fixed fraction of the ring's
-                   DC tail current. At a 3 mA lock current they are 20 uA and 10 uA. The
+                   DC tail current. At a 3 mA lock current they are 26 uA and 10 uA. The
                    pump holds a diode-connected pMOS to vdd12 on the pin and uses the
                    current as its UP and DN current, one to one.
 itail_i, itail_p   sourced by ring_tune into ring_core, which mirrors them to the ring
@@ -78,7 +81,7 @@ Loop values
 =======================  ============================================================
 Quantity                 Value
 =======================  ============================================================
-Ip, Rp, Cp               20 uA, 10 kOhm (rppd), 0.5 pF (cmim), inside cp_prop
+Ip, Rp, Cp               26 uA, 10 kOhm (rppd), 0.5 pF (cmim), inside cp_prop
 Ii, Ci                   10 uA, 3 pF (cmim), inside cp_int
 Gp, Gi                   3.75 mS and 1.8 mS of total ring tail current per volt of
                          (vp - vrefp) and of vi, at a 3 mA lock current

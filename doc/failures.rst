@@ -48,6 +48,35 @@ vpreset settling error at the slow corner
    An early bench drove Ci through its own copy of the preset switch, four times smaller
    than cp_int's, and read 18 mV. The bench now instantiates cp_int.
 
+Bias cascode starved the CML bias
+   The first hv cascode on the lv nMOS that sees vdd18 in the vbcml branch (m = 2, then 10)
+   left that device in triode, so vbcml fell 2 to 3 % and the CML tails 9 to 13 %. A wide
+   cascode (m = 40) near threshold brings vbcml back within 0.5 %.
+
+Degeneration starved the centre mirror
+   0.1 V of source degeneration left the centre mirror of ring_tune 0.17 V under its cascode,
+   and the tail fell 6 %. Doubling the cascode bias device's W/L lowered the cascode gate by
+   80 mV and restored the current.
+
+Tail-noise bench without an operating point
+   With the tail-bias filter in place, the ``.noise`` bench fell back to a pseudo-transient
+   with the ring oscillating and ran for minutes at slow and fast. The bench starts from
+   ``.nodeset`` values at the typical bias point.
+
+Regulator unstable with the ring off
+   With the ring off the regulator's load is 10 to 20 uA, its output pole falls to about
+   3 kHz, and the phase margin was -39 degrees at 12 uA. At ``ldo_en`` vring also overshot to
+   vdd18. A 300 uA rppd divider, 49 pF of compensation and a 26 kOhm zero resistor give at
+   least 44 degrees from 12 uA to 6 mA at every corner, at the cost of about 5 us of start-up,
+   so the sequencer waits 768 reference cycles before ``ring_en``.
+
+Regulator against the ``ring_en`` step (open)
+   Switching the ring's full tail current on in about 50 ns pulled vring down by more than
+   0.3 V, still 0.4 V low 450 ns later at the typical corner, because the regulator's first
+   stage slews its 49 pF at about 0.2 V/us. This was run before the tail-bias filter was in
+   ring_tune. The filter now brings the tails up over microseconds with ``fast_start``
+   asserted, which slows the step that the regulator sees.
+
 Ring and tuning
 ---------------
 
@@ -97,6 +126,15 @@ A .spiceinit written by a command bench
    It hid the one that the sign-off command supplies, so the OSDI models were not loaded.
    Command benches no longer write one.
 
+Supply gain with the real neighbours (open)
+   With the real bandgap, regulator and ring_tune, and vring moved at the regulator's divider
+   tap, the ring moves 7 to 8 %/V of vring: 243 and 273 MHz/V at 3.0 and 3.5 GHz at typical,
+   217 and 244 MHz/V at slow, against 100 (``bands_loaded``, on the netlists of the
+   session's start). The bench with an ideal vring and ``ib_ring`` read 65.6 MHz/V in band 8.
+   The tails' DC dependence on vring (8.5 %/V before the bias repair) would explain most of
+   it, but a run with tail ammeters did not find its operating point, so the cause is not
+   confirmed.
+
 CML blocks and dividers
 -----------------------
 
@@ -142,6 +180,34 @@ Charge sharing at the integral pump's dump node
    A dump node held at 0.6 V shares about 40 fF with Vi every cycle, which acts as a leak of
    about 1 ns of offset at Vi = 0.3 V. Fixed by dumping into a buffered copy of Vi.
 
+DN short at Vi = 0.3 V (L-5)
+   The DN sink mirror (4u/8u) ran out of headroom below about 0.35 V, so DN was 12 % low at
+   0.3 V at the slow corner and the locked loop would sit 189 ps off. Both pumps now sink
+   through a wide-swing cascode (W/L = 8, L = 2 um), and DN is within 2 % of UP from 0.3 to
+   0.9 V at every corner.
+
+Static offset still over 25 ps (open)
+   With the currents matched, five mismatch samples at typical read 12.3 to 42.9 ps and the
+   slow corner 55.9 ps at Vi = 0.9 V. The PFD holds both pumps on for 550 to 780 ps, so each
+   percent of UP/DN mismatch costs 5 to 8 ps, and the sink devices run in weak inversion with
+   about 2 % sigma. At 0.9 V at the slow corner the Vi copy buffer sits 25 mV low and the
+   dump switch drops 0.37 V. The fix is a reset delay near 150 ps, more gain in the copy
+   buffer and larger sink devices.
+
+First feedback edge after a held power-up state
+   The AC-coupled converter in the chain re-biased a held input to its trip point, so at the
+   slow corner a chain released from its power-up state gave its first edge 2.6 to 5.1 ns
+   late and up to 6 wrong cycles. A 1.2 um nMOS in the converter's second stage makes a held
+   input rest at a low output. A first fix through 200 kOhm bias resistors did not toggle at
+   slow within the bench window.
+
+First pulse after release with the real chain (open)
+   Driven by the real chain, the first UP pulse after release is 1.09 ns at the slow corner,
+   because the first feedback edge comes 0.26 ns after the reference and the PFD adds 0.76 ns
+   of reset. At the fast corner, released from the power-up state, the first edge came 8 ring
+   cycles late (2.13 ns), which ``divchain`` does not show for any M at fast. A reset state
+   one ring cycle earlier in div2 or a shorter PFD reset path would serve the first.
+
 Counter
 -------
 
@@ -171,22 +237,36 @@ Variables in ngspice control blocks
 Closed loop
 -----------
 
-No operating point at the fast corner (open)
-   At -40 C the whole loop deck finds no operating point while Vi and Vp are set by
-   ``.ic``: gmin and source stepping both fail, with singular nodes at the ring's tail
-   mirror inputs and inside a dummy flop of the PFD. Without the ``.ic`` the operating point
-   is found, but the first time step fails at a ring tail. More source steps, a larger gmin,
-   a shunt conductance and the default solver were tried and did not help. The loop bench's
-   ring runs (culvr_control and culvr_clock with the loop open) meet the same wall: the
-   operating point is found by gmin stepping, and the first time step then fails at the held
-   div2 master tail, with or without the ring's kick, with Gear integration, 200 iterations a
-   step, reltol 1e-4, a gmin of 1e-10, 100 gmin and source steps, and with the HBTs' self-heating
-   switched off in a test copy. Open, so the loop rows are pending at the fast corner.
+No operating point at the fast corner
+   At -40 C the whole loop deck found no operating point while Vi and Vp were set by
+   ``.ic``, and without it the first time step failed at a ring tail. The loop bench's ring
+   runs met the same wall at the held div2 master tail, and Gear integration, 200 iterations
+   a step, reltol 1e-4, a larger gmin, more gmin and source steps, a shunt conductance and the
+   HBTs' self-heating switched off did not help. The control levels at 1.14 V instead of
+   1.26 V, vdd18 at 1.71 V, or lv MOS at their typical corner each let the run start, so the
+   deck sat at the edge of convergence rather than on one faulty device. The cause was the
+   first time step, which ngspice takes from the print step: at a 1 ps print step (0.1 ps
+   first step) the first time point does not converge, and at 10 ps it does. Every loop-bench
+   deck now prints at 10 ps, and the largest step is unchanged.
 
 Pump bench on the bandgap
    With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples
-   of the ``pumps`` bench find no operating point. The bandgap is needed there because the
-   pumps' 0.6 V lines come from it on vdd18. Open.
+   of the ``pumps`` bench found no operating point, stopping on a NaN in the bandgap's HBT.
+   ``.ic``, ``.nodeset`` and several hold strengths on Vi failed at random. The bench now
+   skips the first plain Newton solve (``.options noopiter``) and holds Vi only at the
+   operating point, and every sample converges.
+
+Ripple run drowned by its own start
+   The first ripple bench started from Vi read off the fitted band law, 0.44 % fast at the
+   slow corner, and the time error of the run without ripple swung 120 ps while the loop
+   pulled in, so the difference of the two spreads read zero. The bench now corrects Vi from
+   a first loop-open run and takes the peak-to-peak of the edge-by-edge difference of the two
+   runs, in which the common start transient cancels.
+
+Power probes broke the operating point
+   ngspice's ``.probe p()`` on every block of the flattened core adds a 0 V source on every
+   pin, and the operating point then failed even at the typical corner. The power bench now
+   splits only the supply nets of each block through an ammeter.
 
 Loop deck run time
    The loop deck holds about 490 devices. A 1 us run at a largest step of 6 ps (about
@@ -233,6 +313,32 @@ Time step too small at the ring's kick
    A ring run at the typical corner stopped at 40 ps in the held div2 latch with a 5.7 ps
    largest step and the 20 ps edges of the kick current, and ran with a 6 ps step. The loop
    bench's kick now has 50 ps edges.
+
+Loop model
+----------
+
+Bandwidth at the slow corner
+   The first model run gave 3.03 to 3.31 MHz at the slow corner against 3.5 MHz, because Gp
+   falls 30 % from typical to slow with the MOS transconductance that sets it. The
+   proportional pump's bias copy in ring_tune was raised 1.3 times, which the model's
+   linearised loop puts at 3.71 to 4.11 MHz at slow with the phase margin up from 53.7 to
+   57.2 degrees (model on the slow corner's fitted parameters).
+
+Static offset against the relock limit
+   At the slow corner every lock in the model settled with the feedback 51 to 59 ps early,
+   so relock never came under 50 ps. The cause was the 764 ps reset overlap of the PFD times
+   the integral pump's 7 % UP excess. The pumps' DN now matches UP within 2 %, and the PFD's
+   reset delay is still open.
+
+Control logic
+-------------
+
+Band search in one cycle
+   The first band search read the table, took the step, divided and moved the band in one
+   reference cycle, which a trial placement at the slow library put 11.6 ns over. The
+   neighbour terms are now registered while the count gate is open, the count is judged in
+   its read cycle, both jump directions are worked out side by side, and the nearest table
+   entry comes from a three-stage pipeline.
 
 Behavioural loop
 ----------------

@@ -239,3 +239,44 @@ def step_correction_pct(errors_ps, step_index, cycles):
         raise ValueError(f"no phase step at edge {step_index} ({step:.2f} ps)")
     remaining = errors[step_index + cycles] - errors[step_index - 1]
     return float(100.0 * (1.0 - remaining / step))
+
+
+def time_error_pp_ps(edges, period):
+    """Peak-to-peak time error of successive clock edges against an ideal grid, in ps.
+
+    The grid has the given period and the phase that fits the edges best, so a
+    constant phase offset reads zero and a frequency error reads as a ramp.
+    """
+    edges = _edges(edges, "edges")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if edges.size < 3:
+        raise ValueError("need at least three edges")
+    cycles = np.rint((edges - edges[0]) / period)
+    if np.any(np.abs(np.diff(cycles) - 1) > 0):
+        raise ValueError("edges are not one period apart; an edge is missing or extra")
+    error = edges - cycles * period
+    return float(1e12 * (error.max() - error.min()))
+
+
+def paired_difference_pp_ps(edges, reference_edges, period):
+    """Peak-to-peak of the edge-by-edge time difference between two runs, in ps.
+
+    Each edge is paired with the nearest edge of the other run, and every pair
+    must lie within half a period, so a missing edge fails.
+    """
+    edges = _edges(edges, "edges")
+    reference_edges = _edges(reference_edges, "reference_edges")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if edges.size < 3 or reference_edges.size < 3:
+        raise ValueError("need at least three edges in each run")
+    after = np.clip(np.searchsorted(reference_edges, edges), 0, reference_edges.size - 1)
+    before = np.clip(after - 1, 0, reference_edges.size - 1)
+    nearest = np.where(np.abs(reference_edges[before] - edges)
+                       < np.abs(reference_edges[after] - edges),
+                       reference_edges[before], reference_edges[after])
+    difference = edges - nearest
+    if np.any(np.abs(difference) >= period / 2) or np.unique(nearest).size != nearest.size:
+        raise ValueError("the runs' edges do not pair one to one within half a period")
+    return float(1e12 * (difference.max() - difference.min()))

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import pathlib
 
 import numpy as np
@@ -174,3 +175,139 @@ def test_count_evaluate_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         count.evaluate(tmp_path, 5)
+
+
+LEVELS = """* levels
+.subckt inner vdd out vss
+Xr vdd mid rppd
+Xc mid vss cap
+.ends inner
+.subckt outer vdd vss out
+Xa vdd out vss inner
+Xw out vss cparasitic C=5f
+.ends outer
+"""
+
+
+def test_flatten_levels_expands_inner_levels():
+    flat = loop.flatten_levels(LEVELS, "outer")
+    assert flat == ["Xr vdd mid rppd", "Xc mid 0 cap", "Xw out 0 cparasitic C=5f"]
+
+
+def test_flatten_levels_refuses_renamed_nets():
+    renamed = LEVELS.replace("Xa vdd out vss inner", "Xa vdd vss out inner")
+    with pytest.raises(ValueError):
+        loop.flatten_levels(renamed, "outer")
+    with pytest.raises(ValueError):
+        loop.flatten_levels(LEVELS, "missing")
+
+
+def test_flatten_levels_core_keeps_every_leaf():
+    text = (BENCHES.parent / "cells" / "culvr_core.spice").read_text()
+    flat = loop.flatten_levels(text, "culvr_core")
+    cells = [line.split()[-1] for line in flat if not line.split()[-1].startswith("C=")]
+    assert sorted(set(cells)) == sorted([
+        "bandgap", "ldo", "ring_tune", "pfd", "cp_prop", "cp_int", "ring_core", "vco_buf",
+        "outbuf_cml", "div2_cml", "div23_cml", "cml2cmos", "div23_cmos", "cmos2cml",
+        "div4_cml", "counter_tspc"])
+    assert cells.count("div23_cml") == 2 and cells.count("cml2cmos") == 2
+
+
+bands = load("bands_loaded")
+
+
+def band_table():
+    """Three bands, each about 20 % wide at 0.3 to 0.9 V."""
+    return {
+        4: [(0.3, 3.45e9), (0.6, 3.80e9), (0.9, 4.15e9)],
+        5: [(0.3, 3.10e9), (0.6, 3.42e9), (0.9, 3.75e9)],
+        6: [(0.9, 3.38e9), (0.3, 2.80e9), (0.6, 3.08e9)],
+    }
+
+
+def test_serving_band_nearest_the_preset():
+    # Band 4 reaches 3.5 GHz at 0.34 V, band 5 at 0.68 V
+    band, vi = bands.serving_band(band_table(), 3.5e9, 0.6)
+    assert band == 5
+    assert vi == pytest.approx(0.675, abs=0.005)
+    band, vi = bands.serving_band(band_table(), 3.0e9, 0.6)
+    assert band == 6
+    assert vi == pytest.approx(0.517, abs=0.005)
+
+
+def test_serving_band_follows_the_preset_vi():
+    assert bands.serving_band(band_table(), 3.5e9, 0.35)[0] == 4
+    assert bands.serving_band(band_table(), 3.5e9, 0.8)[0] == 5
+
+
+def test_serving_band_out_of_reach_fails():
+    with pytest.raises(ValueError):
+        bands.serving_band(band_table(), 4.5e9, 0.6)
+    table = band_table()
+    table[5] = [(0.3, 3.75e9), (0.6, 3.42e9), (0.9, 3.10e9)]
+    with pytest.raises(ValueError):
+        bands.serving_band(table, 3.0e9, 0.6)
+
+
+def test_supply_gain_known_and_either_order():
+    assert bands.supply_gain(3.4985e9, 3.5015e9, 1.47, 1.53) == pytest.approx(50e6)
+    assert bands.supply_gain(3.5015e9, 3.4985e9, 1.53, 1.47) == pytest.approx(50e6)
+    assert bands.supply_gain(3.5015e9, 3.4985e9, 1.47, 1.53) == pytest.approx(50e6)
+
+
+def test_supply_gain_needs_a_vring_step():
+    with pytest.raises(ValueError):
+        bands.supply_gain(3.49e9, 3.51e9, 1.500, 1.505)
+    with pytest.raises(ValueError):
+        bands.supply_gain(3.49e9, 3.51e9, 1.47, float("nan"))
+
+
+def test_ring_point_reads_window_means():
+    time_s = np.arange(0, 6e-9, 2e-12)
+    columns = np.column_stack([time_s, 0.3 * np.sin(2 * np.pi * 2.5e9 * time_s),
+                               np.where(time_s < 1e-9, 0.0, 0.3), np.full_like(time_s, 1.5)])
+    frequency, vi, vring = bands.ring_point(columns, 2e-9)
+    assert frequency == pytest.approx(2.5e9, rel=1e-4)
+    assert vi == pytest.approx(0.3)
+    assert vring == pytest.approx(1.5)
+
+
+def fake_ngspice(folder, script):
+    """An ngspice on PATH that runs `script` instead of simulating."""
+    path = folder / "bin"
+    path.mkdir()
+    program = path / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return f"{path}:{os.environ['PATH']}"
+
+
+def test_run_fails_on_an_aborted_simulation(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'simulation(s) aborted'\n"))
+    with pytest.raises(bands.SimulationError):
+        bands.run(tmp_path, "deck", "CULVR test\n.end\n", 5e-9)
+
+
+def test_run_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n"))
+    with pytest.raises(ValueError):
+        bands.run(tmp_path, "deck", "CULVR test\n.end\n", 5e-9)
+
+
+def test_run_fails_on_a_short_run(tmp_path, monkeypatch):
+    rows = "\\n".join(f"{k * 1e-10:e} 0.1 0.3 1.5" for k in range(20))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, f"printf '{rows}\\n' > deck.dat\n"))
+    with pytest.raises(bands.SimulationError):
+        bands.run(tmp_path, "deck", "CULVR test\n.end\n", 5e-9)
+
+
+def test_split_supplies_gives_each_block_its_ammeters():
+    lines = ["Xldo vdd18 0 en vref ib vring ldo", "Xtune vring vdd12 0 en vp ring_tune",
+             "Xbuf vdd18 0 vb in out vco_buf", "Xw out 0 cparasitic C=5f"]
+    split, ammeters, probes = loop.split_supplies(lines)
+    assert split == ["Xldo vdd18_xldo 0 en vref ib vring ldo",
+                     "Xtune vring_xtune vdd12_xtune 0 en vp ring_tune",
+                     "Xbuf vdd18_xbuf 0 vb in out vco_buf", "Xw out 0 cparasitic C=5f"]
+    assert probes == [("xldo", "vdd18"), ("xtune", "vdd12"), ("xtune", "vring"),
+                      ("xbuf", "vdd18")]
+    assert "Vi_vring_xtune vring vring_xtune 0" in ammeters

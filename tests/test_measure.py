@@ -315,3 +315,53 @@ def test_step_correction_no_step_or_short_record_fails():
         measure.step_correction_pct(step_response(100.0, 0.8), 9, 12)
     with pytest.raises(ValueError):
         measure.step_correction_pct([1.0, np.nan, 100.0, 50.0], 2, 1)
+
+
+def test_time_error_sine_modulation():
+    period = 1 / 3e9
+    k = np.arange(3000)
+    edges = 1e-9 + k * period + 5e-12 * np.sin(2 * np.pi * 10e6 * k * period)
+    assert measure.time_error_pp_ps(edges, period) == pytest.approx(10.0, abs=0.05)
+
+
+def test_time_error_offset_is_zero_and_ramp_counts():
+    period = 1 / 3e9
+    edges = 2e-9 + np.arange(100) * period
+    assert measure.time_error_pp_ps(edges + 40e-12, period) == pytest.approx(0.0, abs=1e-6)
+    slow = 2e-9 + np.arange(100) * period * (1 + 1e-4)
+    assert measure.time_error_pp_ps(slow, period) == pytest.approx(99 * period * 1e-4 * 1e12,
+                                                                   rel=1e-6)
+
+
+def test_time_error_missing_edge_fails():
+    period = 1 / 3e9
+    edges = np.delete(np.arange(50) * period, 20)
+    with pytest.raises(ValueError):
+        measure.time_error_pp_ps(edges, period)
+    with pytest.raises(ValueError):
+        measure.time_error_pp_ps(edges[:2], period)
+    with pytest.raises(ValueError):
+        measure.time_error_pp_ps([0.0, np.nan, 1e-9], period)
+
+
+def test_paired_difference_isolates_the_modulation():
+    period = 1 / 3e9
+    k = np.arange(2000)
+    drift = 1e-9 + k * period * (1 + 2e-4)
+    rippled = drift + 4e-12 * np.sin(2 * np.pi * 10e6 * k * period)
+    assert measure.paired_difference_pp_ps(rippled, drift, period) == pytest.approx(8.0,
+                                                                                    abs=0.02)
+    assert measure.paired_difference_pp_ps(drift, rippled, period) == pytest.approx(8.0,
+                                                                                    abs=0.02)
+    assert measure.time_error_pp_ps(rippled, period) > 100
+
+
+def test_paired_difference_unpaired_edges_fail():
+    period = 1 / 3e9
+    edges = np.arange(40) * period
+    with pytest.raises(ValueError):
+        measure.paired_difference_pp_ps(edges, edges + 0.6 * period, period)
+    with pytest.raises(ValueError):
+        measure.paired_difference_pp_ps(edges, np.delete(edges, 10), period)
+    with pytest.raises(ValueError):
+        measure.paired_difference_pp_ps(edges[:2], edges, period)

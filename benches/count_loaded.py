@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Count path at one band."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+REFERENCE_PERIOD = 8e-9
+WINDOW = 16 * REFERENCE_PERIOD
+LOGIC_DELAY = 0.3e-9
+CLEAR_END = 1 * REFERENCE_PERIOD + LOGIC_DELAY
+GATE_OPEN = 2 * REFERENCE_PERIOD + LOGIC_DELAY
+GATE_CLOSE = GATE_OPEN + WINDOW
+READ_TIME = GATE_CLOSE + 4e-9
+EDGE = 50e-12
+
+DECK = """\
+CULVR count path at band {band}
+
+.include "{header}"
+.include "{netlist}"
+.include "{core}"
+
+* Supplies
+Vvdd18 vdd18 0 {{vdd}}
+Vvdd12 vdd12 0 {{vdd12}}
+
+* Reference held low
+Vref ref_src 0 0
+Rref ref_src ref_in 50
+
+* Controls from the logic through 1 kOhm
+* The loop is open, Vi sits at the preset and the divider is held.
+{controls}
+Vclear clear_src 0 PWL(0 {{vdd12}} {clear_end} {{vdd12}} {clear_fall} 0)
+Rclear clear_src cnt_clear 1k
+Vgate gate_src 0 PWL(0 0 {gate_open} 0 {gate_rise} {{vdd12}} {gate_close} {{vdd12}} {gate_fall} 0)
+Rgate gate_src cnt_gate 1k
+
+Xcore vdd18 vdd12 0 ref_in band0 band1 band2 band3 m0 m1 m2 div_hold loop_en preset
++ bias_en fast_start ldo_en ring_en cnt_en cnt_gate cnt_clear clk_p clk_n fb up_late dn_late
++ count0 count1 count2 count3 count4 count5 count6 count7 culvr_core
+
+* Output load
+Xload_p clk_p 0 cparasitic C=100f
+Xload_n clk_n 0 cparasitic C=100f
+
+* Start the ring off its balance point
+Ikick 0 xcore.xloop.xclock.ph_p PULSE(0 200u 0.1n 20p 20p 100p 1)
+
+* Logic inputs on the count bits
+.subckt logic_load in vdd
+Xn out in 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+Xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
+{loads}
+
+* Start Vi at the preset and vring at its set point
+* The operating point is not found with Vi left free under the preset.
+.ic v(xcore.xloop.xcontrol.vi)=0.6
+.nodeset v(xcore.xloop.vring)=1.5
+
+.options method=trap klu rshunt=1e12
+.control
+set num_threads=1
+tran 1p {stop} 0 {max_step}
+let ring = v(xcore.xloop.xclock.ph_p) - v(xcore.xloop.xclock.ph_n)
+wrdata {data} ring v(vdd12) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
+rusage totiter
+.endc
+.end
+"""
+
+FAILURES = ("error", "timestep too small", "simulation(s) aborted", "unable to open",
+            "no such command", "undefined parameter", "too few parameters")
+
+
+def controls(band):
+    """Static control lines, each from its own source through 1 kOhm."""
+    levels = {f"band{bit}": band >> bit & 1 for bit in range(4)}
+    levels.update(m0=0, m1=0, m2=0, div_hold=1, loop_en=0, preset=1, bias_en=1, fast_start=0,
+                  ldo_en=1, ring_en=1, cnt_en=1)
+    lines = []
+    for name, high in levels.items():
+        level = "{vdd12}" if high else "0"
+        lines += [f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} 1k"]
+    return "\n".join(lines)
+
+
+def write_deck(folder, band, max_step):
+    loads = "\n".join(f"Xload{k} count{k} vdd12 logic_load" for k in range(8))
+    text = DECK.format(
+        band=band, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        core=ROOT / "cells" / "culvr_core.spice", controls=controls(band), loads=loads,
+        clear_end=CLEAR_END, clear_fall=CLEAR_END + EDGE, gate_open=GATE_OPEN,
+        gate_rise=GATE_OPEN + EDGE, gate_close=GATE_CLOSE, gate_fall=GATE_CLOSE + EDGE,
+        stop=READ_TIME, max_step=max_step,
+        data=f"count_band{band}.txt")
+    path = folder / f"count_band{band}.sp"
+    path.write_text(text)
+    return path
+
+
+def simulate(folder, deck):
+    log = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    bad = [line for line in log.read_text().splitlines()
+           if any(word in line.lower() for word in FAILURES) and "warning" not in line.lower()]
+    if done.returncode != 0 or bad:
+        print(f"ngspice failed on {deck.name} (exit {done.returncode}), see {log}", file=sys.stderr)
+        for line in bad[:5]:
+            print(f"  {line}", file=sys.stderr)
+        sys.exit(1)
+    return cpu
+
+
+def evaluate(folder, band):
+    data = measure.read_wrdata(folder / f"count_band{band}.txt")
+    time, ring, supply = data[:, 0], data[:, 1], data[:, 3]
+    bits = data[:, 5::2]
+    if time[-1] < READ_TIME * 0.999:
+        print(f"run at band {band} ended at {time[-1]:.3g} s", file=sys.stderr)
+        sys.exit(1)
+
+    # Ring frequency over the counting window
+    inside = (time >= GATE_OPEN) & (time <= GATE_CLOSE)
+    f_ring = measure.frequency(time[inside], ring[inside], level=0.0)
+
+    # Count bits read after the window closes
+    half = 0.5 * np.interp(READ_TIME, time, supply)
+    levels = [np.interp(READ_TIME, time, bits[:, k]) for k in range(8)]
+    count = sum(1 << k for k, level in enumerate(levels) if level > half)
+    error = abs(measure.count_error(count, f_ring, WINDOW))
+    return count, f_ring, error
+
+
+def run(folder, band, max_step):
+    print(f"count bench: band {band}, writing the deck", flush=True)
+    deck = write_deck(folder, band, max_step)
+    print(f"count bench: running ngspice on {deck.name}", flush=True)
+    cpu = simulate(folder, deck)
+    count, f_ring, error = evaluate(folder, band)
+    print(f"count bench: band {band} done in {cpu:.0f} s of CPU", flush=True)
+    return count, f_ring, error, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Count the ring over 16 reference cycles.")
+    parser.add_argument("--band", type=int, default=8, help="band code of the counted run")
+    parser.add_argument("--band0", action="store_true", help="also count at band 0")
+    parser.add_argument("--max-step", type=float, default=7e-12, help="largest time step, s")
+    args = parser.parse_args()
+    if not 0 <= args.band <= 15:
+        parser.error("band must be 0 to 15")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/counter/count")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    count, f_ring, error, cpu = run(folder, args.band, args.max_step)
+    print(f"count = {count}")
+    print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
+    print(f"error = {error:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+    # Band 0 runs fastest, so it takes a finer step
+    if args.band0 and args.band != 0:
+        count, f_ring, error, cpu = run(folder, 0, min(args.max_step, 3e-12))
+        print(f"count_band0 = {count}")
+        print(f"f_ring_band0_ghz = {f_ring / 1e9:.4f}")
+        print(f"error_band0 = {error:.3f}")
+        print(f"cpu_band0_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()

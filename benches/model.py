@@ -1,0 +1,788 @@
+#!/usr/bin/env python3
+# Loop model at one corner
+
+import importlib.util
+import math
+import os
+import pathlib
+import pickle
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Drop this script's folder from the path, because its name hides the model package
+sys.path[:] = [p for p in sys.path if pathlib.Path(p or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
+
+from model import linear, measure, search  # noqa: E402
+from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, Tune  # noqa: E402
+from model.loop import LoopParams  # noqa: E402
+from model.ring import BandLaw  # noqa: E402
+
+# Load the loop bench's deck helpers
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_bench)
+SimulationError = loop_bench.SimulationError
+output_load, run_ngspice, source = loop_bench.output_load, loop_bench.run_ngspice, loop_bench.source
+RING_STEP = loop_bench.ring_step(24)
+
+F_REF = 125e6
+DIVISIONS = range(16, 29, 2)
+VI_LOW, VI_PRESET, VI_HIGH = 0.3, 0.6, 0.9
+BANDS = range(16)
+
+# Band sweeps: each band is measured after SWITCH_SETTLE, the slow bands for longer
+SWEEP_START = 2e-9
+DWELL = 1.5e-9
+SLOW_DWELL = 2.2e-9
+SLOW_BANDS = 10
+SWITCH_SETTLE = 0.45e-9
+PRESET_OFF = 0.1e-9
+CHARGE_START, CHARGE_STOP = 0.2e-9, 1.2e-9
+CI_NOMINAL = 3.1e-12
+
+# The tail current follows a step of Vi with a time constant of about 5 ns at the slow corner
+CHARGED_START = 14e-9
+
+# Modulation and release run
+MOD_FREQUENCY = 50e6
+MOD_START = 2e-9
+MOD_CURRENT = 6e-6
+RELEASE_AT = 3e-9
+LATENCY_N = 24
+
+# DC sweeps against vrefp and of Vi
+VP_OFFSETS = (-0.4, 0.5, 0.05)
+OPTIONS = ".options method=trap klu gmin=1e-10 rshunt=1e12 noopiter"
+VI_SWEEP = (0.2, 1.0, 0.05)
+
+# PFD run: feedback offsets against the reference, one per 4 ns
+PFD_PERIOD = 4e-9
+PFD_START = 2e-9
+PFD_OFFSETS_PS = (-100, 100, -100, 0, 20, -20, 30, -30, 40, -40, 50, -50, 60, -60, 80, -80)
+PFD_WARM_UP = 3
+
+
+def say(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def level(bit):
+    return "{vdd12}" if bit else "0"
+
+
+def control_sources(band_lines, *, preset, loop_en, div_hold, ring_en=1, m_code=LATENCY_N // 2 - 8,
+                    release_at=None):
+    lines = list(band_lines)
+    lines += [source(f"m{bit}", (m_code >> bit) & 1) for bit in range(3)]
+    lines += [source("bias_en", 1), source("fast_start", 0), source("ldo_en", 1),
+              source("ring_en", ring_en), source("cnt_en", 0), source("preset", preset),
+              source("loop_en", loop_en)]
+    if release_at is None:
+        lines.append(source("div_hold", div_hold))
+    else:
+        lines.append(loop_bench.release("div_hold", release_at, rising=False))
+    return lines
+
+
+def static_bands(band):
+    return [source(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+
+
+def segments(bands, start=SWEEP_START):
+    """Start and end of each band's stay in a sweep."""
+    ends = start + np.cumsum([SLOW_DWELL if b >= SLOW_BANDS else DWELL for b in bands])
+    return np.concatenate([[0.0], ends[:-1]]), ends
+
+
+def sweep_start(vi):
+    return SWEEP_START if vi is None else CHARGED_START
+
+
+def swept_bands(bands, start):
+    """Band code sources that step through `bands`."""
+    starts, _ = segments(bands, start)
+    lines = []
+    for bit in range(4):
+        points = [f"0 {level((bands[0] >> bit) & 1)}"]
+        for k in range(1, len(bands)):
+            at = starts[k]
+            points.append(f"{at:.4e} {level((bands[k - 1] >> bit) & 1)}")
+            points.append(f"{at + 50e-12:.4e} {level((bands[k] >> bit) & 1)}")
+        lines.append(f"Vband{bit} band{bit}_src 0 PWL({' '.join(points)})")
+        lines.append(f"Rband{bit} band{bit}_src band{bit} 1k")
+    return lines
+
+
+def open_loop(fb_node="fb"):
+    """culvr_control and culvr_clock with ammeters on the tail inputs."""
+    return [
+        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
+        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
+        "Vsense_i itail_i ring_i 0",
+        "Vsense_p itail_p ring_p 0",
+        "Xclock vdd18 vdd12 0 vring vbcml ring_i ring_p band0 band1 band2 band3 m0 m1 m2",
+        f"+ div_hold cnt_en clk_p clk_n {fb_node} quarter_p quarter_n culvr_clock",
+        f"Xw5 {fb_node} 0 cparasitic C=15f",
+        "Xw11 vbcml 0 cparasitic C=50f",
+        "",
+    ]
+
+
+def control_lines(data, vectors, stop, step):
+    """The loop bench's control lines, with the operating point options of this bench.
+
+    Skipping the plain Newton solve and holding every node lightly to ground finds the
+    operating point of these decks at the fast corner, where it is otherwise not found.
+    """
+    lines = loop_bench.control_lines(data, vectors, stop, step)
+    return [OPTIONS if line == ".options method=trap klu" else line for line in lines]
+
+
+def reference_held():
+    return ["* Reference held low", "Vref ref_src 0 0", "Rref ref_src ref_in 50", ""]
+
+
+# Ring
+
+def sweep_deck(bands, vi):
+    lines = loop_bench.header_lines(f"CULVR ring band sweep at Vi = {vi if vi else 'preset'}")
+    lines += reference_held()
+    lines += ["* Codes and controls"]
+    lines += control_sources(swept_bands(bands, sweep_start(vi)), preset=vi is None, loop_en=0,
+                             div_hold=1)
+    lines += [""] + open_loop() + [output_load("xclock.ph_p")]
+
+    # Start from the preset and charge Ci to Vi, because an operating point with Vi held
+    # at 0.3 V by .ic does not converge at the slow corner
+    if vi is not None:
+        charge = CI_NOMINAL * (vi - VI_PRESET) / (CHARGE_STOP - CHARGE_START)
+        lines[lines.index(source("preset", 0))] = loop_bench.release("preset", PRESET_OFF,
+                                                                     rising=False)
+        lines += ["* Move Vi off the preset",
+                  f"Icharge 0 xcontrol.vi PWL(0 0 {CHARGE_START:.3e} 0 "
+                  f"{CHARGE_START + 20e-12:.3e} {charge:.4e} {CHARGE_STOP:.3e} {charge:.4e} "
+                  f"{CHARGE_STOP + 20e-12:.3e} 0)", ""]
+    vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "i(Vsense_i)+i(Vsense_p)", "v(xcontrol.vi)"]
+    lines += control_lines("sweep.dat", vectors, segments(bands, sweep_start(vi))[1][-1],
+                                      RING_STEP)
+    return "\n".join(lines) + "\n"
+
+
+def segment_frequency(time_s, wave, start, stop):
+    """Mean frequency over the whole half cycles between start and stop."""
+    keep = (time_s >= start) & (time_s <= stop)
+    edges = np.sort(np.concatenate([measure.crossings(time_s[keep], wave[keep], 0.0, "rise"),
+                                    measure.crossings(time_s[keep], wave[keep], 0.0, "fall")]))
+    if edges.size < 3:
+        raise SimulationError(f"{edges.size} ring crossings between {start * 1e9:.2f} and "
+                              f"{stop * 1e9:.2f} ns")
+    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+
+
+def sweep_figures(data, bands, first=SWEEP_START):
+    """Frequency and tail input current of each band of a sweep."""
+    time_s = data[:, 0]
+    starts, ends = segments(bands, first)
+    figures = {}
+    for k, band in enumerate(bands):
+        start = starts[k] + SWITCH_SETTLE if k else first
+        stop = ends[k]
+        window = (time_s >= start) & (time_s <= stop)
+        figures[band] = (segment_frequency(time_s, data[:, 1], start, stop),
+                         float(np.mean(data[window, 2])), float(np.mean(data[window, 3])))
+    return figures
+
+
+def sweep(folder, name, bands, vi):
+    """Run one band sweep. If its operating point fails, run it once more from the other end.
+
+    The operating point is solved in the first band, and at the slow corner one start
+    band failed where its neighbours converge.
+    """
+    try:
+        return sweep_figures(run_ngspice(folder, name, sweep_deck(bands, vi)), bands,
+                             sweep_start(vi))
+    except SimulationError as error:
+        say(f"{name}: {error}; running the bands in reverse order")
+        reverse = bands[::-1]
+        return sweep_figures(run_ngspice(folder, name, sweep_deck(reverse, vi)), reverse,
+                             sweep_start(vi))
+
+
+def measure_ring(folder):
+    """Every band at the preset, then the bands near the range at 0.3 and 0.9 V."""
+    preset = sweep(folder, "sweep_preset", list(BANDS), None)
+    for band in BANDS:
+        say(f"band {band:2d} at the preset: {preset[band][0] / 1e9:.4f} GHz, "
+            f"{preset[band][1] * 1e6:.1f} uA")
+
+    # A band takes part when its preset frequency is within 25 % of the range of N
+    low, high = DIVISIONS[0] * F_REF, DIVISIONS[-1] * F_REF
+    near = [b for b in BANDS if low / 1.25 <= preset[b][0] <= high * 1.25]
+    points = {VI_PRESET: preset}
+    for vi in (VI_LOW, VI_HIGH):
+        points[vi] = sweep(folder, f"sweep_vi{round(vi * 10)}", near, vi)
+        say(f"at Vi {vi} V: " + ", ".join(f"band {b} {points[vi][b][0] / 1e9:.4f} GHz"
+                                          for b in near))
+    return preset, near, points
+
+
+def fit_ring(preset, near, points):
+    """Law per band through its three points; bands outside take the nearest measured shape."""
+    laws = {}
+    for band in near:
+        currents = [points[vi][band][1] for vi in (VI_LOW, VI_PRESET, VI_HIGH)]
+        frequencies = [points[vi][band][0] for vi in (VI_LOW, VI_PRESET, VI_HIGH)]
+        laws[band] = BandLaw(currents, frequencies)
+    for band in BANDS:
+        if band in laws:
+            continue
+        model = min(near, key=lambda b: abs(b - band))
+        currents = [points[vi][model][1] for vi in (VI_LOW, VI_PRESET, VI_HIGH)]
+        scale = preset[band][0] / preset[model][0]
+        laws[band] = BandLaw(currents, [points[vi][model][0] * scale
+                                        for vi in (VI_LOW, VI_PRESET, VI_HIGH)])
+    return Ring([laws[b] for b in BANDS])
+
+
+def fit_tune(off_vi, gp):
+    """Tail input current against Vi from the DC sweep, cubic over 0.25 to 0.95 V."""
+    keep = (off_vi[:, 0] >= 0.25 - 1e-9) & (off_vi[:, 0] <= 0.95 + 1e-9)
+    dc = np.polynomial.polynomial.polyfit(off_vi[keep, 0], off_vi[keep, 1], 3)
+    return Tune(tuple(dc), gp)
+
+
+# Ring dynamics and divider latency
+
+def modulation_deck(band):
+    lines = loop_bench.header_lines(f"CULVR ring modulation and divider release, band {band}")
+    lines += reference_held()
+    lines += ["* Codes and controls"]
+    lines += control_sources(static_bands(band), preset=1, loop_en=0, div_hold=1,
+                             release_at=RELEASE_AT)
+    lines += [""] + open_loop() + [output_load("xclock.ph_p")]
+    lines += [
+        "* Modulate Vp through the loop filter, as the proportional pump does",
+        f"Imod1 0 xcontrol.vp SIN(0 {MOD_CURRENT:.3e} {MOD_FREQUENCY:.4e} {MOD_START:.4e})",
+        f"Imod2 0 xcontrol.vp SIN(0 {MOD_CURRENT:.3e} {2 * MOD_FREQUENCY:.4e} {MOD_START:.4e})",
+        "",
+    ]
+    stop = MOD_START + 1.05 / MOD_FREQUENCY
+    vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "v(fb)", "v(xcontrol.vp)-v(xcontrol.vrefp)",
+               "i(Vsense_i)+i(Vsense_p)"]
+    lines += control_lines("modulation.dat", vectors, stop, RING_STEP)
+    return "\n".join(lines) + "\n"
+
+
+def tones(time_s, values, frequencies, start, stop):
+    """Complex amplitudes of tones, with an offset and a drift removed, by least squares."""
+    keep = (time_s >= start) & (time_s <= stop)
+    t = time_s[keep] - start
+    columns = [np.ones_like(t), t]
+    for frequency in frequencies:
+        w = 2 * np.pi * frequency
+        columns += [np.cos(w * t), np.sin(w * t)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values[keep], rcond=None)
+    return [complex(coefficients[2 + 2 * k], -coefficients[3 + 2 * k])
+            for k in range(len(frequencies))]
+
+
+def ring_response(time_s, wave, vp, frequencies, start, stop):
+    """Complex amplitudes of the ring frequency and of Vp at the modulation frequencies."""
+    edges = np.sort(np.concatenate([measure.crossings(time_s, wave, 0.0, "rise"),
+                                    measure.crossings(time_s, wave, 0.0, "fall")]))
+    instant = 1 / (2 * np.diff(edges))
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    return (np.array(tones(middle, instant, frequencies, start, stop)),
+            np.array(tones(time_s, vp, frequencies, start, stop)))
+
+
+def divider_latency(time_s, wave, fb, vdd12, release):
+    """Ring cycles from release to the ring edge before the first feedback edge, and the delay."""
+    rises = measure.crossings(time_s, wave, 0.0, "rise")
+    fb_edges = measure.crossings(time_s, fb, vdd12 / 2, "rise")
+    fb_edges = fb_edges[fb_edges > release]
+    if fb_edges.size < 2:
+        raise SimulationError(f"{fb_edges.size} feedback edges after release, need 2")
+    before = rises[rises <= fb_edges[0]]
+    after_release = rises[rises > release]
+    if before.size == 0 or after_release.size == 0:
+        raise SimulationError("no ring edge between release and the first feedback edge")
+
+    # Count whole ring cycles, with the part cycle before the first edge after release
+    period = np.median(np.diff(after_release[:8]))
+    cycles = np.count_nonzero((rises > release) & (rises <= before[-1])) - 1
+    cycles += (after_release[0] - release) / period
+    spacing = np.count_nonzero((rises > fb_edges[0]) & (rises <= fb_edges[1]))
+    return cycles, float(fb_edges[0] - before[-1]), spacing
+
+
+def measure_dynamics(folder, band, vdd12, ring, gp):
+    data = run_ngspice(folder, "modulation", modulation_deck(band))
+    time_s = data[:, 0]
+    start = MOD_START + 0.05 / MOD_FREQUENCY
+    stop = start + 1 / MOD_FREQUENCY
+    frequencies = (MOD_FREQUENCY, 2 * MOD_FREQUENCY)
+    f_tones, v_tones = ring_response(time_s, data[:, 1], data[:, 3], frequencies, start, stop)
+    current = float(np.mean(data[time_s >= start, 4]))
+    response = f_tones / (v_tones * gp * ring.gain(band, current))
+    lags = -np.degrees(np.angle(response))
+    lags[1] += 360 * (lags[1] < lags[0])
+    gain = abs(response[0])
+    for frequency, lag, value in zip(frequencies, lags, abs(response)):
+        say(f"ring at {frequency / 1e6:.0f} MHz: gain {value:.3f} of the static slope, "
+            f"lag {lag:.1f} deg")
+    lag = float(lags[0])
+    try:
+        dynamics = RingDynamics.from_two_lags(frequencies, lags)
+    except ValueError as error:
+        say(f"ring dynamics: {error}; fitting a pole to the lag at {MOD_FREQUENCY / 1e6:.0f} MHz")
+        dynamics = RingDynamics.from_response(MOD_FREQUENCY, lag)
+    say(f"ring dynamics: pole {dynamics.tau * 1e9:.2f} ns, delay {dynamics.delay * 1e9:.2f} ns")
+    cycles, delay, spacing = divider_latency(time_s, data[:, 1], data[:, 2], vdd12, RELEASE_AT)
+    if spacing != LATENCY_N:
+        raise SimulationError(f"{spacing} ring cycles between feedback edges, expected {LATENCY_N}")
+    say(f"divider: ring edge {cycles:.3f} cycles after release, feedback edge "
+        f"{delay * 1e12:.1f} ps later")
+    return dynamics, lag, gain, Divider(extra_cycles=cycles - LATENCY_N, delay=delay)
+
+
+# Tuning and pump DC sweeps
+
+def dc_deck(band, vdd12):
+    lines = loop_bench.header_lines("CULVR tuning and pump currents, DC")
+    lines += reference_held()
+    lines += ["* Codes and controls"]
+    lines += control_sources(static_bands(band), preset=0, loop_en=0, div_hold=1)
+    lines += [""] + open_loop()
+    lines += [
+        "* Hold Vi, and Vp against vrefp, through ammeters",
+        "Vforce_i vi_force 0 0.6",
+        "Vsense_vi vi_force xcontrol.vi 0",
+        "Evrefp vp_base 0 xcontrol.vrefp 0 1",
+        "Vforce_p vp_force vp_base 0",
+        "Vsense_vp vp_force xcontrol.vp 0",
+        "",
+        "* Drive the pump switches over the held PFD's low outputs",
+        "Vup up_src 0 0",
+        "Rup up_src xcontrol.up 10",
+        "Vdn dn_src 0 0",
+        "Rdn dn_src xcontrol.dn 10",
+        "",
+        "* Skip the plain Newton solve and hold every node lightly to ground",
+        "* Without these the operating point of this deck is not found at any corner. They",
+        "* add at most 100 pA at a junction and 1 pA at a node, far under the currents read.",
+        ".options klu gmin=1e-10 rshunt=1e12 noopiter",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set appendwrite",
+    ]
+    vectors = "i(Vsense_i)+i(Vsense_p) i(Vsense_vp) i(Vsense_vi) v(xcontrol.vrefp)"
+    states = (("off", "0", "0", "0"), ("up", f"{vdd12}", f"{vdd12}", "0"),
+              ("dn", f"{vdd12}", "0", f"{vdd12}"))
+    for _, enable, up, down in states:
+        lines += [f"alter Vloop_en dc={enable}", f"alter Vup dc={up}", f"alter Vdn dc={down}",
+                  "alter Vforce_i dc=0.6",
+                  f"dc Vforce_p {VP_OFFSETS[0]} {VP_OFFSETS[1]} {VP_OFFSETS[2]}",
+                  f"wrdata dc.dat {vectors}",
+                  "alter Vforce_p dc=0",
+                  f"dc Vforce_i {VI_SWEEP[0]} {VI_SWEEP[1]} {VI_SWEEP[2]}",
+                  f"wrdata dc.dat {vectors}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_points(limits):
+    low, high, step = limits
+    return int(round((high - low) / step)) + 1
+
+
+def split_dc(data):
+    vp_points, vi_points = sweep_points(VP_OFFSETS), sweep_points(VI_SWEEP)
+    expected = 3 * (vp_points + vi_points)
+    if data.shape[0] != expected:
+        raise SimulationError(f"DC sweeps gave {data.shape[0]} rows, expected {expected}")
+    blocks = {}
+    row = 0
+    for state in ("off", "up", "dn"):
+        blocks[(state, "vp")] = data[row:row + vp_points]
+        row += vp_points
+        blocks[(state, "vi")] = data[row:row + vi_points]
+        row += vi_points
+    return blocks
+
+
+def fit_dc(blocks):
+    """Gp, Rp and both pumps' currents against their output voltage."""
+    off_vp, off_vi = blocks[("off", "vp")], blocks[("off", "vi")]
+    offset = off_vp[:, 0]
+    vrefp = float(np.median(off_vp[:, 4]))
+
+    # Gp and Rp from the slopes at vrefp
+    near = np.abs(offset) <= 0.1 + 1e-9
+    gp = float(np.polyfit(offset[near], off_vp[near, 1], 1)[0])
+    rp = 1 / float(np.polyfit(offset[near], off_vp[near, 2], 1)[0])
+
+    # Pump currents are what the holding sources take up beyond the pumps-off case
+    up_p = -(blocks[("up", "vp")][:, 2] - off_vp[:, 2])
+    dn_p = blocks[("dn", "vp")][:, 2] - off_vp[:, 2]
+    up_i = -(blocks[("up", "vi")][:, 3] - off_vi[:, 3])
+    dn_i = blocks[("dn", "vi")][:, 3] - off_vi[:, 3]
+    return gp, rp, vrefp, (vrefp + offset, up_p, dn_p), (off_vi[:, 0], up_i, dn_i), off_vi
+
+
+def pumps(tune, proportional, integral):
+    """Pumps with the bias of each sweep point: Vi at the preset for cp_prop, the swept Vi for cp_int."""
+    vp, up_p, dn_p = proportional
+    vi, up_i, dn_i = integral
+    at_preset = tune.dc(VI_PRESET)
+    return (Pump(tuple(vp), tuple(up_p), tuple(dn_p), (at_preset,) * len(vp)),
+            Pump(tuple(vi), tuple(up_i), tuple(dn_i), tuple(tune.dc(v) for v in vi)))
+
+
+# Loop filter capacitors
+
+def ac_deck(band):
+    lines = loop_bench.header_lines("CULVR loop filter impedance")
+    lines += reference_held()
+    lines += ["* Codes and controls"]
+    lines += control_sources(static_bands(band), preset=0, loop_en=0, div_hold=1)
+    lines += [""] + open_loop()
+    lines += [
+        "* Give Vi a DC path that is open at the test frequencies",
+        "Vhold_i vi_hold 0 0.6",
+        "Rhold_i vi_hold xcontrol.vi 1G",
+        "",
+        "* Test currents",
+        "* Vp is read against vrefp, whose buffer moves with the test current below 100 kHz.",
+        "Iac_p 0 xcontrol.vp DC 0 AC 1",
+        "Iac_i 0 xcontrol.vi DC 0 AC 1",
+        "",
+        ".options klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "ac dec 20 1k 1g",
+        "let zp = v(xcontrol.vp) - v(xcontrol.vrefp)",
+        "wrdata ac.dat real(zp) imag(zp) real(v(xcontrol.vi)) imag(v(xcontrol.vi))",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def fit_filter(data):
+    frequency = data[:, 0]
+    z_p = data[:, 1] + 1j * data[:, 2]
+    z_i = data[:, 3] + 1j * data[:, 4]
+    w = 2 * np.pi * frequency
+
+    # Rp below the pole, Cp from where the phase passes -45 degrees
+    rp = float(np.median(np.abs(z_p[(frequency >= 1e4) & (frequency <= 1e5)])))
+    phase = np.angle(z_p)
+    k = int(np.flatnonzero(phase < -np.pi / 4)[0])
+    f_pole = np.interp(-np.pi / 4, [phase[k], phase[k - 1]], [frequency[k], frequency[k - 1]])
+    cp = 1 / (2 * np.pi * f_pole * rp)
+
+    # Ci from the reactance between 1 and 30 MHz
+    band = (frequency >= 1e6) & (frequency <= 30e6)
+    ci = float(np.median(-1 / (w[band] * z_i[band].imag)))
+    return rp, cp, ci
+
+
+# PFD
+
+def pfd_deck():
+    lines = loop_bench.header_lines("CULVR PFD reset delay and lock window")
+    edges = [PFD_START + k * PFD_PERIOD for k in range(len(PFD_OFFSETS_PS))]
+    ref_points, fb_points = ["0 0"], ["0 0"]
+    for at, offset in zip(edges, PFD_OFFSETS_PS):
+        for points, edge in ((ref_points, at), (fb_points, at + offset * 1e-12)):
+            points += [f"{edge - 25e-12:.5e} 0", f"{edge + 25e-12:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 - 25e-12:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 + 25e-12:.5e} 0"]
+    lines += [
+        "* Reference through 50 ohm, feedback as the last divider cell drives it",
+        f"Vref ref_src 0 PWL({' '.join(ref_points)})",
+        "Rref ref_src ref_in 50",
+        f"Vfb fb_src 0 PWL({' '.join(fb_points)})",
+        "Rfb fb_src fb 1k",
+        "",
+        "* Controls, ring tails off",
+    ]
+    lines += control_sources([], preset=0, loop_en=0, div_hold=0, ring_en=0)
+    lines += [
+        "",
+        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
+        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
+        "Xw5 fb 0 cparasitic C=15f",
+        "Xw11 vbcml 0 cparasitic C=50f",
+        "",
+        ".ic v(xcontrol.vi)=0.6",
+        "",
+    ]
+    vectors = ["v(ref_in)", "v(fb)", "v(xcontrol.up)", "v(xcontrol.dn)", "v(up_late)",
+               "v(dn_late)"]
+    stop = edges[-1] + PFD_PERIOD
+    lines += control_lines("pfd.dat", vectors, stop, 20e-12)
+    return "\n".join(lines) + "\n"
+
+
+def pulses(time_s, wave, half):
+    rises = measure.crossings(time_s, wave, half, "rise")
+    falls = measure.crossings(time_s, wave, half, "fall")
+    return rises, falls
+
+
+def fit_pfd(data, vdd12):
+    """Reset delay, and the lock window for a lag and a lead against the pin-to-pin offset."""
+    time_s = data[:, 0]
+    half = vdd12 / 2
+    ref = measure.crossings(time_s, data[:, 1], half, "rise")
+    fb = measure.crossings(time_s, data[:, 2], half, "rise")
+    if ref.size != len(PFD_OFFSETS_PS) or fb.size != len(PFD_OFFSETS_PS):
+        raise SimulationError(f"PFD run: {ref.size} reference and {fb.size} feedback edges, "
+                              f"expected {len(PFD_OFFSETS_PS)}")
+    offsets = fb - ref
+    up_rises, up_falls = pulses(time_s, data[:, 3], half)
+    dn_rises, dn_falls = pulses(time_s, data[:, 4], half)
+
+    # Both pumps are on from the later rise to the first fall
+    overlaps = []
+    for k in range(ref.size):
+        start, stop = ref[k] - PFD_PERIOD / 4, ref[k] + PFD_PERIOD / 2
+        picked = [edges[(edges > start) & (edges < stop)]
+                  for edges in (up_rises, up_falls, dn_rises, dn_falls)]
+        if any(edges.size != 1 for edges in picked):
+            raise SimulationError(f"PFD run: pair {k} does not give one UP and one DN pulse")
+        up_rise, up_fall, dn_rise, dn_fall = (float(edges[0]) for edges in picked)
+        overlaps.append(min(up_fall, dn_fall) - max(up_rise, dn_rise))
+    reset_delay = float(np.median(overlaps))
+
+    # Flags read just before the next pair, after the warm-up pairs
+    lag, lead = [], []
+    for k in range(PFD_WARM_UP, ref.size):
+        at = ref[k] + 0.9 * PFD_PERIOD
+        up_late = np.interp(at, time_s, data[:, 5]) > half
+        dn_late = np.interp(at, time_s, data[:, 6]) > half
+        lag.append((1e12 * offsets[k], up_late))
+        lead.append((-1e12 * offsets[k], dn_late))
+    return reset_delay, lag, lead
+
+
+def window_between(flags):
+    """Middle of the largest unflagged and smallest flagged error (s)."""
+    clear = [e for e, flagged in flags if not flagged]
+    hit = [e for e, flagged in flags if flagged]
+    if not hit or not clear or max(clear) > min(hit):
+        listed = ", ".join(f"{e:.0f} ps {'set' if flagged else 'clear'}" for e, flagged in flags)
+        raise SimulationError(f"lock window not bracketed: {listed}")
+    return 0.5e-12 * (max(clear) + min(hit))
+
+
+# Model figures
+
+def loop_figures(params):
+    rows = []
+    for n in DIVISIONS:
+        for band in BANDS:
+            vi = linear.lock_vi(params, band, n, VI_LOW, VI_HIGH)
+            if vi is None:
+                continue
+            loop = linear.linearise(params, band, n, vi)
+            rows.append((n, band, vi, loop.unity_gain_hz(), loop.phase_margin_deg(),
+                         loop.bandwidth_3db_hz(), loop))
+    if not rows:
+        raise SimulationError("no band reaches any N within Vi 0.3 to 0.9 V")
+    missing = sorted(set(DIVISIONS) - {row[0] for row in rows})
+    if missing:
+        raise SimulationError(f"no band reaches N = {missing}")
+    return rows
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd12 = float(os.environ["SIGNOFF_VDD12"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    say(f"model at {corner}")
+    times = {}
+    mark = cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        times[name] = now - mark
+        mark = now
+        say(f"{name}: {times[name]:.0f} CPU s")
+
+    # Measure the blocks
+    preset, near, points = measure_ring(folder)
+    ring = fit_ring(preset, near, points)
+    lap("ring")
+
+    data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12))
+    gp, rp_dc, vrefp, proportional, integral, off_vi = fit_dc(split_dc(data))
+    tune = fit_tune(off_vi, gp)
+    proportional, integral = pumps(tune, proportional, integral)
+    say(f"tune: Gp {gp * 1e6:.1f} uS, Gi at 0.6 V {tune.gi(0.6) * 1e6:.1f} uS, "
+        f"{tune.dc(0.6) * 1e6:.1f} uA at 0.6 V (DC) against "
+        f"{np.mean([preset[b][1] for b in near]) * 1e6:.1f} uA at the preset (running)")
+    lap("dc")
+
+    data = run_ngspice(folder, "ac", ac_deck(near[len(near) // 2]))
+    rp, cp, ci = fit_filter(data)
+    say(f"filter: Rp {rp / 1e3:.2f} kOhm (DC {rp_dc / 1e3:.2f}), Cp {cp * 1e12:.3f} pF, "
+        f"Ci {ci * 1e12:.3f} pF")
+    lap("ac")
+
+    data = run_ngspice(folder, "pfd", pfd_deck())
+    reset_delay, lag_flags, lead_flags = fit_pfd(data, vdd12)
+    say(f"pfd: reset delay {reset_delay * 1e12:.1f} ps")
+
+    # The window only sets the model's flags, which no figure of this bench uses
+    windows = {}
+    for name, flags in (("lag", lag_flags), ("lead", lead_flags)):
+        try:
+            windows[name] = window_between(flags)
+            say(f"pfd: {name} window {windows[name] * 1e12:.0f} ps")
+        except SimulationError as error:
+            say(f"pfd: {name} window: {error}")
+            windows[name] = math.inf
+    window_lag, window_lead = windows["lag"], windows["lead"]
+    lap("pfd")
+
+    middle = min(near, key=lambda b: abs(preset[b][0] - LATENCY_N * F_REF))
+    dynamics, lag, gain, divider = measure_dynamics(folder, middle, vdd12, ring, gp)
+    lap("modulation")
+
+    params = LoopParams(
+        ring=ring, dynamics=dynamics, tune=tune,
+        proportional_pump=proportional, integral_pump=integral,
+        filter=Filter(rp=rp, cp=cp, ci=ci, vrefp=vrefp),
+        pfd=Pfd(reset_delay=reset_delay, window_lead=window_lead, window_lag=window_lag),
+        divider=divider,
+        preset=Preset(voltage=float(np.mean([preset[b][2] for b in BANDS])),
+                      tau=LoopParams.typical().preset.tau),
+        f_ref=F_REF, supply=vdd12)
+
+    # Keep the fitted parameters beside the runs for inspection
+    with open(folder / "params.pkl", "wb") as handle:
+        pickle.dump(params, handle)
+
+    # Bandwidth and phase margin at every N and band
+    rows = loop_figures(params)
+    for n, band, vi, f_c, margin, f_3db, loop in rows:
+        say(f"N {n:2d} band {band:2d}: Vi {vi:.3f} V, f_c {f_c / 1e6:.2f} MHz, "
+            f"PM {margin:.1f} deg, -3 dB {f_3db / 1e6:.2f} MHz, beta {loop.beta:.3f}")
+    lap("linear")
+
+    # Relock over every change of N
+    def progress(old, new, result):
+        say(f"N {old} to {new}: band {result.band}, {result.counts} counts, "
+            f"{result.time_s * 1e6:.3f} us" + (", cal_fail" if result.cal_fail else ""))
+
+    # Figures of the linear loop
+    widest = max(rows, key=lambda row: row[6].unity_gain_hz())
+    print(f"bw_min_mhz = {min(row[3] for row in rows) / 1e6:.2f}")
+    print(f"bw_max_mhz = {widest[3] / 1e6:.2f}")
+    print(f"pm_min_deg = {min(row[4] for row in rows):.1f}")
+    print(f"bw_3db_max_mhz = {max(row[5] for row in rows) / 1e6:.2f}")
+
+    sweep, relocks = search.every_change(params, DIVISIONS, progress=progress)
+    say("start-up sweep: " + " ".join(str(c) for c in sweep))
+    lap("relock")
+    failed = {key: result for key, result in relocks.items()
+              if result.cal_fail or not math.isfinite(result.time_s)}
+    for (old, new), result in failed.items():
+        say(f"no relock {old or 'start-up'} to {new}: band {result.band}, counts "
+            f"{result.history}, cal_fail {result.cal_fail}, last phase error "
+            f"{result.last_error_s * 1e12:.1f} ps, last period {result.last_cycles:.5f} cycles")
+    if not failed:
+        print(f"relock_us = {max(r.time_s for r in relocks.values()) * 1e6:.3f}")
+    print(f"relock_counts_max = {max(r.counts for r in relocks.values())}")
+    print(f"kvco_per_n_mhz_per_ua = {widest[6].ring_gain / widest[6].n / 1e12:.4f}")
+    print(f"beta_min = {min(row[6].beta for row in rows):.3f}")
+    print(f"beta_max = {max(row[6].beta for row in rows):.3f}")
+    print(f"zero_mhz = {min(row[6].zero_hz for row in rows) / 1e6:.3f}")
+    print(f"ripple_pole_mhz = {widest[6].ripple_pole_hz / 1e6:.1f}")
+    print(f"gp_us = {gp * 1e6:.1f}")
+    print(f"gi_us = {params.tune.gi(VI_PRESET) * 1e6:.1f}")
+    print(f"ip_ua = {widest[6].ip * 1e6:.2f}")
+    print(f"ii_ua = {widest[6].ii * 1e6:.2f}")
+    print(f"rp_kohm = {rp / 1e3:.3f}")
+    print(f"cp_pf = {cp * 1e12:.3f}")
+    print(f"ci_pf = {ci * 1e12:.3f}")
+    print(f"ring_lag_50mhz_deg = {lag:.1f}")
+    print(f"ring_gain_50mhz = {gain:.3f}")
+    print(f"ring_pole_ns = {dynamics.tau * 1e9:.2f}")
+    print(f"ring_delay_ns = {dynamics.delay * 1e9:.2f}")
+    print(f"reset_delay_ps = {reset_delay * 1e12:.1f}")
+    for name, value in (("lag", window_lag), ("lead", window_lead)):
+        if math.isfinite(value):
+            print(f"window_{name}_ps = {value * 1e12:.0f}")
+    print(f"divider_extra_cycles = {divider.extra_cycles:.3f}")
+    print(f"divider_delay_ps = {divider.delay * 1e12:.1f}")
+
+    # Jitter, at the slow corner only
+    if corner == "slow":
+        jitter(folder, rows, times)
+    for name, seconds in times.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(times.values()):.0f}")
+    if failed:
+        raise SimulationError(f"{len(failed)} changes of N do not settle")
+    return 0
+
+
+def jitter(folder, rows, times):
+    """Jitter at N = 24 from the noise bench's entry point, if it is there and runs."""
+    path = ROOT / "benches" / "noise.py"
+    try:
+        spec = importlib.util.spec_from_file_location("noise_bench", path)
+        noise_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(noise_bench)
+        entry = noise_bench.jitter_figures
+    except (OSError, ImportError, AttributeError, SyntaxError) as error:
+        say(f"jitter: no entry point in {path.name} ({error}); no jitter figure")
+        return
+
+    # Use the band that locks N = 24 nearest the middle of its Vi range
+    lock = min((row for row in rows if row[0] == 24), key=lambda row: abs(row[2] - VI_PRESET))
+    workdir = folder / "noise"
+    workdir.mkdir(exist_ok=True)
+    start = cpu_seconds()
+    try:
+        figures = entry(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir,
+                        lock[6].open_loop, band=lock[1], vi=lock[2])
+        value = float(figures["jitter_ps"])
+    except Exception as error:  # noqa: BLE001
+        say(f"jitter: the noise entry point failed ({type(error).__name__}: {error}); "
+            "no jitter figure")
+        return
+    times["jitter"] = cpu_seconds() - start
+    say(f"jitter at N = 24, band {lock[1]}, Vi {lock[2]:.3f} V")
+    print(f"jitter_ps = {value:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        status = main()
+    except (SimulationError, ValueError, IndexError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)

@@ -1,0 +1,170 @@
+"""Edge-by-edge loop tests."""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, Tune
+from model.loop import Loop, LoopParams
+from model.ring import BandLaw
+
+F_REF = 125e6
+N = 24
+I_LOCK = 400e-6
+
+
+def linear_params(gp=0.4e-3, ip=20e-6, ii=0.0, gi=0.0, preset_tau=3e-9, reset_delay=0.0):
+    """A ring with f proportional to I that runs at N f_ref with Vi at 0.6 V and Vp at vrefp."""
+    law = BandLaw([0.5 * I_LOCK, 1.5 * I_LOCK], [0.5 * N * F_REF, 1.5 * N * F_REF])
+    return LoopParams(
+        ring=Ring([law] * 16),
+        dynamics=RingDynamics(),
+        tune=Tune((I_LOCK - 0.6 * gi, gi), gp),
+        proportional_pump=Pump.flat(ip, I_LOCK),
+        integral_pump=Pump.flat(ii, I_LOCK),
+        filter=Filter(rp=10e3, cp=0.1e-15, ci=3e-12, vrefp=0.6),
+        pfd=Pfd(reset_delay=reset_delay, window_lead=45e-12, window_lag=45e-12),
+        divider=Divider(extra_cycles=0.0, delay=0.0),
+        preset=Preset(voltage=0.6, tau=preset_tau),
+    )
+
+
+def released(params, **state):
+    loop = Loop(params, **state)
+    loop.reference_cycle(band=8, n=N, loop_en=False, preset=False, div_hold=True)
+    return loop
+
+
+def closed(loop, cycles):
+    return [loop.reference_cycle(band=8, n=N, loop_en=True, preset=False, div_hold=False)
+            for _ in range(cycles)]
+
+
+def test_locked_loop_stays_put():
+    loop = released(linear_params())
+    results = closed(loop, 6)
+    assert results[0].fb_edges == 0
+    for result in results[1:]:
+        assert result.fb_edges == 1
+        assert abs(result.phase_error_s) < 1e-15
+        assert result.ring_cycles == pytest.approx(N, abs=1e-9)
+        assert not (result.up_late or result.dn_late)
+
+
+def test_phase_step_decays_geometrically():
+    # Each DN pulse moves the next edge back by Gp Rp Ip / I of its width
+    params = linear_params()
+    share = 0.4e-3 * 10e3 * 20e-6 / I_LOCK
+    loop = released(params)
+    closed(loop, 3)
+    loop.step_reference_phase(200e-12)
+    errors = [r.phase_error_s for r in closed(loop, 12)][1:]
+    expected = [-200e-12 * (1 - share) ** k for k in range(11)]
+    assert errors == pytest.approx(expected, rel=1e-3)
+
+    # Below 50 ps from the seventh comparison on
+    first = next(k for k, e in enumerate(errors) if abs(e) < 50e-12)
+    assert first == math.ceil(math.log(50 / 200) / math.log(1 - share)) == 7
+
+
+def test_late_feedback_is_pulled_in():
+    # The UP pulse speeds the ring before the late edge arrives
+    loop = released(linear_params())
+    closed(loop, 3)
+    loop.step_reference_phase(-200e-12)
+    errors = [r.phase_error_s for r in closed(loop, 8)][1:]
+    assert errors[0] == pytest.approx(200e-12 / 1.2, rel=2e-3)
+    assert 0 < errors[-1] < 0.5 * errors[0]
+
+
+def test_window_flags():
+    loop = released(linear_params(gp=0.0))
+    closed(loop, 2)
+    loop.step_reference_phase(-60e-12)
+    late = closed(loop, 2)[-1]
+    assert late.up_late and not late.dn_late
+    assert late.phase_error_s == pytest.approx(60e-12, rel=1e-6)
+    loop.step_reference_phase(120e-12)
+    early = closed(loop, 2)[-1]
+    assert early.dn_late and not early.up_late
+    assert early.phase_error_s == pytest.approx(-60e-12, rel=1e-6)
+    loop.step_reference_phase(-30e-12)
+    inside = closed(loop, 2)[-1]
+    assert not (inside.up_late or inside.dn_late)
+
+
+def test_feedback_edges_follow_an_exponential_ramp():
+    # Vi relaxes from 0.5 V to the preset, so f = f_lock (1 + k exp(-t / tau))
+    tau = 100e-9
+    gi = 0.2e-3
+    params = linear_params(gi=gi, preset_tau=tau)
+    loop = Loop(params, vi=0.5)
+    k = gi * (0.5 - 0.6) / I_LOCK
+    f_lock = N * F_REF
+
+    def cycles(t):
+        return f_lock * (t + k * tau * (1 - math.exp(-t / tau)))
+
+    runs = [loop.reference_cycle(band=8, n=N, loop_en=False, preset=True, div_hold=False)
+            for _ in range(8)]
+    expected = [brentq(lambda t: cycles(t) - N * j, 0, 1e-6, xtol=1e-18) for j in range(1, 8)]
+    assert loop.feedback_times == pytest.approx(expected, abs=0.05e-12)
+    assert sum(r.ring_cycles for r in runs) == pytest.approx(cycles(8 / F_REF), abs=1e-6)
+    assert expected[-1] - expected[0] > 6 / F_REF
+
+
+def test_divider_latency_and_delay():
+    params = linear_params()
+    params.divider = Divider(extra_cycles=1.5, delay=100e-12)
+    loop = released(params)
+    for _ in range(3):
+        loop.reference_cycle(band=8, n=N, loop_en=False, preset=False, div_hold=False)
+    first = (N + 1.5) / (N * F_REF) + 100e-12
+    assert loop.feedback_times[0] == pytest.approx(8e-9 + first, abs=1e-15)
+    assert loop.feedback_times[1] - loop.feedback_times[0] == pytest.approx(1 / F_REF, abs=1e-15)
+
+
+def test_hold_stops_edges_and_dead_ring_counts_nothing():
+    loop = released(linear_params())
+    results = closed(loop, 3)
+    held = loop.reference_cycle(band=8, n=N, loop_en=True, preset=False, div_hold=True)
+    assert held.fb_edges == 0 and math.isnan(held.phase_error_s)
+    assert held.ring_cycles == pytest.approx(N, abs=1e-6)
+    loop.ring_scale = 0.0
+    dead = loop.reference_cycle(band=8, n=N, loop_en=False, preset=True, div_hold=True)
+    assert dead.ring_cycles == 0 and dead.frequency_hz == 0
+    assert results[-1].fb_edges == 1
+
+
+def test_ring_scale_and_band():
+    params = LoopParams.typical()
+    loop = Loop(params, band=6)
+    held = dict(n=N, loop_en=False, preset=True, div_hold=True)
+    fast = loop.reference_cycle(band=5, **held).ring_cycles
+    slow = loop.reference_cycle(band=6, **held).ring_cycles
+    assert fast > slow
+    loop.ring_scale = 0.92
+    assert loop.reference_cycle(band=6, **held).ring_cycles == pytest.approx(0.92 * slow, rel=1e-9)
+
+
+def test_typical_loop_locks_at_24():
+    params = LoopParams.typical()
+    loop = Loop(params, band=6)
+    loop.reference_cycle(band=6, n=N, loop_en=False, preset=True, div_hold=True)
+    results = [loop.reference_cycle(band=6, n=N, loop_en=True, preset=False, div_hold=False)
+               for _ in range(150)]
+    assert results[1].phase_error_s > 250e-12
+    assert np.mean([r.ring_cycles for r in results[-16:]]) == pytest.approx(N, abs=1e-3)
+
+    # The integral pump's UP exceeds DN, so the feedback leads until the charges balance
+    up, down = params.integral_pump.currents(loop.vi, params.tune.dc(loop.vi))
+    offset = -params.pfd.reset_delay * (up / down - 1)
+    assert offset < -10e-12
+    assert [r.phase_error_s for r in results[-16:]] == pytest.approx([offset] * 16, abs=1.5e-12)
+
+
+def test_params_must_be_whole():
+    with pytest.raises(TypeError):
+        LoopParams(ring=None)
