@@ -88,8 +88,9 @@ Xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 {loads}
 
 * Start the operating point with gmin stepping
-* At the fast corner the operating point is found only when the plain Newton solve is skipped.
-.options method=trap noopiter
+* At the fast corner the operating point is found only with the plain Newton solve skipped
+* and every node held lightly to ground (1 pA at a node, 100 pA at a junction).
+.options method=trap noopiter gmin=1e-10 rshunt=1e12
 .control
 tran 1p {stop} 0 {max_step}
 let ring = v(ph_p) - v(ph_n)

@@ -64,8 +64,9 @@ Bq50 q50 0 V='v(fi)*cos(3.1416e8*(time-start))'
 Ikick ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)
 
 * Start the operating point with gmin stepping
-* At the fast corner the operating point is found only when the plain Newton solve is skipped.
-.options method=trap itl1=400 itl6=200 noopiter
+* At the fast corner the operating point is found only with the plain Newton solve skipped
+* and every node held lightly to ground (1 pA at a node, 100 pA at a junction).
+.options method=trap itl1=400 itl6=200 noopiter gmin=1e-10 rshunt=1e12
 .tran 4p 140n 0 4p
 
 * Static slope from the two steps

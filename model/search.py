@@ -44,6 +44,15 @@ def step_at(sweep, band):
     return sweep[band - 1] - sweep[band]
 
 
+def jump_step(sweep, band, error):
+    """Step of the start-up sweep on the side of 4N, as the logic takes it."""
+    if error > 0 and band < BANDS - 1:
+        return sweep[band] - sweep[band + 1]
+    if error < 0 and band > 0:
+        return sweep[band - 1] - sweep[band]
+    return step_at(sweep, band)
+
+
 def larger_step(sweep, band):
     steps = []
     if band > 0:
@@ -77,10 +86,8 @@ def search_band(n, table, sweep, count):
         table[band] = reading
 
         # A ring that does not count, or counts neighbours out of order, is dead
-        if reading <= 0:
-            return finish(band, True)
-        if (counted.get(band - 1, math.inf) <= reading
-                or counted.get(band + 1, -math.inf) >= reading):
+        if (reading <= 0 or counted.get(band - 1, math.inf) < reading
+                or counted.get(band + 1, -math.inf) > reading):
             counted[band] = reading
             return finish(nearest(), True)
         error = reading - target
@@ -97,7 +104,7 @@ def search_band(n, table, sweep, count):
 
         # Jump by the estimated number of bands, then step by one
         if attempt < JUMPS:
-            step = step_at(sweep, band)
+            step = jump_step(sweep, band, error)
             if step <= 0:
                 return finish(nearest(), True)
             move = _round_half_away(error / step) or int(math.copysign(1, error))

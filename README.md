@@ -18,35 +18,50 @@ microseconds of a change of N.
 
 ## Results
 
-Every figure below is from a simulation of the schematics with estimated wire loads (no
-block is drawn yet). The settling figures of the loop bench come from its settling run, in
-which the ring, its buffer and the dividers are a behavioural block fitted to transistor
-runs of the same bench at the same corner, while the bandgap, regulator, ring tuning, PFD
-and pumps are transistors. None comes from the model, which is not built yet. The bench
-names are those of `signoff/culvr.toml`; each figure was read from a `signoff sim` run of
-that bench at the corner given.
+Every transistor figure below is from a simulation of the schematics with estimated wire
+loads (no block is drawn yet). Model figures come from the `model` bench, which measures the
+blocks at its corner and then runs the edge-by-edge model in `model/`. Each figure was read
+from a `signoff sim` run of the named bench of `signoff/culvr.toml`. The blocks changed
+during this work, so the column notes say which netlists a run had: "current" means the
+schematics as committed, and "before the repairs" means the schematics before the bias,
+pump, regulator and divider repairs of the first-loop review (`doc/design_review.rst`).
 
-| Figure | Typical | Slow | Fast | Limit | Bench |
+| Figure | Typical | Slow | Fast | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | 3.6 ps | 10.6 ps | not run (see below) | 50 ps | loop |
-| Phase error at the start of the settling run | 344.8 ps | 345.3 ps | | 250 ps or more | loop |
-| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc | -50.2 dBc | | -35 dBc | loop |
-| Ring cycles per feedback period less 24, transistor run | 0 | 0 | | 0 (project row) | loop |
-| Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % | 84.3 % | | 25 % or more (project row) | loop |
-| Whole transistor loop at N = 24, largest phase error over the last 16 cycles | 9.0 ps | | | 50 ps | loop_whole (`make loop`) |
-| Lowest band reaches | 1.31 GHz | 1.18 GHz | 1.48 GHz | 2.0 GHz or lower | bands |
-| Highest band reaches | 6.72 GHz | 5.63 GHz | 7.99 GHz | 3.5 GHz or higher | bands |
-| Overlap of neighbouring bands | 41.8 % | 33.1 % | 51.6 % | 25 % or more | bands |
-| Band 0 / band 15 at the preset Vi | 6.03 / 1.53 GHz | 5.14 / 1.34 GHz | 7.03 / 1.78 GHz | 4.6 GHz or more (slow) / 2.0 GHz or less (fast) | bands |
-| Ring supply gain Kvdd | 65.6 MHz/V | 53.8 MHz/V | 88.9 MHz/V | 100 MHz/V | bands |
-| vdd18 to vring at 10 MHz, 1.69 V, worst load | -18.1 dB | -13.3 dB | -17.5 dB | -11 dB at slow | ldo_psrr |
-| Count error, mid band / band 0 | 0.02 / 0.12 | 0.51 / 0.53 | 0.29 / 0.37 | 1 count | count |
-| Counter, highest clock counted right | 1.8 GHz or more | 1.8 GHz or more | 1.8 GHz or more | 1.8 GHz | counter |
-| First UP pulse after hold is released | 0.55 ns | 0.78 ns | 0.40 ns | 1 ns | pfd_hold |
-| Lock window, lead / lag | 48.8 / 46.3 ps | 63.8 / 58.8 ps | 36.3 / 33.8 ps | 40 to 50 ps | pfd_window |
-| Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.5 / 1.3 mV | 3.1 / 2.4 mV | 0.5 / 0.7 mV | 5 mV | bandgap_preset |
-| Static phase offset, nominal and three of five mismatch samples | 20.3 ps; 1.9 to 14.1 ps | | | 25 ps | pumps |
-| Ring frequency lag behind a 50 MHz tail-current modulation | 34 deg | 54 deg | 25 deg | 15 deg (project row) | ring_mod |
+| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | 3.6 ps ¹ | 10.6 ps ¹ | 11.3 ps ² | 50 ps | loop, schematic with fitted ring |
+| Phase error at the start of the settling run | 344.8 ps ¹ | 345.3 ps ¹ | 345.7 ps ² | 250 ps or more | loop |
+| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc ¹ | -50.2 dBc ¹ | -53.0 dBc ² | -35 dBc | loop, schematic |
+| Ring cycles per feedback period less 24, transistor run | 0 ¹ | 0 ¹ | 0 ² | 0 (project row) | loop, schematic |
+| Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % ¹ | 84.3 % ¹ | 111.4 % ² | 25 % or more (project row) | loop, schematic |
+| Time error added by 20 mV at 10 MHz on vdd18 | | {RIPPLE} | | 10 ps pk-pk | ripple, schematic |
+| Power at N = 28, both supplies | 22.99 mW ³ | | | 30 mW | power, schematic |
+| Loop bandwidth, lowest / highest over every N and band | {BWT} | {BWS} | {BWF} | 3.5 to 7 MHz | model |
+| Phase margin, lowest | {PMT} | {PMS} | {PMF} | 50 deg | model |
+| Relock after any change of N, worst | {RLT} | {RLS} | {RLF} | 1.5 us | model |
+| Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate) | 9.54 ps ⁴ | 11.75 ps ⁴ | | 10 ps at slow | noise, estimate from device noise and simulated sensitivities |
+| Lowest band reaches | 1.31 GHz | 1.15 GHz | {FLOWF} | 2.0 GHz or lower | bands, current |
+| Highest band reaches | 6.74 GHz | 5.56 GHz | {FHIGHF} | 3.5 GHz or higher | bands, current |
+| Overlap of neighbouring bands | 42.2 % | 35.0 % | {OVF} | 25 % or more | bands, current |
+| Band 0 / band 15 at the preset Vi | 6.04 / 1.54 GHz | 5.05 / 1.32 GHz | {B015F} | 4.6 GHz or more (slow) / 2.0 GHz or less (fast) | bands, current |
+| Ring supply gain Kvdd, band 8, ideal vring | 73.6 MHz/V | 91.9 MHz/V | {KVF} | 100 MHz/V | bands, current |
+| Ring supply gain in the bands that serve 3.0 / 3.5 GHz, real neighbours | 243 / 273 MHz/V ⁵ | 217 / 244 MHz/V ⁵ | | 100 MHz/V | bands_loaded, outside CI |
+| Tail-current noise at 1 / 5 / 10 MHz | 219 / 181 / 175 pA/rtHz | 207 / 178 / 172 pA/rtHz | 232 / 180 / 174 pA/rtHz | | tail_noise, current bias |
+| vdd18 to vring at 10 MHz, 1.69 V, worst load | | {PSRR} | | -11 dB at slow | ldo_psrr |
+| Count error, mid band / band 0 | | {COUNTS} | {COUNTF} | 1 count | count |
+| Divider ratio error, every M | 0 ⁶ | 0 | 0 | 0 (project row) | divchain |
+| First UP pulse after hold is released, real chain | 0.54 ns | 1.09 ns | 2.13 ns | 1 ns | pfd_hold |
+| Lock window, lead / lag | 48.8 / 46.3 ps ¹ | 63.8 / 58.8 ps ¹ | 36.3 / 33.8 ps ¹ | 40 to 50 ps | pfd_window |
+| Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.48 / 1.30 mV | 3.11 / 2.38 mV | 0.45 / 0.65 mV | 5 mV | bandgap_preset |
+| Static phase offset, worst over Vi = 0.3, 0.6 and 0.9 V | 12.3 to 42.9 ps over 5 samples | 55.9 ps | 8.6 ps | 25 ps | pumps |
+| Bank ratio after vring ramps from 0 V | | 3.93 | | 3.6 or more | ring_ramp, current |
+| Control logic bench | 0 failures in 14 cases, no unknown output after reset | | | 0 failures, 8 cases or more | logic (Icarus and cocotb) |
+
+¹ Before the repairs (previous loop runs). ² Run on the repaired bias, pumps, regulator and
+dividers, before the proportional pump's bias copy was raised 1.3 times. ³ Run on the
+netlists before the bias and pump repairs. ⁴ Noise bench on the repaired bias with the
+design loop (5 MHz, zero at 1.25 MHz, ripple pole at 30 MHz), not the model's fitted loop,
+so the jitter row stays open. ⁵ On the netlists before the repairs. ⁶ M = 8 to 11 at
+typical (the run for M = 12 to 14 was not finished); every M at slow and fast.
 
 The loop was first closed with behavioural blocks, and then with the bias, regulator, CML
 buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
@@ -68,45 +83,62 @@ loop twice:
    After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
    cycles show the correction. Every feedback period is checked for 24 ring cycles.
 
-The transistor run starts within 0.2 ps of lock at both corners, and the fitted law is
-within 0.13 % of the transistor ring at the settled Vi (0.04 % at typical). The whole deck
-of `make loop`, started from the same band, Vi and phase error at the typical corner, gives
-a start error of 371.7 ps, a lock error of 9.0 ps and a spur of -52.6 dBc over its last
-16 cycles. At the fast corner (-40 C) the bench's first ring run finds an operating point
-but stops at its first time step, as the whole deck did before (`doc/failures.rst`), so the
-loop rows are open there.
+The transistor run starts within 0.2 ps of lock at every corner, and the fitted law is
+within 0.13 % of the transistor ring at the settled Vi. The whole deck of `make loop`,
+started from the same band, Vi and phase error at the typical corner before the repairs,
+gives a start error of 371.7 ps, a lock error of 9.0 ps and a spur of -52.6 dBc over its last
+16 cycles. The lock-transient plot below is from the typical loop run before the repairs.
+
+The `ripple` and `power` benches reuse the loop bench's characterisation and start the
+transistor loop in lock: Vi is read off the fitted tuning curve, corrected once from a
+loop-open run, and the reference is placed on the first feedback edge of a second loop-open
+run. The ripple bench runs the loop twice, with and without 20 mV at 10 MHz on vdd18, and
+takes the peak-to-peak of the edge-by-edge difference of the output clock's edges over
+13 reference cycles, so the part of the start transient common to both runs cancels. The
+power bench runs the core one level deep with an ammeter on every supply pin of every
+block and prints each block's power with the total.
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Random jitter is not estimated yet: ngspice devices are silent in transient, and the
-noise estimate comes with the model.
+Random jitter is an estimate from simulated sensitivities and device noise, because
+ngspice devices are silent in transient. `benches/noise.py` reads the tail, loop-filter,
+pump and regulator noise from `.noise` runs at the lock point, and the ring's own device
+noise from `.noise` at 16 bias points of the cycle weighted by its impulse sensitivity,
+which 16 small charge kicks in one transient give. `model/noise.py` shapes each source by
+its transfer through the loop. At the slow corner the estimate is 11.75 ps, of which 10.5 ps
+comes from flicker in the ring's load-replica loop (`doc/failures.rst`).
 
-CPU time of one run of each bench, single ngspice thread, on a machine shared with other
-runs (seconds, typical / slow / fast where measured). The loop bench takes about 37 minutes
-a corner, over the 15 minutes planned for it: its settling run alone takes about 11
-minutes, because the PFD's kit cells need short steps at every edge.
+CPU time of one run of each bench, single ngspice thread, on a machine shared with up to
+eight other runs (seconds, typical / slow / fast where measured; runs of this work unless
+marked). The loop bench takes about 37 to 47 minutes a corner, over the 15 minutes planned
+for it: its settling run alone takes about 11 minutes, because the PFD's kit cells need
+short steps at every edge.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (two runs) | 2208 / 2130 | bands | 538 / 438 / 625 |
-| loop_whole (0.7 us) | 3678 at typical | | |
-| count (mid band and band 0) | 1300 / 1140 / 1600 | counter | 261 / 218 / 271 |
-| pumps, each sample | about 150 | pfd_hold | 92 / 75 / 90 |
-| pfd_window | 240 / 335 / 273 (wall) | bandgap_preset | 12 / 12 / 10 |
-| bandgap_start | 8 / 10 / 11 | ldo_dc | 4 / 4 / 4 |
-| ldo_psrr | 21 / 20 / 22 | ring_mod | 165 / 154 / 231 |
-| ring_ramp | 229 | vco_buf | 10 / 14 / 12 |
-| div2 | 29 / 32 / 39 | div4 | 141 / 170 / 126 |
-| div23_cml | 29 / 27 / 28 | divchain | 390 / 462 / 410 |
+| loop (two runs) | 2208 / 2130 / 2844 | bands | 653 / 655 / |
+| ripple (four runs) | 2262 at slow | power | 1170 at typical |
+| model | {MODELCPU} | logic | 142 |
+| loop_whole (0.7 us), before the repairs | 3678 at typical | tail_noise | 40 to 54 |
+| count (mid band and band 0) | / 1418 / | counter | 261 / 218 / 271 (before) |
+| pumps, each Vi sweep | about 250 to 320 | pfd_hold | 452 / 385 / 437 |
+| pfd_window (before) | 240 / 335 / 273 (wall) | bandgap_preset | about 20 |
+| bandgap_start | about 15 | ldo_dc | 4 / 4 / 4 (before) |
+| ldo_psrr | {PSRRCPU} | ring_mod (before) | 165 / 154 / 231 |
+| ring_ramp | 400 / 450 / | cml2cmos | 5 to 7 |
+| div23_cml | 28 to 33 | divchain | 650 / 682 / 684 |
+| bands_loaded (outside CI) | about 1700 at slow | powerup (outside CI) | 698 at typical |
+| ldo_load (outside CI) | 1232 at typical | noise (within model) | 723 at slow |
 
 ## Getting started
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem and the IHP SG13G2 PDK
 under `$PDK_ROOT`, which this machine provides. `signoff` is the project's sign-off: only a
 run whose last line reads `SIGNOFF PASS` is signed off, and until the rows of
-`signoff/pending` are met its last line reads `SIGNOFF OPEN`. Both commands below set up a
-Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib and
-pytest, all served by the package index) before they run.
+`signoff/pending` are met its last line reads `SIGNOFF OPEN`. The logic bench needs Icarus
+Verilog. Both commands below set up a Python environment in `build/venv` from
+`requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb, all served by the package
+index) before they run.
 
 Run the loop bench at the typical corner (the settling run and the transistor run, about
 37 CPU minutes). It prints the lock figures and writes the lock-transient plot
@@ -125,7 +157,8 @@ make check
 `.ci/run` installs the system packages that both need and then runs `make check`. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
-reaches the block benches that no row uses (for example `divchain` or `div4`).
+reaches the block benches that no row uses (for example `div4`, `powerup`, `ldo_load` or the
+`*_loaded` benches, which hold every real neighbour and take three to four times as long).
 
 ## Layout of the project
 
@@ -134,10 +167,11 @@ reaches the block benches that no row uses (for example `divchain` or `div4`).
 | `cells/` | one hand-edited xschem schematic per leaf block, and `culvr_core.spice`, the level above them |
 | `benches/` | ngspice decks and bench scripts |
 | `behavioural/` | behavioural views of every block for bring-up, the swap script, and the fitted ring-and-divider block of the loop bench's settling run |
-| `model/` | Python package: waveform measurements and the ring's frequency law (the loop model will live here too) |
+| `model/` | Python package: waveform measurements, the block classes, the edge-by-edge loop, the linearised loop, the band search and the noise estimate (`doc/model.rst`) |
+| `rtl/` | the control logic in SystemVerilog (`doc/logic.rst`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | block ports, design review, design failures |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
+| `doc/` | block ports, control logic, model, design review, design failures |
+| `tests/` | pytest tests; `tests/faults/` holds the planted faults, each a patch that a `[[fault]]` of the configuration applies to a copy |
 
 ## Open items
 
