@@ -58,7 +58,8 @@ LATENCY_N = 24
 # DC sweeps against vrefp and of Vi
 VP_OFFSETS = (-0.4, 0.5, 0.05)
 OPTIONS = ".options method=trap klu gmin=1e-10 rshunt=1e12 noopiter"
-VI_SWEEP = (0.2, 1.0, 0.05)
+# Vi held beyond 0.3 to 0.9 V costs the DC sweep its operating point at the fast corner
+VI_SWEEP = (0.3, 0.9, 0.05)
 
 # PFD run: feedback offsets against the reference, one per 4 ns
 PFD_PERIOD = 4e-9
@@ -257,7 +258,7 @@ def fit_ring(preset, near, points):
 
 
 def fit_tune(off_vi, gp):
-    """Tail input current against Vi from the DC sweep, cubic over 0.25 to 0.95 V."""
+    """Tail input current against Vi from the DC sweep, cubic over 0.3 to 0.9 V."""
     keep = (off_vi[:, 0] >= 0.25 - 1e-9) & (off_vi[:, 0] <= 0.95 + 1e-9)
     dc = np.polynomial.polynomial.polyfit(off_vi[keep, 0], off_vi[keep, 1], 3)
     return Tune(tuple(dc), gp)

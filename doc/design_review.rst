@@ -182,6 +182,22 @@ First loop review
        ``ib_ring`` sink is a wide-swing cascode.
      - ``tail_noise`` bench, ``tail_vring_pct_per_v`` (7.9, 7.3 and 12.7 %/V at slow,
        typical and fast); ``ripple`` row
+   * - L-3
+     - ``bands``, ``count`` and ``ring_mod`` ran the ring from an ideal vring, vrefp and
+       ``ib_ring``, and ``ldo_psrr`` loaded the regulator with an ideal-fed sink.
+     - major
+     - The ``*_loaded`` benches hold culvr_loop or culvr_core with the loop open and every
+       real neighbour. They take three to four times the CPU time, so CI still runs the
+       benches with the stand-ins (``review_l3`` in the pending list).
+     - ``bands_loaded``, ``count_loaded``, ``ring_mod_loaded`` and ``ldo_psrr_loaded``,
+       outside CI
+   * - L-4
+     - Kvdd was read in band 8 only.
+     - major
+     - ``bands_loaded`` reads it in the bands that serve 3.0 and 3.5 GHz nearest the preset
+       Vi, with %/V printed.
+     - ``bands_loaded`` (217 to 273 MHz/V at typical and slow on the netlists before the
+       repairs, against 100); open as ``review_l4``
    * - L-5
      - DN of both pumps was 12 % low at Vi = 0.3 V at the slow corner.
      - major

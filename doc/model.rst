@@ -137,32 +137,30 @@ Results
 -------
 
 Figures of ``signoff sim`` runs of bench ``model`` through a private copy of
-``signoff/culvr.toml``, on the schematics with estimated wire loads. CPU time is the
-bench's own count (ngspice and the model). The slow column is from the bench as it stands,
-on the netlists of 20:00 UTC. The typical column is from an earlier form of the bench on
-the netlists of 18:20 UTC, which held Vi at 0.3 and 0.9 V by ``.ic``, took the tail current
-against Vi from the band runs and modulated Vp at 50 MHz alone. A later typical run on the
-netlists of 20:19 UTC stopped at the operating point of the DC sweeps. The static phase
-error is the range over Vi of 0.3 to 0.9 V at typical and over the lock points at slow.
+``signoff/culvr.toml``, on the schematics as committed with estimated wire loads (the
+repaired bias, pumps, regulator and dividers, and the proportional pump's bias copy raised
+1.3 times). CPU time is the bench's own count (ngspice and the model), on a machine shared
+with other runs.
 
-=====================================  ==============  ==============  ========  ==========
-Figure                                 Typical         Slow            Fast      Limit
-=====================================  ==============  ==============  ========  ==========
-Bandwidth, lowest (f_c)                4.11 MHz        3.03 MHz        not run   3.5 MHz
-Bandwidth, highest (f_c)               4.24 MHz        3.31 MHz        not run   7.0 MHz
-Phase margin, lowest                   54.2 deg        53.7 deg        not run   50 deg
-Closed-loop -3 dB, highest             7.56 MHz        5.69 MHz        not run
-Relock, worst change of N              0.64 us         not met         not run   1.5 us
-Counts, most for one change of N       1               1               not run   3
-Static phase error in lock             -19 to -53 ps   -51 to -59 ps   not run
+=====================================  ==============  ==============  ==============  ==========
+Figure                                 Typical         Slow            Fast            Limit
+=====================================  ==============  ==============  ==============  ==========
+Bandwidth, lowest (f_c)                5.09 MHz        3.80 MHz        not run          3.5 MHz
+Bandwidth, highest (f_c)               5.32 MHz        4.25 MHz        not run          7.0 MHz
+Phase margin, lowest                   56.7 deg        57.2 deg        not run           50 deg
+Closed-loop -3 dB, highest             10.04 MHz       7.69 MHz        not run
+Relock, worst change of N              0.976 us        not met         not run           1.5 us
+Counts, most for one change of N       1               1               not run           3
+Static phase error in lock             not printed     -58 to -63 ps   not run
 PFD reset delay (both pumps on)        537 ps          764 ps          not run
-Ring lag at 50 / 100 MHz               46 deg at 50    60 / 117 deg    not run
-CPU time                               889 s           1030 s          not run
-=====================================  ==============  ==============  ========  ==========
+Ring lag at 50 MHz                     48 deg          60 deg          not run
+CPU time                               1089 s          about 1200 s          not run
+=====================================  ==============  ==============  ==============  ==========
 
-At the slow corner every lock settles with the feedback about 55 ps ahead of the
+At the slow corner every lock settles with the feedback 58 to 63 ps ahead of the
 reference, so no change of N meets the 50 ps limit. The offset is the PFD's reset delay
-times the integral pump's mismatch (UP 7 % above DN at Vi = 0.6 V). A model run from the slow
-run's fitted parameters, with the 50 ps limit taken about that offset, gives a worst
-relock of 0.83 us with one count. The fast corner stops in the first ring run, at its
-operating point or its first time step, as the loop bench does.
+times the integral pump's remaining UP/DN mismatch. The relock row stays open until the
+reset delay comes down toward the planned 150 ps. The fast corner's first run stopped at the
+DC sweep of Vi from 0.2 V, and the bench now sweeps Vi over 0.3 to 0.9 V, where that sweep
+converges at the fast corner. A full fast run of the bench as it stands was not finished
+when this table was written.

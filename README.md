@@ -33,26 +33,26 @@ pump, regulator and divider repairs of the first-loop review (`doc/design_review
 | Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc ¹ | -50.2 dBc ¹ | -53.0 dBc ² | -35 dBc | loop, schematic |
 | Ring cycles per feedback period less 24, transistor run | 0 ¹ | 0 ¹ | 0 ² | 0 (project row) | loop, schematic |
 | Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % ¹ | 84.3 % ¹ | 111.4 % ² | 25 % or more (project row) | loop, schematic |
-| Time error added by 20 mV at 10 MHz on vdd18 | | {RIPPLE} | | 10 ps pk-pk | ripple, schematic |
+| Time error added by 20 mV at 10 MHz on vdd18 | | 5.54 ps ⁷ | | 10 ps pk-pk | ripple, schematic |
 | Power at N = 28, both supplies | 22.99 mW ³ | | | 30 mW | power, schematic |
-| Loop bandwidth, lowest / highest over every N and band | {BWT} | {BWS} | {BWF} | 3.5 to 7 MHz | model |
-| Phase margin, lowest | {PMT} | {PMS} | {PMF} | 50 deg | model |
-| Relock after any change of N, worst | {RLT} | {RLS} | {RLF} | 1.5 us | model |
+| Loop bandwidth, lowest / highest over every N and band | 5.09 / 5.32 MHz | 3.80 / 4.25 MHz | not run to the end | 3.5 to 7 MHz | model |
+| Phase margin, lowest | 56.7 deg | 57.2 deg | not run to the end | 50 deg | model |
+| Relock after any change of N, worst | 0.976 us | not met (locks 58 to 63 ps off) | not run to the end | 1.5 us | model |
 | Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate) | 9.54 ps ⁴ | 11.75 ps ⁴ | | 10 ps at slow | noise, estimate from device noise and simulated sensitivities |
-| Lowest band reaches | 1.31 GHz | 1.15 GHz | {FLOWF} | 2.0 GHz or lower | bands, current |
-| Highest band reaches | 6.74 GHz | 5.56 GHz | {FHIGHF} | 3.5 GHz or higher | bands, current |
-| Overlap of neighbouring bands | 42.2 % | 35.0 % | {OVF} | 25 % or more | bands, current |
-| Band 0 / band 15 at the preset Vi | 6.04 / 1.54 GHz | 5.05 / 1.32 GHz | {B015F} | 4.6 GHz or more (slow) / 2.0 GHz or less (fast) | bands, current |
-| Ring supply gain Kvdd, band 8, ideal vring | 73.6 MHz/V | 91.9 MHz/V | {KVF} | 100 MHz/V | bands, current |
+| Lowest band reaches | 1.31 GHz | 1.15 GHz | 1.49 GHz | 2.0 GHz or lower | bands, current |
+| Highest band reaches | 6.74 GHz | 5.56 GHz | 8.03 GHz | 3.5 GHz or higher | bands, current |
+| Overlap of neighbouring bands | 42.2 % | 35.0 % | 51.6 % | 25 % or more | bands, current |
+| Band 0 / band 15 at the preset Vi | 6.04 / 1.54 GHz | 5.05 / 1.32 GHz | 7.08 / 1.80 GHz | 4.6 GHz or more (slow) / 2.0 GHz or less (fast) | bands, current |
+| Ring supply gain Kvdd, band 8, ideal vring | 73.6 MHz/V | 91.9 MHz/V | 85.3 MHz/V | 100 MHz/V | bands, current |
 | Ring supply gain in the bands that serve 3.0 / 3.5 GHz, real neighbours | 243 / 273 MHz/V ⁵ | 217 / 244 MHz/V ⁵ | | 100 MHz/V | bands_loaded, outside CI |
 | Tail-current noise at 1 / 5 / 10 MHz | 219 / 181 / 175 pA/rtHz | 207 / 178 / 172 pA/rtHz | 232 / 180 / 174 pA/rtHz | | tail_noise, current bias |
-| vdd18 to vring at 10 MHz, 1.69 V, worst load | | {PSRR} | | -11 dB at slow | ldo_psrr |
-| Count error, mid band / band 0 | | {COUNTS} | {COUNTF} | 1 count | count |
+| vdd18 to vring at 10 MHz, 1.69 V, worst load | | -12.2 dB | | -11 dB at slow | ldo_psrr |
+| Count error, mid band / band 0 | | 0.32 / 0.09 | 0.36 / 0.18 | 1 count | count |
 | Divider ratio error, every M | 0 ⁶ | 0 | 0 | 0 (project row) | divchain |
 | First UP pulse after hold is released, real chain | 0.54 ns | 1.09 ns | 2.13 ns | 1 ns | pfd_hold |
 | Lock window, lead / lag | 48.8 / 46.3 ps ¹ | 63.8 / 58.8 ps ¹ | 36.3 / 33.8 ps ¹ | 40 to 50 ps | pfd_window |
 | Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.48 / 1.30 mV | 3.11 / 2.38 mV | 0.45 / 0.65 mV | 5 mV | bandgap_preset |
-| Static phase offset, worst over Vi = 0.3, 0.6 and 0.9 V | 12.3 to 42.9 ps over 5 samples | 55.9 ps | 8.6 ps | 25 ps | pumps |
+| Static phase offset, worst over Vi = 0.3, 0.6 and 0.9 V | 12.3 to 42.9 ps over 5 samples ⁸ | 55.9 ps ⁸ | 8.6 ps ⁸ | 25 ps | pumps |
 | Bank ratio after vring ramps from 0 V | | 3.93 | | 3.6 or more | ring_ramp, current |
 | Control logic bench | 0 failures in 14 cases, no unknown output after reset | | | 0 failures, 8 cases or more | logic (Icarus and cocotb) |
 
@@ -61,7 +61,11 @@ dividers, before the proportional pump's bias copy was raised 1.3 times. ³ Run 
 netlists before the bias and pump repairs. ⁴ Noise bench on the repaired bias with the
 design loop (5 MHz, zero at 1.25 MHz, ripple pole at 30 MHz), not the model's fitted loop,
 so the jitter row stays open. ⁵ On the netlists before the repairs. ⁶ M = 8 to 11 at
-typical (the run for M = 12 to 14 was not finished); every M at slow and fast.
+typical (the run for M = 12 to 14 was not finished); every M at slow and fast. ⁷ On the
+repaired bias, before the pump, regulator and proportional-current changes. The model's
+fast run stopped at its DC sweep of Vi beyond 0.3 to 0.9 V, and its rerun with the sweep
+held to that range had not finished when this table was written. ⁸ Repaired pumps on the
+bias and PFD netlists before the repairs.
 
 The loop was first closed with behavioural blocks, and then with the bias, regulator, CML
 buffers and every divider on transistors while the ring, PFD and pumps stayed behavioural
@@ -116,16 +120,16 @@ short steps at every edge.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (two runs) | 2208 / 2130 / 2844 | bands | 653 / 655 / |
+| loop (two runs) | 2208 / 2130 / 2844 | bands | 653 / 655 / 708 |
 | ripple (four runs) | 2262 at slow | power | 1170 at typical |
-| model | {MODELCPU} | logic | 142 |
+| model | 1089 / about 1200 /  | logic | 142 |
 | loop_whole (0.7 us), before the repairs | 3678 at typical | tail_noise | 40 to 54 |
-| count (mid band and band 0) | / 1418 / | counter | 261 / 218 / 271 (before) |
+| count (mid band and band 0) | / 1418 / 1768 | counter | 261 / 218 / 271 (before) |
 | pumps, each Vi sweep | about 250 to 320 | pfd_hold | 452 / 385 / 437 |
 | pfd_window (before) | 240 / 335 / 273 (wall) | bandgap_preset | about 20 |
 | bandgap_start | about 15 | ldo_dc | 4 / 4 / 4 (before) |
-| ldo_psrr | {PSRRCPU} | ring_mod (before) | 165 / 154 / 231 |
-| ring_ramp | 400 / 450 / | cml2cmos | 5 to 7 |
+| ldo_psrr | about 60 at slow | ring_mod (before) | 165 / 154 / 231 |
+| ring_ramp | about 400 | cml2cmos | 5 to 7 |
 | div23_cml | 28 to 33 | divchain | 650 / 682 / 684 |
 | bands_loaded (outside CI) | about 1700 at slow | powerup (outside CI) | 698 at typical |
 | ldo_load (outside CI) | 1232 at typical | noise (within model) | 723 at slow |
