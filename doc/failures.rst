@@ -330,6 +330,15 @@ Static offset against the relock limit
    the integral pump's 7 % UP excess. The pumps' DN now matches UP within 2 %, and the PFD's
    reset delay is still open.
 
+Jitter estimate over the limit (open)
+   With the tail bias filtered, the noise estimate at the slow corner is 15.15 ps with the
+   model's fitted loop (11.75 ps with the design loop) against 10 ps. About four fifths of
+   the ring's own term is flicker in the load-replica loop (its 0.13 um load, its 0.26 um
+   amplifier devices and its rhigh divider), which sets all eight loads at once, and most of
+   the rest comes from the minimum-length loads. The fix is a longer and wider replica load
+   and amplifier, and longer loads where the band top allows, while keeping the replica
+   loop's 50 MHz bandwidth.
+
 Control logic
 -------------
 

@@ -145,16 +145,17 @@ with other runs.
 =====================================  ==============  ==============  ==============  ==========
 Figure                                 Typical         Slow            Fast            Limit
 =====================================  ==============  ==============  ==============  ==========
-Bandwidth, lowest (f_c)                5.09 MHz        3.80 MHz        not run          3.5 MHz
-Bandwidth, highest (f_c)               5.32 MHz        4.25 MHz        not run          7.0 MHz
-Phase margin, lowest                   56.7 deg        57.2 deg        not run           50 deg
+Bandwidth, lowest (f_c)                5.09 MHz        3.80 MHz        not run         3.5 MHz
+Bandwidth, highest (f_c)               5.32 MHz        4.25 MHz        not run         7.0 MHz
+Phase margin, lowest                   56.7 deg        57.2 deg        not run         50 deg
 Closed-loop -3 dB, highest             10.04 MHz       7.69 MHz        not run
-Relock, worst change of N              0.976 us        not met         not run           1.5 us
-Counts, most for one change of N       1               1               not run           3
+Relock, worst change of N              0.976 us        not met         not run         1.5 us
+Counts, most for one change of N       1               1               not run         3
+Jitter at 3.0 GHz (estimate)           not run         15.15 ps        not run         10 ps
 Static phase error in lock             not printed     -58 to -63 ps   not run
 PFD reset delay (both pumps on)        537 ps          764 ps          not run
 Ring lag at 50 MHz                     48 deg          60 deg          not run
-CPU time                               1089 s          about 1200 s          not run
+CPU time                               1089 s          1641 s          not run
 =====================================  ==============  ==============  ==============  ==========
 
 At the slow corner every lock settles with the feedback 58 to 63 ps ahead of the

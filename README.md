@@ -38,7 +38,7 @@ pump, regulator and divider repairs of the first-loop review (`doc/design_review
 | Loop bandwidth, lowest / highest over every N and band | 5.09 / 5.32 MHz | 3.80 / 4.25 MHz | not run to the end | 3.5 to 7 MHz | model |
 | Phase margin, lowest | 56.7 deg | 57.2 deg | not run to the end | 50 deg | model |
 | Relock after any change of N, worst | 0.976 us | not met (locks 58 to 63 ps off) | not run to the end | 1.5 us | model |
-| Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate) | 9.54 ps ⁴ | 11.75 ps ⁴ | | 10 ps at slow | noise, estimate from device noise and simulated sensitivities |
+| Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate) | 9.54 ps ⁴ | 15.15 ps; 11.75 ps ⁴ | | 10 ps at slow | model (noise entry point with the fitted loop); noise ⁴; estimates from device noise and simulated sensitivities |
 | Lowest band reaches | 1.31 GHz | 1.15 GHz | 1.49 GHz | 2.0 GHz or lower | bands, current |
 | Highest band reaches | 6.74 GHz | 5.56 GHz | 8.03 GHz | 3.5 GHz or higher | bands, current |
 | Overlap of neighbouring bands | 42.2 % | 35.0 % | 51.6 % | 25 % or more | bands, current |
@@ -109,8 +109,9 @@ ngspice devices are silent in transient. `benches/noise.py` reads the tail, loop
 pump and regulator noise from `.noise` runs at the lock point, and the ring's own device
 noise from `.noise` at 16 bias points of the cycle weighted by its impulse sensitivity,
 which 16 small charge kicks in one transient give. `model/noise.py` shapes each source by
-its transfer through the loop. At the slow corner the estimate is 11.75 ps, of which 10.5 ps
-comes from flicker in the ring's load-replica loop (`doc/failures.rst`).
+its transfer through the loop. At the slow corner the estimate is 15.15 ps with the model
+bench's fitted loop, and 11.75 ps with the design loop, of which 10.5 ps comes from flicker
+in the ring's load-replica loop (`doc/failures.rst`).
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with up to
 eight other runs (seconds, typical / slow / fast where measured; runs of this work unless
