@@ -47,6 +47,8 @@ WHOLE_STEP = 10e-12
 # Whole transistor deck (make loop)
 WHOLE_TIME = 0.7e-6
 
+OPTIONS = ".options method=trap klu noopiter gmin=1e-10 rshunt=1e12"
+
 # Ripple run: 10 MHz, 20 mV on vdd18 from loop close, time error read after 2 cycles
 RIPPLE_FREQUENCY = 10e6
 RIPPLE_AMPLITUDE = 20e-3
@@ -126,8 +128,11 @@ def control_lines(data, vectors, stop, step):
     # ngspice takes its first time step from the print step. With a 1 ps print step
     # (a first step of 0.1 ps) the first time point does not converge at the fast
     # corner, so the print step is 10 ps. wrdata writes every computed point anyway.
+    # The operating point of these decks is found at every corner only with the plain
+    # Newton solve skipped and every node held lightly to ground (1 pA at a node, 100 pA
+    # at a junction).
     return [
-        ".options method=trap klu",
+        OPTIONS,
         "",
         ".control",
         "set num_threads=1",

@@ -147,7 +147,7 @@ def control_lines(data, vectors, stop, step):
     operating point of these decks at the fast corner, where it is otherwise not found.
     """
     lines = loop_bench.control_lines(data, vectors, stop, step)
-    return [OPTIONS if line == ".options method=trap klu" else line for line in lines]
+    return [OPTIONS if line == loop_bench.OPTIONS else line for line in lines]
 
 
 def reference_held():
