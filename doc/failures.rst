@@ -249,6 +249,14 @@ No operating point at the fast corner
    first step) the first time point does not converge, and at 10 ps it does. Every loop-bench
    deck now prints at 10 ps, and the largest step is unchanged.
 
+Operating point after the repairs
+   With the repaired bias, pumps and regulator, the operating point of some ring runs failed
+   at random in the bandgap core or a ring mirror input, at typical in the loop bench and at
+   fast in the bands, count and model benches, while the same deck at another band or Vi
+   converged. The ring, loop and model decks now skip ngspice's plain Newton solve and hold
+   every node to ground with 1 TOhm and a gmin of 1e-10 S (at most 1 pA at a node and 100 pA
+   at a junction), and their operating points were found at every corner.
+
 Pump bench on the bandgap
    With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples
    of the ``pumps`` bench found no operating point, stopping on a NaN in the bandgap's HBT.
