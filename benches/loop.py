@@ -626,6 +626,12 @@ def power(folder, vdd12):
     edges = POWER_CYCLES + 1
     stop = edge + (edges - 1) / F_REF + 0.2e-9
     core = flatten_levels((ROOT / "cells" / "culvr_core.spice").read_text(), "culvr_core")
+
+    # Leave out the counter
+    # With its clock held at vdd12 by the disabled converter, the TSPC stages keep
+    # dynamic nodes with no DC path, and the operating point is then not found. In lock
+    # it draws leakage only.
+    core = [line for line in core if line.split()[-1] != "counter_tspc"]
     core, ammeters, probes = split_supplies(core)
     lines = header_lines(f"CULVR power at N = {n}, loop on transistors in lock")
     lines += [
@@ -637,8 +643,6 @@ def power(folder, vdd12):
         codes(band, n=n),
         release("loop_en", T_RELEASE, rising=True),
         release("div_hold", T_RELEASE, rising=False),
-        source("cnt_gate", 0),
-        source("cnt_clear", 1),
         "",
         "* Core with an ammeter on each supply of each block",
         *core,
