@@ -33,7 +33,7 @@ pump, regulator and divider repairs of the first-loop review (`doc/design_review
 | Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc ¹ | -50.2 dBc ¹ | -53.0 dBc ² | -35 dBc | loop, schematic |
 | Ring cycles per feedback period less 24, transistor run | 0 ¹ | 0 ¹ | 0 ² | 0 (project row) | loop, schematic |
 | Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % ¹ | 84.3 % ¹ | 111.4 % ² | 25 % or more (project row) | loop, schematic |
-| Time error added by 20 mV at 10 MHz on vdd18 | | 5.54 ps ⁷ | | 10 ps pk-pk | ripple, schematic |
+| Time error added by 20 mV at 10 MHz on vdd18 | | 5.54 ps ⁷; 7.01 ps | | 10 ps pk-pk | ripple, schematic (second figure: CI run on the committed blocks) |
 | Power at N = 28, both supplies | 22.99 mW ³ | | | 30 mW | power, schematic |
 | Loop bandwidth, lowest / highest over every N and band | 5.09 / 5.32 MHz | 3.80 / 4.25 MHz | not run to the end | 3.5 to 7 MHz | model |
 | Phase margin, lowest | 56.7 deg | 57.2 deg | not run to the end | 50 deg | model |
@@ -86,6 +86,12 @@ loop twice:
    reference placed on the first feedback edge that a loop-open run of the same deck gives.
    After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
    cycles show the correction. Every feedback period is checked for 24 ring cycles.
+
+Since the bias, pump and regulator repairs, the loop bench's settling run at the slow
+corner stops at 131 ns on a time step that ngspice cannot shorten further, so the slow
+loop figures above are the last ones before the repairs and the loop rows are open at slow
+(`signoff/pending`). The fast column comes from a run on the repaired blocks, in which the
+settling run reached lock (a run in CI of the same bench later read 22.6 ps).
 
 The transistor run starts within 0.2 ps of lock at every corner, and the fitted law is
 within 0.13 % of the transistor ring at the settled Vi. The whole deck of `make loop`,
