@@ -257,11 +257,11 @@ Operating point after the repairs
    every node to ground with 1 TOhm and a gmin of 1e-10 S (at most 1 pA at a node and 100 pA
    at a junction), and their operating points were found at every corner.
 
-Settling run stops at the slow corner (open)
-   Since the bias, pump and regulator repairs, the loop bench's settling run at the slow
-   corner stops at 131 ns with a time step of 2.5e-23 s, at the branch of a vdd12-domain
-   source (``vdd12`` in one run, ``fast_start`` in another), with the new operating-point
-   options too. The typical and fast settling runs are not affected. Not yet traced.
+Settling run stops at 131 ns (open)
+   Since the bias, pump and regulator repairs, the loop bench's settling run at the typical
+   and slow corners stops at 131 ns, 16 reference cycles after loop close, with a time step
+   of 2.5e-23 s at the branch of a vdd12-domain source (``vdd12`` or ``fast_start``), with
+   the new operating-point options too. At the fast corner it ran to lock. Not yet traced.
 
 Pump bench on the bandgap
    With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples

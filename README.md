@@ -87,10 +87,10 @@ loop twice:
    After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
    cycles show the correction. Every feedback period is checked for 24 ring cycles.
 
-Since the bias, pump and regulator repairs, the loop bench's settling run at the slow
-corner stops at 131 ns on a time step that ngspice cannot shorten further, so the slow
-loop figures above are the last ones before the repairs and the loop rows are open at slow
-(`signoff/pending`). The fast column comes from a run on the repaired blocks, in which the
+Since the bias, pump and regulator repairs, the loop bench's settling run at the typical
+and slow corners stops at 131 ns on a time step that ngspice cannot shorten further, so the
+typical and slow loop figures above are the last ones before the repairs and the loop rows
+are open (`signoff/pending`). The fast column comes from a run on the repaired blocks, in which the
 settling run reached lock (a run in CI of the same bench later read 22.6 ps).
 
 The transistor run starts within 0.2 ps of lock at every corner, and the fitted law is
