@@ -57,7 +57,6 @@ LATENCY_N = 24
 
 # DC sweeps against vrefp and of Vi
 VP_OFFSETS = (-0.4, 0.5, 0.05)
-OPTIONS = ".options method=trap klu gmin=1e-10 rshunt=1e12 noopiter"
 # Vi held beyond 0.3 to 0.9 V costs the DC sweep its operating point at the fast corner
 VI_SWEEP = (0.3, 0.9, 0.05)
 
@@ -140,16 +139,6 @@ def open_loop(fb_node="fb"):
     ]
 
 
-def control_lines(data, vectors, stop, step):
-    """The loop bench's control lines, with the operating point options of this bench.
-
-    Skipping the plain Newton solve and holding every node lightly to ground finds the
-    operating point of these decks at the fast corner, where it is otherwise not found.
-    """
-    lines = loop_bench.control_lines(data, vectors, stop, step)
-    return [OPTIONS if line == loop_bench.OPTIONS else line for line in lines]
-
-
 def reference_held():
     return ["* Reference held low", "Vref ref_src 0 0", "Rref ref_src ref_in 50", ""]
 
@@ -175,7 +164,7 @@ def sweep_deck(bands, vi):
                   f"{CHARGE_START + 20e-12:.3e} {charge:.4e} {CHARGE_STOP:.3e} {charge:.4e} "
                   f"{CHARGE_STOP + 20e-12:.3e} 0)", ""]
     vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "i(Vsense_i)+i(Vsense_p)", "v(xcontrol.vi)"]
-    lines += control_lines("sweep.dat", vectors, segments(bands, sweep_start(vi))[1][-1],
+    lines += loop_bench.control_lines("sweep.dat", vectors, segments(bands, sweep_start(vi))[1][-1],
                                       RING_STEP)
     return "\n".join(lines) + "\n"
 
@@ -282,7 +271,7 @@ def modulation_deck(band):
     stop = MOD_START + 1.05 / MOD_FREQUENCY
     vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "v(fb)", "v(xcontrol.vp)-v(xcontrol.vrefp)",
                "i(Vsense_i)+i(Vsense_p)"]
-    lines += control_lines("modulation.dat", vectors, stop, RING_STEP)
+    lines += loop_bench.control_lines("modulation.dat", vectors, stop, RING_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -540,7 +529,7 @@ def pfd_deck():
     vectors = ["v(ref_in)", "v(fb)", "v(xcontrol.up)", "v(xcontrol.dn)", "v(up_late)",
                "v(dn_late)"]
     stop = edges[-1] + PFD_PERIOD
-    lines += control_lines("pfd.dat", vectors, stop, 20e-12)
+    lines += loop_bench.control_lines("pfd.dat", vectors, stop, 20e-12)
     return "\n".join(lines) + "\n"
 
 
