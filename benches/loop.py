@@ -22,6 +22,9 @@ F_TARGET = N_DIV * F_REF
 VI_LOW, VI_HIGH = 0.3, 0.9
 START_OFFSET = 0.02
 START_PHASE = 400e-12
+
+# Smooth reference: 10 to 90 % in 50 ps
+EDGE_SHARPNESS = 56
 LOCK_CYCLES = 16
 
 # Ring runs: the ring is steady 2 ns after its kick
@@ -48,6 +51,7 @@ WHOLE_STEP = 10e-12
 WHOLE_TIME = 0.7e-6
 
 OPTIONS = ".options method=trap klu noopiter gmin=1e-10 rshunt=1e12"
+FALLBACK_OPTIONS = ".options method=trap klu gmin=1e-12"
 
 # Ripple run: 10 MHz, 20 mV on vdd18 from loop close, time error read after 2 cycles
 RIPPLE_FREQUENCY = 10e6
@@ -191,7 +195,7 @@ def settling_deck(band, vi0, law, supply, phase0, ref_delay):
         f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}",
         "",
         "* Reference through 50 ohm with 50 ps edges",
-        f"Vref ref_src 0 PULSE(0 {{vdd12}} {ref_delay:.5e} 50p 50p 3.95n 8n)",
+        reference_smooth(ref_delay + 25e-12),
         "Rref ref_src ref_in 50",
         "",
         "* Codes and controls",
@@ -217,6 +221,19 @@ def settling_deck(band, vi0, law, supply, phase0, ref_delay):
     vectors = ["v(ref_in)", "v(fb)", "v(xcontrol.vi)", "v(xcontrol.vp)"]
     lines += control_lines("settle.dat", vectors, T_RELEASE + SETTLE_TIME, SETTLE_STEP)
     return "\n".join(lines) + "\n"
+
+
+def reference_smooth(first_edge):
+    """Reference rising through half supply at first_edge + k / F_REF, k >= 0, with 50 ps edges.
+
+    A PULSE or PWL source stops the settling run after about 16 cycles with a time step
+    too small at one of its breakpoints, at every corner, so the settling run's reference
+    is a smooth function of time with no breakpoint. It is held low until a quarter cycle
+    before the first edge, where the wave is low anyway.
+    """
+    return (f"Bref ref_src 0 V = 0.5*{{vdd12}}*(1 + tanh({EDGE_SHARPNESS}*sin("
+            f"{2 * np.pi * F_REF:.10e}*(time - {first_edge:.7e}))))"
+            f"*(time > {first_edge - 0.25 / F_REF:.7e} ? 1 : 0)")
 
 
 def reference_pwl(first_edge, edges, step_at=None, step=0.0):
@@ -257,6 +274,18 @@ def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data, n
     return "\n".join(lines) + "\n"
 
 
+def run_deck(deck, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    return result, log.read_text(errors="replace").lower()
+
+
+def no_operating_point(output):
+    return ("transient op failed" in output
+            or "operating point could not be simulated" in output)
+
+
 def run_ngspice(folder, name, text):
     """Run one deck in the bench's folder and return its wrdata columns."""
     deck = folder / f"{name}.sp"
@@ -267,11 +296,18 @@ def run_ngspice(folder, name, text):
     for stale in (data_path, target):
         stale.unlink(missing_ok=True)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace").lower()
-    if result.returncode != 0 or "aborted" in text or "interrupted" in text:
+    result, output = run_deck(deck, log)
+
+    # Retry once with the plain Newton solve first if no operating point was found
+    # Neither option set finds every deck's operating point at every corner.
+    if no_operating_point(output) and OPTIONS in deck.read_text():
+        first_log = folder / f"{name}.first.log"
+        log.rename(first_log)
+        deck.write_text(deck.read_text().replace(OPTIONS, FALLBACK_OPTIONS))
+        print(f"{name}: no operating point with '{OPTIONS}' (see {first_log.name}); "
+              f"running again with '{FALLBACK_OPTIONS}'", file=sys.stderr, flush=True)
+        result, output = run_deck(deck, log)
+    if result.returncode != 0 or "aborted" in output or "interrupted" in output:
         raise SimulationError(f"{name}: ngspice failed, see {log}")
     data_path.rename(target)
     return measure.read_wrdata(target)

@@ -314,7 +314,10 @@ def divider_latency(time_s, wave, fb, vdd12, release):
     period = np.median(np.diff(after_release[:8]))
     cycles = np.count_nonzero((rises > release) & (rises <= before[-1])) - 1
     cycles += (after_release[0] - release) / period
-    spacing = np.count_nonzero((rises > fb_edges[0]) & (rises <= fb_edges[1]))
+
+    # Take the ratio from the edge spacing, because a feedback edge that falls a whole ring
+    # period after its ring edge would move the count of edges between them by one
+    spacing = int(round((fb_edges[1] - fb_edges[0]) / period))
     return cycles, float(fb_edges[0] - before[-1]), spacing
 
 
@@ -702,8 +705,10 @@ def main():
         say(f"no relock {old or 'start-up'} to {new}: band {result.band}, counts "
             f"{result.history}, cal_fail {result.cal_fail}, last phase error "
             f"{result.last_error_s * 1e12:.1f} ps, last period {result.last_cycles:.5f} cycles")
+    # Leave relock_us unprinted when a change never settles, so that its row fails
     if not failed:
         print(f"relock_us = {max(r.time_s for r in relocks.values()) * 1e6:.3f}")
+    print(f"relock_unsettled = {len(failed)}")
     print(f"relock_counts_max = {max(r.counts for r in relocks.values())}")
     print(f"kvco_per_n_mhz_per_ua = {widest[6].ring_gain / widest[6].n / 1e12:.4f}")
     print(f"beta_min = {min(row[6].beta for row in rows):.3f}")
@@ -734,8 +739,6 @@ def main():
     for name, seconds in times.items():
         print(f"cpu_{name}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(times.values()):.0f}")
-    if failed:
-        raise SimulationError(f"{len(failed)} changes of N do not settle")
     return 0
 
 

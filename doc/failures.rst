@@ -255,13 +255,24 @@ Operating point after the repairs
    fast in the bands, count and model benches, while the same deck at another band or Vi
    converged. The ring, loop and model decks now skip ngspice's plain Newton solve and hold
    every node to ground with 1 TOhm and a gmin of 1e-10 S (at most 1 pA at a node and 100 pA
-   at a junction), and their operating points were found at every corner.
+   at a junction). In a later CI run these options in turn found no operating point for a
+   typical ring run at band 6 and for the power deck, at the bandgap's HBT, where ngspice's
+   default order (Newton first) with a gmin of 1e-12 S converged. Neither option set serves
+   every deck, so the loop and model benches run a deck once more with the second set when
+   the first finds no operating point, and say so in their logs.
 
-Settling run stops at 131 ns (open)
+Settling run stops at 131 ns
    Since the bias, pump and regulator repairs, the loop bench's settling run at the typical
-   and slow corners stops at 131 ns, 16 reference cycles after loop close, with a time step
-   of 2.5e-23 s at the branch of a vdd12-domain source (``vdd12`` or ``fast_start``), with
-   the new operating-point options too. At the fast corner it ran to lock. Not yet traced.
+   and slow corners stopped at 131 ns, 16 reference cycles after loop close, with a time
+   step of 2.5e-23 s. Every stop fell on a breakpoint of the reference source: moving the
+   reference 1.7 ps or 100 ps moved the stop with it, and a PWL reference stopped on the
+   falling edge before. Gear integration, trtol 1, abstol 1e-10, itl4 100, no shunt
+   resistance, plain capacitors in place of the MIM filter capacitors, the ring_tune filter
+   switches taken out, a better-scaled phase integrator in the behavioural ring, and the lock
+   flags sampling the other flop did not move it, while the ring_tune from before the
+   repairs did (a different trajectory). The settling run's reference is now a smooth
+   function of time with 50 ps edges and no breakpoint, and the run at typical went past
+   250 ns.
 
 Pump bench on the bandgap
    With vrefp and vpreset from the bandgap instead of a source, two of five mismatch samples

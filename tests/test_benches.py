@@ -311,3 +311,57 @@ def test_split_supplies_gives_each_block_its_ammeters():
     assert probes == [("xldo", "vdd18"), ("xtune", "vdd12"), ("xtune", "vring"),
                       ("xbuf", "vdd18")]
     assert "Vi_vring_xtune vring vring_xtune 0" in ammeters
+
+
+def test_loop_run_retries_a_missing_operating_point(tmp_path, monkeypatch):
+    # Fail the operating point unless the deck holds the fallback options
+    script = (f"if grep -q '{loop.FALLBACK_OPTIONS}' \"$2\"; then\n"
+              "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
+              "else\n"
+              "  echo 'Error: Transient op failed, timestep too small'\n"
+              "  echo 'tran simulation(s) aborted'\n"
+              "fi\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    data = loop.run_ngspice(tmp_path, "deck", text)
+    assert data.shape == (2, 2)
+    assert (tmp_path / "deck.first.log").exists()
+    assert loop.FALLBACK_OPTIONS in (tmp_path / "deck.sp").read_text()
+
+
+def test_loop_run_fails_when_both_option_sets_fail(tmp_path, monkeypatch):
+    script = "echo 'Error: Transient op failed, timestep too small'\necho 'tran simulation(s) aborted'\n"
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    with pytest.raises(loop.SimulationError):
+        loop.run_ngspice(tmp_path, "deck", text)
+
+
+def test_loop_run_does_not_retry_a_failed_transient(tmp_path, monkeypatch):
+    script = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-07'\necho 'tran simulation(s) aborted'\n"
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    with pytest.raises(loop.SimulationError):
+        loop.run_ngspice(tmp_path, "deck", text)
+    assert not (tmp_path / "deck.first.log").exists()
+
+
+def smooth_reference_wave(text, time_s):
+    expression, gate = text.split("V = ", 1)[1].replace("{vdd12}", "1.2").split("*(time > ")
+    start = float(gate.split(" ?")[0])
+    wave = eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time_s})
+    return wave * (time_s > start)
+
+
+def test_reference_smooth_edges_and_rise_time():
+    measure = loop.measure
+    time_s = np.arange(0, 40e-9, 0.1e-12)
+    wave = smooth_reference_wave(loop.reference_smooth(10.0123e-9), time_s)
+    rises = measure.crossings(time_s, wave, 0.6, "rise")
+    assert rises == pytest.approx(10.0123e-9 + np.arange(4) * 8e-9, abs=0.05e-12, rel=0)
+    assert np.all(wave[time_s < 9e-9] < 1e-6)
+    low = measure.crossings(time_s, wave, 0.12, "rise")[0]
+    high = measure.crossings(time_s, wave, 1.08, "rise")[0]
+    assert high - low == pytest.approx(50e-12, abs=3e-12)
+    falls = measure.crossings(time_s, wave, 0.6, "fall")
+    assert falls[0] == pytest.approx(14.0123e-9, abs=0.05e-12, rel=0)

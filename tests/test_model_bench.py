@@ -75,6 +75,25 @@ def test_divider_latency():
         bench.divider_latency(t, ring, np.zeros_like(t), 1.2, 3e-9)
 
 
+def test_divider_ratio_with_edges_a_period_late():
+    # Feedback edges one ring period after their ring edges, the second 1 ps later than the first
+    t = np.arange(0, 25e-9, 0.25e-12)
+    ring = square(t, 3e9)
+    rises = np.arange(1, 80) / 3e9
+    after = rises[rises > 3e-9]
+    fb_times = after[[23, 47]] + 1 / 3e9 + np.array([-0.5e-12, 0.5e-12])
+    fb = np.zeros_like(t)
+    for edge in fb_times:
+        fb[(t >= edge) & (t < edge + 2e-9)] = 1.2
+    assert bench.divider_latency(t, ring, fb, 1.2, 3e-9)[2] == 24
+
+    # A divider that drops a cycle gives 23
+    fb = np.zeros_like(t)
+    for edge in after[[24, 47]] + 50e-12:
+        fb[(t >= edge) & (t < edge + 2e-9)] = 1.2
+    assert bench.divider_latency(t, ring, fb, 1.2, 3e-9)[2] == 23
+
+
 def test_window_between_orders():
     flags = [(20, False), (30, False), (40, False), (50, True), (60, True)]
     assert bench.window_between(flags) == pytest.approx(45e-12)
