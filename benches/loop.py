@@ -51,7 +51,9 @@ WHOLE_STEP = 10e-12
 WHOLE_TIME = 0.7e-6
 
 OPTIONS = ".options method=trap klu noopiter gmin=1e-10 rshunt=1e12"
-FALLBACK_OPTIONS = ".options method=trap klu gmin=1e-12"
+FALLBACK_OPTIONS = (".options method=trap klu gmin=1e-12",
+                    ".options method=trap klu gmin=1e-12 rshunt=1e12",
+                    ".options method=trap klu gmin=1e-10")
 
 # Ripple run: 10 MHz, 20 mV on vdd18 from loop close, time error read after 2 cycles
 RIPPLE_FREQUENCY = 10e6
@@ -298,14 +300,18 @@ def run_ngspice(folder, name, text):
     log = folder / f"{name}.log"
     result, output = run_deck(deck, log)
 
-    # Retry once with the plain Newton solve first if no operating point was found
-    # Neither option set finds every deck's operating point at every corner.
-    if no_operating_point(output) and OPTIONS in deck.read_text():
-        first_log = folder / f"{name}.first.log"
-        log.rename(first_log)
-        deck.write_text(deck.read_text().replace(OPTIONS, FALLBACK_OPTIONS))
-        print(f"{name}: no operating point with '{OPTIONS}' (see {first_log.name}); "
-              f"running again with '{FALLBACK_OPTIONS}'", file=sys.stderr, flush=True)
+    # Run again with the plain Newton solve first while no operating point is found
+    # No one option set finds every deck's operating point at every corner.
+    options = OPTIONS
+    for attempt, fallback in enumerate(FALLBACK_OPTIONS, start=1):
+        if not (no_operating_point(output) and options in deck.read_text()):
+            break
+        failed_log = folder / f"{name}.failed{attempt}.log"
+        log.rename(failed_log)
+        deck.write_text(deck.read_text().replace(options, fallback))
+        print(f"{name}: no operating point with '{options}' (see {failed_log.name}); "
+              f"running again with '{fallback}'", file=sys.stderr, flush=True)
+        options = fallback
         result, output = run_deck(deck, log)
     if result.returncode != 0 or "aborted" in output or "interrupted" in output:
         raise SimulationError(f"{name}: ngspice failed, see {log}")

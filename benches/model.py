@@ -315,9 +315,11 @@ def divider_latency(time_s, wave, fb, vdd12, release):
     cycles = np.count_nonzero((rises > release) & (rises <= before[-1])) - 1
     cycles += (after_release[0] - release) / period
 
-    # Take the ratio from the edge spacing, because a feedback edge that falls a whole ring
-    # period after its ring edge would move the count of edges between them by one
-    spacing = int(round((fb_edges[1] - fb_edges[0]) / period))
+    # Count ring edges in a window shifted back by the feedback delay less half a period
+    # Both window ends then fall midway between ring edges, so a feedback edge about a
+    # whole ring period after its ring edge cannot move the count.
+    shift = fb_edges[0] - before[-1] - 0.5 * period
+    spacing = np.count_nonzero((rises > fb_edges[0] - shift) & (rises <= fb_edges[1] - shift))
     return cycles, float(fb_edges[0] - before[-1]), spacing
 
 
@@ -374,9 +376,9 @@ def dc_deck(band, vdd12):
         "Rdn dn_src xcontrol.dn 10",
         "",
         "* Skip the plain Newton solve and hold every node lightly to ground",
-        "* Without these the operating point of this deck is not found at any corner. They",
-        "* add at most 100 pA at a junction and 1 pA at a node, far under the currents read.",
-        ".options klu gmin=1e-10 rshunt=1e12 noopiter",
+        "* These add at most 100 pA at a junction and 1 pA at a node, far under the currents",
+        "* read. Where they find no operating point, the deck is run with the next option set.",
+        loop_bench.OPTIONS,
         "",
         ".control",
         "set num_threads=1",

@@ -256,10 +256,11 @@ Operating point after the repairs
    converged. The ring, loop and model decks now skip ngspice's plain Newton solve and hold
    every node to ground with 1 TOhm and a gmin of 1e-10 S (at most 1 pA at a node and 100 pA
    at a junction). In a later CI run these options in turn found no operating point for a
-   typical ring run at band 6 and for the power deck, at the bandgap's HBT, where ngspice's
-   default order (Newton first) with a gmin of 1e-12 S converged. Neither option set serves
-   every deck, so the loop and model benches run a deck once more with the second set when
-   the first finds no operating point, and say so in their logs.
+   typical ring run at band 6 and for the power deck, at the bandgap's HBT. With ngspice's
+   default order (Newton first), a gmin of 1e-12 S found the ring run's operating point but
+   not the power deck's, which needed the 1 TOhm shunt as well or a gmin of 1e-10 S. No one
+   option set serves every deck, so the loop and model benches run a deck again with the next
+   of three more sets while no operating point is found, and say so in their logs.
 
 Settling run stops at 131 ns
    Since the bias, pump and regulator repairs, the loop bench's settling run at the typical

@@ -315,7 +315,7 @@ def test_split_supplies_gives_each_block_its_ammeters():
 
 def test_loop_run_retries_a_missing_operating_point(tmp_path, monkeypatch):
     # Fail the operating point unless the deck holds the fallback options
-    script = (f"if grep -q '{loop.FALLBACK_OPTIONS}' \"$2\"; then\n"
+    script = (f"if grep -q '{loop.FALLBACK_OPTIONS[-1]}' \"$2\"; then\n"
               "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
               "else\n"
               "  echo 'Error: Transient op failed, timestep too small'\n"
@@ -325,8 +325,9 @@ def test_loop_run_retries_a_missing_operating_point(tmp_path, monkeypatch):
     text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
     data = loop.run_ngspice(tmp_path, "deck", text)
     assert data.shape == (2, 2)
-    assert (tmp_path / "deck.first.log").exists()
-    assert loop.FALLBACK_OPTIONS in (tmp_path / "deck.sp").read_text()
+    assert [path.name for path in sorted(tmp_path.glob("deck.failed*.log"))] == [
+        f"deck.failed{k}.log" for k in range(1, len(loop.FALLBACK_OPTIONS) + 1)]
+    assert loop.FALLBACK_OPTIONS[-1] in (tmp_path / "deck.sp").read_text()
 
 
 def test_loop_run_fails_when_both_option_sets_fail(tmp_path, monkeypatch):
@@ -343,7 +344,7 @@ def test_loop_run_does_not_retry_a_failed_transient(tmp_path, monkeypatch):
     text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
     with pytest.raises(loop.SimulationError):
         loop.run_ngspice(tmp_path, "deck", text)
-    assert not (tmp_path / "deck.first.log").exists()
+    assert not list(tmp_path.glob("deck.failed*.log"))
 
 
 def smooth_reference_wave(text, time_s):
@@ -365,3 +366,16 @@ def test_reference_smooth_edges_and_rise_time():
     assert high - low == pytest.approx(50e-12, abs=3e-12)
     falls = measure.crossings(time_s, wave, 0.6, "fall")
     assert falls[0] == pytest.approx(14.0123e-9, abs=0.05e-12, rel=0)
+
+
+def test_loop_run_stops_at_the_first_option_set_that_converges(tmp_path, monkeypatch):
+    script = (f"if grep -q '{loop.FALLBACK_OPTIONS[0]}' \"$2\"; then\n"
+              "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
+              "else\n"
+              "  echo 'Error: The operating point could not be simulated successfully.'\n"
+              "  echo 'tran simulation(s) aborted'\n"
+              "fi\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    assert loop.run_ngspice(tmp_path, "deck", text).shape == (2, 2)
+    assert [path.name for path in tmp_path.glob("deck.failed*.log")] == ["deck.failed1.log"]

@@ -28,16 +28,16 @@ pump, regulator and divider repairs of the first-loop review (`doc/design_review
 
 | Figure | Typical | Slow | Fast | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | 3.6 ps ¹ | 10.6 ps ¹ | 11.3 ps ² | 50 ps | loop, schematic with fitted ring |
-| Phase error at the start of the settling run | 344.8 ps ¹ | 345.3 ps ¹ | 345.7 ps ² | 250 ps or more | loop |
-| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -51.8 dBc ¹ | -50.2 dBc ¹ | -53.0 dBc ² | -35 dBc | loop, schematic |
-| Ring cycles per feedback period less 24, transistor run | 0 ¹ | 0 ¹ | 0 ² | 0 (project row) | loop, schematic |
-| Share of a 100 ps reference step removed 9 cycles later, transistor run | 100.1 % ¹ | 84.3 % ¹ | 111.4 % ² | 25 % or more (project row) | loop, schematic |
+| Closed loop at N = 24, largest phase error over the last 16 cycles of the settling run | 41.1 ps | 47.6 ps | 18.8 ps | 50 ps | loop, schematic with fitted ring, current |
+| Phase error at the start of the settling run | 345.1 ps | 345.6 ps | 346.0 ps | 250 ps or more | loop, current |
+| Reference spur at 3.0 GHz, first 8 cycles of the transistor run | -50.1 dBc | -53.0 dBc | -51.4 dBc | -35 dBc | loop, schematic, current |
+| Ring cycles per feedback period less 24, transistor run | 0 | 0 | 0 | 0 (project row) | loop, schematic, current |
+| Share of a 100 ps reference step removed 9 cycles later, transistor run | 114.6 % | 107.8 % | 112.8 % | 25 % or more (project row) | loop, schematic, current |
 | Time error added by 20 mV at 10 MHz on vdd18 | | 5.54 ps ⁷; 7.01 ps | | 10 ps pk-pk | ripple, schematic (second figure: CI run on the committed blocks) |
-| Power at N = 28, both supplies | 22.99 mW ³ | | | 30 mW | power, schematic |
-| Loop bandwidth, lowest / highest over every N and band | 5.09 / 5.32 MHz | 3.80 / 4.25 MHz | not run to the end | 3.5 to 7 MHz | model |
-| Phase margin, lowest | 56.7 deg | 57.2 deg | not run to the end | 50 deg | model |
-| Relock after any change of N, worst | 0.976 us | not met (locks 58 to 63 ps off) | not run to the end | 1.5 us | model |
+| Power at N = 28, both supplies | 22.83 mW | | | 30 mW | power, schematic, current |
+| Loop bandwidth, lowest / highest over every N and band | 5.09 / 5.32 MHz | 3.80 / 4.25 MHz | 6.15 / 6.51 MHz | 3.5 to 7 MHz | model, current |
+| Phase margin, lowest | 56.8 deg | 57.3 deg | 55.8 deg | 50 deg | model, current |
+| Relock after any change of N, worst | 0.984 us | not met (each start-up locks 58 to 63 ps off) | 0.696 us | 1.5 us | model, current |
 | Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate) | 9.54 ps ⁴ | 15.15 ps; 11.75 ps ⁴ | | 10 ps at slow | model (noise entry point with the fitted loop); noise ⁴; estimates from device noise and simulated sensitivities |
 | Lowest band reaches | 1.31 GHz | 1.15 GHz | 1.49 GHz | 2.0 GHz or lower | bands, current |
 | Highest band reaches | 6.74 GHz | 5.56 GHz | 8.03 GHz | 3.5 GHz or higher | bands, current |
@@ -50,21 +50,17 @@ pump, regulator and divider repairs of the first-loop review (`doc/design_review
 | Count error, mid band / band 0 | | 0.32 / 0.09 | 0.36 / 0.18 | 1 count | count |
 | Divider ratio error, every M | 0 ⁶ | 0 | 0 | 0 (project row) | divchain |
 | First UP pulse after hold is released, real chain | 0.54 ns | 1.09 ns | 2.13 ns | 1 ns | pfd_hold |
-| Lock window, lead / lag | 48.8 / 46.3 ps ¹ | 63.8 / 58.8 ps ¹ | 36.3 / 33.8 ps ¹ | 40 to 50 ps | pfd_window |
+| Lock window, lead / lag | 1.25 / 1.25 ps (both flags at every error) | 63.8 / 58.8 ps | 36.3 / 33.8 ps | 40 to 50 ps | pfd_window, current (CI run) |
 | Vi 16 ns after preset, from 0.3 V / 0.9 V | 1.48 / 1.30 mV | 3.11 / 2.38 mV | 0.45 / 0.65 mV | 5 mV | bandgap_preset |
-| Static phase offset, worst over Vi = 0.3, 0.6 and 0.9 V | 12.3 to 42.9 ps over 5 samples ⁸ | 55.9 ps ⁸ | 8.6 ps ⁸ | 25 ps | pumps |
+| Static phase offset, worst over Vi = 0.3, 0.6 and 0.9 V | 12.1 to 45.2 ps over 5 samples (CI run, current) | 55.9 ps ⁸ | 8.6 ps ⁸ | 25 ps | pumps |
 | Bank ratio after vring ramps from 0 V | | 3.93 | | 3.6 or more | ring_ramp, current |
 | Control logic bench | 0 failures in 14 cases, no unknown output after reset | | | 0 failures, 8 cases or more | logic (Icarus and cocotb) |
 
-¹ Before the repairs (previous loop runs). ² Run on the repaired bias, pumps, regulator and
-dividers, before the proportional pump's bias copy was raised 1.3 times. ³ Run on the
-netlists before the bias and pump repairs. ⁴ Noise bench on the repaired bias with the
+⁴ Noise bench on the repaired bias with the
 design loop (5 MHz, zero at 1.25 MHz, ripple pole at 30 MHz), not the model's fitted loop,
 so the jitter row stays open. ⁵ On the netlists before the repairs. ⁶ M = 8 to 11 at
 typical (the run for M = 12 to 14 was not finished); every M at slow and fast. ⁷ On the
-repaired bias, before the pump, regulator and proportional-current changes. The model's
-fast run stopped at its DC sweep of Vi beyond 0.3 to 0.9 V, and its rerun with the sweep
-held to that range had not finished when this table was written. ⁸ Repaired pumps on the
+repaired bias, before the pump, regulator and proportional-current changes. ⁸ Repaired pumps on the
 bias and PFD netlists before the repairs.
 
 The loop was first closed with behavioural blocks, and then with the bias, regulator, CML
@@ -87,17 +83,20 @@ loop twice:
    After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
    cycles show the correction. Every feedback period is checked for 24 ring cycles.
 
-Since the bias, pump and regulator repairs, the loop bench's settling run at the typical
-and slow corners stops at 131 ns on a time step that ngspice cannot shorten further, so the
-typical and slow loop figures above are the last ones before the repairs and the loop rows
-are open (`signoff/pending`). The fast column comes from a run on the repaired blocks, in which the
-settling run reached lock (a run in CI of the same bench later read 22.6 ps).
+The loop figures in the table come from `signoff sim` runs of the loop bench on the current
+netlists at each corner. The phase error is still falling at the end of the 0.6 us settling
+run (from 50 to 24 ps over the last 20 cycles at typical, and from 60 to 21 ps at slow), so
+the lock error is the tail of the settling and not a static offset. No line of the loop bench
+prints `model_error_pct` yet, so the model is not yet compared with the transistor run.
 
-The transistor run starts within 0.2 ps of lock at every corner, and the fitted law is
-within 0.13 % of the transistor ring at the settled Vi. The whole deck of `make loop`,
+The transistor run's first phase error is within 0.2 ps of zero at every corner, and over
+its first 8 cycles the error moves to a steady 37.7, 37.1 and 13.6 ps (typical, slow, fast),
+a static phase offset of the size that the `pumps` bench reads (row `pump_offset`). The
+fitted law is within 0.06 % of the transistor ring at the settled Vi. The whole deck of `make loop`,
 started from the same band, Vi and phase error at the typical corner before the repairs,
 gives a start error of 371.7 ps, a lock error of 9.0 ps and a spur of -52.6 dBc over its last
-16 cycles. The lock-transient plot below is from the typical loop run before the repairs.
+16 cycles. The lock-transient plot below is from the typical loop run on the current
+netlists (`make lock CORNER=typical` writes it).
 
 The `ripple` and `power` benches reuse the loop bench's characterisation and start the
 transistor loop in lock: Vi is read off the fitted tuning curve, corrected once from a
@@ -121,15 +120,15 @@ in the ring's load-replica loop (`doc/failures.rst`).
 
 CPU time of one run of each bench, single ngspice thread, on a machine shared with up to
 eight other runs (seconds, typical / slow / fast where measured; runs of this work unless
-marked). The loop bench takes about 37 to 47 minutes a corner, over the 15 minutes planned
+marked). The loop bench takes about 35 to 44 minutes a corner, over the 15 minutes planned
 for it: its settling run alone takes about 11 minutes, because the PFD's kit cells need
 short steps at every edge.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop (two runs) | 2208 / 2130 / 2844 | bands | 653 / 655 / 708 |
-| ripple (four runs) | 2262 at slow | power | 1170 at typical |
-| model | 1089 / about 1200 /  | logic | 142 |
+| loop (two runs) | 2406 / 2112 / 2610 | bands | 653 / 655 / 708 |
+| ripple (four runs) | 2262 at slow | power | 1326 at typical |
+| model | 1152 / 1573 (CI run) / 1528 | logic | 142 |
 | loop_whole (0.7 us), before the repairs | 3678 at typical | tail_noise | 40 to 54 |
 | count (mid band and band 0) | / 1418 / 1768 | counter | 261 / 218 / 271 (before) |
 | pumps, each Vi sweep | about 250 to 320 | pfd_hold | 452 / 385 / 437 |
@@ -152,7 +151,7 @@ Verilog. Both commands below set up a Python environment in `build/venv` from
 index) before they run.
 
 Run the loop bench at the typical corner (the settling run and the transistor run, about
-37 CPU minutes). It prints the lock figures and writes the lock-transient plot
+40 CPU minutes). It prints the lock figures and writes the lock-transient plot
 `doc/img/lock_transient.png`:
 
 ```
@@ -165,7 +164,10 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make check
 ```
 
-`.ci/run` installs the system packages that both need and then runs `make check`. The whole
+`.ci/run` installs the system packages that both need and then runs `make check`. On a
+clean clone it took 62, 70 and 77 minutes of wall time on 8 cores in its last three runs
+(the last on a machine busy with other runs), over the 60 minutes aimed at, because the three
+loop benches take 35 to 44 CPU minutes each. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
 reaches the block benches that no row uses (for example `div4`, `powerup`, `ldo_load` or the
