@@ -222,6 +222,14 @@ Ratio from edge counts
    Counting edges over a window that is not a whole number of cycles read 0.483 for a divide
    by 2. The benches average whole output periods.
 
+Divider ratio read as 23 in the model bench
+   The model bench checked the divider by counting ring edges between the first two
+   feedback edges. At fast the feedback edge fell about one ring period after its ring edge,
+   so a window end sat on a ring edge and the count read 23, and a count from the spacing
+   over the median period read 23 at slow, where the modulated ring runs off its mean. The
+   window is now shifted so both ends fall midway between ring edges, and it reads 24 at
+   both corners on the same runs.
+
 Time step at 1.0 GHz in the divider chain
    A 20 ps step stopped with "timestep too small" at the bias replica. Fixed with 10 ps.
 
