@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test signoff check lock loop clean
+.PHONY: all netlist test signoff check lock loop plots crossings clean
 
 CORNER ?= typical
 
@@ -56,6 +56,34 @@ loop: netlist $(PYTHON_READY)
 	signoff sim benches/loop.toml loop_whole --corner $(CORNER)
 	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop_whole/spec/loop_whole/$(CORNER) \
 	  $(CORNER) build/loop_whole_$(CORNER).png
+
+# Plot the tuning curves at every corner and the phase noise at slow
+plots: netlist $(PYTHON_READY)
+	signoff sim --out build/signoff/plots_bands --corner typical,slow,fast --samples 0 -j 3 \
+	  signoff/culvr.toml bands
+	$(PYTHON) benches/plot_bands.py doc/img/tuning_curves.png \
+	  $(foreach corner,typical slow fast,$(corner)=build/signoff/plots_bands/spec/bands/$(corner))
+	signoff sim --out build/signoff/plots_model --corner slow signoff/culvr.toml model
+	cp build/signoff/plots_model/spec/model/slow/noise/phase_noise.png doc/img/phase_noise.png
+
+# Run each block's shortest bench at the corner crossings, outside CI
+CROSSINGS := slow_cold fast_hot slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := bandgap_start bandgap_preset ldo_dc ring_band vco_buf outbuf div2 div4 \
+  div23_cml cml2cmos divchain counter pfd_window cp_currents cp_int_preset
+
+# Keep going after a failed run so that one broken block does not hide the others
+crossings: netlist $(PYTHON_READY)
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      >build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	    cat build/crossings/$$bench.$$corner.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

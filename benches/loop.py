@@ -308,6 +308,7 @@ def run_ngspice(folder, name, text):
             break
         failed_log = folder / f"{name}.failed{attempt}.log"
         log.rename(failed_log)
+        data_path.unlink(missing_ok=True)
         deck.write_text(deck.read_text().replace(options, fallback))
         print(f"{name}: no operating point with '{options}' (see {failed_log.name}); "
               f"running again with '{fallback}'", file=sys.stderr, flush=True)
@@ -488,7 +489,19 @@ def main():
     data = run_ngspice(folder, "transistor", transistor_deck(
         band, vi_lock, stop, ring_step(N_DIV), reference, True,
         "CULVR loop on transistors, in lock", "transistor.dat"))
-    return transistor_figures(folder, data, vdd12)
+    errors = transistor_figures(folder, data, vdd12)
+
+    # Model from the transistor run's start, with the same step
+    # Imported here, because the comparison loads this file again through benches/model.py.
+    from agreement import ComparisonError, model_error_pct
+    try:
+        value, model_errors = model_error_pct(folder, vdd12, band, law, vi_lock, f_pilot, errors)
+    except ComparisonError as error:
+        raise SimulationError(str(error)) from error
+    np.savetxt(folder / "model_phase_error_ps.txt", model_errors)
+    print(f"model_error_pct = {value:.1f}")
+    report_cpu()
+    return 0
 
 
 def transistor_figures(folder, data, vdd12):
@@ -517,8 +530,7 @@ def transistor_figures(folder, data, vdd12):
     print(f"count_error_cycles = {count_error}")
     print(f"correction_pct = {correction:.1f}")
     print(f"spur_dbc = {spur:.1f}")
-    report_cpu()
-    return 0
+    return errors
 
 
 def whole(folder, vdd12, band, vi0, first_edge):

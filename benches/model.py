@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop model at one corner
 
+import dataclasses
 import importlib.util
 import math
 import os
@@ -60,11 +61,30 @@ VP_OFFSETS = (-0.4, 0.5, 0.05)
 # Vi held beyond 0.3 to 0.9 V costs the DC sweep its operating point at the fast corner
 VI_SWEEP = (0.3, 0.9, 0.05)
 
-# PFD run: feedback offsets against the reference, one per 4 ns
-PFD_PERIOD = 4e-9
+# PFD run: feedback offsets against the reference, one per reference period
+# The lock flags are latched while both clocks are high, so the clocks keep the
+# reference's own 4 ns high time.
+PFD_PERIOD = 1 / F_REF
 PFD_START = 2e-9
 PFD_OFFSETS_PS = (-100, 100, -100, 0, 20, -20, 30, -30, 40, -40, 50, -50, 60, -60, 80, -80)
 PFD_WARM_UP = 3
+
+# Offset run: Vi held at each point in turn, and at each the feedback on the reference,
+# then late and early by OFFSET_SIDE at the pins
+# The run starts at 0.6 V, because its operating point with Vi held at 0.3 V does not converge.
+OFFSET_VI = (0.6, 0.3, 0.9)
+OFFSET_SIDE = 60e-12
+OFFSET_RELEASE = 1e-9
+OFFSET_START = 4e-9
+# Cycles at each offset, the first group at a Vi longer because the bias follows Vi slowly
+OFFSET_CYCLES = (6, 4, 4)
+OFFSET_MEASURED = 2
+# The feedback edge is as slow as the last divider cell's (145 ps from 10 to 90 % at the
+# loop bench's pin), because the PFD sets DN about 25 ps later on a 150 ps edge than on a
+# 50 ps one at the same pin crossing. The pin follows its source about 18 ps later.
+OFFSET_FB_EDGE = 170e-12
+OFFSET_FB_LEAD = 18e-12
+OFFSET_TOLERANCE = 15e-12
 
 
 def say(message):
@@ -590,6 +610,193 @@ def window_between(flags):
     return 0.5e-12 * (max(clear) + min(hit))
 
 
+# Net pump charge per locked cycle
+
+def offset_plan():
+    """Reference edge time, feedback offset, Vi point and offset group of each cycle."""
+    plan = []
+    at = OFFSET_START
+    for point in range(len(OFFSET_VI)):
+        for group, (cycles, offset) in enumerate(zip(OFFSET_CYCLES,
+                                                     (0.0, OFFSET_SIDE, -OFFSET_SIDE))):
+            for _ in range(cycles):
+                plan.append((at, offset, point, group))
+                at += PFD_PERIOD
+    return plan
+
+
+def offset_deck():
+    lines = loop_bench.header_lines("CULVR pump charge per cycle against phase error")
+    lines += [f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}", ""]
+    plan = offset_plan()
+    ref_points, fb_points = ["0 0"], ["0 0"]
+    for at, offset, _, _ in plan:
+        for points, edge, rise in ((ref_points, at, 50e-12),
+                                   (fb_points, at + offset - OFFSET_FB_LEAD, OFFSET_FB_EDGE)):
+            points += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 - rise / 2:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 + rise / 2:.5e} 0"]
+
+    # Step Vi midway between reference edges
+    vi_points = [f"0 {OFFSET_VI[0]}"]
+    for k in range(1, len(plan)):
+        before, after = OFFSET_VI[plan[k - 1][2]], OFFSET_VI[plan[k][2]]
+        if before != after:
+            at = plan[k][0] - PFD_PERIOD / 2
+            vi_points += [f"{at:.5e} {before}", f"{at + 0.2e-9:.5e} {after}"]
+
+    lines += [
+        "* Reference through 50 ohm with 50 ps edges, feedback through 1 kOhm",
+        f"Vref ref_src 0 PWL({' '.join(ref_points)})",
+        "Rref ref_src ref_in 50",
+        f"Vfb fb_src 0 PWL({' '.join(fb_points)})",
+        "Rfb fb_src fb 1k",
+        "",
+        "* Codes and controls",
+    ]
+
+    # Release the divider and the pumps after the operating point, which fails with them on
+    lines += control_sources([], preset=0, loop_en=0, div_hold=1, release_at=OFFSET_RELEASE)
+    lines[lines.index(source("loop_en", 0))] = loop_bench.release("loop_en", OFFSET_RELEASE,
+                                                                  rising=True)
+
+    # Load the tail outputs with the fitted ring, its divider held
+    # A transistor ring left unkicked leaves its balanced point within a few ns, and a
+    # running ring needs a 7 ps time step over the whole run.
+    lines += [
+        "",
+        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
+        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
+        "Xclock vdd18 vdd12 0 vring vbcml itail_i itail_p 0 0 0 0 m0 m1 m2",
+        "+ vdd12 cnt_en clk_p clk_n fb_divider quarter_p quarter_n culvr_clock_fit",
+        "Xw5 fb 0 cparasitic C=15f",
+        "Xw11 vbcml 0 cparasitic C=50f",
+        "",
+        "* Hold Vi through 1 kOhm and an ammeter, and leave Vp on its own filter",
+        "* With Ci the hold has a time constant of about 3 ns, and the pumps move Vi by well",
+        "* under 0.1 mV.",
+        f"Vforce_i vi_force 0 PWL({' '.join(vi_points)})",
+        "Vsense_vi vi_force vi_hold 0",
+        "Rhold_i vi_hold xcontrol.vi 1k",
+        "",
+        f".ic v(xcontrol.vi)={OFFSET_VI[0]}",
+        "",
+    ]
+    vectors = ["v(ref_in)", "v(fb)", "i(Vsense_vi)", "v(xcontrol.vp)-v(xcontrol.vrefp)",
+               "v(xcontrol.vi)"]
+    stop = plan[-1][0] + PFD_PERIOD
+    lines += loop_bench.control_lines("offset.dat", vectors, stop, 40e-12)
+    return "\n".join(lines) + "\n"
+
+
+def fit_offset(data, vdd12, rp):
+    """Pin offset (s), net charge into Vi and into Vp (C) per cycle for each Vi and group.
+
+    Returns one row per Vi: (Vi, offsets, charges into Vi, charges into Vp), each a
+    tuple over the groups on, late and early. The charge into Vi is what the holding
+    source takes up, and the charge into Vp is the mean of Vp less vrefp over Rp,
+    against its value before the first edge.
+    """
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise SimulationError(f"offset run: {data.shape} columns, expected 6")
+    if not rp > 0:
+        raise ValueError(f"Rp {rp} Ohm")
+    time_s = data[:, 0]
+    half = vdd12 / 2
+    plan = offset_plan()
+    ref = measure.crossings(time_s, data[:, 1], half, "rise")
+    fb = measure.crossings(time_s, data[:, 2], half, "rise")
+    if ref.size != len(plan) or fb.size != len(plan):
+        raise SimulationError(f"offset run: {ref.size} reference and {fb.size} feedback "
+                              f"edges, expected {len(plan)}")
+
+    # Take Vp at rest before the first edge
+    rest = (time_s >= OFFSET_START / 2) & (time_s <= ref[0] - 0.5e-9)
+    if np.count_nonzero(rest) < 2:
+        raise SimulationError("offset run: no time points before the first edge")
+    vp_rest = np.trapezoid(data[rest, 4], time_s[rest]) / np.ptp(time_s[rest])
+
+    # Average over the last whole periods of each group, from midway before their edges
+    figures = {}
+    for k in range(len(plan)):
+        _, target, point, group = plan[k]
+        if k + 1 < len(plan) and plan[k + 1][2:] == (point, group):
+            continue
+        first = k + 1 - OFFSET_MEASURED
+        start = ref[first] - PFD_PERIOD / 2
+        stop = start + OFFSET_MEASURED * PFD_PERIOD
+        if stop > time_s[-1]:
+            raise SimulationError(f"offset run: ends before {stop * 1e9:.2f} ns")
+        grid = np.linspace(start, stop, 40001)
+        charge_i = -np.trapezoid(np.interp(grid, time_s, data[:, 3]), grid) / OFFSET_MEASURED
+        vp_mean = np.trapezoid(np.interp(grid, time_s, data[:, 4]), grid) / (stop - start)
+        charge_p = (vp_mean - vp_rest) / rp * PFD_PERIOD
+        offset = float(np.mean(fb[first:k + 1] - ref[first:k + 1]))
+        if abs(offset - target) > OFFSET_TOLERANCE:
+            raise SimulationError(f"offset run: feedback {offset * 1e12:.1f} ps after the "
+                                  f"reference, planned {target * 1e12:.0f} ps")
+        held = float(np.interp(0.5 * (start + stop), time_s, data[:, 5]))
+        if abs(held - OFFSET_VI[point]) > 1e-3:
+            raise SimulationError(f"offset run: Vi at {held:.4f} V, held at "
+                                  f"{OFFSET_VI[point]} V")
+        figures[(point, group)] = (offset, float(charge_i), float(charge_p))
+
+    rows = []
+    for point, vi in enumerate(OFFSET_VI):
+        offsets, charges_i, charges_p = zip(*(figures[(point, g)]
+                                              for g in range(len(OFFSET_CYCLES))))
+        rows.append((vi, offsets, charges_i, charges_p))
+    return rows
+
+
+def offset_pumps(rows, proportional, integral, vrefp, tune):
+    """Pumps with the measured charge per cycle at zero phase error and the pulse gains.
+
+    The charge against the feedback offset is taken as two lines that meet at zero
+    offset, one through the late and one through the early point.
+    """
+    tables = {"vi": [], "integral": ([], [], []), "proportional": ([], [], [])}
+    for vi, offsets, charges_i, charges_p in sorted(rows):
+        on, late, early = offsets
+        if not early < on < late:
+            raise ValueError(f"offsets {offsets} at Vi {vi} V are not early, on and late")
+        bias = tune.dc(vi)
+        tables["vi"].append(vi)
+        for name, pump, charges, out in (("integral", integral, charges_i, vi),
+                                         ("proportional", proportional, charges_p, vrefp)):
+            up, down = pump.currents(out, bias)
+
+            # The point near zero lies on the line of its own side
+            if on > 0:
+                up_slope = (charges[1] - charges[0]) / (late - on)
+                zero = charges[0] - up_slope * on
+                down_slope = (zero - charges[2]) / -early
+            else:
+                down_slope = (charges[0] - charges[2]) / (on - early)
+                zero = charges[0] - down_slope * on
+                up_slope = (charges[1] - zero) / late
+            lock, up_gain, down_gain = tables[name]
+            lock.append(zero)
+            up_gain.append(up_slope / up)
+            down_gain.append(down_slope / down)
+
+    def filled(pump, name):
+        lock, up_gain, down_gain = (tuple(values) for values in tables[name])
+        return dataclasses.replace(pump, lock_vi=tuple(tables["vi"]), lock_charge=lock,
+                                   up_gain=up_gain, down_gain=down_gain)
+
+    return filled(proportional, "proportional"), filled(integral, "integral")
+
+
+def report_offset(rows, proportional, integral):
+    for k, (vi, offsets, _, _) in enumerate(sorted(rows)):
+        say(f"offset: Vi {vi:.2f} V, pins {offsets[0] * 1e12:+.1f} ps: net charge per cycle "
+            f"{integral.lock_charge[k] * 1e15:+.3f} fC into Vi, "
+            f"{proportional.lock_charge[k] * 1e15:+.3f} fC into Vp; pulse over DC current "
+            f"{integral.up_gain[k]:.2f} up and {integral.down_gain[k]:.2f} down (cp_int), "
+            f"{proportional.up_gain[k]:.2f} and {proportional.down_gain[k]:.2f} (cp_prop)")
+
+
 # Model figures
 
 def loop_figures(params):
@@ -660,6 +867,11 @@ def main():
             windows[name] = math.inf
     window_lag, window_lead = windows["lag"], windows["lead"]
     lap("pfd")
+
+    rows = fit_offset(run_ngspice(folder, "offset", offset_deck()), vdd12, rp)
+    proportional, integral = offset_pumps(rows, proportional, integral, vrefp, tune)
+    report_offset(rows, proportional, integral)
+    lap("offset")
 
     middle = min(near, key=lambda b: abs(preset[b][0] - LATENCY_N * F_REF))
     dynamics, lag, gain, divider = measure_dynamics(folder, middle, vdd12, ring, gp)
@@ -762,8 +974,11 @@ def jitter(folder, rows, times):
     workdir.mkdir(exist_ok=True)
     start = cpu_seconds()
     try:
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
         figures = entry(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir,
-                        lock[6].open_loop, band=lock[1], vi=lock[2])
+                        lock[6].open_loop, band=lock[1], vi=lock[2],
+                        plot=workdir / "phase_noise.png", table=workdir / "jitter.md",
+                        title=f"CULVR phase noise at N = 24, {corner} corner, fitted loop")
         value = float(figures["jitter_ps"])
     except Exception as error:  # noqa: BLE001
         say(f"jitter: the noise entry point failed ({type(error).__name__}: {error}); "

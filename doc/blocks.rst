@@ -88,6 +88,65 @@ Gp, Gi                   3.75 mS and 1.8 mS of total ring tail current per volt 
 Vi range, preset         0.3 to 0.9 V, 0.6 V
 =======================  ============================================================
 
+Phase detector
+--------------
+
+The PFD is built from kit standard cells on vdd12. The buffered reference and feedback
+clock two ``sg13g2_dfrbp_1`` flops with D tied high, and an ``a21oi`` clears both as soon
+as both are set, or for as long as ``hold`` is asserted. A flop takes 300 to 450 ps to
+clear from its reset pin, which is too long and too variable for the pumps, so the clear
+does not end the pulses. Instead a ``nand2`` of the two Q outputs drives a 2.7 um rhigh
+resistor into an nMOS gate capacitor, and the inverted end of that RC turns off the two
+``nor2_2`` gates that drive ``up`` and ``dn``. UP and DN start from Q through one inverter,
+the same depth as the path that ends them, so the time both pumps are on is set by the RC.
+
+The capacitor is a MOS gate rather than MIM on purpose. The rhigh corners and its negative
+temperature coefficient nearly cancel at the slow corner (wcs, 125 C), and the oxide
+spread of the gate capacitor works against the rhigh corner at the fast corner. An RC of
+rppd and cmim spreads about 1.5 times from fast to slow, much like a chain of gates.
+
+``up_late`` and ``dn_late`` flag a phase error beyond the lock window in the cycle where
+it occurs. For ``up_late``, an arbiter of two cross-coupled ``nand2`` gates compares the
+reference, delayed through an inverter, a 1.9 um rhigh resistor into an nMOS capacitor
+and a second inverter, with the feedback through the same two inverters without the
+resistor. If the delayed reference arrives first, the feedback lags by more than the
+window. A flop clocked by the delayed reference through ``dlygate4sd3`` latches the
+verdict a few hundred ps after the delayed edge and holds it until the next reference
+edge. ``dn_late`` is the mirror image, with reference and feedback exchanged, and
+``hold`` clears both flags. The gate delays of the two paths cancel, so the window is set
+by the RC and follows the same corner compensation as the overlap.
+
+Note that the verdict must be latched before either clock input falls, so ``ref_in`` and
+``fb`` must stay high for at least 2 ns after each rising edge. With 1 ns high times the
+flags were lost at the slow corner. The feedback divider keeps ``fb`` high for 2.33 ns at
+M = 14 and longer at lower M, at every corner (``divchain``, CI run of commit 72db901, whose
+divider schematics are the committed ones). The flags compare phase within one reference period,
+which means that a lag of more than half a period reads as a lead.
+
+The figures below are from ``signoff sim`` runs of the named benches on the schematic.
+The pump offset rows hold five mismatch samples at each corner.
+
+======================================  ==========  ==========  ==========  ==========
+Figure                                  Typical     Slow        Fast        Bench
+======================================  ==========  ==========  ==========  ==========
+Lock window, lag and lead (ps)          48.75       43.75       43.75       pfd_window
+Wrong flags in the 8-cycle sequence     0           0           0           pfd_window
+Shorter of UP and DN after release (ps) 186         223         168         pfd_hold
+First UP pulse after release (ns)       2.08        0.55        0.17        pfd_hold
+Static phase offset, worst Vi (ps)      32 to 46    14 to 25    30 to 47    pumps
+======================================  ==========  ==========  ==========  ==========
+
+The shorter pulse is the time both pumps are on. It is long enough to turn both pumps fully
+on, so there is no dead zone. A sweep outside CI of the phase error at the pins from -30 to
++30 ps in 5 ps steps, with cp_int and cp_prop as loads held at 0.6 V, gives a net charge
+per cycle that rises at every step at all three corners, with a gain of 0.044 to 0.054
+fC/ps and at most 7.3 % departure from a straight line. At typical the first release from the
+power-up state gives a first feedback edge 8 ring cycles late, which sets the 2.08 ns, and
+the three later releases give 186 ps. The offset is worst at Vi = 0.3 V at every corner.
+At typical and fast its five samples there all lie on the same side (30 to 47 ps), so most
+of it is a systematic error that moves with Vi rather than mismatch multiplied by the
+overlap.
+
 Levels above the leaves
 -----------------------
 

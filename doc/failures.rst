@@ -158,13 +158,15 @@ div2 restart too weak
 div4 second stage swing
    300 uA into 750 Ohm gave 225 mV. Fixed with 1 kOhm loads.
 
-Lock window follows gate delay (open)
-   The window is the difference of two matched gate chains, so it scales with gate delay:
+Lock window follows gate delay
+   The window was the difference of two matched gate chains, so it scaled with gate delay:
    46 to 49 ps at typical, 59 to 64 ps at slow and 34 to 36 ps at fast against 40 to 50 ps.
    Two attempts to set the increment with an rppd and cmim delay were worse (90 to 117 ps),
-   because the sampling flop's setup time with a delayed D input is far shorter than the old
-   path implied, and because rppd and cmim move with the MOS corners in this kit (RC about
-   x1.22 at slow and x0.80 at fast). The original circuit is kept.
+   because rppd and cmim move with the MOS corners in this kit (RC about x1.22 at slow and
+   x0.80 at fast). The flags now come from an arbiter that races the reference through an
+   rhigh resistor into an nMOS gate capacitor against the feedback through the same gates
+   without it. The rhigh and gate-oxide corners pull against each other, and the window
+   reads 48.75, 43.75 and 43.75 ps at typical, slow and fast.
 
 Window flop never flagged
    The first PFD sampled UP and not DN, a pulse that starts after the setup time of the
@@ -270,6 +272,12 @@ Operating point after the repairs
    option set serves every deck, so the loop and model benches run a deck again with the next
    of three more sets while no operating point is found, and say so in their logs.
 
+Rows of a failed attempt kept
+   The model bench's DC deck appends each sweep to its data file. When its first option set
+   failed after one sweep, the second attempt appended to the same file, and the bench read
+   128 rows where 96 were due (model bench, typical corner). The data file is now removed
+   before each new attempt, and a test appends rows from a failed attempt.
+
 Settling run stops at 131 ns
    Since the bias, pump and regulator repairs, the loop bench's settling run at the typical
    and slow corners stopped at 131 ns, 16 reference cycles after loop close, with a time
@@ -351,6 +359,24 @@ Time step too small at the ring's kick
 Loop model
 ----------
 
+Model rested 62 ps off the transistor loop
+   The model charged both pumps with their DC currents over the reset overlap, which put
+   +0.17 fC into Vi and +0.46 fC into Vp per locked cycle at typical, where the transistors
+   give -0.21 and -0.80 fC. Pulses also give 1.3 to 2.1 times the DC current per ps of
+   phase error. So the model settled against the wrong Vp, its error rose to 62 ps before
+   the step, and model_error_pct read 156 % (loop run at typical, ``benches/agreement.py``).
+   An offset run on culvr_control now measures the net charge at zero error and the pulse
+   gains at three Vi, and the loop model uses them. The figure reads 19.2, 23.3 and 13.5 %
+   at typical, slow and fast.
+
+Phase margin of an unstable loop
+   The linearised loop took the phase margin as 180 degrees plus the wrapped angle of L at
+   crossover, so a loop past -180 degrees read above 180 (343.6 degrees for the planted
+   tenfold Rp at typical, where the margin is -16.4 degrees). The phase is now unwrapped
+   from 1 kHz, where the two integrators give -180 degrees. Every band of the last model runs
+   at the three corners read 55.8 to 58.7 degrees, a range in which the wrapped and the
+   unwrapped phase agree, so those figures stand.
+
 Bandwidth at the slow corner
    The first model run gave 3.03 to 3.31 MHz at the slow corner against 3.5 MHz, because Gp
    falls 30 % from typical to slow with the MOS transconductance that sets it. The
@@ -372,6 +398,44 @@ Jitter estimate over the limit (open)
    the rest comes from the minimum-length loads. The fix is a longer and wider replica load
    and amplifier, and longer loads where the band top allows, while keeping the replica
    loop's 50 MHz bandwidth.
+
+Corner crossings
+----------------
+
+These were found at the crossings of ``doc/crossings.rst`` and are not mended yet.
+
+vbcml collapses at ss and -40 C (open)
+   The hv nMOS cascode added to keep the lv vbcml follower under its drain limit holds the
+   follower's drain a gate-source drop (about 0.85 V) below 1.71 V. At slow_cold vbcml
+   stops at 0.85 V and a unit tail carries 15 uA. The driver needs headroom that a
+   gate-source drop below the rail cannot give.
+
+cml2cmos stops with low swing or at -40 C (open)
+   The self-biased first stage gives too little swing to flip the second stage against the
+   keeper latch, so the converter does not toggle at slow_cold and swings 75 % at
+   slow_fast_passives.
+
+Vi preset slow at ss and -40 C (open)
+   The preset gate passes 0.6 V with only about 0.55 to 0.6 V of gate drive on 1.14 V, so Vi
+   is 28 to 35 mV off 16 ns after the preset at slow_cold.
+
+Divider ratio wrong at -40 C with wcs passives (open)
+   Some M miscount by 1 to 7 cycles and the first edge after the power-up release comes 3 to
+   5 ns late at slow_cold. The failing cell is not isolated yet.
+
+Lock window at the crossings (open)
+   The rhigh corner and its temperature coefficient cancel only at the CI pairings, so the
+   window spreads from 23.75 to 81.25 ps over the four crossings.
+
+Ring not seen to start from a sequenced power-up (open)
+   In the power-up bench the ring's tail current is still 0.04, 0.13 and 0.73 uA at typical,
+   slow and fast 100 ns after ``ring_en``, and the ring does not swing (powerup, schematic).
+   In ``ldo_load`` at slow the ring draws 2.6 uA after ``ring_en``. An earlier run of the
+   bench, on netlists of the previous day, had the ring running 41 ns after ``ring_en`` at
+   typical. The benches that start with every enable high from their operating point run the ring at
+   every corner. The power-up bench stops 100 ns after ``ring_en``, long before the
+   sequencer's 16 us wait, so it does not yet show whether the tail comes up later through
+   the filter or not at all.
 
 Control logic
 -------------

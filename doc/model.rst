@@ -26,7 +26,8 @@ Tune           tail input current against Vi at Vp = vrefp     DC sweeps of Vi (
                (cubic), and Gp                                 0.25 to 0.95 V) and of Vp against
                                                                vrefp (Gp)
 Pump           UP and DN current against output voltage,       DC sweeps of Vp and of Vi with UP
-               with the bias current of each point             or DN held on
+               with the bias current of each point, and        or DN held on, and the offset run
+               the net charge and gain of pulses against Vi    at Vi = 0.3, 0.6 and 0.9 V
 Filter         Rp, Cp, Ci and vrefp                            an AC run into Vp and Vi
 Pfd            reset delay, lock window for a lead and a lag   one run of 16 edge pairs
 Divider        ring cycles from release to the ring edge of    the modulation run, which
@@ -165,3 +166,114 @@ reset delay comes down toward the planned 150 ps. The fast corner's first run st
 DC sweep of Vi from 0.2 V, and the bench now sweeps Vi over 0.3 to 0.9 V, where that sweep
 converges at the fast corner. A full fast run of the bench as it stands was not finished
 when this table was written.
+
+Comparison with the transistor loop
+-----------------------------------
+
+The loop bench checks the model against its own transistor run of the whole loop at N = 24
+and prints ``model_error_pct``. The transistor run starts in lock at the settled Vi with the
+reference on the first feedback edge, runs 8 reference cycles, and then every reference edge
+from the tenth on comes 100 ps late. ``benches/agreement.py`` builds the model for the band
+in use at the bench's corner and runs it over the same 19 reference edges.
+
+The band's law is the one the loop bench fits from its own three ring runs. Every other
+block is measured with the model bench's DC, AC, PFD, offset and modulation runs at that
+band, in the run's ``agreement`` folder. The other bands are left empty, so a model run that leaves
+the band stops with an error. The model starts where the transistor run starts:
+
+- Vi at the settled value, with the preset off, and Vp at rest.
+- The ring at the frequency that the loop bench's pilot run measured at that Vi. The model's
+  ring is scaled by the ratio, because a 0.1 % error in the static Vi-to-frequency map moves
+  the phase by 8 ps a cycle and would hide the loop's dynamics.
+- The divider released one period before the first reference edge, with its first feedback
+  edge placed to give the transistor run's first phase error.
+
+``step_reference_phase`` delays the reference from the same edge on. The figure is the RMS
+of the difference between the two phase-error sequences (ref − fb at each reference edge),
+in percent of the RMS of the transistor's sequence.
+
+Pump charge in pulses
+~~~~~~~~~~~~~~~~~~~~~
+
+The pumps' DC currents do not give the charge that their pulses deliver. The switches
+inject charge, the PFD's pulses are not square, and a pulse delivers more charge per
+picosecond of phase error than the DC current. The resting phase error and the offset of
+Vp in lock both follow from the net charge per locked cycle, so the offset run measures it
+on transistors.
+
+The run holds ``culvr_control`` with Vi at 0.6, 0.3 and 0.9 V in turn, from a source
+through 1 kOhm, and Vp on its own filter. At each Vi the reference and feedback pins are
+driven together for 6 cycles, then with the feedback 60 ps late and 60 ps early for 4
+cycles each. The tail outputs go into the fitted ring of the loop bench's settling run
+(``behavioural/culvr_clock_fit.spice``) with its divider held, so the run needs no GHz
+time step. A transistor ring left unkicked leaves its balanced point within a few
+nanoseconds. The feedback edge takes 170 ps, as slow as the last divider cell's, because
+the PFD sets DN about 25 ps later on a 150 ps edge than on a 50 ps one at the same pin
+crossing. Over the last two cycles at each offset, the charge into Vi is what the holding
+source takes up, and the charge into Vp is the mean of Vp less vrefp over Rp, against its
+value before the first edge.
+
+Two lines through the three charges of a Vi, meeting at zero offset, give the net charge
+per cycle at zero error and the charge per second of error with the feedback late (UP
+alone) and early (DN alone). The ``Pump`` class keeps them against Vi as ``lock_charge``
+and as ``up_gain`` and ``down_gain`` over the DC currents. The loop multiplies each pump's
+DC current by its gain at the loop's Vi, and at every PFD reset adds the charge that brings
+a zero-error cycle to the measured net charge. ``LoopParams.typical()`` has no tables, so
+its pumps give their DC currents alone. The linearised loop (``model/linear.py``) still
+uses the DC currents.
+
+You can recompute the figure from a finished loop run without running the loop bench again:
+
+.. code-block:: sh
+
+   build/venv/bin/python benches/agreement.py build/signoff/culvr.sim.loop/spec/loop/typical
+
+It reads the run's band, start Vi, pilot run, ring runs and phase errors, and simulates with
+the run's ``header.spice`` and ``cells.spice``. ngspice also needs the init file that loads
+the kit's compact models. signoff keeps it in the ``spice`` folder three levels above the
+run, and you can set ``SPICE_USERINIT_DIR`` to another folder that holds a copy.
+
+Results of the comparison
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures of ``benches/agreement.py`` on copies of the finished loop-bench runs of each
+corner (configurations ``culvr_rtypical``, ``culvr_rslow`` and ``culvr_rfast``, with the
+netlists of those runs and the PFD as committed). CPU time is that of the comparison alone,
+ngspice included. The phase error
+before the step is the one at the ninth edge, and the decay is from the tenth edge to the
+last.
+
+=========================================  ==============  ==============  ==============
+Figure                                     Typical         Slow            Fast
+=========================================  ==============  ==============  ==============
+Model error (``model_error_pct``)          19.2 %          23.3 %          13.5 %
+Phase error before the step, transistor    9.2 ps          11.1 ps         -6.4 ps
+Phase error before the step, model         9.4 ps          -1.5 ps         -1.6 ps
+Decay after the step, transistor           105.2 ps        101.9 ps        108.8 ps
+Decay after the step, model                118.9 ps        99.5 ps         110.3 ps
+Net charge into Vi at 0.6 V, zero error    -0.210 fC       +0.051 fC       -0.013 fC
+Net charge into Vp at 0.6 V, zero error    -0.802 fC       -0.020 fC       -0.871 fC
+Pulse gain at 0.6 V, cp_int UP / DN        1.68 / 2.12     2.11 / 1.08     1.27 / 1.98
+Pulse gain at 0.6 V, cp_prop UP / DN       1.71 / 1.68     1.55 / 0.72     1.43 / 1.81
+Offset run CPU time                        206 s           160 s           184 s
+CPU time                                   672 s           449 s           672 s
+=========================================  ==============  ==============  ==============
+
+Before the offset run, the model at typical gave 156 %. Its pumps' DC currents over the
+179 ps overlap gave +0.17 fC into Vi and +0.46 fC into Vp per locked cycle. On transistors
+the loop holds Vp 1.8 mV below its rest value in lock, which with Vi 0.5 mV lower accounts
+for the 5.1 MHz between the ring at rest (3.0051 GHz at the pilot run's Vi) and 3.0 GHz. The
+model had to take that offset out through Vi alone, about 5 mV or 15 fC into Ci, and its
+phase error rose to 62 ps while it did. With the net charges alone and DC currents in the
+pulses, typical gave 59 %, because the model then took out a phase step at about 60 % of
+the transistor loop's rate.
+
+At the slow corner the transistor run's error rises by about 1 ps a cycle before the step.
+There Vp stays at its rest value and Vi rises by about 0.05 mV a cycle (0.17 fC) while the
+feedback leads by 4 to 11 ps, so the integral pump delivers about 0.25 fC a cycle more in
+the loop than the offset run's +0.05 fC at zero error. The cause is not known yet. One
+candidate is the fitted ring in place of the transistor ring. At typical, one 36 ns run
+with the transistor ring and the 50 ps feedback edge gave about 0.1 fC a cycle more into
+Vi at 0.65 V than the fitted ring. Another is the feedback edge, which in the offset run
+has the divider's rise time but not its shape. The row stays open while slow is above
+20 %.

@@ -115,18 +115,48 @@ class Pump:
 
     The pumps take their current from a copy of the ring's DC tail current, so
     both scale with tune.dc(Vi) over the bias current of the sweep.
+
+    The tables against Vi (lock_vi) come from pulsed runs on transistors.
+    lock_charge is the net charge per cycle at zero phase error. up_gain and
+    down_gain are the charge per second of phase error, with feedback late and
+    early, over the DC current. The DC currents miss both, because the switches
+    inject charge and the pulses are not square. Without the tables the pump gives
+    its DC currents alone.
     """
 
     voltages: tuple
     up: tuple
     down: tuple
     bias_current: tuple
+    lock_vi: tuple = ()
+    lock_charge: tuple = ()
+    up_gain: tuple = ()
+    down_gain: tuple = ()
 
-    def currents(self, v_out, i_dc):
+    def currents(self, v_out, i_dc, vi=None):
+        """DC currents, or with Vi given the currents that pulses deliver."""
         scale = i_dc / np.interp(v_out, self.voltages, self.bias_current)
         up = np.interp(v_out, self.voltages, self.up) * scale
         down = np.interp(v_out, self.voltages, self.down) * scale
+        if vi is not None and self.up_gain:
+            for table in (self.up_gain, self.down_gain):
+                if len(table) != len(self.lock_vi):
+                    raise ValueError(f"{len(table)} gains for {len(self.lock_vi)} Vi points")
+            up *= np.interp(vi, self.lock_vi, self.up_gain)
+            down *= np.interp(vi, self.lock_vi, self.down_gain)
         return float(up), float(down)
+
+    def offset_charge(self, vi, up, down, overlap):
+        """Charge to add at a reset so that a zero-error cycle gives lock_charge.
+
+        up and down are the currents the model ran with over the overlap (s).
+        """
+        if not self.lock_charge:
+            return 0.0
+        if len(self.lock_charge) != len(self.lock_vi):
+            raise ValueError(f"{len(self.lock_charge)} lock charges for "
+                             f"{len(self.lock_vi)} Vi points")
+        return float(np.interp(vi, self.lock_vi, self.lock_charge)) - (up - down) * overlap
 
     @classmethod
     def flat(cls, current, bias_current, supply=1.2):

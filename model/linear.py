@@ -66,9 +66,15 @@ class LinearLoop:
         return brentq(lambda f: np.log(np.abs(self.open_loop(f))), grid[k - 1], grid[k],
                       xtol=1e-6, rtol=1e-12)
 
-    def phase_margin_deg(self):
-        f_c = self.unity_gain_hz()
-        return 180.0 + np.degrees(np.angle(self.open_loop(f_c)))
+    def phase_margin_deg(self, low=1e3):
+        """180 degrees plus the open-loop phase at crossover, followed up from low."""
+        f_c = self.unity_gain_hz(low=low)
+
+        # Unwrap from the two integrators' -180 degrees, so a loop past -180 reads negative
+        grid = np.geomspace(low, f_c, 400)
+        phase = np.unwrap(np.angle(self.open_loop(grid)))
+        phase += 2 * np.pi * np.round((-np.pi - phase[0]) / (2 * np.pi))
+        return 180.0 + np.degrees(phase[-1])
 
     def bandwidth_3db_hz(self, high=1e9):
         """Closed-loop -3 dB frequency, the last fall of |T| through 1/sqrt(2)."""

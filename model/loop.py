@@ -248,8 +248,8 @@ class Loop:
         i_dc = params.tune.dc(self.vi)
         i_int = i_prop = 0.0
         if self.loop_en and (self.up or self.dn):
-            up_i, dn_i = params.integral_pump.currents(self.vi, i_dc)
-            up_p, dn_p = params.proportional_pump.currents(self.vp, i_dc)
+            up_i, dn_i = params.integral_pump.currents(self.vi, i_dc, self.vi)
+            up_p, dn_p = params.proportional_pump.currents(self.vp, i_dc, self.vi)
             i_int = up_i * self.up - dn_i * self.dn
             i_prop = up_p * self.up - dn_p * self.dn
         return _Piece(params, self.band, self.ring_scale, self.vi, self.x, self.z,
@@ -325,10 +325,26 @@ class Loop:
         self._errors.append(self.dn_time - self.up_time)
         self._push(max(self.up_time, self.dn_time) + self.params.pfd.reset_delay, "reset")
 
+    def _offset_charge(self):
+        """Bring the charge of the overlap just ended to the pumps' measured net charge."""
+        if not self.loop_en:
+            return
+        params = self.params
+        i_dc = params.tune.dc(self.vi)
+        overlap = params.pfd.reset_delay
+        up_p, dn_p = params.proportional_pump.currents(self.vp, i_dc, self.vi)
+        self.x += params.proportional_pump.offset_charge(self.vi, up_p, dn_p, overlap) / \
+            params.filter.cp
+        if not self.preset_on:
+            up_i, dn_i = params.integral_pump.currents(self.vi, i_dc, self.vi)
+            charge = params.integral_pump.offset_charge(self.vi, up_i, dn_i, overlap)
+            self.vi = float(np.clip(self.vi + charge / params.filter.ci, 0.0, params.supply))
+
     def _handle(self, kind):
         if kind == "fb":
             self._feedback_edge(self.time)
         elif kind == "reset":
+            self._offset_charge()
             self.up = self.dn = False
         elif kind == "sample_up":
             self._flags["up"] |= self.up and not self.dn

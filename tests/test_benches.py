@@ -110,7 +110,9 @@ def transistor_record(ring_cycles=24, decay=0.7):
 
 
 def test_transistor_figures_known_run(tmp_path, capsys):
-    assert loop.transistor_figures(tmp_path, transistor_record(), 1.2) == 0
+    errors = loop.transistor_figures(tmp_path, transistor_record(), 1.2)
+    assert errors.shape == (loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1,)
+    assert errors[loop.SETTLED_CYCLES + 1] == pytest.approx(100, abs=3)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(figures["count_error_cycles"]) == 0
     assert float(figures["correction_pct"]) == pytest.approx(100 * (1 - 0.7 ** 9), abs=2.5)
@@ -379,3 +381,19 @@ def test_loop_run_stops_at_the_first_option_set_that_converges(tmp_path, monkeyp
     text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
     assert loop.run_ngspice(tmp_path, "deck", text).shape == (2, 2)
     assert [path.name for path in tmp_path.glob("deck.failed*.log")] == ["deck.failed1.log"]
+
+
+def test_loop_run_drops_the_rows_of_a_failed_attempt(tmp_path, monkeypatch):
+    # Append as a deck with appendwrite does, after a first sweep that ends without a solve
+    script = (f"if grep -q '{loop.FALLBACK_OPTIONS[0]}' \"$2\"; then\n"
+              "  printf '0 1\\n1e-9 2\\n' >> run.dat\n"
+              "else\n"
+              "  printf '0 7\\n' >> run.dat\n"
+              "  echo 'Error: The operating point could not be simulated successfully.'\n"
+              "  echo 'dc simulation(s) aborted'\n"
+              "fi\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    data = loop.run_ngspice(tmp_path, "deck", text)
+    assert data.shape == (2, 2)
+    assert data[:, 1].tolist() == [1, 2]

@@ -138,3 +138,101 @@ def test_dc_sweeps_split_and_fit():
     assert integral[1] == pytest.approx(np.full(vi_points, 10e-6))
     with pytest.raises(bench.SimulationError):
         bench.split_dc(data[:-1])
+
+
+
+def offset_run(charges_i, vp_steps, fb_shift=0.0, held=None):
+    """Offset run columns: ref, fb, ammeter, Vp less vrefp, Vi.
+
+    charges_i and vp_steps hold one value per Vi point and offset group.
+    """
+    plan = bench.offset_plan()
+    t = np.arange(0, plan[-1][0] + bench.PFD_PERIOD, 2e-12)
+    edges = np.array([at for at, _, _, _ in plan])
+    offsets = np.array([offset for _, offset, _, _ in plan]) + fb_shift
+
+    def clock(times):
+        wave = np.zeros_like(t)
+        for at in times:
+            wave += np.clip((t - at) / 40e-12 + 0.5, 0, 1) - np.clip(
+                (t - at - bench.PFD_PERIOD / 2) / 40e-12 + 0.5, 0, 1)
+        return 1.2 * wave
+
+    # Each cycle owns the time from half a period before its edge
+    cycle = np.clip(np.searchsorted(edges - bench.PFD_PERIOD / 2, t) - 1, 0, len(plan) - 1)
+    point = np.array([p for _, _, p, _ in plan])[cycle]
+    group = np.array([g for _, _, _, g in plan])[cycle]
+
+    # The ammeter takes a 100 ps pulse per cycle, opposite to the pumps' charge
+    pulse = np.mod(t - edges[0] - 0.5e-9, bench.PFD_PERIOD) < 100e-12
+    current = -np.asarray(charges_i)[point, group] / 100e-12 * pulse
+    vp = np.where(t < edges[0] - 0.3e-9, 0.0, np.asarray(vp_steps)[point, group])
+    vi = np.asarray(held if held else bench.OFFSET_VI)[point]
+    return np.column_stack([t, clock(edges), clock(edges + offsets), current, vp, vi])
+
+
+CHARGES_I = ((-0.2e-15, 1.0e-15, -1.6e-15), (-0.5e-15, 0.3e-15, -1.4e-15),
+             (0.2e-15, 1.1e-15, -1.4e-15))
+VP_STEPS = ((-1e-3, 3e-3, -4e-3), (-1e-3, 2e-3, -3e-3), (-1e-3, 3e-3, -5e-3))
+
+
+def test_fit_offset_known_answer():
+    rows = bench.fit_offset(offset_run(CHARGES_I, VP_STEPS), 1.2, 10e3)
+    assert [row[0] for row in rows] == list(bench.OFFSET_VI)
+    for (vi, offsets, charges_i, charges_p), want_i, want_vp in zip(rows, CHARGES_I, VP_STEPS):
+        assert offsets == pytest.approx((0.0, bench.OFFSET_SIDE, -bench.OFFSET_SIDE),
+                                        abs=0.5e-12)
+        assert charges_i == pytest.approx(want_i, rel=0.02)
+        assert charges_p == pytest.approx([v / 10e3 * bench.PFD_PERIOD for v in want_vp],
+                                          rel=0.02)
+
+
+def test_fit_offset_reads_the_pin_offset():
+    zero = np.zeros((3, 3))
+    rows = bench.fit_offset(offset_run(zero, zero, fb_shift=6e-12), 1.2, 10e3)
+    assert [row[1][0] for row in rows] == pytest.approx([6e-12] * 3, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("change", ["columns", "edges", "late", "held", "rp"])
+def test_fit_offset_rejects(change):
+    zero = np.zeros((3, 3))
+    data = offset_run(zero, zero)
+    rp = 10e3
+    if change == "columns":
+        data = data[:, :5]
+    elif change == "edges":
+        data = data[data[:, 0] < bench.offset_plan()[-2][0]]
+    elif change == "late":
+        data = offset_run(zero, zero, fb_shift=2 * bench.OFFSET_TOLERANCE)
+    elif change == "held":
+        data = offset_run(zero, zero, held=(0.6, 0.35, 0.9))
+    else:
+        rp = 0.0
+    with pytest.raises((bench.SimulationError, ValueError)):
+        bench.fit_offset(data, 1.2, rp)
+
+
+def test_offset_pumps_fit_two_lines_through_zero():
+    # UP 12 uA and DN 8 uA in DC; pulses give 18 uA late and 20 uA early
+    flat = bench.Pump((0.0, 1.2), (12e-6, 12e-6), (8e-6, 8e-6), (400e-6, 400e-6))
+    tune = bench.Tune((400e-6,), 0.4e-3)
+    side = 60e-12
+
+    def row(vi, zero, on):
+        # The point near zero on its own side's line, 2 ps off
+        slope = 18e-6 if on > 0 else 20e-6
+        offsets = (on, side, -side)
+        charges = (zero + slope * on, zero + 18e-6 * side, zero - 20e-6 * side)
+        return vi, offsets, charges, tuple(2 * q for q in charges)
+
+    rows = [row(0.6, -0.2e-15, 2e-12), row(0.3, -0.5e-15, 2e-12), row(0.9, 0.2e-15, -2e-12)]
+    proportional, integral = bench.offset_pumps(rows, flat, flat, 0.6, tune)
+    assert integral.lock_vi == (0.3, 0.6, 0.9)
+    assert integral.lock_charge == pytest.approx((-0.5e-15, -0.2e-15, 0.2e-15))
+    assert proportional.lock_charge == pytest.approx((-1e-15, -0.4e-15, 0.4e-15))
+    assert integral.up_gain == pytest.approx((1.5,) * 3)
+    assert integral.down_gain == pytest.approx((2.5,) * 3)
+    assert proportional.up_gain == pytest.approx((3.0,) * 3)
+    with pytest.raises(ValueError):
+        bench.offset_pumps([(0.6, (0.0, -side, side), (0, 0, 0), (0, 0, 0))], flat, flat,
+                           0.6, tune)

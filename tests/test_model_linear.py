@@ -65,6 +65,15 @@ def test_sampling_delay_and_ripple_pole_take_phase():
     assert rippled.ripple_pole_hz == pytest.approx(1 / (2 * math.pi * 5e-9))
 
 
+def test_margin_past_minus_180_reads_negative():
+    loop = second_order()
+    _, margin, _ = closed_forms(loop)
+    slow = second_order(f_ref=8e6)
+    expected = margin - 360 * slow.unity_gain_hz() / (2 * 8e6)
+    assert expected < -20
+    assert slow.phase_margin_deg() == pytest.approx(expected, abs=0.5)
+
+
 def test_ring_lag_takes_phase():
     lag = RingDynamics.from_response(50e6, 34.0)
     assert -math.degrees(np.angle(lag.response(50e6))) == pytest.approx(34.0, abs=1e-9)

@@ -1,5 +1,6 @@
 """Edge-by-edge loop tests."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -168,3 +169,60 @@ def test_typical_loop_locks_at_24():
 def test_params_must_be_whole():
     with pytest.raises(TypeError):
         LoopParams(ring=None)
+
+
+def with_lock_charge(pump, charge):
+    return dataclasses.replace(pump, lock_vi=(0.3, 0.9), lock_charge=(charge, charge))
+
+
+def resting_error(params, cycles):
+    loop = released(params)
+    return closed(loop, cycles)[-1].phase_error_s
+
+
+def test_integral_lock_charge_sets_the_resting_error():
+    # A DN-ward charge of 0.5 fC a cycle is balanced by UP alone for 50 ps, so feedback lags
+    params = linear_params(ii=10e-6, gi=0.2e-3, reset_delay=100e-12)
+    assert abs(resting_error(params, 300)) < 0.1e-12
+    params.integral_pump = with_lock_charge(params.integral_pump, -0.5e-15)
+    assert resting_error(params, 300) == pytest.approx(50e-12, abs=1e-12)
+    params.integral_pump = with_lock_charge(params.integral_pump, 0.3e-15)
+    assert resting_error(params, 300) == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_proportional_lock_charge_sets_the_resting_error():
+    # With no integral path Vp must average vrefp, so Ip e cancels the charge
+    params = linear_params(reset_delay=100e-12)
+    params.filter = dataclasses.replace(params.filter, cp=0.5e-12)
+    params.proportional_pump = with_lock_charge(params.proportional_pump, 0.4e-15)
+    assert resting_error(params, 200) == pytest.approx(-20e-12, abs=0.5e-12)
+
+
+def test_lock_charge_replaces_the_overlap_charge():
+    # Unequal DC currents over the overlap give no extra charge once the table is set
+    pump = Pump((0.0, 1.2), (12e-6, 12e-6), (10e-6, 10e-6), (I_LOCK, I_LOCK))
+    assert pump.offset_charge(0.6, 12e-6, 10e-6, 200e-12) == 0.0
+    pump = with_lock_charge(pump, -0.1e-15)
+    assert pump.offset_charge(0.6, 12e-6, 10e-6, 200e-12) == pytest.approx(-0.5e-15)
+    assert pump.offset_charge(0.6, 10e-6, 12e-6, 200e-12) == pytest.approx(0.3e-15)
+    with pytest.raises(ValueError):
+        dataclasses.replace(pump, lock_charge=(1e-15,)).offset_charge(0.6, 0, 0, 0)
+
+
+def test_pulse_gains_scale_the_loop_currents():
+    pump = Pump((0.0, 1.2), (12e-6, 12e-6), (10e-6, 10e-6), (I_LOCK, I_LOCK))
+    pump = dataclasses.replace(pump, lock_vi=(0.3, 0.9), lock_charge=(0.0, 0.0),
+                               up_gain=(1.5, 2.5), down_gain=(2.0, 2.0))
+    assert pump.currents(0.6, I_LOCK) == pytest.approx((12e-6, 10e-6))
+    assert pump.currents(0.6, I_LOCK, vi=0.6) == pytest.approx((24e-6, 20e-6))
+    with pytest.raises(ValueError):
+        dataclasses.replace(pump, down_gain=(2.0,)).currents(0.6, I_LOCK, vi=0.6)
+
+
+def test_up_gain_sets_the_resting_error():
+    # UP pulses at twice the DC current balance -0.5 fC in 25 ps
+    params = linear_params(ii=10e-6, gi=0.2e-3, reset_delay=100e-12)
+    params.integral_pump = dataclasses.replace(
+        with_lock_charge(params.integral_pump, -0.5e-15), up_gain=(2.0, 2.0),
+        down_gain=(1.0, 1.0))
+    assert resting_error(params, 300) == pytest.approx(25e-12, abs=1e-12)

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+# Tuning curves of every band
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+BANDS = 16
+VI = (0.3, 0.6, 0.9)
+LINE = re.compile(r"^band\s+(\d+):\s+(\S+)\s+(\S+)\s+(\S+)\s+GHz$")
+
+
+def read_bands(text):
+    """Frequencies (GHz) at Vi = 0.3, 0.6 and 0.9 V of each band, from a bands run's log."""
+    curves = {}
+    for line in text.splitlines():
+        if not line.startswith("band "):
+            continue
+        found = LINE.match(line.strip())
+        if not found:
+            raise ValueError(f"unreadable band line: {line!r}")
+        band = int(found.group(1))
+        values = [float(found.group(k)) for k in (2, 3, 4)]
+        if band in curves:
+            raise ValueError(f"band {band} is listed twice")
+        if not all(value > 0 for value in values):
+            raise ValueError(f"band {band}: a frequency is not positive")
+        curves[band] = values
+    if sorted(curves) != list(range(BANDS)):
+        raise ValueError(f"bands {sorted(curves)} listed, expected 0 to {BANDS - 1}")
+    return [curves[band] for band in range(BANDS)]
+
+
+def main():
+    if len(sys.argv) < 3 or any("=" not in arg for arg in sys.argv[2:]):
+        sys.exit("usage: plot_bands.py OUTPUT.png CORNER=BANDS_RUN_FOLDER ...")
+    output = pathlib.Path(sys.argv[1])
+    runs = [arg.split("=", 1) for arg in sys.argv[2:]]
+
+    # Read each corner's run
+    corners = []
+    for corner, folder in runs:
+        log = pathlib.Path(folder) / "command.log"
+        print(f"reading {log}")
+        corners.append((corner, read_bands(log.read_text())))
+
+    # Plot one panel per corner
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.6),
+                                sharey=True, squeeze=False)
+    for panel, (corner, curves) in zip(axes[0], corners):
+        panel.axhspan(2.0, 3.5, color="0.9", zorder=0)
+        for band, curve in enumerate(curves):
+            panel.plot(VI, curve, color=plt.cm.viridis(band / (BANDS - 1)), linewidth=1)
+        panel.set_title(f"{corner} corner", fontsize=9)
+        panel.set_xlabel("Vi (V)")
+        panel.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("Ring frequency (GHz)")
+    figure.suptitle("Bands 0 (top) to 15, schematic, bands bench", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()

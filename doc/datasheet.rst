@@ -1,0 +1,313 @@
+CULVR datasheet
+===============
+
+CULVR is a clock generator for one accelerator tile on IHP SG13G2. It multiplies a
+125 MHz reference by an even N from 16 to 28 and gives a differential CML clock from 2.0 to
+3.5 GHz in 250 MHz steps. The loop is an integer-N, dual-path charge-pump PLL around a
+four-stage HBT ring that tunes by tail current and runs on its own 1.5 V regulator. A
+16-band capacitor bank is chosen by an estimation-based band search, so that a change of N,
+search included, relocks in about a microsecond.
+
+The IP is at schematic level. No block is drawn yet, so every transistor figure below is
+from the schematics with estimated wire loads.
+
+Features
+--------
+
+- Output 2.0 to 3.5 GHz, N = 16 to 28 (even), from a 125 MHz reference
+- Dual-path loop: proportional pump into Cp and Rp, integral pump into Ci, each driving a
+  tail-current input of the ring
+- Ring on a 1.5 V LDO with an hv pMOS pass device, biased by an HBT bandgap
+- Band search by counting the ring over 16 reference cycles against a table of expected
+  counts, at most three jumps and four single steps
+- Lock and loss-of-lock detection from the PFD's lock-window flags
+- Control logic in synthesisable SystemVerilog, clocked by the reference
+
+Pins
+----
+
+The pins are those of ``culvr_core`` (``cells/culvr_core.spice``), the analog part, and of
+``culvr_logic`` (``rtl/``), which drives its controls. The logic's ports and registers are
+in ``doc/logic.rst``.
+
+=========================  =========  =======================================================
+Pin                        Direction  Function
+=========================  =========  =======================================================
+vdd18                      supply     1.8 V for the regulator, bandgap and CML blocks
+vdd12                      supply     1.2 V for the PFD, pumps, CMOS divider and counter
+vss                        supply     ground
+ref_in                     in         125 MHz reference, 1.2 V CMOS
+clk_p, clk_n               out        output clock, CML from vdd18
+band0 to band3             in         bank code, 0 is the fastest band
+m0 to m2                   in         M - 8, where N = 2M
+div_hold                   in         divider chain and PFD held
+loop_en                    in         both pumps on
+preset                     in         Vi held at vpreset
+bias_en                    in         bandgap on
+fast_start                 in         bias filter resistors shorted during start-up
+ldo_en, ring_en            in         regulator on, ring tail bias on
+cnt_en, cnt_gate,          in         counter path on, counting window, counter clear
+cnt_clear
+fb                         out        feedback clock to the logic, 1.2 V CMOS
+up_late, dn_late           out        feedback lagged or led beyond the lock window
+count0 to count7           out        ring cycles / 4 counted over the window
+=========================  =========  =======================================================
+
+Operating conditions
+--------------------
+
+==========================  ===============================
+Condition                   Range
+==========================  ===============================
+vdd18                       1.71 to 1.89 V
+vdd12                       1.14 to 1.26 V
+Junction temperature        -40 to 125 C
+Reference                   125 MHz
+==========================  ===============================
+
+The corners used below are typical (tt, 1.8 and 1.2 V, 27 C), slow (ss, 1.71 and 1.14 V,
+125 C, worst-case resistors, capacitors and HBTs) and fast (ff, 1.89 and 1.26 V, -40 C,
+best-case passives and HBTs).
+
+Characteristics
+---------------
+
+Every figure is from a ``signoff sim`` run of the named bench of ``signoff/culvr.toml`` on
+the schematics with estimated wire loads, at the corner of its column. "Model" figures
+come from the edge-by-edge model, whose parameters the ``model`` bench measures on
+transistors at the same corner, and every other figure from transistor simulation. The
+Run column gives the run: R is a run on the committed schematics, CI is the clean-clone CI
+run of commit 72db901, whose schematics differ from the committed ones only in the PFD, which
+those benches do not hold, and P is a run with the committed PFD that was made before its
+other benches were rerun, on the same netlists. The model comparison was computed by
+``benches/agreement.py`` from the finished loop runs, as the loop bench does at its end. A
+blank cell was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12 4
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Bench
+     - Run
+   * - Lowest / highest frequency over every band
+     - 1.31 / 6.74 GHz
+     - 1.15 / 5.56 GHz
+     - 1.49 / 8.03 GHz
+     - 2.0 / 3.5 GHz
+     - bands
+     - R
+   * - Overlap of neighbouring bands
+     - 42.2 %
+     - 35.0 %
+     - 51.6 %
+     - 25 % or more
+     - bands
+     - R
+   * - Band 0 / band 15 at the preset Vi
+     - 6.04 / 1.54 GHz
+     - 5.05 / 1.32 GHz
+     - 7.08 / 1.80 GHz
+     -
+     - bands
+     - R
+   * - Ring supply gain, band 8, ideal vring
+     - 73.6 MHz/V
+     - 91.9 MHz/V
+     - 85.3 MHz/V
+     - 100 MHz/V
+     - bands
+     - R
+   * - Bank ratio after vring ramps from 0 V
+     - 4.00
+     - 3.93
+     - 3.92
+     - 3.6 or more
+     - ring_ramp
+     - CI
+   * - Phase error at lock, settling run at N = 24
+     - 3.7 ps
+     - 39.0 ps
+     - 10.5 ps
+     - 50 ps
+     - loop, fitted ring
+     - R
+   * - Phase error at the start of the settling run
+     - 345.1 ps
+     - 354.1 ps
+     - 346.0 ps
+     - 250 ps or more
+     - loop, fitted ring
+     - R
+   * - Reference spur at 3.0 GHz, transistor run
+     - -40.7 dBc
+     - -52.9 dBc
+     - -44.4 dBc
+     - -35 dBc
+     - loop
+     - R
+   * - Ring cycles per feedback period less 24, transistor run
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop
+     - R
+   * - Share of a 100 ps reference step removed 9 cycles later
+     - 105.2 %
+     - 101.1 %
+     - 109.1 %
+     - 25 % or more
+     - loop
+     - R
+   * - Model against transistors after the reference step (RMS)
+     - 19.2 %
+     - 23.3 %
+     - 13.5 %
+     - 20 %
+     - loop and agreement.py
+     - R
+   * - Loop bandwidth, lowest / highest over every N and band
+     - 5.09 / 5.32 MHz
+     - 3.80 / 4.25 MHz
+     - 6.15 / 6.51 MHz
+     - 3.5 to 7 MHz
+     - model
+     - R
+   * - Phase margin, lowest over every N and band
+     - 56.8 deg
+     - 57.3 deg
+     - 55.8 deg
+     - 50 deg
+     - model
+     - R
+   * - Relock after any change of N, worst
+     - 0.688 us
+     - 0.712 us
+     - 0.624 us
+     - 1.5 us
+     - model
+     - R
+   * - Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate)
+     -
+     - 15.15 ps
+     -
+     - 10 ps at slow
+     - model, estimate
+     - R
+   * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
+     -
+     - 5.07 ps
+     -
+     - 10 ps at slow
+     - ripple
+     - R
+   * - Power at N = 28, both supplies
+     - 22.80 mW
+     -
+     -
+     - 30 mW
+     - power
+     - R
+   * - Static phase offset, worst Vi, five mismatch samples
+     - 32 to 46 ps
+     - 14 to 25 ps
+     - 30 to 47 ps
+     - 25 ps
+     - pumps
+     - P
+   * - Lock window, lag and lead
+     - 48.75 ps
+     - 43.75 ps
+     - 43.75 ps
+     - 40 to 50 ps
+     - pfd_window
+     - R
+   * - Wrong lock flags over the 8-cycle sequence
+     - 0
+     - 0
+     - 0
+     - 0
+     - pfd_window
+     - R
+   * - First UP pulse after hold is released, real chain
+     - 2.08 ns
+     - 0.55 ns
+     - 0.17 ns
+     - 1 ns
+     - pfd_hold
+     - R
+   * - Count error of the calibration counter, mid band / band 0
+     - 0.20 / 0.63
+     - 0.32 / 0.09
+     - 0.64 / 0.19
+     - 1 count
+     - count
+     - CI
+   * - Counter clock for an exact count
+     - 1.8 GHz
+     - 1.8 GHz
+     - 1.8 GHz
+     - 1.8 GHz or more
+     - counter
+     - CI
+   * - Divider ratio error, every M
+     - 0
+     - 0
+     - 0
+     - 0
+     - divchain
+     - CI
+   * - Vi 16 ns after preset, from 0.3 V / 0.9 V
+     - 1.70 / 1.39 mV
+     - 3.18 / 2.35 mV
+     - 0.50 / 0.66 mV
+     - 5 mV
+     - bandgap_preset
+     - CI
+   * - vdd18 to vring at 10 MHz, 1.69 V, worst load
+     -
+     - -12.2 dB
+     -
+     - -11 dB at slow
+     - ldo_psrr
+     - CI
+
+The figures that miss their limit are listed, with their reasons, in ``signoff/pending``.
+Random jitter is an estimate, because ngspice devices are silent in transient. The ``model``
+bench reads each source's noise from ``.noise`` runs at the lock point and the ring's own
+noise through its impulse sensitivity, and shapes each by its transfer through the model's
+linearised loop.
+
+Power
+-----
+
+The ``power`` bench runs the core at N = 28 in lock with an ammeter on every supply pin of
+every block. The regulator's share includes the ring's supply current.
+
+============================================  ==========  ==========
+Block                                         vdd18 (mW)  vdd12 (mW)
+============================================  ==========  ==========
+ldo, with ring_core (5.47) and ring_tune      8.63
+(1.13) on vring
+outbuf_cml                                    3.59
+div23_cml, second cell                        2.33
+vco_buf                                       2.16
+div23_cml, first cell                         2.16
+div2_cml                                      2.16
+bandgap                                       0.83
+cml2cmos, feedback path                       0.35        0.10
+cmos2cml                                      0.18        0.00
+cp_prop                                                   0.11
+pfd                                                       0.10
+cp_int                                                    0.07
+div23_cmos                                                0.05
+div4_cml and the counter path (off in lock)   0.00        0.00
+Total                                         22.37       0.43
+============================================  ==========  ==========
+
+The run (``power``, typical corner, R) reads 22.80 mW in all, against 30 mW.

@@ -1,0 +1,126 @@
+"""Model-against-transistor comparison tests."""
+
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model.loop import Loop, LoopParams
+
+_path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "agreement.py"
+_spec = importlib.util.spec_from_file_location("agreement", _path)
+agreement = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(agreement)
+
+BAND = 6
+VI = 0.642
+
+
+def test_rms_difference_known_answer():
+    transistor = np.array([10.0, -10.0, 10.0, -10.0])
+    assert agreement.rms_difference_pct(transistor + [1, -1, 1, -1], transistor) == \
+        pytest.approx(10.0)
+    assert agreement.rms_difference_pct(2 * transistor, transistor) == pytest.approx(100.0)
+    assert agreement.rms_difference_pct(-transistor, transistor) == pytest.approx(200.0)
+    assert agreement.rms_difference_pct(transistor, transistor) == 0.0
+
+
+def test_rms_difference_divides_by_the_transistor():
+    assert agreement.rms_difference_pct([20.0, 20.0], [10.0, 10.0]) == pytest.approx(100.0)
+    assert agreement.rms_difference_pct([10.0, 10.0], [20.0, 20.0]) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([1.0, math.nan], [1.0, 2.0]),
+    ([1.0, 2.0], [math.inf, 2.0]),
+    ([], []),
+    ([1.0, 2.0], [0.0, 0.0]),
+    ([[1.0, 2.0]], [[1.0, 2.0]]),
+])
+def test_rms_difference_rejects(model, transistor):
+    with pytest.raises(ValueError):
+        agreement.rms_difference_pct(model, transistor)
+
+
+def model_frequency(params):
+    return Loop(params, band=BAND, vi=VI).frequency()
+
+
+@pytest.mark.parametrize("first", [30.0, -30.0])
+def test_trajectory_starts_at_the_first_error(first):
+    params = LoopParams.typical()
+    errors = agreement.model_trajectory(params, BAND, VI, model_frequency(params), first)
+    assert errors.shape == (agreement.EDGES,)
+    assert errors[0] == pytest.approx(first, abs=0.01)
+
+
+def test_trajectory_steps_at_the_transistor_edge():
+    params = LoopParams.typical()
+    f_start = model_frequency(params)
+    quiet = agreement.model_trajectory(params, BAND, VI, f_start, 0.0, step=0.0)
+    stepped = agreement.model_trajectory(params, BAND, VI, f_start, 0.0)
+    at = agreement.STEP_AT
+    assert np.allclose(stepped[:at], quiet[:at], atol=1e-6)
+
+    # A late reference shows as a positive jump of about the step
+    jump = stepped[at] - quiet[at]
+    assert 90 < jump < 101
+
+
+def test_trajectory_follows_the_start_frequency():
+    # A ring 0.1 % fast sends its feedback edges early, so ref - fb grows
+    params = LoopParams.typical()
+    f_model = model_frequency(params)
+    base = agreement.model_trajectory(params, BAND, VI, f_model, 0.0, step=0.0)
+    fast = agreement.model_trajectory(params, BAND, VI, 1.001 * f_model, 0.0, step=0.0)
+    slow = agreement.model_trajectory(params, BAND, VI, 0.999 * f_model, 0.0, step=0.0)
+    assert 6 < fast[1] - base[1] < 8.1
+    assert -8.1 < slow[1] - base[1] < -6
+
+
+def test_trajectory_rejects_a_bad_start():
+    params = LoopParams.typical()
+    with pytest.raises(ValueError):
+        agreement.model_trajectory(params, BAND, VI, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        agreement.model_trajectory(params, BAND, VI, model_frequency(params), 9000.0)
+
+
+def test_entry_point_rejects_a_short_transistor_run(tmp_path):
+    with pytest.raises(agreement.ComparisonError):
+        agreement.model_error_pct(tmp_path, 1.2, BAND, None, VI, 3e9, np.zeros(5))
+    assert not (tmp_path / "agreement").exists()
+
+
+def write_run(folder, command="band = 6\n", ic=".ic v(xloop.xcontrol.vi)=0.65013\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(command)
+    (folder / "transistor.sp").write_text("CULVR loop\n" + ic)
+    (folder / "header.spice").write_text("* typical\n.param vdd=1.8\n.param vdd12=1.2\n")
+    np.savetxt(folder / "transistor_phase_error_ps.txt", np.arange(19.0))
+
+
+def test_read_run(tmp_path):
+    write_run(tmp_path)
+    band, vi, vdd12, transistor = agreement.read_run(tmp_path)
+    assert (band, vi, vdd12) == (6, pytest.approx(0.65013), pytest.approx(1.2))
+    assert transistor.shape == (19,)
+
+
+@pytest.mark.parametrize("command, ic", [
+    ("band = \n", ".ic v(xloop.xcontrol.vi)=0.65\n"),
+    ("band = 6\n", ".ic v(xcontrol.vi)=0.65\n"),
+])
+def test_read_run_rejects_a_garbled_run(tmp_path, command, ic):
+    write_run(tmp_path, command, ic)
+    with pytest.raises(agreement.ComparisonError):
+        agreement.read_run(tmp_path)
+
+
+def test_run_law_needs_every_ring_run(tmp_path):
+    with pytest.raises(ValueError):
+        agreement.run_law(tmp_path, BAND)
