@@ -26,32 +26,31 @@ Features
 Pins
 ----
 
-The pins are those of ``culvr_core`` (``cells/culvr_core.spice``), the analog part, and of
-``culvr_logic`` (``rtl/``), which drives its controls. The logic's ports and registers are
-in ``doc/logic.rst``.
+The pins below are those of ``culvr_core`` (``cells/culvr_core.spice``), the analog part.
+Its controls come from ``culvr_logic`` (``rtl/``), whose ports and registers are in
+``doc/logic.rst``.
 
-=========================  =========  =======================================================
-Pin                        Direction  Function
-=========================  =========  =======================================================
-vdd18                      supply     1.8 V for the regulator, bandgap and CML blocks
-vdd12                      supply     1.2 V for the PFD, pumps, CMOS divider and counter
-vss                        supply     ground
-ref_in                     in         125 MHz reference, 1.2 V CMOS
-clk_p, clk_n               out        output clock, CML from vdd18
-band0 to band3             in         bank code, 0 is the fastest band
-m0 to m2                   in         M - 8, where N = 2M
-div_hold                   in         divider chain and PFD held
-loop_en                    in         both pumps on
-preset                     in         Vi held at vpreset
-bias_en                    in         bandgap on
-fast_start                 in         bias filter resistors shorted during start-up
-ldo_en, ring_en            in         regulator on, ring tail bias on
-cnt_en, cnt_gate,          in         counter path on, counting window, counter clear
-cnt_clear
-fb                         out        feedback clock to the logic, 1.2 V CMOS
-up_late, dn_late           out        feedback lagged or led beyond the lock window
-count0 to count7           out        ring cycles / 4 counted over the window
-=========================  =========  =======================================================
+============================  =========  =======================================================
+Pin                           Direction  Function
+============================  =========  =======================================================
+vdd18                         supply     1.8 V for the regulator, bandgap and CML blocks
+vdd12                         supply     1.2 V for the PFD, pumps, CMOS divider and counter
+vss                           supply     ground
+ref_in                        in         125 MHz reference, 1.2 V CMOS
+clk_p, clk_n                  out        output clock, CML from vdd18
+band0 to band3                in         bank code, 0 is the fastest band
+m0 to m2                      in         M - 8, where N = 2M
+div_hold                      in         divider chain and PFD held
+loop_en                       in         both pumps on
+preset                        in         Vi held at vpreset
+bias_en                       in         bandgap on
+fast_start                    in         bias filter resistors shorted during start-up
+ldo_en, ring_en               in         regulator on, ring tail bias on
+cnt_en, cnt_gate, cnt_clear   in         counter path on, counting window, counter clear
+fb                            out        feedback clock to the logic, 1.2 V CMOS
+up_late, dn_late              out        feedback lagged or led beyond the lock window
+count0 to count7              out        ring cycles / 4 counted over the window
+============================  =========  =======================================================
 
 Operating conditions
 --------------------

@@ -129,8 +129,9 @@ A .spiceinit written by a command bench
 Supply gain with the real neighbours (open)
    With the real bandgap, regulator and ring_tune, and vring moved at the regulator's divider
    tap, the ring moves 7 to 8 %/V of vring: 243 and 273 MHz/V at 3.0 and 3.5 GHz at typical,
-   217 and 244 MHz/V at slow, against 100 (``bands_loaded``, on the netlists of the
-   session's start). The bench with an ideal vring and ``ib_ring`` read 65.6 MHz/V in band 8.
+   217 and 244 MHz/V at slow, against 100 (``bands_loaded``, on the netlists before the
+   bias, pump and regulator repairs). The bench with an ideal vring and ``ib_ring`` read
+   65.6 MHz/V in band 8.
    The tails' DC dependence on vring (8.5 %/V before the bias repair) would explain most of
    it, but a run with tail ammeters did not find its operating point, so the cause is not
    confirmed.
