@@ -248,6 +248,14 @@ Variables in ngspice control blocks
 Closed loop
 -----------
 
+Whole deck still settling at slow (open)
+   ``make loop`` at the slow corner, on the committed schematics, ends its 0.7 us with the
+   error falling about 1.4 % a cycle, from 104 ps to 51 ps over the last 50 cycles, and reads
+   59.4 ps over the last 16. The settling run with the fitted ring reads 39.0 ps at 0.6 us
+   at the same corner, so at slow the fitted ring settles faster than the transistors. The
+   cause is not found yet. The whole deck needs a longer run at slow, and the fitted block
+   a check of its dynamics at slow against the transistor ring.
+
 No operating point at the fast corner
    At -40 C the whole loop deck found no operating point while Vi and Vp were set by
    ``.ic``, and without it the first time step failed at a ring tail. The loop bench's ring
@@ -359,6 +367,13 @@ Time step too small at the ring's kick
 
 Loop model
 ----------
+
+Model bench stops on the planted tenfold Rp (open)
+   With Rp ten times too large the model bench finds no operating point for its ring sweep
+   at the fast corner with any of its option sets, and with Rp ten times too small its
+   modulation fit at slow reads a lag of -98.5 degrees and raises. A stop is no catch, so
+   the fault has no entry yet. The fix belongs in the model bench (a further fallback and a
+   fit that reports a lag outside 0 to 90 degrees), not in the circuit.
 
 Model rested 62 ps off the transistor loop
    The model charged both pumps with their DC currents over the reset overlap, which put
