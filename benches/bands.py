@@ -1,169 +1,142 @@
 #!/usr/bin/env python3
-"""Ring band coverage."""
+# Ring band coverage
 
 import os
-import resource
-import subprocess
+import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
+from functools import partial
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import neighbours  # noqa: E402
+from bands_loaded import serving_band, supply_gain  # noqa: E402
 from model import measure  # noqa: E402
 
 BANDS = range(16)
 VI_LOW, VI_PRESET, VI_HIGH = 0.3, 0.6, 0.9
-VRING = 1.5
-KVDD_BAND = 8
-KVDD_STEP = 0.05
-START = 2e-9
-STOP = 7e-9
-PARALLEL = 1
 
-# Regulator, references and bias are bench sources until the ldo and bandgap join the deck.
-SUPPLIES = """\
-Vregulator regulated 0 {vring}
-Rregulator regulated vring 2
-Vvrefp vrefp_src 0 0.6
-Rvrefp vrefp_src vrefp 1k
-Iring ib_ring 0 50u
-"""
+# Supply gain: the ring's own supply pin moved 50 mV either side of the regulated vring
+SUPPLY_STEP = 0.05
+TARGETS = {"3g0": 3.0e9, "3g5": 3.5e9}
 
-DECK = """\
-CULVR ring band {band} at vi = {vi} V
+# The 3.0 GHz band is read at the slow corner alone, to hold the bench's CPU time
+TARGET_CORNERS = {"3g0": ("slow",)}
 
-.include "{header}"
-.include "{netlist}"
+# Band 0 starts its sweep from this guess and runs again at its own frequency
+FIRST_GUESS = 2e9
 
-* Supplies and references
-Vvdd18 vdd18 0 {{vdd}}
-Vvdd12 vdd12 0 {{vdd12}}
-{supplies}
-* Tuning inputs
-Vvi vi_src 0 {vi}
-Rvi vi_src vi 1k
-Vvp vp_src 0 0.6
-Rvp vp_src vp 1k
-
-* Pump bias pins as the pumps present them
-Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xpump_i ii_bias ii_bias vdd12 vdd12 sg13_lv_pmos w=2u l=1u ng=1 m=1
-
-* Controls from the logic
-Ven en_src 0 {{vdd12}}
-Ren en_src en 500
-{bands}
-Xtune vring vdd12 0 en 0 vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
-Xdut vring 0 itail_i itail_p band0 band1 band2 band3 ph_p ph_n ring_core
-
-* Buffer input pair as the tap load
-Ibcml vdd18 vbcml 100u
-Xqbias vbcml vbcml ebias 0 npn13G2 Nx=1
-Xrbias ebias 0 0 rppd w=1e-6 l=7e-6 m=1 b=0
-Xql lo_n ph_p lo_t 0 npn13G2 Nx=1
-Xqr lo_p ph_n lo_t 0 npn13G2 Nx=1
-Xqt lo_t vbcml lo_e 0 npn13G2 Nx=4
-Xrt lo_e 0 0 rppd w=1e-6 l=7e-6 m=4 b=0
-Xrl vdd18 lo_n 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
-Xrr vdd18 lo_p 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
-
-* Kick the ring off its balanced operating point; an .ic on the ring nodes
-* leaves the fast-corner operating point without convergence.
-Ikick ph_p 0 PULSE(0 200u 20p 20p 20p 100p 1)
-
-* Start the operating point with gmin stepping
-* At the fast corner the operating point is found only with the plain Newton solve skipped
-* and every node held lightly to ground (1 pA at a node, 100 pA at a junction).
-.options method=trap itl1=400 itl6=200 noopiter gmin=1e-10 rshunt=1e12
-.tran 4p {stop} 0 4p
-
-.control
-run
-let tap = v(ph_p) - v(ph_n)
-wrdata {data} tap
-.endc
-.end
-"""
+VECTORS = ("v(ph_p)-v(ph_n)", "v(vi)", "v(ring_s)")
 
 
-def band_sources(code):
-    lines = []
-    for bit in range(4):
-        level = "{vdd12}" if (code >> bit) & 1 else "0"
-        lines.append(f"Vb{bit} b{bit}_src 0 {level}")
-        lines.append(f"Rb{bit} b{bit}_src band{bit} 500")
-    return "\n".join(lines) + "\n"
+def worst_gain(gains):
+    """Largest supply gain of a {target: Hz/V} table."""
+    values = np.array(list(gains.values()), dtype=float)
+    if values.size == 0:
+        raise ValueError("no supply gain measured")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError(f"supply gains {values} are not finite magnitudes")
+    return float(values.max())
 
 
-def write_deck(folder, name, band, vi, vring):
-    text = DECK.format(
-        band=band, vi=vi, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        supplies=SUPPLIES.format(vring=vring), bands=band_sources(band), stop=STOP, data=f"{name}.dat")
-    (folder / f"{name}.sp").write_text(text)
+def targets_at(corner):
+    """Target frequencies whose supply gain is read at this corner."""
+    return {key: frequency for key, frequency in TARGETS.items()
+            if corner in TARGET_CORNERS.get(key, (corner,))}
 
 
-def run(folder, name):
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}")
-    data = measure.read_wrdata(folder / f"{name}.dat")
-    frequency = measure.frequency(data[:, 0], data[:, 1], level=0.0, start=START)
-    print(f"{name}: {frequency / 1e9:.4f} GHz", file=sys.stderr, flush=True)
-    return frequency
+def ring_run(folder, name, band, vi, guess, preset=False, supply_offset=0.0):
+    """One window of the ring: frequency, mean Vi and mean ring supply."""
+    frequency, (vi_mean, supply) = neighbours.ring_window(
+        folder, name, f"CULVR ring band {band}, {name}", band, vi, guess, VECTORS,
+        {"preset": preset}, supply_offset)
+    neighbours.say(f"{name}: band {band}, Vi {vi_mean:.3f} V, ring supply {supply:.4f} V, "
+                   f"{frequency / 1e9:.4f} GHz")
+    return frequency, vi_mean, supply
+
+
+def sweep(folder):
+    """Every band at Vi = 0.3 and 0.9 V, fastest band first, two runs at a time."""
+    table = {}
+    guesses = (FIRST_GUESS, FIRST_GUESS)
+    for band in BANDS:
+        jobs = [partial(ring_run, folder, f"band{band:02d}_{label}", band, vi, guess)
+                for vi, guess, label in zip((VI_LOW, VI_HIGH), guesses, ("vi3", "vi9"))]
+        results = neighbours.run_all(jobs)
+        table[band] = [(vi, frequency) for frequency, vi, _ in results]
+        guesses = tuple(frequency for frequency, _, _ in results)
+    return table
+
+
+def presets(folder, table):
+    """Bands 0 and 15 with the preset holding Vi."""
+    ends = (BANDS[0], BANDS[-1])
+    jobs = [partial(ring_run, folder, f"band{band:02d}_preset", band, VI_PRESET,
+                    float(np.sqrt(np.prod([f for _, f in table[band]]))), preset=True)
+            for band in ends]
+    return dict(zip(ends, neighbours.run_all(jobs)))
+
+
+def kvdd(folder, table, target, key):
+    """Band and Vi that serve target, and the ring's supply gain there (Hz/V)."""
+    band, vi = serving_band(table, target, VI_PRESET)
+    jobs = [partial(ring_run, folder, f"kvdd_{key}_{side}", band, vi, target,
+                    supply_offset=offset)
+            for side, offset in (("hi", -SUPPLY_STEP), ("lo", SUPPLY_STEP))]
+    (f_high, _, supply_high), (f_low, _, supply_low) = neighbours.run_all(jobs)
+    return band, vi, supply_gain(f_low, f_high, supply_low, supply_high)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    targets = targets_at(corner)
+    neighbours.say(f"bands at {corner}: 32 band windows, 2 presets and "
+                   f"{2 * len(targets)} supply runs, {neighbours.PARALLEL} at a time")
 
-    # Build every deck
-    jobs = {}
-    for band in BANDS:
-        for vi in (VI_LOW, VI_PRESET, VI_HIGH):
-            name = f"band{band:02d}_vi{round(vi * 10)}"
-            write_deck(folder, name, band, vi, VRING)
-            jobs[name] = (band, vi)
-    for sign, vring in (("lo", VRING - KVDD_STEP), ("hi", VRING + KVDD_STEP)):
-        name = f"kvdd_{sign}"
-        write_deck(folder, name, KVDD_BAND, VI_PRESET, vring)
-        jobs[name] = (KVDD_BAND, VI_PRESET)
-    print(f"bands: {len(jobs)} runs at {corner}, {PARALLEL} at a time", file=sys.stderr, flush=True)
-
-    # Run them two at a time
-    failures = []
-    results = {}
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {name: pool.submit(run, folder, name) for name in jobs}
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except (RuntimeError, ValueError) as error:
-                failures.append(name)
-                print(f"{name}: failed: {error}", file=sys.stderr, flush=True)
-    if failures:
-        print(f"bands: {len(failures)} runs failed", file=sys.stderr)
+    # Run the windows
+    cpu = {}
+    gains = {}
+    try:
+        table = sweep(folder)
+        cpu["sweep"] = neighbours.cpu_s()
+        preset = presets(folder, table)
+        cpu["preset"] = neighbours.cpu_s() - cpu["sweep"]
+        for key, target in targets.items():
+            before = neighbours.cpu_s()
+            gains[key] = kvdd(folder, table, target, key)
+            cpu[f"kvdd_{key}"] = neighbours.cpu_s() - before
+    except (neighbours.SimulationError, ValueError) as error:
+        neighbours.say(f"bands: {error}")
         return 1
 
     # Reduce to the figures
-    def at(band, vi):
-        return results[f"band{band:02d}_vi{round(vi * 10)}"]
-
-    low = [at(band, VI_LOW) for band in BANDS]
-    high = [at(band, VI_HIGH) for band in BANDS]
-    kvdd = abs(results["kvdd_hi"] - results["kvdd_lo"]) / (2 * KVDD_STEP)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"f_low_ghz = {min(low + high) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(low + high) / 1e9:.4f}")
+    low = [min(f for _, f in table[band]) for band in BANDS]
+    high = [max(f for _, f in table[band]) for band in BANDS]
+    everything = low + high + [frequency for frequency, _, _ in preset.values()]
+    print(f"f_low_ghz = {min(everything) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(everything) / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(low, high):.2f}")
-    print(f"f_band0_preset_ghz = {at(0, VI_PRESET) / 1e9:.4f}")
-    print(f"f_band15_preset_ghz = {at(15, VI_PRESET) / 1e9:.4f}")
-    print(f"kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
+    for band, (frequency, vi, _) in preset.items():
+        print(f"f_band{band}_preset_ghz = {frequency / 1e9:.4f}")
+        print(f"vi_band{band}_preset_v = {vi:.4f}")
+    for key, (band, vi, gain) in gains.items():
+        print(f"kvdd_band_{key} = {band}")
+        print(f"kvdd_vi_{key}_v = {vi:.3f}")
+        print(f"kvdd_{key}_mhz_per_v = {gain / 1e6:.1f}")
+    worst = worst_gain({key: gain for key, (_, _, gain) in gains.items()})
+    print(f"kvdd_mhz_per_v = {worst / 1e6:.1f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_s = {neighbours.cpu_s():.0f}")
+
+    # Log the band table
     for band in BANDS:
-        print(f"band {band:2d}: {low[band] / 1e9:.4f} {at(band, VI_PRESET) / 1e9:.4f} {high[band] / 1e9:.4f} GHz",
-              file=sys.stderr)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+        points = "  ".join(f"{vi:.3f} V {f / 1e9:.4f} GHz" for vi, f in sorted(table[band]))
+        neighbours.say(f"band {band:2d} at {points}")
     return 0
 
 

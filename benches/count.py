@@ -1,84 +1,52 @@
 #!/usr/bin/env python3
-"""Count path at one band."""
+# Count path at one band
 
 import argparse
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+import neighbours  # noqa: E402
 from model import measure  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 WINDOW = 16 * REFERENCE_PERIOD
 LOGIC_DELAY = 0.3e-9
-CLEAR_END = 1 * REFERENCE_PERIOD + LOGIC_DELAY
-GATE_OPEN = 2 * REFERENCE_PERIOD + LOGIC_DELAY
+CLEAR_END = 0.5 * REFERENCE_PERIOD + LOGIC_DELAY
+GATE_OPEN = 1 * REFERENCE_PERIOD + LOGIC_DELAY
 GATE_CLOSE = GATE_OPEN + WINDOW
 READ_TIME = GATE_CLOSE + 4e-9
 EDGE = 50e-12
+VI = 0.6
 
-DECK = """\
-CULVR count path at band {band}
+# Step of the count runs
+# The count is checked against the ring frequency of the same run, so the step needs to
+# keep every divider and counter edge, not the frequency to 50 steps a cycle. A short
+# ring window first finds the band's frequency. At 12 ps and above the kit's HBTs in the
+# dividers and the bandgap stopped 140 ns runs on a time step, so the step is held to 7 ps.
+STEPS_PER_CYCLE = 30
+LARGEST_STEP = 7e-12
+FIRST_GUESS = 2.5e9
 
-.include "{header}"
-.include "{netlist}"
+COUNT_PATH = """\
+* Count path, as in culvr_core
+Xlevel4 vdd18 vdd12 0 vbcml quarter_p quarter_n count_clk cnt_en cml2cmos
+Xcount vdd12 0 count_clk cnt_gate cnt_clear count0 count1 count2 count3 count4 count5 count6
++ count7 counter_tspc
+Xwire count_clk 0 cparasitic C=15f
 
-* Supplies
-Vvdd18 vdd18 0 {{vdd}}
-Vvdd12 vdd12 0 {{vdd12}}
-Vregulator regulated 0 1.5
-Rregulator regulated vring 2
-
-* Tuning inputs held at mid-range
-Vmid mid 0 0.6
-Rvi mid vi 1k
-Rvp mid vp 1k
-Rvrefp mid vrefp 1k
-Iring ib_ring 0 50u
-
-* Pump bias pins as the pumps present them
-Xpump_p ip_bias ip_bias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xpump_i ii_bias ii_bias vdd12 vdd12 sg13_lv_pmos w=2u l=1u ng=1 m=1
-
-* CML tail bias from a unit replica
-Ibcml vdd18 vbcml 100u
-Xqbias vbcml vbcml ebias 0 npn13G2 Nx=1
-Xrbias ebias 0 0 rppd w=1e-6 l=7e-6 m=1 b=0
-
-* Controls from the logic
-Ven en_src 0 {{vdd12}}
-Ren en_src en 500
-{bands}
+* Clear and window from the logic
 Vclear clear_src 0 PWL(0 {{vdd12}} {clear_end} {{vdd12}} {clear_fall} 0)
-Rclear clear_src clear 500
+Rclear clear_src cnt_clear 500
 Vgate gate_src 0 PWL(0 0 {gate_open} 0 {gate_rise} {{vdd12}} {gate_close} {{vdd12}} {gate_fall} 0)
-Rgate gate_src gate 500
-
-* Start the ring off its balance point
-Ikick 0 ph_p PULSE(0 200u 0.1n 20p 20p 100p 1)
-
-* Count path
-Xtune vring vdd12 0 en 0 vp vrefp vi ib_ring itail_i itail_p ip_bias ii_bias ring_tune
-Xring vring 0 itail_i itail_p band0 band1 band2 band3 ph_p ph_n ring_core
-Xbuf vdd18 0 vbcml ph_p ph_n osc_p osc_n vco_buf
-Xdiv4 vdd18 0 vbcml en osc_p osc_n quarter_p quarter_n div4_cml
-Xlevel vdd18 vdd12 0 vbcml quarter_p quarter_n count_clk en cml2cmos
-Xcount vdd12 0 count_clk gate clear count0 count1 count2 count3 count4 count5 count6 count7 counter_tspc
-
-* Wire loads between blocks
-Xw1 osc_p 0 cparasitic C=20f
-Xw2 osc_n 0 cparasitic C=20f
-Xw3 ph_p 0 cparasitic C=10f
-Xw4 ph_n 0 cparasitic C=10f
-Xw5 vbcml 0 cparasitic C=50f
-Xw6 quarter_p 0 cparasitic C=10f
-Xw7 quarter_n 0 cparasitic C=10f
-Xw8 count_clk 0 cparasitic C=15f
+Rgate gate_src cnt_gate 500
 
 * Logic inputs on the count bits
 .subckt logic_load in vdd
@@ -86,53 +54,49 @@ Xn out in 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 Xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends
 {loads}
+"""
 
-* Start the operating point with gmin stepping
-* At the fast corner the operating point is found only with the plain Newton solve skipped
-* and every node held lightly to ground (1 pA at a node, 100 pA at a junction).
-.options method=trap noopiter gmin=1e-10 rshunt=1e12
+# evaluate() reads a time column ahead of every vector
+ANALYSIS = """\
+{options}
+
 .control
-tran 1p {stop} 0 {max_step}
-let ring = v(ph_p) - v(ph_n)
-wrdata {data} ring v(vdd12) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
-rusage totiter
+set num_threads=1
+tran 10p {stop:.4e} 0 {max_step:.4e}
+wrdata {data} v(ph_p)-v(ph_n) v(vdd12) {bits}
+quit
 .endc
 .end
 """
 
-FAILURES = ("error", "timestep too small", "simulation(s) aborted", "unable to open",
-            "no such command", "undefined parameter", "too few parameters")
-
 
 def write_deck(folder, band, max_step):
-    bands = "\n".join(f"Vband{k} band{k} 0 {{{'vdd12' if band >> k & 1 else '0'}}}" for k in range(4))
     loads = "\n".join(f"Xload{k} count{k} vdd12 logic_load" for k in range(8))
-    text = DECK.format(
-        band=band, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        bands=bands, loads=loads, clear_end=CLEAR_END, clear_fall=CLEAR_END + EDGE,
-        gate_open=GATE_OPEN, gate_rise=GATE_OPEN + EDGE, gate_close=GATE_CLOSE,
-        gate_fall=GATE_CLOSE + EDGE, stop=READ_TIME, max_step=max_step,
-        data=f"count_band{band}.txt")
+    path_lines = COUNT_PATH.format(
+        clear_end=CLEAR_END, clear_fall=CLEAR_END + EDGE, gate_open=GATE_OPEN,
+        gate_rise=GATE_OPEN + EDGE, gate_close=GATE_CLOSE, gate_fall=GATE_CLOSE + EDGE,
+        loads=loads)
+    text = neighbours.ring_deck(f"CULVR count path at band {band}", band, VI, {"cnt_en": 1},
+                                lines=[path_lines])
+    text += ANALYSIS.format(options=loop.OPTIONS, stop=READ_TIME, max_step=max_step,
+                            data=f"count_band{band}.txt",
+                            bits=" ".join(f"v(count{k})" for k in range(8)))
     path = folder / f"count_band{band}.sp"
     path.write_text(text)
     return path
 
 
-def simulate(folder, deck):
-    log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    bad = [line for line in log.read_text().splitlines()
-           if any(word in line.lower() for word in FAILURES) and "warning" not in line.lower()]
-    if done.returncode != 0 or bad:
-        print(f"ngspice failed on {deck.name} (exit {done.returncode}), see {log}", file=sys.stderr)
-        for line in bad[:5]:
-            print(f"  {line}", file=sys.stderr)
+def simulate(folder, band, step):
+    """Run the count deck and keep its record under the name that evaluate() reads."""
+    name = f"count_band{band}"
+    try:
+        neighbours.run_stepped(folder, name,
+                               lambda step: write_deck(folder, band, step).read_text(),
+                               step, READ_TIME, 20)
+    except neighbours.SimulationError as error:
+        print(f"ngspice failed on {name}.sp: {error}", file=sys.stderr)
         sys.exit(1)
-    return cpu
+    (folder / f"{name}.dat").replace(folder / f"{name}.txt")
 
 
 def evaluate(folder, band):
@@ -155,12 +119,21 @@ def evaluate(folder, band):
     return count, f_ring, error
 
 
-def run(folder, band, max_step):
-    print(f"count bench: band {band}, writing the deck", flush=True)
-    deck = write_deck(folder, band, max_step)
-    print(f"count bench: running ngspice on {deck.name}", flush=True)
-    cpu = simulate(folder, deck)
+def ring_frequency(folder, band):
+    frequency, _ = neighbours.ring_window(
+        folder, f"ring_band{band}", f"CULVR ring band {band} ahead of its count", band, VI,
+        FIRST_GUESS, ("v(ph_p)-v(ph_n)",), {"cnt_en": 1})
+    return frequency
+
+
+def run(folder, band, steps_per_cycle):
+    print(f"count bench: band {band}, a short ring window for the step", flush=True)
+    before = neighbours.cpu_s()
+    step = min(LARGEST_STEP, 1 / (steps_per_cycle * ring_frequency(folder, band)))
+    print(f"count bench: band {band}, running the count at a {step * 1e12:.2f} ps step", flush=True)
+    simulate(folder, band, step)
     count, f_ring, error = evaluate(folder, band)
+    cpu = neighbours.cpu_s() - before
     print(f"count bench: band {band} done in {cpu:.0f} s of CPU", flush=True)
     return count, f_ring, error, cpu
 
@@ -169,22 +142,23 @@ def main():
     parser = argparse.ArgumentParser(description="Count the ring over 16 reference cycles.")
     parser.add_argument("--band", type=int, default=8, help="band code of the counted run")
     parser.add_argument("--band0", action="store_true", help="also count at band 0")
-    parser.add_argument("--max-step", type=float, default=7e-12, help="largest time step, s")
+    parser.add_argument("--steps-per-cycle", type=float, default=STEPS_PER_CYCLE,
+                        help="time steps a ring cycle in the count runs")
     args = parser.parse_args()
     if not 0 <= args.band <= 15:
         parser.error("band must be 0 to 15")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/counter/count")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    count, f_ring, error, cpu = run(folder, args.band, args.max_step)
+    count, f_ring, error, cpu = run(folder, args.band, args.steps_per_cycle)
     print(f"count = {count}")
     print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
     print(f"error = {error:.3f}")
     print(f"cpu_s = {cpu:.0f}")
 
-    # Band 0 runs fastest, so it takes a finer step
+    # Count the fastest band too
     if args.band0 and args.band != 0:
-        count, f_ring, error, cpu = run(folder, 0, min(args.max_step, 3e-12))
+        count, f_ring, error, cpu = run(folder, 0, args.steps_per_cycle)
         print(f"count_band0 = {count}")
         print(f"f_ring_band0_ghz = {f_ring / 1e9:.4f}")
         print(f"error_band0 = {error:.3f}")

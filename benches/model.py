@@ -968,24 +968,27 @@ def jitter(folder, rows, times):
         say(f"jitter: no entry point in {path.name} ({error}); no jitter figure")
         return
 
-    # Use the band that locks N = 24 nearest the middle of its Vi range
+    # The noise bench finds its own lock on the real bias. The band that locks N = 24
+    # nearest the middle of its Vi range here is printed beside it where the two differ.
     lock = min((row for row in rows if row[0] == 24), key=lambda row: abs(row[2] - VI_PRESET))
+    loops = {row[1]: row[6].open_loop for row in rows if row[0] == 24}
     workdir = folder / "noise"
     workdir.mkdir(exist_ok=True)
     start = cpu_seconds()
     try:
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         figures = entry(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir,
-                        lock[6].open_loop, band=lock[1], vi=lock[2],
+                        lock[6].open_loop, model_lock=(lock[1], lock[2]), loops=loops,
                         plot=workdir / "phase_noise.png", table=workdir / "jitter.md",
                         title=f"CULVR phase noise at N = 24, {corner} corner, fitted loop")
-        value = float(figures["jitter_ps"])
+        value = float(figures.pop("jitter_ps"))
     except Exception as error:  # noqa: BLE001
         say(f"jitter: the noise entry point failed ({type(error).__name__}: {error}); "
             "no jitter figure")
         return
     times["jitter"] = cpu_seconds() - start
-    say(f"jitter at N = 24, band {lock[1]}, Vi {lock[2]:.3f} V")
+    say(f"jitter at N = 24, band {figures['noise_band']}, Vi {figures['noise_vi_v']:.3f} V")
+    noise_bench.print_figures(figures)
     print(f"jitter_ps = {value:.2f}")
 
 

@@ -7,7 +7,9 @@ plan. The table keeps each finding that held, with its fix and the test or run t
 it. A row covered by a pending item names that item of ``signoff/pending``.
 
 The first loop that locked on transistors was read again in the same way, and its findings
-(L-1 to L-14) are in the second table.
+(L-1 to L-14) are in the second table. The loop as it stood once the logic, the model and
+the three corners had landed was read a third time, and its findings (S-1 to S-5) are in the
+third table as they are closed.
 
 Findings
 --------
@@ -267,3 +269,29 @@ First loop review
      - minor
      - A project row on the ratio for every M.
      - ``divider_ratio`` row of the ``divchain`` bench
+
+Second loop review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The ring is tuned through the loads' gate bias vbl, and the replica amplifier that set
+       vbl put 209, 70.5 and 32.9 nV/rtHz on it at 100 kHz, 1 MHz and 10 MHz (slow corner,
+       3.0 GHz), so the jitter estimate read 15 to 20 ps against 10 ps.
+     - blocker
+     - The amplifier reaches vbl through a 5 kHz RC, and the tail currents are fed forward
+       into vbl through one stage's worth of copies, an rsil from vring and a coupling cmim.
+       The amplifier's output is referred to vring through a pMOS diode. Loads at 0.26 um. vbl and the tail lines are taken into the estimate by df/dV
+       times their ``.noise`` density (Design failures, "Load bias noise through the replica
+       amplifier").
+     - ``jitter`` row of the ``model`` bench with every source printed; ``replica_lag`` of
+       ``ring_mod``; ``ring_supply_gain`` of ``bands``; ``ripple`` row
+

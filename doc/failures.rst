@@ -104,11 +104,84 @@ Band span collapsed when hot
    above Vi = 0.8 V because the follower left the transconductor in triode. Wider followers
    and longer transconductor devices brought the overlap to 33 % at slow.
 
-Proportional path lag (DR-7, open)
-   The ring lags a 50 MHz tail-current step by 34, 54 and 25 degrees at typical, slow and
-   fast, against 15 degrees. ring_tune's proportional path gives about 15 degrees and the
-   ring about 19 at typical. Feeding the proportional current forward into the load bias is
-   not tried yet.
+Proportional path lag (DR-7)
+   The ring lagged a 50 MHz tail-current step by 34, 54 and 25 degrees at typical, slow and
+   fast, against 15 degrees. ring_tune's proportional path gives about 19 degrees at slow
+   and the ring the rest. The tail currents are now fed forward into the load bias (see
+   the load bias noise note above).
+
+Load bias noise through the replica amplifier (S-1)
+   Every hertz of tuning passes through the loads' gate bias vbl (about -11 GHz/V at
+   3.0 GHz), and the replica amplifier set vbl with a bandwidth of tens of MHz. At the slow
+   corner, band 4 and Vi = 0.79 V, vbl carried 254, 86 and 43 nV/rtHz at 100 kHz, 1 MHz and
+   10 MHz, mostly flicker of the replica load and the amplifier's pMOS (a ``.noise`` run of
+   v(vbl) with the ring at its balanced operating point). Three ways were compared on the
+   ring alone, with ring_tune and the bandgap, at the same band and Vi:
+
+   * A passive replica (a diode-connected pMOS in series with an rppd, fed by one stage's
+     worth of tail copies) puts no amplifier on vbl, but its swing follows the pMOS
+     transconductance and not V_BE. Band 0 at the preset read 4.87, 7.83 and 11.8 GHz at
+     slow, typical and fast, against 4.79, 6.25 and 8.12 GHz with the amplifier, and band 15
+     stayed at 3.40 GHz at the fast corner, so no bank could cover 2.0 to 3.5 GHz at every
+     corner. Its noise was not run.
+   * A quiet amplifier (npn pair, resistor loads, a low-value divider with a bypass) was
+     only estimated on paper. The replica's own tail copy alone gives about 7.7 nV/rtHz at
+     vbl, and the pair, divider and replica gain take the sum to about 12 nV/rtHz, the whole
+     allowance, while the amplifier must still follow 50 MHz.
+   * A slow amplifier with the tail currents fed forward (chosen). The amplifier drives a
+     node va that reaches vbl through 2 MOhm of rhigh, and 15 pF of cmim couples vbl to a
+     node x that carries one stage's worth of tail copies from vring. Above about 5 kHz
+     vbl follows x, so a tail step moves vbl at once, and below it the amplifier trims the
+     swing.
+
+   The first feed-forward build took va to vss through 36 kOhm, with a resistor as the
+   amplifier's tail, and x from vring through an rppd. It had three faults, each found on a
+   scratch run:
+
+   * The ring's supply gain read 814 MHz/V at the slow corner (noise bench) and -617 MHz/V
+     on a DC run against the original ring's +329 MHz/V, because the resistor tail moved the
+     amplifier's current with vring and va's zero point was referred to vss, so the
+     amplifier's gain of about 6 could not follow vring. va is now taken from vring through
+     a pMOS diode at the loads' length and an rppd, and the amplifier's tail is a tail copy
+     again. The supply gain now matches the original ring at every corner (288, 253 and
+     387 MHz/V on the same DC run, most of it ring_tune's).
+   * The feed-forward gain over the DC gain read 0.93, 1.37 and 1.65 at slow, typical and
+     fast, so the loop bandwidth at fast would have risen by 65 % (the model bench read
+     18.9 MHz and 18 degrees at fast). The DC gain follows the loads' mobility, and an rppd
+     does not. x now hangs from an rsil (TC1 3100 ppm/K) in series with a short rppd. With
+     the final sizes the ratio reads 0.92, 0.78 and 0.65. A first sizing at 1.09, 0.96 and
+     0.82 gave 7.42 MHz at fast in the model bench, over the 7 MHz limit, so the rsil was
+     shortened by 12 %. The ring therefore tunes more slowly above about 5 kHz than its DC
+     curve shows, by up to a third at fast (listed in ``signoff/pending``).
+   * With va referred to vring the amplifier's gain falls to about 2, so the replica does
+     not hold its reference exactly: at the lock points of the ring alone it settles 58 mV
+     below it at slow and 8 mV above it at fast. The first sizing of the pMOS diode and the
+     rppd left the band span at slow at x1.24 and the overlap at 25.5 % (``bands``); a
+     steeper zero point (a wider diode and twice the rppd) brings the span to x1.27 and the
+     overlap to 31.8 % (29.8 % or more over five mismatch samples), with band 15 at
+     Vi = 0.3 V at 1.89 GHz at fast on the ring alone.
+
+   With the final form, the swing-control devices put about 7 nV/rtHz on vbl at 1 MHz
+   (slow corner, band 4, Vi = 0.79 V), almost all of it the tail copies and their
+   resistors, and each of the amplifier's devices 7 nV/rtHz or less from 100 kHz on. A first try
+   with half the copies and 1 MOhm and 10 pF read 13.3 and 8.7 nV/rtHz at 1 and 10 MHz,
+   with the replica load still 7.2 nV/rtHz at 1 MHz. The ring's own lag behind a 50 MHz
+   proportional-current tone, read against the current at the itail_p input, fell from
+   36.6 to 11.9 degrees at slow (7.6 and 7.8 at typical and fast). The copies and the new
+   bias add 0.8 to 1.3 mA from vring at Vi = 0.9 V (slow to fast), so the ring and
+   ring_tune draw up to 7.4 mA at the fast corner. A 10 mV step of the ring's supply moves
+   vbl by the same step within 2 us at every corner, with no ringing (first sizing). These
+   figures are from scratch runs of the schematic with ring_tune and the bandgap on an
+   ideal 1.5 V vring, outside the benches.
+
+Flicker of minimum-length loads
+   Referred to its gate, a 15/0.13 um load in triode at the slow corner carries 151, 49 and
+   18 nV/rtHz at 100 kHz, 1 MHz and 10 MHz, and each of the eight loads moves the ring by
+   one eighth of vbl's gain. Through the design loop that is about 4.2 ps of jitter. The
+   loads are now 30/0.26 um (80, 27 and 14 nV/rtHz, about 2.7 ps). Their gate charge slowed
+   band 0 at slow from 4.77 to 3.73 GHz, so the fixed padding per output was cut from
+   4.5 by 4.5 um to 2 by 2 um of cmim, which brought band 0 back to 4.80 GHz at slow and
+   band 15 to 2.13 GHz at fast (2.11 GHz before).
 
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a

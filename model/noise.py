@@ -92,6 +92,32 @@ def rms_jitter(offsets, density, carrier, low=JITTER_LOW, high=JITTER_HIGH):
     return float(np.sqrt(variance) / (2 * np.pi * carrier))
 
 
+def free_running(source, offsets):
+    """Phase noise of the free-running ring from a ring-referred source, rad^2/Hz."""
+    if source.referred != "ring":
+        raise ValueError(f"{source.name}: an input-referred source has no free-running phase noise")
+    offsets = np.asarray(offsets, dtype=float)
+    return source.at(offsets) / offsets ** 2
+
+
+def ssb_dbc(offsets, density, at):
+    """Single-sideband phase noise L = S_phi / 2 at `at`, in dBc/Hz."""
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(density, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < offsets[0]) or np.any(at > offsets[-1]):
+        raise ValueError("offset outside the phase noise grid")
+    value = np.exp(np.interp(np.log(at), np.log(offsets), np.log(density + 1e-300)))
+    return 10 * np.log10(value / 2)
+
+
+def figure_of_merit(l_dbc, carrier, power_w, offset=1e6):
+    """Oscillator figure of merit L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW)."""
+    if carrier <= 0 or power_w <= 0 or offset <= 0:
+        raise ValueError("carrier, power and offset must be positive")
+    return l_dbc - 20 * np.log10(carrier / offset) + 10 * np.log10(power_w / 1e-3)
+
+
 def offset_grid(low=1e3, high=1e8, per_decade=40):
     decades = np.log10(high / low)
     return np.geomspace(low, high, int(round(decades * per_decade)) + 1)
@@ -133,8 +159,12 @@ def plot_phase_noise(path, offsets, densities, carrier, title):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    for name, density in densities.items():
-        style = {"color": "black", "linewidth": 2} if name == "total" else {"linewidth": 1}
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, density) in enumerate(densities.items()):
+        if name == "total":
+            style = {"color": "black", "linewidth": 2}
+        else:
+            style = {"color": colours[2 * index % 20 + index // 10 % 2], "linewidth": 1}
         axes.semilogx(offsets, 10 * np.log10(density / 2 + 1e-300), label=name, **style)
     axes.axvspan(JITTER_LOW, JITTER_HIGH, color="0.93", zorder=0)
     axes.set_xlabel("Offset frequency (Hz)")

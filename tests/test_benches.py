@@ -397,3 +397,258 @@ def test_loop_run_drops_the_rows_of_a_failed_attempt(tmp_path, monkeypatch):
     data = loop.run_ngspice(tmp_path, "deck", text)
     assert data.shape == (2, 2)
     assert data[:, 1].tolist() == [1, 2]
+
+
+neighbours = load("neighbours")
+bands_bench = load("bands")
+ring_mod = load("ring_mod")
+
+CONTROL_DECK = """CULVR test
+Vband0 band0_src 0 0
+Rband0 band0_src band0 1k
+Vcnt_en cnt_en_src 0 0
+Rcnt_en cnt_en_src cnt_en 1k
+Vother other_src 0 0
+Rother other_src other 1k
+"""
+
+
+def test_drive_controls_sets_drive_and_levels(monkeypatch):
+    monkeypatch.setattr(neighbours, "CONTROLS", ("band0", "cnt_en"))
+    text = neighbours.drive_controls(CONTROL_DECK, {"cnt_en": 1})
+    assert "Rband0 band0_src band0 500\n" in text
+    assert "Vcnt_en cnt_en_src 0 {vdd12}\nRcnt_en cnt_en_src cnt_en 500\n" in text
+    assert "Vband0 band0_src 0 0\n" in text
+    assert "Rother other_src other 1k\n" in text
+
+
+def test_drive_controls_missing_or_unknown_control_fails(monkeypatch):
+    monkeypatch.setattr(neighbours, "CONTROLS", ("band0", "cnt_en", "preset"))
+    with pytest.raises(ValueError):
+        neighbours.drive_controls(CONTROL_DECK)
+    monkeypatch.setattr(neighbours, "CONTROLS", ("band0", "cnt_en"))
+    with pytest.raises(ValueError):
+        neighbours.drive_controls(CONTROL_DECK, {"presett": 1})
+    with pytest.raises(ValueError):
+        neighbours.drive_controls(CONTROL_DECK + CONTROL_DECK)
+
+
+def ring_deck_text(monkeypatch, levels=None, lines=()):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return neighbours.ring_deck("CULVR test", 5, 0.45, levels, 0.05, lines)
+
+
+def test_ring_deck_drives_every_control_through_500_ohm(monkeypatch):
+    text = ring_deck_text(monkeypatch, {"cnt_en": 1, "preset": 1})
+    drives = {line.split()[0][1:]: line.split()[-1] for line in text.splitlines()
+              if line.startswith("R") and line.split()[1].endswith("_src")}
+    assert set(drives) == set(neighbours.CONTROLS)
+    assert set(drives.values()) == {"500"}
+    for name, high in (("band0", 1), ("band1", 0), ("band2", 1), ("band3", 0), ("cnt_en", 1),
+                       ("preset", 1), ("loop_en", 0), ("div_hold", 1), ("ring_en", 1)):
+        assert f"V{name} {name}_src 0 {'{vdd12}' if high else '0'}\n" in text
+    assert "Vsupply vring ring_s 0.0500" in text
+    assert "Rhold vi_hold vi 1000000" in text and "Vhold vi_hold 0 0.45000" in text
+
+
+def test_ring_deck_carries_the_core_wire_loads(monkeypatch):
+    # Every wire load of the core on a net of the count deck, at its value
+    core = (BENCHES.parent / "cells" / "culvr_core.spice").read_text().splitlines()
+    loads = {line.split()[1]: line.split()[-1] for line in core
+             if line.startswith("Xw") and "cparasitic" in line}
+    text = ring_deck_text(monkeypatch, lines=[count.COUNT_PATH])
+    instances = [line.split() for line in text.splitlines() if line[:1] in ("X", "+")]
+    nets = {net for fields in instances for net in fields[1:]}
+    deck_loads = {fields[1]: fields[-1] for fields in instances if "cparasitic" in fields}
+    wanted = {net: value for net, value in loads.items() if net in nets}
+    assert {"osc_p", "ph_n", "vbcml", "quarter_p", "count_clk", "up"} <= set(wanted)
+    assert {net: deck_loads.get(net) for net in wanted} == wanted
+
+
+def test_count_deck_holds_the_count_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = count.write_deck(tmp_path, 0, 3e-12).read_text()
+    assert "Vcnt_en cnt_en_src 0 {vdd12}" in text
+    assert "Rclear clear_src cnt_clear 500" in text and "Rgate gate_src cnt_gate 500" in text
+    assert "Xcount vdd12 0 count_clk cnt_gate cnt_clear" in text
+    wrdata = [line for line in text.splitlines() if line.startswith("wrdata ")]
+    assert wrdata == ["wrdata count_band0.txt v(ph_p)-v(ph_n) v(vdd12) "
+                      + " ".join(f"v(count{k})" for k in range(8))]
+    assert "wr_singlescale" not in text
+
+
+def ring_columns(frequency, stop, step=4e-12, extra=(0.3, 1.5)):
+    time_s = np.arange(0, stop, step)
+    columns = [time_s, 0.3 * np.sin(2 * np.pi * frequency * time_s)]
+    columns += [np.full_like(time_s, value) for value in extra]
+    return np.column_stack(columns)
+
+
+def test_window_means_known_record():
+    columns = ring_columns(2.5e9, 6e-9)
+    columns[columns[:, 0] < 1e-9, 2] = 0.0
+    frequency, means = neighbours.window_means(columns, 2e-9)
+    assert frequency == pytest.approx(2.5e9, rel=1e-4)
+    assert means == pytest.approx([0.3, 1.5])
+
+
+def fake_ring(monkeypatch, frequency_of):
+    """neighbours.run giving a ring at frequency_of(guess), with the guess read from the step."""
+    calls = []
+
+    def run(folder, name, text, stop, columns):
+        step = float(text.split("tran 10p ")[1].split()[2])
+        guess = 1 / (neighbours.STEPS_PER_CYCLE * step)
+        calls.append(guess)
+        return ring_columns(frequency_of(guess), stop, step=stop / 2000)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(neighbours, "run", run)
+    return calls
+
+
+def test_ring_window_runs_again_at_its_own_frequency(monkeypatch):
+    calls = fake_ring(monkeypatch, lambda guess: 5.0e9)
+    frequency, means = neighbours.ring_window(".", "w", "CULVR test", 0, 0.3, 2e9,
+                                              ("a", "b", "c"))
+    assert frequency == pytest.approx(5.0e9, rel=1e-3)
+    assert calls == pytest.approx([2e9, 5e9], rel=1e-3)
+    assert means == pytest.approx([0.3, 1.5])
+    calls = fake_ring(monkeypatch, lambda guess: 1.1 * guess)
+    neighbours.ring_window(".", "w", "CULVR test", 0, 0.3, 2e9, ("a", "b", "c"))
+    assert len(calls) == 1
+
+
+def test_ring_window_that_never_settles_fails(monkeypatch):
+    fake_ring(monkeypatch, lambda guess: 0.6 * guess)
+    with pytest.raises(neighbours.SimulationError):
+        neighbours.ring_window(".", "w", "CULVR test", 0, 0.3, 4e9, ("a", "b", "c"))
+
+
+def test_worst_gain_either_order():
+    assert bands_bench.worst_gain({"3g0": 80e6, "3g5": 120e6}) == pytest.approx(120e6)
+    assert bands_bench.worst_gain({"3g0": 120e6, "3g5": 80e6}) == pytest.approx(120e6)
+    assert bands_bench.worst_gain({"3g5": 40e6}) == pytest.approx(40e6)
+
+
+def test_worst_gain_garbled_fails():
+    for gains in ({}, {"3g5": float("nan")}, {"3g0": 80e6, "3g5": -120e6}):
+        with pytest.raises(ValueError):
+            bands_bench.worst_gain(gains)
+
+
+def test_targets_by_corner():
+    assert bands_bench.targets_at("slow") == {"3g0": 3.0e9, "3g5": 3.5e9}
+    assert bands_bench.targets_at("typical") == {"3g5": 3.5e9}
+    assert bands_bench.targets_at("fast") == {"3g5": 3.5e9}
+
+
+def test_kvdd_runs_the_serving_band_either_side(monkeypatch):
+    # In ln f, 3.5 GHz is reached by band 4 at 0.34 V and band 5 at 0.68 V; band 5 is nearer 0.6 V
+    table = {4: [(0.3, 3.45e9), (0.9, 4.15e9)], 5: [(0.3, 3.10e9), (0.9, 3.75e9)]}
+    runs = []
+
+    def ring_run(folder, name, band, vi, guess, preset=False, supply_offset=0.0):
+        runs.append((name, band, round(vi, 3), supply_offset))
+        return 3.5e9 + 150e6 * supply_offset, vi, 1.5 + supply_offset
+
+    monkeypatch.setattr(bands_bench, "ring_run", ring_run)
+    band, vi, gain = bands_bench.kvdd(".", table, 3.5e9, "3g5")
+    assert (band, vi) == (5, pytest.approx(0.6825, abs=0.001))
+    assert gain == pytest.approx(150e6)
+    assert sorted(run[3] for run in runs) == [-0.05, 0.05]
+    assert {run[1] for run in runs} == {5}
+
+
+def modulated_record(lag_deg=10.0, gain=2e12, stop=62e-9, step=4e-12):
+    """Ring at 2.5 GHz whose frequency follows a 50 MHz tail current with a given lag and gain."""
+    time_s = np.arange(0, stop, step)
+    omega = 2 * np.pi * 50e6
+    current = 400e-6 + 20e-6 * np.sin(omega * time_s)
+    frequency = 2.5e9 + gain * 20e-6 * np.sin(omega * time_s - np.radians(lag_deg))
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    return time_s, 0.3 * np.sin(phase), current
+
+
+def test_response_known_lag_and_gain():
+    gain, lag = ring_mod.response(*modulated_record(10.0))
+    assert gain == pytest.approx(2e12, rel=0.01)
+    assert lag == pytest.approx(10.0, abs=0.3)
+    gain, lag = ring_mod.response(*modulated_record(20.0, gain=1e12))
+    assert gain == pytest.approx(1e12, rel=0.01)
+    assert lag == pytest.approx(20.0, abs=0.3)
+
+
+def test_response_falling_gain_reads_near_180():
+    assert ring_mod.response(*modulated_record(10.0, gain=-2e12))[1] == pytest.approx(170.0, abs=0.3)
+    time_s, ring, current = modulated_record(10.0)
+    assert ring_mod.response(time_s, ring, -current)[1] == pytest.approx(170.0, abs=0.3)
+
+
+def test_response_short_or_garbled_record_fails():
+    with pytest.raises(ValueError):
+        ring_mod.response(*modulated_record(10.0, stop=45e-9))
+    time_s, ring, current = modulated_record(10.0)
+    current[len(current) // 2] = np.nan
+    with pytest.raises(ValueError):
+        ring_mod.response(time_s, ring, current)
+    time_s, ring, current = modulated_record(10.0)
+    with pytest.raises(ValueError):
+        ring_mod.response(time_s, np.zeros_like(ring), current)
+
+
+def test_cycle_frequency_from_both_edges():
+    time_s = np.arange(0, 4e-9, 1e-12)
+    centres, frequency = ring_mod.cycle_frequency(time_s, 0.2 + np.sin(2 * np.pi * 2e9 * time_s))
+    assert frequency == pytest.approx(2e9, rel=1e-3)
+    assert np.all(np.diff(centres) > 0)
+
+
+def test_count_runs_again_at_half_the_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    steps = []
+
+    def run(folder, name, text, stop, columns):
+        steps.append(float(text.split("tran 10p ")[1].split()[2]))
+        if len(steps) == 1:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise count.neighbours.SimulationError("stopped")
+        (folder / f"{name}.dat").write_text("0 0\n")
+        return None
+
+    monkeypatch.setattr(count.neighbours, "run", run)
+    count.simulate(tmp_path, 8, 10e-12)
+    assert steps == pytest.approx([10e-12, 5e-12])
+    assert (tmp_path / "count_band8.txt").exists()
+    assert (tmp_path / "count_band8.stopped.log").exists()
+
+
+def test_run_stepped_stops_after_one_retry(tmp_path, monkeypatch):
+    steps = []
+
+    def run(folder, name, text, stop, columns):
+        steps.append(float(text))
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise neighbours.SimulationError("stopped")
+
+    monkeypatch.setattr(neighbours, "run", run)
+    with pytest.raises(neighbours.SimulationError):
+        neighbours.run_stepped(tmp_path, "deck", str, 8e-12, 1e-9, 2)
+    assert steps == pytest.approx([8e-12, 4e-12])
+
+
+def test_count_fails_on_any_other_stop(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def run(folder, name, text, stop, columns):
+        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise count.neighbours.SimulationError("failed")
+
+    monkeypatch.setattr(count.neighbours, "run", run)
+    with pytest.raises(SystemExit):
+        count.simulate(tmp_path, 8, 10e-12)
