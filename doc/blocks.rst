@@ -88,32 +88,6 @@ Gp, Gi                   3.75 mS and 1.8 mS of total ring tail current per volt 
 Vi range, preset         0.3 to 0.9 V, 0.6 V
 =======================  ============================================================
 
-Ring core
----------
-
-Each of the four stages is an npn13G2 pair with a tail of four npn copies of the mirror
-inputs on ``itail_i`` and ``itail_p``, and two lv pMOS loads in triode. The loads' gate
-bias ``vbl`` sets their resistance, so every hertz of tuning passes through it (about
--10 GHz/V at 3.0 GHz, slow corner). vbl has two paths:
-
-- Below about 5 kHz, a replica of half a stage (one on-side transistor and half a load)
-  and an amplifier hold the replica's swing at 0.38 V_BE below vring. The amplifier's
-  output ``va`` reaches vbl through 2 MOhm of rhigh. va is referred to vring through a
-  pMOS diode at the loads' length, and pulled down by copies of half a stage's tail, so it
-  already follows vring, the loads' threshold and the tail current before the amplifier
-  acts.
-- Above that, vbl follows the node ``x`` through 15 pF of cmim. ``x`` carries one stage's
-  worth of tail copies from vring through an rsil, so a step of tail current moves vbl at
-  once by most of the step that the replica would ask for. rsil is used because its
-  temperature coefficient follows the loads' mobility. This gain is 0.92, 0.78 and 0.65
-  of the DC gain at slow, typical and fast, so from about 5 kHz to well above the loop
-  bandwidth the ring tunes a little more slowly than its DC tuning curve shows.
-
-The amplifier's noise therefore reaches vbl only through the 5 kHz pole, and vbl's noise
-above 1 MHz is the tail copies' own. The bank is four binary units of cmim per output with
-an lv nMOS switch across each differential pair of units and rhigh pull-downs on the inner
-plates.
-
 Phase detector
 --------------
 

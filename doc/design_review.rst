@@ -287,11 +287,12 @@ Second loop review
        vbl put 209, 70.5 and 32.9 nV/rtHz on it at 100 kHz, 1 MHz and 10 MHz (slow corner,
        3.0 GHz), so the jitter estimate read 15 to 20 ps against 10 ps.
      - blocker
-     - The amplifier reaches vbl through a 5 kHz RC, and the tail currents are fed forward
-       into vbl through one stage's worth of copies, an rsil from vring and a coupling cmim.
-       The amplifier's output is referred to vring through a pMOS diode. Loads at 0.26 um. vbl and the tail lines are taken into the estimate by df/dV
-       times their ``.noise`` density (Design failures, "Load bias noise through the replica
+     - Tried: the amplifier reaches vbl through a 5 kHz RC, and the tail currents are fed
+       forward into vbl through one stage's worth of copies, an rsil from vring and a
+       coupling cmim, with loads at 0.26 um (7.85 ps at slow in a clean-clone CI run). That
+       ring stopped two decks at typical, so the committed ring is still the amplifier
+       form. vbl and the tail lines are now taken into the estimate by df/dV times their
+       ``.noise`` density (Design failures, "Load bias noise through the replica
        amplifier").
-     - ``jitter`` row of the ``model`` bench with every source printed; ``replica_lag`` of
-       ``ring_mod``; ``ring_supply_gain`` of ``bands``; ``ripple`` row
-
+     - ``jitter`` row of the ``model`` bench with every source printed (pending);
+       ``replica_lag`` of ``ring_mod``; ``ring_supply_gain`` of ``bands``; ``ripple`` row

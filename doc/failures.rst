@@ -128,23 +128,24 @@ Load bias noise through the replica amplifier (S-1)
      only estimated on paper. The replica's own tail copy alone gives about 7.7 nV/rtHz at
      vbl, and the pair, divider and replica gain take the sum to about 12 nV/rtHz, the whole
      allowance, while the amplifier must still follow 50 MHz.
-   * A slow amplifier with the tail currents fed forward (chosen). The amplifier drives a
+   * A slow amplifier with the tail currents fed forward (tried, see below). The amplifier drives a
      node va that reaches vbl through 2 MOhm of rhigh, and 15 pF of cmim couples vbl to a
      node x that carries one stage's worth of tail copies from vring. Above about 5 kHz
      vbl follows x, so a tail step moves vbl at once, and below it the amplifier trims the
      swing.
 
    The first feed-forward build took va to vss through 36 kOhm, with a resistor as the
-   amplifier's tail, and x from vring through an rppd. It had three faults, each found on a
-   scratch run:
+   amplifier's tail, and x from vring through an rppd. It had three faults, found on scratch
+   runs and single runs of the noise, model and bands benches:
 
    * The ring's supply gain read 814 MHz/V at the slow corner (noise bench) and -617 MHz/V
      on a DC run against the original ring's +329 MHz/V, because the resistor tail moved the
      amplifier's current with vring and va's zero point was referred to vss, so the
      amplifier's gain of about 6 could not follow vring. va is now taken from vring through
      a pMOS diode at the loads' length and an rppd, and the amplifier's tail is a tail copy
-     again. The supply gain now matches the original ring at every corner (288, 253 and
-     387 MHz/V on the same DC run, most of it ring_tune's).
+     again. The supply gain then matched the original ring's at every corner (288, 253 and
+     387 MHz/V on the same DC run at the first sizing, most of it ring_tune's), and the
+     bands bench reads 7.3 MHz/V on the ring's own supply pin at slow.
    * The feed-forward gain over the DC gain read 0.93, 1.37 and 1.65 at slow, typical and
      fast, so the loop bandwidth at fast would have risen by 65 % (the model bench read
      18.9 MHz and 18 degrees at fast). The DC gain follows the loads' mobility, and an rppd
@@ -152,10 +153,10 @@ Load bias noise through the replica amplifier (S-1)
      the final sizes the ratio reads 0.92, 0.78 and 0.65. A first sizing at 1.09, 0.96 and
      0.82 gave 7.42 MHz at fast in the model bench, over the 7 MHz limit, so the rsil was
      shortened by 12 %. The ring therefore tunes more slowly above about 5 kHz than its DC
-     curve shows, by up to a third at fast (listed in ``signoff/pending``).
+     curve shows, by up to a third at fast.
    * With va referred to vring the amplifier's gain falls to about 2, so the replica does
-     not hold its reference exactly: at the lock points of the ring alone it settles 58 mV
-     below it at slow and 8 mV above it at fast. The first sizing of the pMOS diode and the
+     not hold its reference exactly: on the ring alone it settles 58 mV below it at slow
+     (band 4, Vi = 0.79 V) and 8 mV above it at fast (band 8, Vi = 0.6 V). The first sizing of the pMOS diode and the
      rppd left the band span at slow at x1.24 and the overlap at 25.5 % (``bands``); a
      steeper zero point (a wider diode and twice the rppd) brings the span to x1.27 and the
      overlap to 31.8 % (29.8 % or more over five mismatch samples), with band 15 at
@@ -174,11 +175,30 @@ Load bias noise through the replica amplifier (S-1)
    figures are from scratch runs of the schematic with ring_tune and the bandgap on an
    ideal 1.5 V vring, outside the benches.
 
+   Outcome: the feed-forward ring (schematic of commit e759fb4) went through a clean-clone
+   CI run. At slow and fast it met every row it feeds: jitter 7.85 ps at slow (model
+   bench, figure of merit -140.1 dBc/Hz at 1 MHz), bandwidth 4.56 to 6.35 MHz and phase
+   margin 56.7 degrees or more, relock 0.712 and 0.744 us, overlap 31.8 and 43.7 %,
+   supply gain 7.3 and 30.1 MHz/V, lock 46.1 and 14.5 ps, ripple 7.82 ps, and power
+   24.51 mW at typical. Its lag behind a 50 MHz tone on ring_mod read 17.59, 12.30 and
+   8.85 degrees at slow, typical and fast, so it still missed the 15 degrees at slow. At typical the model bench's small-signal deck found no operating
+   point (singular matrix near the rsil and rppd of x, then gmin and source stepping
+   failed), and the loop bench's transistor run stopped at 103 ns on a time step at the
+   divide-by-2 master latch, so the lock and bandwidth rows were not measured at typical.
+   There was no time left to mend that and run CI again, so the ring core was returned to
+   its amplifier form and the jitter row stays open. The three attempts above (the first
+   feed-forward build, the first sizing of the vring-referred zero point, and the final
+   sizing) are the three recorded attempts at the jitter row, and 7.85 ps is its best
+   figure. The next step is an operating point for those two decks at typical (for
+   example a .nodeset on va, vbl and x, or the rsil and rppd of x merged into one
+   element).
+
 Flicker of minimum-length loads
    Referred to its gate, a 15/0.13 um load in triode at the slow corner carries 151, 49 and
    18 nV/rtHz at 100 kHz, 1 MHz and 10 MHz, and each of the eight loads moves the ring by
-   one eighth of vbl's gain. Through the design loop that is about 4.2 ps of jitter. The
-   loads are now 30/0.26 um (80, 27 and 14 nV/rtHz, about 2.7 ps). Their gate charge slowed
+   one eighth of vbl's gain. Through the design loop that is about 4.2 ps of jitter. In the
+   feed-forward ring the loads were 30/0.26 um (80, 27 and 14 nV/rtHz, about 2.7 ps), which
+   went back to 15/0.13 um with the amplifier form. Their gate charge slowed
    band 0 at slow from 4.77 to 3.73 GHz, so the fixed padding per output was cut from
    4.5 by 4.5 um to 2 by 2 um of cmim, which brought band 0 back to 4.80 GHz at slow and
    band 15 to 2.13 GHz at fast (2.11 GHz before).

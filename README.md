@@ -23,10 +23,13 @@ The characteristics, with the run that gave each figure, are in the datasheet
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
 (`doc/model.rst`). At the last runs the loop locks on transistors at every corner, and the
-bandwidth, phase margin, relock, spur, ripple and power rows are met. The jitter estimate,
-the static phase offset, the first PFD pulse after a release from the power-up state, the
-model's agreement with the transistor loop and the ring's lag under modulation are not met
-yet, and `signoff/pending` gives the figures.
+bandwidth, phase margin, relock, spur, ripple, power and band rows are met. The jitter
+estimate, the static phase offset, the first PFD pulse after a release from the power-up
+state, the model's agreement with the transistor loop and the ring's lag under modulation
+are not met yet, and `signoff/pending` gives the figures.
+
+The bands, count and ring modulation benches run the ring with the real bandgap,
+regulator, ring_tune and vco_buf with the input stages that vco_buf drives.
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
@@ -85,26 +88,48 @@ block and prints each block's power with the total.
 ### Jitter
 
 Random jitter is an estimate from simulated sensitivities and device noise, because
-ngspice devices are silent in transient. `benches/noise.py` reads the tail, loop-filter,
-pump and regulator noise from `.noise` runs at the lock point, and the ring's own device
-noise from `.noise` at 16 bias points of the cycle weighted by its impulse sensitivity,
-which 16 small charge kicks in one transient give. `model/noise.py` shapes each source by
-its transfer through the loop. At the slow corner the estimate is 15.15 ps with the model
-bench's fitted loop (model bench, slow corner, schematic), most of it flicker in the ring's
-load-replica loop (`doc/failures.rst`).
+ngspice devices are silent in transient. `benches/noise.py` finds the lock point at
+3.0 GHz with the real bandgap, regulator and ring_tune, and takes each node that moves
+every stage at once by its sensitivity times its `.noise` density: the loads' gate bias
+vbl by two short ring runs with the loads' gate shifted by 10 mV either way, the tail
+lines by two runs at Vi plus and minus 50 mV, vrefp through the tail current's response,
+and the regulator through the ring's supply gain. Each load's flicker is taken at its gate
+times one eighth of vbl's gain. The impulse sensitivity, from 16 small charge kicks in one
+transient, weights only the white noise of the ring's own stage devices. The pumps' noise
+is scaled by their measured pulse widths. `model/noise.py` shapes each source by its
+transfer through the model's linearised loop.
 
-The parts of the estimate at the slow corner, from the same run (`make plots` writes the
-plot below from it):
+With the committed ring the estimate is 16.88 ps at the slow corner with the design loop,
+15.11 ps of it the loads' gate bias vbl, whose replica amplifier puts 209, 71 and 33 nV/rtHz
+on it at 100 kHz, 1 MHz and 10 MHz (`benches/noise.py` run alone at the slow corner on this
+ring's schematic, band 3 at Vi = 0.500 V). The ring's figure of merit at 1 MHz is
+-127.7 dBc/Hz in the same run.
+
+A ring whose tail currents are fed forward into vbl, with the amplifier behind a 5 kHz pole
+(schematic of commit e759fb4), read 7.85 ps in a clean-clone CI run (model bench, slow
+corner, fitted loop, band 3 at Vi = 0.674 V, figure of merit -140.1 dBc/Hz at 6.0 mW). It
+stopped the model and loop benches at typical on their operating point and time step, so
+it is not the committed ring (`doc/failures.rst`, load bias noise). Its parts were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring devices | 13.62 |
-| integral path | 4.33 |
-| Rp and Gp | 3.89 |
-| tail bias | 2.85 |
-| pumps | 1.40 |
-| LDO output | 0.27 |
-| total | 15.15 |
+| integral path | 3.70 |
+| ring devices, white | 3.70 |
+| Rp and Gp | 3.00 |
+| vbl (swing control) | 2.81 |
+| loads, flicker | 2.51 |
+| tail bias | 2.19 |
+| pumps | 1.74 |
+| mirror inputs | 1.74 |
+| vrefp | 0.34 |
+| tail devices | 0.26 |
+| LDO output | 0.22 |
+| total | 7.85 |
+
+The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
+running and in lock (`pn_*_dbc` in its log). The plot below is older: it is from the
+model bench at slow with the estimate before vbl and the tail lines were taken by df/dV
+(15.15 ps), and `make plots` remakes it from the present estimate.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
@@ -152,10 +177,14 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make check
 ```
 
-`.ci/run` installs the system packages that both need and then runs `make check`. On a
+`.ci/run` installs the system packages that both need, runs `make check`, prints the
+pending list and, last, the CPU minutes of every process that it started. On a
 clean clone it took 62, 70 and 77 minutes of wall time on 8 cores in its runs before the
 model comparison, the pump-sign bench and its fault were added, over the 60 minutes aimed
-at, because the three loop benches take about 30 to 45 CPU minutes each. The whole
+at, because the three loop benches take about 30 to 45 CPU minutes each. A clean-clone
+run of commit e759fb4, the first with the ring benches on their real neighbours, was
+stopped after 86 minutes with its short benches still to run, so CI now takes longer than
+that. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
