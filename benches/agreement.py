@@ -10,6 +10,7 @@ import pathlib
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,6 +36,9 @@ N_DIV = loop_bench.N_DIV
 STEP_AT = loop_bench.SETTLED_CYCLES + 1
 EDGES = loop_bench.SETTLED_CYCLES + loop_bench.STEP_CYCLES + 1
 BANDS = 16
+
+# ngspice runs of the comparison at a time
+PARALLEL = 3
 
 
 class ComparisonError(RuntimeError):
@@ -76,7 +80,6 @@ def measure_params(folder, vdd12, band, law):
     """
     folder.mkdir(parents=True, exist_ok=True)
     ring = Ring([law if b == band else None for b in range(BANDS)])
-    run = model_bench.run_ngspice
     mark = cpu_seconds()
 
     def lap(name):
@@ -85,22 +88,30 @@ def measure_params(folder, vdd12, band, law):
         say(f"{name}: {now - mark:.0f} CPU s")
         mark = now
 
+    # The five decks side by side; none needs another's result
+    decks = {"dc": model_bench.dc_deck(band, vdd12), "ac": model_bench.ac_deck(band),
+             "pfd": model_bench.pfd_deck(), "offset": model_bench.offset_deck(),
+             "modulation": model_bench.modulation_deck(band)}
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {name: pool.submit(model_bench.run_ngspice, folder, name, text)
+                   for name, text in decks.items()}
+    columns = {name: future.result() for name, future in futures.items()}
+    lap(f"{len(decks)} decks")
+
     # Tuning and pumps
-    data = run(folder, "dc", model_bench.dc_deck(band, vdd12))
+    data = columns["dc"]
     gp, _, vrefp, proportional, integral, off_vi = model_bench.fit_dc(model_bench.split_dc(data))
     tune = model_bench.fit_tune(off_vi, gp)
     proportional, integral = model_bench.pumps(tune, proportional, integral)
     say(f"tune: Gp {gp * 1e6:.1f} uS, {tune.dc(0.6) * 1e6:.1f} uA and Gi "
         f"{tune.gi(0.6) * 1e6:.1f} uS at Vi 0.6 V, vrefp {vrefp:.4f} V")
-    lap("dc")
 
     # Loop filter
-    rp, cp, ci = model_bench.fit_filter(run(folder, "ac", model_bench.ac_deck(band)))
+    rp, cp, ci = model_bench.fit_filter(columns["ac"])
     say(f"filter: Rp {rp / 1e3:.2f} kOhm, Cp {cp * 1e12:.3f} pF, Ci {ci * 1e12:.3f} pF")
-    lap("ac")
 
     # PFD
-    data = run(folder, "pfd", model_bench.pfd_deck())
+    data = columns["pfd"]
     reset_delay, lag_flags, lead_flags = model_bench.fit_pfd(data, vdd12)
     windows = {}
     for name, flags in (("lag", lag_flags), ("lead", lead_flags)):
@@ -111,17 +122,15 @@ def measure_params(folder, vdd12, band, law):
             say(f"pfd: {name} window: {error}")
             windows[name] = math.inf
     say(f"pfd: reset delay {reset_delay * 1e12:.1f} ps")
-    lap("pfd")
 
     # Net pump charge per locked cycle
-    rows = model_bench.fit_offset(run(folder, "offset", model_bench.offset_deck()), vdd12, rp)
+    rows = model_bench.fit_offset(columns["offset"], vdd12, rp)
     proportional, integral = model_bench.offset_pumps(rows, proportional, integral, vrefp, tune)
     model_bench.report_offset(rows, proportional, integral)
-    lap("offset")
 
     # Ring response to Vp and divider delay
-    dynamics, _, _, divider = model_bench.measure_dynamics(folder, band, vdd12, ring, gp)
-    lap("modulation")
+    dynamics, _, _, divider = model_bench.dynamics_from(columns["modulation"], band, vdd12, ring,
+                                                        gp)
 
     # The preset stays off throughout the comparison
     return LoopParams(

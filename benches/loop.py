@@ -320,6 +320,25 @@ def run_ngspice(folder, name, text):
     return measure.read_wrdata(target)
 
 
+def run_stepped(folder, name, deck, step):
+    """Run deck(step), and once more at three quarters of the step if it stops on a time step.
+
+    The kit's HBTs now and then stop a long run on a time step at one step and
+    not at another; the second run is said on stderr and its first log is kept.
+    """
+    try:
+        return run_ngspice(folder, name, deck(step))
+    except SimulationError:
+        log = folder / f"{name}.log"
+        if not (log.exists() and "timestep too small" in log.read_text(errors="replace").lower()):
+            raise
+        log.replace(folder / f"{name}.stopped.log")
+        step *= 0.75
+        print(f"{name}: stopped on a time step (see {name}.stopped.log); running again at "
+              f"{step * 1e12:.2f} ps", file=sys.stderr, flush=True)
+        return run_ngspice(folder, name, deck(step))
+
+
 def search_band(preset_frequency, target, bands=16):
     """Band whose preset frequency is nearest target, by bisection.
 
@@ -486,9 +505,9 @@ def main():
     edges = SETTLED_CYCLES + STEP_CYCLES + 1
     reference = reference_pwl(edge_run, edges, step_at=SETTLED_CYCLES + 1, step=REF_STEP)
     stop = edge_run + (edges - 1) / F_REF + REF_STEP + 0.5e-9
-    data = run_ngspice(folder, "transistor", transistor_deck(
-        band, vi_lock, stop, ring_step(N_DIV), reference, True,
-        "CULVR loop on transistors, in lock", "transistor.dat"))
+    data = run_stepped(folder, "transistor", lambda step: transistor_deck(
+        band, vi_lock, stop, step, reference, True,
+        "CULVR loop on transistors, in lock", "transistor.dat"), ring_step(N_DIV))
     errors = transistor_figures(folder, data, vdd12)
 
     # Model from the transistor run's start, with the same step

@@ -344,7 +344,12 @@ def divider_latency(time_s, wave, fb, vdd12, release):
 
 
 def measure_dynamics(folder, band, vdd12, ring, gp):
-    data = run_ngspice(folder, "modulation", modulation_deck(band))
+    return dynamics_from(run_ngspice(folder, "modulation", modulation_deck(band)), band, vdd12,
+                         ring, gp)
+
+
+def dynamics_from(data, band, vdd12, ring, gp):
+    """Ring dynamics and divider delay from the modulation run's columns."""
     time_s = data[:, 0]
     start = MOD_START + 0.05 / MOD_FREQUENCY
     stop = start + 1 / MOD_FREQUENCY
@@ -486,7 +491,7 @@ def ac_deck(band):
         "Iac_p 0 xcontrol.vp DC 0 AC 1",
         "Iac_i 0 xcontrol.vi DC 0 AC 1",
         "",
-        ".options klu",
+        loop_bench.OPTIONS,
         "",
         ".control",
         "set num_threads=1",

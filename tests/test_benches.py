@@ -349,6 +349,40 @@ def test_loop_run_does_not_retry_a_failed_transient(tmp_path, monkeypatch):
     assert not list(tmp_path.glob("deck.failed*.log"))
 
 
+def stepped_deck(step):
+    return (f"CULVR test\n{loop.OPTIONS}\n.control\ntran 10p 1n 0 {step:.4e}\n"
+            "wrdata run.dat v(a)\n.endc\n.end\n")
+
+
+def test_loop_run_stepped_runs_again_at_three_quarters_of_the_step(tmp_path, monkeypatch):
+    # Stop on a time step at 4 ps, run at 3 ps
+    script = ("if grep -q 'tran 10p 1n 0 4.0000e-12' \"$2\"; then\n"
+              "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-07'\n"
+              "  echo 'tran simulation(s) aborted'\n"
+              "else\n"
+              "  grep -q 'tran 10p 1n 0 3.0000e-12' \"$2\" && printf '0 1\\n1e-9 2\\n' > run.dat\n"
+              "fi\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    data = loop.run_stepped(tmp_path, "deck", stepped_deck, 4e-12)
+    assert data.shape == (2, 2)
+    assert (tmp_path / "deck.stopped.log").exists()
+    assert "3.0000e-12" in (tmp_path / "deck.sp").read_text()
+
+
+def test_loop_run_stepped_fails_on_a_second_stop_and_on_other_errors(tmp_path, monkeypatch):
+    script = ("echo 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-07'\n"
+              "echo 'tran simulation(s) aborted'\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    with pytest.raises(loop.SimulationError):
+        loop.run_stepped(tmp_path, "deck", stepped_deck, 4e-12)
+    other = tmp_path / "other"
+    other.mkdir()
+    monkeypatch.setenv("PATH", fake_ngspice(other, "echo 'tran simulation(s) aborted'\n"))
+    with pytest.raises(loop.SimulationError):
+        loop.run_stepped(other, "deck", stepped_deck, 4e-12)
+    assert not (other / "deck.stopped.log").exists()
+
+
 def smooth_reference_wave(text, time_s):
     expression, gate = text.split("V = ", 1)[1].replace("{vdd12}", "1.2").split("*(time > ")
     start = float(gate.split(" ?")[0])
