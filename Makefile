@@ -45,17 +45,36 @@ signoff: netlist $(PYTHON_READY)
 
 check: test signoff
 
-# Run the loop bench (settling run and transistor run) and plot it
+# Run folders and plots of the loop benches
+# Only a typical run replaces the committed plot.
+LOCK_RUN = build/signoff/culvr.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN = build/signoff/culvr.sim.loop_whole/spec/loop_whole/$(CORNER)
+LOCK_PLOT = build/lock_transient_$(CORNER).png
+ifeq ($(CORNER),typical)
+LOCK_PLOT = doc/img/lock_transient.png
+endif
+
+# Run the loop bench (settling run, transistor run and model comparison) and plot it
+# signoff sim prints nothing until the bench ends, so the bench's log is shown as it grows.
+# The bench runs unbuffered, because Python holds figure lines back from a file until it
+# exits. A missed row still gets its corners line and plot, and then fails make with
+# signoff sim's status.
 lock: netlist $(PYTHON_READY)
-	signoff sim signoff/culvr.toml loop --corner $(CORNER)
-	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop/spec/loop/$(CORNER) $(CORNER) \
-	  doc/img/lock_transient.png
+	@echo "signoff sim signoff/culvr.toml loop --corner $(CORNER)"; \
+	status=0; \
+	PYTHONUNBUFFERED=1 $(PYTHON) benches/follow.py $(LOCK_RUN)/command.log -- \
+	  signoff sim signoff/culvr.toml loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) benches/row_corners.py signoff/culvr.toml loop $(CORNER) \
+	  || [ $$status -ne 0 ] || status=1; \
+	$(PYTHON) benches/plot_loop.py $(LOCK_RUN) $(CORNER) $(LOCK_PLOT) \
+	  || [ $$status -ne 0 ] || status=1; \
+	exit $$status
 
 # Run the whole transistor loop deck, outside CI
 loop: netlist $(PYTHON_READY)
-	signoff sim benches/loop.toml loop_whole --corner $(CORNER)
-	$(PYTHON) benches/plot_loop.py build/signoff/culvr.sim.loop_whole/spec/loop_whole/$(CORNER) \
-	  $(CORNER) build/loop_whole_$(CORNER).png
+	PYTHONUNBUFFERED=1 $(PYTHON) benches/follow.py $(LOOP_RUN)/command.log -- \
+	  signoff sim benches/loop.toml loop_whole --corner $(CORNER)
+	$(PYTHON) benches/plot_loop.py $(LOOP_RUN) $(CORNER) build/loop_whole_$(CORNER).png
 
 # Plot the tuning curves at every corner and the phase noise at slow
 plots: netlist $(PYTHON_READY)

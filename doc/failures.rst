@@ -203,6 +203,14 @@ Flicker of minimum-length loads
    4.5 by 4.5 um to 2 by 2 um of cmim, which brought band 0 back to 4.80 GHz at slow and
    band 15 to 2.13 GHz at fast (2.11 GHz before).
 
+Lock at the largest pump offset (open)
+   With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
+   loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean
+   cycles it needs and lock is never asserted (logic bench, listed miss
+   ``lock_at_largest_offset``). At a 30 ps offset the same case locks after 47 cycles and
+   holds for 10,000 cycles (a scratch run of that case alone). The fix is in the pump, whose
+   switching charge sets the offset.
+
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a
    power-up ramp (found by ``ring_ramp``). Fixed with an uncascoded branch for the bias.

@@ -1,5 +1,6 @@
 """Logic bench reduction tests."""
 
+import ast
 import importlib.util
 import json
 import pathlib
@@ -11,6 +12,11 @@ BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 spec = importlib.util.spec_from_file_location("logic_bench", BENCHES / "logic.py")
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
+
+
+cases_spec = importlib.util.spec_from_file_location("logic_cases", BENCHES / "logic" / "test_culvr_logic.py")
+cases = importlib.util.module_from_spec(cases_spec)
+cases_spec.loader.exec_module(cases)
 
 
 def record(case, passed=True, changes=(1,), stale=False):
@@ -71,6 +77,51 @@ def test_summary_fails_a_case_that_the_results_file_fails():
     assert summary["failures"] == 1
 
 
+def test_summary_accepts_a_listed_miss():
+    records = [record("cold_start"), record("offset", passed=False)]
+    summary = logic.summarise(records, {"cold_start": True, "offset": False}, known=["offset"])
+    assert summary["failures"] == 0
+    assert summary["listed"] == ["offset"] and summary["misses"] == []
+    assert summary["cases"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_still_fails_an_unlisted_miss_beside_a_listed_one(order):
+    records = [record("cold_start"), record("offset", passed=False), record("dead_ring", passed=False)]
+    outcome = {"cold_start": True, "offset": False, "dead_ring": False}
+    summary = logic.summarise(records[::order], outcome, known=["offset"])
+    assert summary["failures"] == 1
+    assert summary["misses"] == ["dead_ring"] and summary["listed"] == ["offset"]
+
+
+def test_summary_fails_a_listed_miss_that_passes():
+    summary = logic.summarise([record("cold_start"), record("offset")], {"cold_start": True, "offset": True},
+                              known=["offset"])
+    assert summary["failures"] == 1
+    assert summary["passing"] == ["offset"] and summary["listed"] == []
+
+
+def test_summary_fails_a_listed_miss_that_did_not_run():
+    summary = logic.summarise([record("cold_start")], {"cold_start": True}, known=["offset"])
+    assert summary["failures"] == 1
+    assert summary["absent"] == ["offset"]
+
+
+def test_summary_fails_a_listed_miss_that_left_no_record():
+    summary = logic.summarise([record("cold_start")], {"cold_start": True, "offset": False}, known=["offset"])
+    assert summary["failures"] == 1
+    assert summary["misses"] == ["offset"] and summary["listed"] == []
+
+
+def test_listed_misses_are_cases_of_the_bench():
+    tree = ast.parse((BENCHES / "logic" / "test_culvr_logic.py").read_text())
+    cases = {node.name for node in ast.walk(tree) if isinstance(node, ast.AsyncFunctionDef)
+             and any("cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list)}
+    assert "cold_start" in cases
+    assert logic.KNOWN_MISSES and set(logic.KNOWN_MISSES) <= cases
+    assert len(set(logic.KNOWN_MISSES)) == len(logic.KNOWN_MISSES)
+
+
 @pytest.mark.parametrize("records, outcome", [
     ([record("a"), record("a")], {"a": True}),
     ([record("a"), record("b")], {"a": True}),
@@ -121,3 +172,44 @@ def test_read_results_rejects_empty_or_doubled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         logic.read_results(path)
+
+
+def hold_history(closed=10, span=100, rises=(40, 90), falls=(70,)):
+    lock, history = 0, []
+    for cycle in range(closed, closed + span):
+        lock = 1 if cycle in rises else 0 if cycle in falls else lock
+        history.append({"cycle": cycle, "lock": lock})
+    return [{"cycle": cycle, "lock": 0} for cycle in range(closed)] + history
+
+
+def hold_errors(closed=10, span=100):
+    errors = {closed + 5: 45e-12, closed + 6: -50e-12, closed + 20: 60e-12, closed + 30: 43e-12,
+              closed + 31: -43e-12}
+    return [(cycle, errors.get(cycle, 0.0)) for cycle in range(closed + 1, closed + span)]
+
+
+def test_hold_figures_reads_lock_edges_and_flags():
+    figures = cases.hold_figures(hold_history(), hold_errors(), 10, 100, 43.75e-12)
+    assert figures["rises"] == [40, 90]
+    assert figures["falls"] == [70]
+    assert figures["compared"] == 99
+    assert figures["flagged"] == pytest.approx(3 / 99)
+    assert figures["longest"] == 99 - 20
+
+
+def test_hold_figures_flags_a_lead_and_a_lag_alike():
+    lag = cases.hold_figures(hold_history(), [(cycle, 50e-12) for cycle in range(11, 110)], 10, 100, 43.75e-12)
+    lead = cases.hold_figures(hold_history(), [(cycle, -50e-12) for cycle in range(11, 110)], 10, 100, 43.75e-12)
+    assert lag["flagged"] == lead["flagged"] == 1
+    assert lag["longest"] == lead["longest"] == 0
+
+
+@pytest.mark.parametrize("history, errors", [
+    (hold_history()[:-1], hold_errors()),
+    ([snapshot for snapshot in hold_history() if snapshot["cycle"] != 50], hold_errors()),
+    (hold_history(), hold_errors()[:-1]),
+    (hold_history(), hold_errors()[:5] + [(16, float("nan"))] + hold_errors()[6:]),
+])
+def test_hold_figures_rejects_missing_or_garbled(history, errors):
+    with pytest.raises(cases.CaseFailure):
+        cases.hold_figures(history, errors, 10, 100, 43.75e-12)

@@ -31,6 +31,14 @@ START_BOUND = 2 * STAGE_CYCLES + LDO_CYCLES + SETTLE_CYCLES + 16 * (GATE_CYCLES 
 LOCK_BOUND = 500
 QUIET_CYCLES = 400
 
+# Phase error at the largest pump offset
+PUMP_OFFSET = 47e-12
+PHASE_NOISE_RMS = 6e-12
+LOCK_WINDOW = 43.75e-12  # narrowest window of pfd_window at the CI corners (slow and fast)
+OFFSET_SEED = 47
+OFFSET_LOCK_CYCLES = 64
+OFFSET_HOLD_CYCLES = 10_000
+
 OUTPUTS = ("band", "m", "loop_en", "preset", "div_hold", "cnt_en", "cnt_gate", "cnt_clear",
            "bias_en", "fast_start", "ldo_en", "ring_en", "lock", "reg_rdata")
 
@@ -82,6 +90,9 @@ class Harness:
         self.changes = []
         self.stale = False
         self.sweep = []
+        self.phase_error = None
+        self.window = None
+        self.drawn = []
         self.driver = None
 
     # Simulation plumbing
@@ -167,10 +178,21 @@ class Harness:
                 self.presented = value
             dut.count.value = self.presented
 
+            # Draw the phase error of every comparison after the release. A drawn error stands
+            # for a loop resting at a lag, so the period holds exactly one feedback edge, and the
+            # model's edges are set aside because its loop is still pulling in from hundreds of ps.
+            up_late, dn_late, fb_edges = result.up_late, result.dn_late, result.fb_edges
+            comparing = last is not None and last["loop_en"] == 1 and now["loop_en"] == 1
+            if self.phase_error is not None and comparing:
+                error = self.phase_error()
+                up_late, dn_late = error > self.window, error < -self.window
+                fb_edges = 1
+                self.drawn.append((now["cycle"], error))
+
             # Flags for the whole period, then one pulse per feedback edge
-            dut.up_late.value = int(result.up_late)
-            dut.dn_late.value = int(result.dn_late)
-            for _ in range(result.fb_edges):
+            dut.up_late.value = int(up_late)
+            dut.dn_late.value = int(dn_late)
+            for _ in range(fb_edges):
                 dut.fb.value = 1
                 await Timer(100, unit="ps")
                 dut.fb.value = 0
@@ -583,3 +605,56 @@ async def forced_band(dut):
         check(h.gates == gates, "a forced band ran a count")
         return f"held on band {locked_band + 3} without lock, locked on band {locked_band}"
     await run_case(dut, "forced_band", body)
+
+
+def hold_figures(history, drawn, closed, span, window):
+    """Lock edges and window flags over `span` cycles from the release at cycle `closed`."""
+    levels = [snapshot for snapshot in history if closed <= snapshot["cycle"] < closed + span]
+    check([snapshot["cycle"] for snapshot in levels] == list(range(closed, closed + span)),
+          f"{len(levels)} of {span} cycles recorded after the loop closed")
+    errors = [error for cycle, error in drawn if closed < cycle < closed + span]
+    check(len(errors) == span - 1, f"{len(errors)} phase errors drawn in {span - 1} cycles")
+    check(all(math.isfinite(error) for error in errors), "a drawn phase error is not a number")
+
+    # Longest run of clean comparisons
+    flags = [abs(error) > window for error in errors]
+    clean = longest = 0
+    for flag in flags:
+        clean = 0 if flag else clean + 1
+        longest = max(longest, clean)
+
+    pairs = list(zip(levels, levels[1:]))
+    return {"rises": [now["cycle"] for last, now in pairs if last["lock"] != 1 and now["lock"] == 1],
+            "falls": [now["cycle"] for last, now in pairs if last["lock"] == 1 and now["lock"] != 1],
+            "flagged": sum(flags) / len(flags), "compared": len(flags), "longest": longest}
+
+
+@cocotb.test()
+async def lock_at_largest_offset(dut):
+    async def body(h):
+        # Take the offset as a lag, because the pumps bench gives its size only
+        noise = random.Random(OFFSET_SEED)
+        h.window = LOCK_WINDOW
+        h.phase_error = lambda: noise.gauss(PUMP_OFFSET, PHASE_NOISE_RMS)
+        await h.start_up(24, expect_lock=False)
+        waited = await h.wait_for(lambda: h.pin("loop_en") == 1, START_BOUND + LOCK_BOUND)
+        check(waited is not None, "loop never closed")
+        span = OFFSET_LOCK_CYCLES + OFFSET_HOLD_CYCLES + 1
+        await h.cycles(span + 4)
+
+        closed = next(snapshot["cycle"] for snapshot in h.history if snapshot["loop_en"] == 1)
+        figures = hold_figures(h.history, h.drawn, closed, span, LOCK_WINDOW)
+        rises, falls = figures["rises"], figures["falls"]
+        summary = (f"{100 * figures['flagged']:.1f} % of {figures['compared']} cycles flagged, "
+                   f"longest clean run {figures['longest']}, {len(rises)} locks, {len(falls)} losses")
+
+        # Lock within the bound, then no loss over the hold
+        check(rises, f"no lock within {span} cycles of the loop closing: {summary}")
+        first = rises[0] - closed
+        check(first <= OFFSET_LOCK_CYCLES, f"lock {first} cycles after the loop closed, "
+              f"against {OFFSET_LOCK_CYCLES}: {summary}")
+        lost = [cycle for cycle in falls if cycle <= rises[0] + OFFSET_HOLD_CYCLES]
+        check(not lost, f"lock {first} cycles after the loop closed, lost {len(lost)} times in "
+              f"{OFFSET_HOLD_CYCLES}: {summary}")
+        return f"lock {first} cycles after the loop closed: {summary}"
+    await run_case(dut, "lock_at_largest_offset", body)

@@ -171,6 +171,14 @@ plot `doc/img/lock_transient.png`:
 make lock
 ```
 
+While it runs, you see the bench's log as it grows. After signoff sim's row lines it prints
+the corners at which CI judges each loop row, because a row that reads met here was judged
+at the run's corner only. Only `make lock CORNER=typical` replaces the committed plot, and
+other corners write `build/lock_transient_CORNER.png`. In the plot the phase error is
+t_ref - t_fb, so a positive error means that the feedback edge leads. The plot marks the
+lock row's limit of 50 ps either way over the last 16 settling cycles, and the 100 ps
+reference step at cycle 9 of the transistor run.
+
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
 ```
