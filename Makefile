@@ -83,7 +83,8 @@ plots: netlist $(PYTHON_READY)
 	$(PYTHON) benches/plot_bands.py doc/img/tuning_curves.png \
 	  $(foreach corner,typical slow fast,$(corner)=build/signoff/plots_bands/spec/bands/$(corner))
 	signoff sim --out build/signoff/plots_model --corner slow signoff/culvr.toml model
-	cp build/signoff/plots_model/spec/model/slow/noise/phase_noise.png doc/img/phase_noise.png
+	$(PYTHON) -c "import sys; from PIL import Image; Image.open(sys.argv[1]).convert('RGB').quantize(64).save(sys.argv[2], optimize=True)" \
+	  build/signoff/plots_model/spec/model/slow/noise/phase_noise.png doc/img/phase_noise.png
 
 # Run each block's shortest bench at the corner crossings, outside CI
 CROSSINGS := slow_cold fast_hot slow_fast_passives fast_slow_passives

@@ -24,11 +24,11 @@ Xpump_i ii_bias ii_bias vdd12 vdd12 sg13_lv_pmos w=2u l=1u ng=1 m=1
 * Controls from the logic
 Ven en_src 0 {vdd12}
 Ren en_src en 500
-* Bank at code 15 from time zero, code 0 at 150 ns, code 15 again at 190 ns
-Vb0 b0_src 0 PWL(0 {vdd12} 150n {vdd12} 150.05n 0 190n 0 190.05n {vdd12})
-Vb1 b1_src 0 PWL(0 {vdd12} 150n {vdd12} 150.05n 0 190n 0 190.05n {vdd12})
-Vb2 b2_src 0 PWL(0 {vdd12} 150n {vdd12} 150.05n 0 190n 0 190.05n {vdd12})
-Vb3 b3_src 0 PWL(0 {vdd12} 150n {vdd12} 150.05n 0 190n 0 190.05n {vdd12})
+* Bank at code 15 from time zero, code 0 at 450 ns, code 15 again at 490 ns
+Vb0 b0_src 0 PWL(0 {vdd12} 450n {vdd12} 450.05n 0 490n 0 490.05n {vdd12})
+Vb1 b1_src 0 PWL(0 {vdd12} 450n {vdd12} 450.05n 0 490n 0 490.05n {vdd12})
+Vb2 b2_src 0 PWL(0 {vdd12} 450n {vdd12} 450.05n 0 490n 0 490.05n {vdd12})
+Vb3 b3_src 0 PWL(0 {vdd12} 450n {vdd12} 450.05n 0 490n 0 490.05n {vdd12})
 Rb0 b0_src band0 500
 Rb1 b1_src band1 500
 Rb2 b2_src band2 500
@@ -58,22 +58,23 @@ Xrr vdd18 lo_p 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 .ic v(xtune.vbcf)=-0.72 v(xtune.xcf1.1)=-0.72 v(xtune.vbnf)=0.39 v(xtune.xcf2.1)=0.39
 
 * Every other node starts at 0 V, so the inner plates see the full vring step. The first
-* window opens at 130 ns.
+* window opens at 430 ns, once the ring's start-up switch has let the replica amplifier
+* charge the load bias's coupling capacitor.
 .options method=trap itl1=400 itl6=200
-.tran 4p 230n 0 4p uic
+.tran 4p 530n 0 4p uic
 
-.meas tran inner_peak_v MAX v(xdut.x13p) FROM=0 TO=130n
-.meas tran inner_end_v FIND v(xdut.x13p) AT=130n
+.meas tran inner_peak_v MAX v(xdut.x13p) FROM=0 TO=430n
+.meas tran inner_end_v FIND v(xdut.x13p) AT=430n
 .meas tran t_start WHEN i(Vsense_i)=250u RISE=1
 .meas tran start_ns PARAM='t_start*1e9'
-.meas tran a1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=130n
-.meas tran a2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=130n
+.meas tran a1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=430n
+.meas tran a2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=430n
 .meas tran f_code15_ghz PARAM='8/(a2-a1)*1e-9'
-.meas tran b1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=170n
-.meas tran b2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=170n
+.meas tran b1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=470n
+.meas tran b2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=470n
 .meas tran f_code0_ghz PARAM='8/(b2-b1)*1e-9'
-.meas tran c1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=210n
-.meas tran c2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=210n
+.meas tran c1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=510n
+.meas tran c2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=510n
 .meas tran f_code15_again_ghz PARAM='8/(c2-c1)*1e-9'
 .meas tran bank_ratio PARAM='f_code0_ghz/f_code15_again_ghz'
 .end

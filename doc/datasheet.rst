@@ -71,16 +71,15 @@ best-case passives and HBTs).
 Characteristics
 ---------------
 
-Every figure is from a ``signoff sim`` run of the named bench of ``signoff/culvr.toml`` on
-the schematics with estimated wire loads, at the corner of its column. "Model" figures
-come from the edge-by-edge model, whose parameters the ``model`` bench measures on
-transistors at the same corner, and every other figure from transistor simulation. The
-Run column gives the run: R is a run on the committed schematics, CI is the clean-clone CI
-run of commit 72db901, whose schematics differ from the committed ones only in the PFD, which
-those benches do not hold, and P is a run with the committed PFD that was made before its
-other benches were rerun, on the same netlists. The model comparison was computed by
-``benches/agreement.py`` from the finished loop runs, as the loop bench does at its end. A
-blank cell was not run.
+Every figure is from a run of the named bench of ``signoff/culvr.toml`` on the schematics
+with estimated wire loads, at the corner of its column. "Model" figures come from the
+edge-by-edge model, whose parameters the ``model`` bench measures on transistors at the
+same corner, and every other figure from transistor simulation. The Run column gives the
+run: CI is the clean-clone CI run of commit 675d5d6, whose ring core differs from the
+committed one only in the start-up switch of its load bias, which is off in every bench
+that starts from an operating point, R is a ``signoff sim`` run on the committed
+schematics, and P is an earlier run of the pumps bench at slow and fast on the same pumps
+and PFD (CI runs the offset's samples at typical only). A blank cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -94,156 +93,170 @@ blank cell was not run.
      - Bench
      - Run
    * - Lowest / highest frequency over every band
-     - 1.31 / 6.74 GHz
-     - 1.15 / 5.56 GHz
-     - 1.49 / 8.03 GHz
+     - 1.37 / 6.62 GHz
+     - 0.99 / 4.88 GHz
+     - 1.87 / 8.56 GHz
      - 2.0 / 3.5 GHz
      - bands
-     - R
+     - CI
    * - Overlap of neighbouring bands
-     - 42.2 %
-     - 35.0 %
-     - 51.6 %
+     - 37.9 %
+     - 31.8 %
+     - 43.7 %
      - 25 % or more
      - bands
-     - R
+     - CI
+   * - Overlap, five mismatch samples
+     - 36.0 to 37.9 %
+     -
+     -
+     - 25 % or more
+     - bands
+     - CI
    * - Band 0 / band 15 at the preset Vi
-     - 6.04 / 1.54 GHz
-     - 5.05 / 1.32 GHz
-     - 7.08 / 1.80 GHz
+     - 6.00 / 1.59 GHz
+     - 4.44 / 1.13 GHz
+     - 7.74 / 2.16 GHz
      -
      - bands
-     - R
-   * - Ring supply gain, band 8, ideal vring
-     - 73.6 MHz/V
-     - 91.9 MHz/V
-     - 85.3 MHz/V
+     - CI
+   * - Ring supply gain on the ring's pin, bands serving 3.0 and 3.5 GHz
+     - 16.0 MHz/V
+     - 7.5 MHz/V
+     - 30.0 MHz/V
      - 100 MHz/V
      - bands
-     - R
+     - CI
+   * - Lag of the ring behind a 50 MHz proportional-current tone
+     - 2.29 deg
+     - 7.11 deg
+     - 0.66 deg
+     - 15 deg
+     - ring_mod
+     - CI
    * - Bank ratio after vring ramps from 0 V
-     - 4.00
-     - 3.93
      - 3.92
+     - 4.04
+     - 3.68
      - 3.6 or more
      - ring_ramp
-     - CI
+     - R
    * - Phase error at lock, settling run at N = 24
-     - 3.7 ps
-     - 39.0 ps
-     - 10.5 ps
+     - 2.5 ps
+     - 46.0 ps
+     - 14.5 ps
      - 50 ps
      - loop, fitted ring
-     - R
+     - CI
    * - Phase error at the start of the settling run
-     - 345.1 ps
-     - 354.1 ps
-     - 346.0 ps
+     - 344.0 ps
+     - 350.7 ps
+     - 345.2 ps
      - 250 ps or more
      - loop, fitted ring
-     - R
+     - CI
    * - Reference spur at 3.0 GHz, transistor run
-     - -40.7 dBc
-     - -52.9 dBc
-     - -44.4 dBc
+     - -39.0 dBc
+     - -54.8 dBc
+     - -49.5 dBc
      - -35 dBc
      - loop
-     - R
+     - CI
    * - Ring cycles per feedback period less 24, transistor run
      - 0
      - 0
      - 0
      - 0
      - loop
-     - R
+     - CI
    * - Share of a 100 ps reference step removed 9 cycles later
-     - 105.2 %
-     - 101.1 %
-     - 109.1 %
+     - 105.9 %
+     - 131.1 %
+     - 111.6 %
      - 25 % or more
      - loop
-     - R
+     - CI
    * - Model against transistors after the reference step (RMS)
-     - 19.2 %
-     - 23.3 %
-     - 13.5 %
+     - 23.2 %
+     - 40.0 %
+     - 17.6 %
      - 20 %
      - loop and agreement.py
-     - R
+     - CI
    * - Loop bandwidth, lowest / highest over every N and band
-     - 5.09 / 5.32 MHz
-     - 3.80 / 4.25 MHz
-     - 6.15 / 6.51 MHz
+     - 5.34 / 5.75 MHz
+     - 4.55 / 5.01 MHz
+     - 5.66 / 6.33 MHz
      - 3.5 to 7 MHz
      - model
-     - R
+     - CI
    * - Phase margin, lowest over every N and band
-     - 56.8 deg
-     - 57.3 deg
-     - 55.8 deg
+     - 58.4 deg
+     - 57.6 deg
+     - 59.1 deg
      - 50 deg
      - model
-     - R
+     - CI
    * - Relock after any change of N, worst
-     - 0.688 us
-     - 0.712 us
-     - 0.624 us
+     - 0.704 us
+     - 0.704 us
+     - 0.736 us
      - 1.5 us
      - model
-     - R
+     - CI
    * - Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate)
      -
-     - 15.15 ps
+     - 7.79 ps
      -
      - 10 ps at slow
      - model, estimate
-     - R
+     - CI
    * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
      -
-     - 5.07 ps
+     - 8.04 ps
      -
      - 10 ps at slow
      - ripple
-     - R
+     - CI
    * - Power at N = 28, both supplies
-     - 22.80 mW
+     - 24.51 mW
      -
      -
      - 30 mW
      - power
-     - R
+     - CI
    * - Static phase offset, worst Vi, five mismatch samples
-     - 32 to 46 ps
+     - 32.1 to 45.9 ps
      - 14 to 25 ps
      - 30 to 47 ps
      - 25 ps
      - pumps
-     - P
+     - CI, P
    * - Lock window, lag and lead
      - 48.75 ps
      - 43.75 ps
      - 43.75 ps
      - 40 to 50 ps
      - pfd_window
-     - R
+     - CI
    * - Wrong lock flags over the 8-cycle sequence
      - 0
      - 0
      - 0
      - 0
      - pfd_window
-     - R
+     - CI
    * - First UP pulse after hold is released, real chain
      - 2.08 ns
      - 0.55 ns
      - 0.17 ns
      - 1 ns
      - pfd_hold
-     - R
+     - CI
    * - Count error of the calibration counter, mid band / band 0
-     - 0.20 / 0.63
-     - 0.32 / 0.09
-     - 0.64 / 0.19
+     - 0.08 / 0.04
+     - 0.06 / 0.30
+     - 0.50 / 0.01
      - 1 count
      - count
      - CI
@@ -291,7 +304,7 @@ every block. The regulator's share includes the ring's supply current.
 ============================================  ==========  ==========
 Block                                         vdd18 (mW)  vdd12 (mW)
 ============================================  ==========  ==========
-ldo, with ring_core (5.47) and ring_tune      8.63
+ldo, with ring_core (6.86) and ring_tune      10.34
 (1.13) on vring
 outbuf_cml                                    3.59
 div23_cml, second cell                        2.33
@@ -306,7 +319,7 @@ pfd                                                       0.10
 cp_int                                                    0.07
 div23_cmos                                                0.05
 div4_cml and the counter path (off in lock)   0.00        0.00
-Total                                         22.37       0.43
+Total                                         24.08       0.43
 ============================================  ==========  ==========
 
-The run (``power``, typical corner, R) reads 22.80 mW in all, against 30 mW.
+The run (``power``, typical corner, CI) reads 24.51 mW in all, against 30 mW.

@@ -176,29 +176,54 @@ Load bias noise through the replica amplifier (S-1)
    ideal 1.5 V vring, outside the benches.
 
    Outcome: the feed-forward ring (schematic of commit e759fb4) went through a clean-clone
-   CI run. At slow and fast it met every row it feeds: jitter 7.85 ps at slow (model
-   bench, figure of merit -140.1 dBc/Hz at 1 MHz), bandwidth 4.56 to 6.35 MHz and phase
-   margin 56.7 degrees or more, relock 0.712 and 0.744 us, overlap 31.8 and 43.7 %,
-   supply gain 7.3 and 30.1 MHz/V, lock 46.1 and 14.5 ps, ripple 7.82 ps, and power
-   24.51 mW at typical. Its lag behind a 50 MHz tone on ring_mod read 17.59, 12.30 and
-   8.85 degrees at slow, typical and fast, so it still missed the 15 degrees at slow. At typical the model bench's small-signal deck found no operating
-   point (singular matrix near the rsil and rppd of x, then gmin and source stepping
-   failed), and the loop bench's transistor run stopped at 103 ns on a time step at the
-   divide-by-2 master latch, so the lock and bandwidth rows were not measured at typical.
-   There was no time left to mend that and run CI again, so the ring core was returned to
-   its amplifier form and the jitter row stays open. The three attempts above (the first
+   CI run. At slow and fast it met every row it feeds, with jitter at 7.85 ps at slow, but
+   it lagged a 50 MHz tone by 17.59 degrees at slow (ring_mod), and at typical the model
+   bench's small-signal deck found no operating point and the loop bench's transistor run
+   stopped at 103 ns on a time step at the divide-by-2 master latch. The ring went back to
+   its amplifier form for one commit, and the three attempts above (the first
    feed-forward build, the first sizing of the vring-referred zero point, and the final
-   sizing) are the three recorded attempts at the jitter row, and 7.85 ps is its best
-   figure. The next step is an operating point for those two decks at typical (for
-   example a .nodeset on va, vbl and x, or the rsil and rppd of x merged into one
-   element).
+   sizing) are recorded here. The ring then returned to the feed-forward form with three
+   changes:
+
+   * An AC run of the ring at slow (band 8, Vi = 0.6 V) put 13 degrees of the lag at x,
+     whose 553 Ohm carries 0.26 pF of its own and about 0.7 pF of the loads' gates
+     through the coupling capacitor. A 0.5 pF cmim across each proportional copy's
+     emitter resistor gives a zero near 300 MHz, and ring_mod reads 7.11, 2.29 and
+     0.66 degrees at slow, typical and fast.
+   * The small-signal deck of the model bench takes the bench's option line, so that the
+     other option sets are tried when no operating point is found, as in every other
+     deck, and the loop bench runs the transistor run once more at three quarters of the
+     step if it stops on a time step.
+   * In the clean-clone CI run of commit 675d5d6 every row this ring feeds was met except
+     the bank ratio after a ramp of vring from 0 V (ring_ramp), where the ring had not
+     started properly by 130 ns at any corner (no ratio at typical and fast, 1.8 at slow). With every node starting at 0 V, the
+     coupling capacitor holds no charge when vbl must sit 0.67 V below x, and it charges
+     only through the 2 MOhm (30 us). An nMOS switch now shorts that resistor while a
+     node st is high: st starts at vring through 3 pF, a 0.5 uA rhigh holds it there
+     while the tails are off, and a small tail copy pulls it down in about 1 us once they
+     run, so the amplifier sets the capacitor's charge at power-up and at each ring_en.
+     An nMOS follower from itail_i holds st about 0.4 V up (0.47 to 0.64 V over the corners
+     and Vi), so the copy never saturates and draws no base current from itail_i, and
+     the switch's gate stays below its source. A first form, with 1 pF and the copy
+     saturating, drew about 1 uA of base current from itail_i, and a diode clamp from st
+     to vss in its place discharged st within 20 ns and opened the switch before the
+     amplifier had settled. The switch is off in every bench that starts from an
+     operating point. ring_ramp now reads the bank ratio from 430 ns, after the
+     switch has let the amplifier settle the load bias, and reads 3.92, 4.04 and 3.68 at
+     typical, slow and fast (``signoff sim`` of ring_ramp on the committed schematics);
+     the ring starts about 200 ns after the ramp at typical.
+
+   In that run the jitter estimate reads 7.79 ps at slow (model bench, figure of merit
+   -140 dBc/Hz at 1 MHz), bandwidth 4.55 to 5.01 MHz at slow, phase margin 57.6 degrees
+   or more, relock 0.704 to 0.736 us, overlap 31.8 to 43.7 %, supply gain 7.5, 16.0 and
+   30.0 MHz/V, lock 46.0 ps at slow, ripple 8.04 ps and power 24.51 mW at typical.
 
 Flicker of minimum-length loads
    Referred to its gate, a 15/0.13 um load in triode at the slow corner carries 151, 49 and
    18 nV/rtHz at 100 kHz, 1 MHz and 10 MHz, and each of the eight loads moves the ring by
-   one eighth of vbl's gain. Through the design loop that is about 4.2 ps of jitter. In the
-   feed-forward ring the loads were 30/0.26 um (80, 27 and 14 nV/rtHz, about 2.7 ps), which
-   went back to 15/0.13 um with the amplifier form. Their gate charge slowed
+   one eighth of vbl's gain. Through the design loop that is about 4.2 ps of jitter. The loads
+   are now 30/0.26 um (80, 27 and 14 nV/rtHz, 2.49 ps at slow in the clean-clone CI run of
+   commit 675d5d6). Their gate charge slowed
    band 0 at slow from 4.77 to 3.73 GHz, so the fixed padding per output was cut from
    4.5 by 4.5 um to 2 by 2 um of cmim, which brought band 0 back to 4.80 GHz at slow and
    band 15 to 2.13 GHz at fast (2.11 GHz before).

@@ -137,35 +137,30 @@ the run's folder for inspection.
 Results
 -------
 
-Figures of ``signoff sim`` runs of bench ``model`` through a private copy of
-``signoff/culvr.toml``, on the schematics as committed with estimated wire loads (the
-repaired bias, pumps, regulator and dividers, and the proportional pump's bias copy raised
-1.3 times). CPU time is the bench's own count (ngspice and the model), on a machine shared
-with other runs.
+Figures of the ``model`` bench in the clean-clone CI run of commit 675d5d6, on the
+schematics with estimated wire loads. The ring lag is the ring's response to a tone on Vp,
+through ring_tune's proportional path. CPU time is the bench's own count (ngspice and the
+model), on a machine shared with other runs.
 
 =====================================  ==============  ==============  ==============  ==========
 Figure                                 Typical         Slow            Fast            Limit
 =====================================  ==============  ==============  ==============  ==========
-Bandwidth, lowest (f_c)                5.09 MHz        3.80 MHz        not run         3.5 MHz
-Bandwidth, highest (f_c)               5.32 MHz        4.25 MHz        not run         7.0 MHz
-Phase margin, lowest                   56.7 deg        57.2 deg        not run         50 deg
-Closed-loop -3 dB, highest             10.04 MHz       7.69 MHz        not run
-Relock, worst change of N              0.976 us        not met         not run         1.5 us
-Counts, most for one change of N       1               1               not run         3
-Jitter at 3.0 GHz (estimate)           not run         15.15 ps        not run         10 ps
-Static phase error in lock             not printed     -58 to -63 ps   not run
-PFD reset delay (both pumps on)        537 ps          764 ps          not run
-Ring lag at 50 MHz                     48 deg          60 deg          not run
-CPU time                               1089 s          1641 s          not run
+Bandwidth, lowest (f_c)                5.34 MHz        4.55 MHz        5.66 MHz        3.5 MHz
+Bandwidth, highest (f_c)               5.75 MHz        5.01 MHz        6.33 MHz        7.0 MHz
+Phase margin, lowest                   58.4 deg        57.6 deg        59.1 deg        50 deg
+Closed-loop -3 dB, highest             10.47 MHz       9.16 MHz        11.44 MHz
+Relock, worst change of N              0.704 us        0.704 us        0.736 us        1.5 us
+Counts, most for one change of N       1               1               1               3
+Jitter at 3.0 GHz (estimate)           not run         7.79 ps         not run         10 ps
+PFD reset delay (both pumps on)        179.2 ps        180.6 ps        161.9 ps
+Ring lag at 50 MHz, from Vp            25.1 deg        33.6 deg        18.6 deg
+CPU time                               1285 s          1717 s          1635 s
 =====================================  ==============  ==============  ==============  ==========
 
-At the slow corner every lock settles with the feedback 58 to 63 ps ahead of the
-reference, so no change of N meets the 50 ps limit. The offset is the PFD's reset delay
-times the integral pump's remaining UP/DN mismatch. The relock row stays open until the
-reset delay comes down toward the planned 150 ps. The fast corner's first run stopped at the
-DC sweep of Vi from 0.2 V, and the bench now sweeps Vi over 0.3 to 0.9 V, where that sweep
-converges at the fast corner. A full fast run of the bench as it stands was not finished
-when this table was written.
+The bandwidth and phase margin are taken with the pumps' DC currents, while in pulses the
+pumps deliver more charge per ps of error (Pump charge in pulses, below), so the bandwidth
+on transistors is likely above these figures (``linear_pulse_gain`` in
+``signoff/pending``).
 
 Comparison with the transistor loop
 -----------------------------------

@@ -22,11 +22,14 @@ The characteristics, with the run that gave each figure, are in the datasheet
 (`doc/datasheet.rst`). Every transistor figure there is from the schematics with estimated
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
-(`doc/model.rst`). At the last runs the loop locks on transistors at every corner, and the
-bandwidth, phase margin, relock, spur, ripple, power and band rows are met. The jitter
-estimate, the static phase offset, the first PFD pulse after a release from the power-up
-state, the model's agreement with the transistor loop and the ring's lag under modulation
-are not met yet, and `signoff/pending` gives the figures.
+(`doc/model.rst`). In the clean-clone CI run of commit 675d5d6 the loop locks on
+transistors at every corner, and the bandwidth, phase margin, relock, spur, ripple, power,
+band, jitter and ring-lag rows are met. The static phase offset, the first PFD pulse after
+a release from the power-up state and the model's agreement with the transistor loop are
+not met yet, and `signoff/pending` gives the figures. The bank ratio after a ramp of vring
+from 0 V failed in that run, because the ring's load bias then took tens of microseconds
+to settle. The ring now has a start-up switch for it, and the ring_ramp bench reads the
+ratio later in its run (`doc/failures.rst`, load bias noise).
 
 The bands, count and ring modulation benches run the ring with the real bandgap,
 regulator, ring_tune and vco_buf with the input stages that vco_buf drives.
@@ -55,24 +58,25 @@ runs the loop bench, which characterises the ring and then runs the loop twice:
    step, on parameters measured at the corner for that band (`benches/agreement.py`), and
    the RMS difference of the two phase-error sequences is printed as `model_error_pct`.
 
-The loop figures in the datasheet come from `signoff sim` runs of the loop bench on the
-committed netlists at each corner. The transistor run's first phase error is within 0.2 ps
-of zero at every corner, and at typical its error rests at about 9 ps before the step. The
-model comparison reads 19.2 %, 23.3 % and 13.5 % at typical, slow and fast against 20 %
-(`benches/agreement.py` on the finished loop runs, with the model's offset run). The model
-takes the pumps' net charge per locked cycle and their gain in pulses from a short run of
-culvr_control at three Vi (`doc/model.rst`). At slow the transistor error creeps up about
-1 ps a cycle before the step, which the model does not show.
+The loop figures in the datasheet come from the loop bench in the clean-clone CI run of
+commit 675d5d6. The transistor run's first phase error is within 0.2 ps of zero at every
+corner. Before the step its error rests at about 10 ps at typical and -12 ps at fast, and
+at slow it creeps up about 8 ps a cycle, which matches the 0.078 % that the transistor
+ring runs fast at the settling run's Vi there (the pilot run). The model comparison reads 23.2 %, 40.0 % and
+17.6 % at typical, slow and fast against 20 % (`benches/agreement.py`, with the model's
+offset run). The model takes the pumps' net charge per locked cycle and their gain in
+pulses from a short run of culvr_control at three Vi (`doc/model.rst`).
 
 The whole deck of `make loop`, started from the same band, Vi and phase error as the
-settling run, was run on the committed netlists at each corner (0.7 us at a 10 ps largest
-step). At typical it gives a start error of 373.4 ps, a lock error of 11.0 ps and a spur of
--41.9 dBc over its last 16 cycles (53.4 CPU minutes). At slow it is still settling at the
-end of the run: the error falls from 104 ps to 51 ps over the last 50 cycles, about 1.4 % a
-cycle, and reads 59.4 ps over the last 16 (49.4 CPU minutes). The settling run with the
-fitted ring reads 39.0 ps at slow at 0.6 us, so at slow the fitted ring settles faster than
-the transistors. At fast it gives a start error of 366.9 ps, a lock error of 6.8 ps and a spur of -45.3 dBc (70.9 CPU minutes). The lock-transient plot below is from the typical loop run on
-the committed netlists (`make lock CORNER=typical` writes it).
+settling run, was last run at each corner with the ring's earlier amplifier form of the
+swing control (0.7 us at a 10 ps largest step), and has not been run on the feed-forward
+ring. At typical it gave a start error of 373.4 ps, a lock error of 11.0 ps and a spur of
+-41.9 dBc over its last 16 cycles (53.4 CPU minutes). At slow it was still settling at the
+end of the run: the error fell from 104 ps to 51 ps over the last 50 cycles, about 1.4 % a
+cycle, and read 59.4 ps over the last 16 (49.4 CPU minutes), while the settling run with
+the fitted ring read 39.0 ps at slow at 0.6 us. At fast it gave a start error of 366.9 ps,
+a lock error of 6.8 ps and a spur of -45.3 dBc (70.9 CPU minutes). The lock-transient plot
+below is from the typical loop run of the clean-clone CI run of commit 675d5d6.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -99,59 +103,58 @@ transient, weights only the white noise of the ring's own stage devices. The pum
 is scaled by their measured pulse widths. `model/noise.py` shapes each source by its
 transfer through the model's linearised loop.
 
-With the committed ring the estimate is 16.88 ps at the slow corner with the design loop,
-15.11 ps of it the loads' gate bias vbl, whose replica amplifier puts 209, 71 and 33 nV/rtHz
-on it at 100 kHz, 1 MHz and 10 MHz (`benches/noise.py` run alone at the slow corner on this
-ring's schematic, band 3 at Vi = 0.500 V). The ring's figure of merit at 1 MHz is
--127.7 dBc/Hz in the same run.
-
-A ring whose tail currents are fed forward into vbl, with the amplifier behind a 5 kHz pole
-(schematic of commit e759fb4), read 7.85 ps in a clean-clone CI run (model bench, slow
-corner, fitted loop, band 3 at Vi = 0.674 V, figure of merit -140.1 dBc/Hz at 6.0 mW). It
-stopped the model and loop benches at typical on their operating point and time step, so
-it is not the committed ring (`doc/failures.rst`, load bias noise). Its parts were:
+The ring's swing control puts no amplifier noise on vbl above a few kHz. The replica
+amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
+currents are fed forward into vbl through copies of the stage tails that hang from vring
+through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
+675d5d6 the model bench at the slow corner gives 7.79 ps, with the lock point at band 3
+and Vi = 0.674 V (3.005 GHz), the ring's figure of merit at 1 MHz -140 dBc/Hz at 6.0 mW,
+and vbl carrying 17.6, 8.4 and 6.7 nV/rtHz at 100 kHz, 1 MHz and 10 MHz. The committed
+ring differs from that run's only in the start-up switch of the load bias, which is off
+in every bench that starts from an operating point. The parts of the estimate were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| integral path | 3.70 |
-| ring devices, white | 3.70 |
-| Rp and Gp | 3.00 |
-| vbl (swing control) | 2.81 |
-| loads, flicker | 2.51 |
-| tail bias | 2.19 |
-| pumps | 1.74 |
-| mirror inputs | 1.74 |
-| vrefp | 0.34 |
+| ring devices, white | 3.68 |
+| integral path | 3.67 |
+| Rp and Gp | 2.98 |
+| vbl (swing control) | 2.79 |
+| loads, flicker | 2.49 |
+| tail bias | 2.17 |
+| mirror inputs | 1.72 |
+| pumps | 1.72 |
+| vrefp | 0.33 |
 | tail devices | 0.26 |
 | LDO output | 0.22 |
-| total | 7.85 |
+| total | 7.79 |
 
 The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
-running and in lock (`pn_*_dbc` in its log). The plot below is older: it is from the
-model bench at slow with the estimate before vbl and the tail lines were taken by df/dV
-(15.15 ps), and `make plots` remakes it from the present estimate.
+running and in lock (`pn_*_dbc` in its log). The plot below is from the same run, shrunk
+to a 64-colour palette as `make plots` does.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
 ### CPU time
 
-CPU time of one run of each bench, single ngspice thread, on a machine shared with up to
-eight other runs (seconds, typical / slow / fast where measured). The loop bench, with the
-model comparison, is the longest bench in CI.
+CPU time of one run of each bench in the clean-clone CI run of commit 675d5d6, single
+ngspice thread, on a machine shared with other runs (seconds, typical / slow / fast). The
+command benches give their own CPU count, and the deck benches, marked "wall", the wall
+time of their run, which on a full machine is close to its CPU time. The loop bench, with
+the model comparison, is the longest bench in CI.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop, settling and transistor runs | 1866 / 1746 / 2178 | model comparison in the loop bench | 672 / 449 / 672 |
-| model | 964 / 1371 (before the offset run) / 1250 | bands, each instance | 591 / 621 / about 600 |
-| ripple (four runs) | 1842 at slow | power | 972 at typical |
-| loop_whole (0.7 us) | 3204 / 2964 / 4254 | pump_sign | 88 / 93 / 81 |
-| pfd_window (wall) | 189 / 198 / 179 | pfd_hold (wall) | 257 / 318 / 341 |
-| count (mid band and band 0), CI | 1633 / 1348 / 1804 (wall) | divchain, CI | 602 / 651 / 706 (wall) |
-| pumps, each mismatch sample, CI | 259 to 294 (wall) at typical | logic, CI | 123 (wall) |
-| crossings, 60 runs | 5470 in all | noise, within model | 651 at slow |
+| loop, whole bench | 2454 / 2118 / 2874 | model comparison in the loop bench | 598 / 410 / 825 |
+| model | 1285 / 1717 / 1635 | bands, each instance | 712 / 532 / 624, 525 to 701 a sample |
+| ripple (four runs) | 1794 at slow | power | 1302 at typical |
+| count (mid band and band 0) | 1192 / 1002 / 1853 | ring_mod | 136 / 113 / 253 |
+| pumps, each mismatch sample (wall) | 237 to 259 at typical | logic | 113 |
+| pfd_window (wall) | 194 / 200 / 192 | pfd_hold (wall) | 348 / 344 / 356 |
+| divchain (wall) | 552 / 590 / 625 | counter (wall) | 287 / 283 / 298 |
+| pump_sign (wall) | 83 / 87 / 84 | ring_ramp (wall, 230 ns form) | 202 / 199 / 194 |
 
-"CI" marks the wall time of each run in the clean-clone CI run of commit 72db901, on a full
-machine, where wall time is close to CPU time.
+`make loop` (0.7 us of the whole deck) took 3204, 2964 and 4254 CPU seconds at typical,
+slow and fast in its last runs, and the corner crossings (60 runs) 5470 in all.
 
 ## Getting started
 
@@ -186,13 +189,13 @@ make check
 ```
 
 `.ci/run` installs the system packages that both need, runs `make check`, prints the
-pending list and, last, the CPU minutes of every process that it started. On a
-clean clone it took 62, 70 and 77 minutes of wall time on 8 cores in its runs before the
-model comparison, the pump-sign bench and its fault were added, over the 60 minutes aimed
-at, because the three loop benches take about 30 to 45 CPU minutes each. A clean-clone
-run of commit e759fb4, the first with the ring benches on their real neighbours, was
-stopped after 86 minutes with its short benches still to run, so CI now takes longer than
-that. The whole
+pending list and, last, the CPU minutes of every process that it started. A clean-clone
+run of commit 675d5d6 took 80 minutes of wall time on 8 cores, with other simulations
+sharing the machine, and its benches took about 8.6 CPU hours: 6.8 from the command
+benches' own CPU counts and about 1.8 from the wall times of the deck benches. The loop,
+model, ripple and power benches hold 4.2 hours of it. That is over the 70 minutes that CI
+were aimed at, and about twice the specification's aim of 4 CPU hours, so CI would not
+finish within its 120 minutes on 2 cores. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
