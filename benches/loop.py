@@ -288,8 +288,12 @@ def no_operating_point(output):
             or "operating point could not be simulated" in output)
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in the bench's folder and return its wrdata columns."""
+def run_ngspice(folder, name, text, order=None):
+    """Run one deck in the bench's folder and return its wrdata columns.
+
+    order is the sequence of option lines to try, the first of which the deck holds;
+    by default OPTIONS and then FALLBACK_OPTIONS.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     data_name = text.split("wrdata ")[1].split()[0]
@@ -302,8 +306,8 @@ def run_ngspice(folder, name, text):
 
     # Run again with the plain Newton solve first while no operating point is found
     # No one option set finds every deck's operating point at every corner.
-    options = OPTIONS
-    for attempt, fallback in enumerate(FALLBACK_OPTIONS, start=1):
+    options, *fallbacks = order or (OPTIONS, *FALLBACK_OPTIONS)
+    for attempt, fallback in enumerate(fallbacks, start=1):
         if not (no_operating_point(output) and options in deck.read_text()):
             break
         failed_log = folder / f"{name}.failed{attempt}.log"
@@ -728,7 +732,13 @@ def power(folder, vdd12):
     vectors = ["i(Vdd18)", "i(Vdd12)", "v(ref_in)", "v(fb)", "v(vring)"]
     vectors += [f"i(Vi_{rail}_{leaf})" for leaf, rail in probes]
     lines += control_lines("power.dat", vectors, stop, ring_step(n))
-    data = run_ngspice(folder, "power", "\n".join(lines) + "\n")
+
+    # Try the plain Newton solve first
+    # Where OPTIONS finds this deck's operating point, its transient at typical ran over
+    # 40 minutes in CI, against 399 s with the first fallback line.
+    order = (FALLBACK_OPTIONS[0], OPTIONS, *FALLBACK_OPTIONS[1:])
+    text = "\n".join(lines).replace(OPTIONS, order[0]) + "\n"
+    data = run_ngspice(folder, "power", text, order)
 
     fb_edges = measure.crossings(data[:, 0], data[:, 4], vdd12 / 2, "rise")
     if fb_edges.size < POWER_CYCLES:

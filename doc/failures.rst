@@ -228,6 +228,16 @@ Flicker of minimum-length loads
    4.5 by 4.5 um to 2 by 2 um of cmim, which brought band 0 back to 4.80 GHz at slow and
    band 15 to 2.13 GHz at fast (2.11 GHz before).
 
+Power deck stalled by an option set
+   In the clean-clone CI run of commit 0f15350 the power bench's transistor run at typical
+   did not finish within the bench's 40 minutes. That run's deck had found its operating
+   point with the first option line (Newton solve skipped, every node held by 1 TOhm), where
+   the run of 675d5d6 had needed the first fallback. The same deck run alone took 399 s with
+   the fallback line (gmin 1e-12, Newton solve first), and with the first line it had not
+   finished after 21 minutes, when it was stopped. The power deck now tries the fallback
+   line first and the others after it, and a ``signoff sim`` run of the power bench at
+   typical on the committed schematics reads 24.51 mW in 10.5 CPU minutes.
+
 Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
    loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean

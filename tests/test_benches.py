@@ -349,6 +349,22 @@ def test_loop_run_does_not_retry_a_failed_transient(tmp_path, monkeypatch):
     assert not list(tmp_path.glob("deck.failed*.log"))
 
 
+def test_loop_run_follows_a_given_order_of_option_lines(tmp_path, monkeypatch):
+    # Find the operating point only with OPTIONS, which comes second in the order
+    script = (f"if grep -qx '{loop.OPTIONS}' \"$2\"; then\n"
+              "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
+              "else\n"
+              "  echo 'Error: The operating point could not be simulated successfully.'\n"
+              "  echo 'tran simulation(s) aborted'\n"
+              "fi\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    order = (loop.FALLBACK_OPTIONS[0], loop.OPTIONS, *loop.FALLBACK_OPTIONS[1:])
+    text = f"CULVR test\n{order[0]}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
+    assert loop.run_ngspice(tmp_path, "deck", text, order).shape == (2, 2)
+    assert [path.name for path in tmp_path.glob("deck.failed*.log")] == ["deck.failed1.log"]
+    assert loop.OPTIONS in (tmp_path / "deck.sp").read_text()
+
+
 def stepped_deck(step):
     return (f"CULVR test\n{loop.OPTIONS}\n.control\ntran 10p 1n 0 {step:.4e}\n"
             "wrdata run.dat v(a)\n.endc\n.end\n")

@@ -195,7 +195,11 @@ sharing the machine, and its benches took about 8.6 CPU hours: 6.8 from the comm
 benches' own CPU counts and about 1.8 from the wall times of the deck benches. The loop,
 model, ripple and power benches hold 4.2 hours of it. That is over the 70 minutes that CI
 were aimed at, and about twice the specification's aim of 4 CPU hours, so CI would not
-finish within its 120 minutes on 2 cores. The whole
+finish within its 120 minutes on 2 cores. A clean-clone run of commit 0f15350, which added
+the ring's start-up switch, took 89 minutes with more simulations sharing the machine, met
+every row that 675d5d6 met and the bank ratio after the ramp, and failed on one bench:
+the power bench's run at typical had not finished after its 40 minutes. The power deck now
+tries the plain Newton solve first (`doc/failures.rst`), and CI has not been run since. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
