@@ -238,6 +238,17 @@ Power deck stalled by an option set
    line first and the others after it, and a ``signoff sim`` run of the power bench at
    typical on the committed schematics reads 24.51 mW in 10.5 CPU minutes.
 
+Pump charge in pulses (open)
+   On a scratch bench with a 20 ps step (charge per cycle against phase error from -100 to
+   +100 ps, real PFD, pumps biased from ring_tune), the committed pumps deliver 1.0 to 2.3
+   times their DC current per ps of error. Their nand2, and2 and inv_1 drivers give
+   100 ps edges, so the switch gates do not swing fully on the PFD's short pulses. Faster
+   full-swing drivers with dummy switches brought the UP side within 10 % at typical and
+   fast, but at slow, where the PFD's reset pulse peaks at 0.89 V, they read 0.5 to 1.7 UP
+   and 3.6 to 5.8 DN, so the cells were left as they were. The PFD's own UP width grows 1.3
+   to 1.4 ps per ps of error just below zero, and cp_int's copy of Vi sits 10 mV high at
+   0.3 V and 13 mV low at 0.9 V (typical), so both must change with the pumps.
+
 Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
    loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean

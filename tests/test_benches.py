@@ -349,15 +349,19 @@ def test_loop_run_does_not_retry_a_failed_transient(tmp_path, monkeypatch):
     assert not list(tmp_path.glob("deck.failed*.log"))
 
 
+def converges_only_with(options):
+    """A fake ngspice that finds the operating point only where the deck holds `options`."""
+    return (f"if grep -q '{options}' \"$2\"; then\n"
+            "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
+            "else\n"
+            "  echo 'Error: The operating point could not be simulated successfully.'\n"
+            "  echo 'tran simulation(s) aborted'\n"
+            "fi\n")
+
+
 def test_loop_run_follows_a_given_order_of_option_lines(tmp_path, monkeypatch):
     # Find the operating point only with OPTIONS, which comes second in the order
-    script = (f"if grep -qx '{loop.OPTIONS}' \"$2\"; then\n"
-              "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
-              "else\n"
-              "  echo 'Error: The operating point could not be simulated successfully.'\n"
-              "  echo 'tran simulation(s) aborted'\n"
-              "fi\n")
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, converges_only_with(loop.OPTIONS)))
     order = (loop.FALLBACK_OPTIONS[0], loop.OPTIONS, *loop.FALLBACK_OPTIONS[1:])
     text = f"CULVR test\n{order[0]}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
     assert loop.run_ngspice(tmp_path, "deck", text, order).shape == (2, 2)
@@ -421,13 +425,7 @@ def test_reference_smooth_edges_and_rise_time():
 
 
 def test_loop_run_stops_at_the_first_option_set_that_converges(tmp_path, monkeypatch):
-    script = (f"if grep -q '{loop.FALLBACK_OPTIONS[0]}' \"$2\"; then\n"
-              "  printf '0 1\\n1e-9 2\\n' > run.dat\n"
-              "else\n"
-              "  echo 'Error: The operating point could not be simulated successfully.'\n"
-              "  echo 'tran simulation(s) aborted'\n"
-              "fi\n")
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, converges_only_with(loop.FALLBACK_OPTIONS[0])))
     text = f"CULVR test\n{loop.OPTIONS}\n.control\nwrdata run.dat v(a)\n.endc\n.end\n"
     assert loop.run_ngspice(tmp_path, "deck", text).shape == (2, 2)
     assert [path.name for path in tmp_path.glob("deck.failed*.log")] == ["deck.failed1.log"]

@@ -107,7 +107,7 @@ The ring's swing control puts no amplifier noise on vbl above a few kHz. The rep
 amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
 currents are fed forward into vbl through copies of the stage tails that hang from vring
 through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
-675d5d6 the model bench at the slow corner gives 7.79 ps, with the lock point at band 3
+675d5d6 the model bench at the slow corner gives 7.79 ps on the schematics, with the lock point at band 3
 and Vi = 0.674 V (3.005 GHz), the ring's figure of merit at 1 MHz -140 dBc/Hz at 6.0 mW,
 and vbl carrying 17.6, 8.4 and 6.7 nV/rtHz at 100 kHz, 1 MHz and 10 MHz. The committed
 ring differs from that run's only in the start-up switch of the load bias, which is off
