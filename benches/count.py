@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -128,14 +129,12 @@ def ring_frequency(folder, band):
 
 def run(folder, band, steps_per_cycle):
     print(f"count bench: band {band}, a short ring window for the step", flush=True)
-    before = neighbours.cpu_s()
     step = min(LARGEST_STEP, 1 / (steps_per_cycle * ring_frequency(folder, band)))
     print(f"count bench: band {band}, running the count at a {step * 1e12:.2f} ps step", flush=True)
     simulate(folder, band, step)
     count, f_ring, error = evaluate(folder, band)
-    cpu = neighbours.cpu_s() - before
-    print(f"count bench: band {band} done in {cpu:.0f} s of CPU", flush=True)
-    return count, f_ring, error, cpu
+    print(f"count bench: band {band} done", flush=True)
+    return count, f_ring, error
 
 
 def main():
@@ -150,19 +149,21 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/counter/count")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    count, f_ring, error, cpu = run(folder, args.band, args.steps_per_cycle)
+    # The two bands run at once, each in its own ngspice
+    bands = [args.band] + ([0] if args.band0 and args.band != 0 else [])
+    with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+        results = list(pool.map(lambda band: run(folder, band, args.steps_per_cycle), bands))
+
+    count, f_ring, error = results[0]
     print(f"count = {count}")
     print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
     print(f"error = {error:.3f}")
-    print(f"cpu_s = {cpu:.0f}")
-
-    # Count the fastest band too
-    if args.band0 and args.band != 0:
-        count, f_ring, error, cpu = run(folder, 0, args.steps_per_cycle)
+    if len(results) > 1:
+        count, f_ring, error = results[1]
         print(f"count_band0 = {count}")
         print(f"f_ring_band0_ghz = {f_ring / 1e9:.4f}")
         print(f"error_band0 = {error:.3f}")
-        print(f"cpu_band0_s = {cpu:.0f}")
+    print(f"cpu_s = {neighbours.cpu_s():.0f}")
 
 
 if __name__ == "__main__":

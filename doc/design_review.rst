@@ -291,11 +291,12 @@ Second loop review
      - The amplifier reaches vbl through a 5 kHz RC, and the tail currents are fed forward
        into vbl through one stage's worth of tail copies, an rsil from vring and a 15 pF
        coupling cmim, with a lead across the proportional copies' emitter resistors and
-       loads at 0.26 um. A start-up switch shorts the RC for about 1 us after the tails
-       start. vbl and the tail lines are taken into the estimate by df/dV times their
+       loads at 0.26 um. A start-up transmission gate shorts the RC for about 2 us after
+       the tails start. vbl and the tail lines are taken into the estimate by df/dV times their
        ``.noise`` density (Design failures, "Load bias noise through the replica
        amplifier").
      - ``jitter`` row of the ``model`` bench, 7.79 ps at slow with every source printed;
        ``replica_lag`` of ``ring_mod``, 7.11, 2.29 and 0.66 deg; ``ring_supply_gain`` of
        ``bands``; ``ripple`` row (clean-clone CI run of commit 675d5d6); ``bank_after_ramp``
-       of ``ring_ramp`` for the start-up switch
+       of ``ring_ramp`` for the start-up switch; ``ring_start`` (outside CI) for the start
+       from ``ring_en``

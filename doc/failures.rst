@@ -210,8 +210,23 @@ Load bias noise through the replica amplifier (S-1)
      amplifier had settled. The switch is off in every bench that starts from an
      operating point. ring_ramp now reads the bank ratio from 430 ns, after the
      switch has let the amplifier settle the load bias, and reads 3.92, 4.04 and 3.68 at
-     typical, slow and fast (``signoff sim`` of ring_ramp on the committed schematics);
-     the ring starts about 200 ns after the ramp at typical.
+     typical, slow and fast (``signoff sim`` of ring_ramp on the schematics of commit
+     0f15350); the ring starts about 200 ns after the ramp at typical.
+   * The nMOS switch's gate reaches vring at most, and at ``ring_en``, with the supply up
+     and the tails off, the amplifier's output va and vbl sit near vring until the tails
+     run, so the switch had little gate drive once va fell. With ``ring_en`` and
+     ``fast_start`` driven as the sequencer drives them and an ideal 1.5 V vring (scratch
+     runs on the netlist of commit 447270a, band 15), vbl stayed 0.44 V above va at slow
+     and the ring did not swing by 2.8 us; typical and fast started by about 1 us. A pMOS
+     half (MSP, 4/0.13 um), whose gate is st inverted by a long-channel inverter from vring
+     (threshold 0.70 to 0.74 V, under 0.6 uA through it once st rests at 0.4 V), makes the
+     switch a transmission gate. The ``ring_start`` bench (outside CI, ``signoff sim`` on
+     the committed schematics) now has the ring swinging 100 mV 336, 359 and 272 ns after
+     ``ring_en`` at typical, slow and fast, at 1.530, 1.210 and 1.840 GHz at 2.6 us, with
+     vbl within 3.2 mV of va. At slow the frequency still rises 0.87 % from 2.0 to 2.6 us
+     as ring_tune's filter settles. A ``ring_en`` without
+     ``fast_start`` was not run again: the sequencer raises ``ring_en`` only in RING_FAST,
+     with ``fast_start`` high.
 
    In that run the jitter estimate reads 7.79 ps at slow (model bench, figure of merit
    -140 dBc/Hz at 1 MHz), bandwidth 4.55 to 5.01 MHz at slow, phase margin 57.6 degrees
@@ -598,7 +613,10 @@ Ring not seen to start from a sequenced power-up (open)
    typical. The benches that start with every enable high from their operating point run the ring at
    every corner. The power-up bench stops 100 ns after ``ring_en``, long before the
    sequencer's 16 us wait, so it does not yet show whether the tail comes up later through
-   the filter or not at all.
+   the filter or not at all. With an ideal regulator, the ``ring_start`` bench has the
+   tails come up through the filter and the ring swinging 272 to 359 ns after ``ring_en``
+   at the three corners (``signoff sim``, schematics of the ring's transmission-gate
+   switch); the power-up bench, with the real regulator, has not been run again.
 
 Control logic
 -------------

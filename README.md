@@ -29,7 +29,16 @@ a release from the power-up state and the model's agreement with the transistor 
 not met yet, and `signoff/pending` gives the figures. The bank ratio after a ramp of vring
 from 0 V failed in that run, because the ring's load bias then took tens of microseconds
 to settle. The ring now has a start-up switch for it, and the ring_ramp bench reads the
-ratio later in its run (`doc/failures.rst`, load bias noise).
+ratio later in its run (`doc/failures.rst`, load bias noise). That switch is now a
+transmission gate, because its nMOS alone left the ring dead at slow after `ring_en`. The
+`ring_start` bench, outside CI, raises `ring_en` and `fast_start` at 100 ns with the supply
+up, an ideal 1.5 V regulator and band 15, and releases `fast_start` 256 reference cycles
+later as the sequencer does. On the schematics of this commit (`signoff sim` of
+ring_start) the ring swings 100 mV 336, 359 and 272 ns after `ring_en` at typical, slow and
+fast, runs at 1.530, 1.210 and 1.840 GHz at 2.6 us, and moves -0.07, +0.87 and -0.22 %
+from 2.0 to 2.6 us across the release; at 2.6 us vbl is within 3.2 mV of the amplifier's
+output. A sequenced power-up with the real regulator is not shown yet (`signoff/pending`,
+review_l11).
 
 The bands, count and ring modulation benches run the ring with the real bandgap,
 regulator, ring_tune and vco_buf with the input stages that vco_buf drives.
