@@ -92,8 +92,10 @@ def measure_params(folder, vdd12, band, law):
     decks = {"dc": model_bench.dc_deck(band, vdd12), "ac": model_bench.ac_deck(band),
              "pfd": model_bench.pfd_deck(), "offset": model_bench.offset_deck(),
              "modulation": model_bench.modulation_deck(band)}
+    orders = {"dc": model_bench.DC_ORDER}
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = {name: pool.submit(model_bench.run_ngspice, folder, name, text)
+        futures = {name: pool.submit(model_bench.run_ngspice, folder, name, text,
+                                     orders.get(name))
                    for name, text in decks.items()}
     columns = {name: future.result() for name, future in futures.items()}
     lap(f"{len(decks)} decks")

@@ -7,6 +7,7 @@ import pathlib
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -76,6 +77,10 @@ def ring_step(n):
 
 class SimulationError(RuntimeError):
     pass
+
+
+class SteppedOut(SimulationError):
+    """A run stopped on a time step."""
 
 
 def source(name, value):
@@ -324,11 +329,13 @@ def run_ngspice(folder, name, text, order=None):
     return measure.read_wrdata(target)
 
 
-def run_stepped(folder, name, deck, step):
+def run_stepped(folder, name, deck, step, again=True):
     """Run deck(step), and once more at three quarters of the step if it stops on a time step.
 
     The kit's HBTs now and then stop a long run on a time step at one step and
     not at another; the second run is said on stderr and its first log is kept.
+    With again=False a stop raises SteppedOut instead, for a caller that must run
+    other decks at the new step too.
     """
     try:
         return run_ngspice(folder, name, deck(step))
@@ -337,6 +344,8 @@ def run_stepped(folder, name, deck, step):
         if not (log.exists() and "timestep too small" in log.read_text(errors="replace").lower()):
             raise
         log.replace(folder / f"{name}.stopped.log")
+        if not again:
+            raise SteppedOut(f"{name}: stopped on a time step (see {name}.stopped.log)")
         step *= 0.75
         print(f"{name}: stopped on a time step (see {name}.stopped.log); running again at "
               f"{step * 1e12:.2f} ps", file=sys.stderr, flush=True)
@@ -613,13 +622,30 @@ def ripple(folder, vdd12):
         "quiet": "{vdd}",
         "ripple": f"SIN({{vdd}} {RIPPLE_AMPLITUDE:.3e} {RIPPLE_FREQUENCY:.3e} {T_RELEASE:.3e})",
     }
-    rises = {}
-    for name, supply in supplies.items():
-        data = run_ngspice(folder, name, transistor_deck(
-            band, vi, stop, ring_step(N_DIV), reference, True,
-            f"CULVR loop on transistors, vdd18 {name}", f"{name}.dat", vdd18=supply))
+    # Both runs take one step, so that what the step does to the edges cancels; where
+    # one stops on a time step, both run again at three quarters of it. The two run at once.
+    def run_one(name, step):
+        data = run_stepped(folder, name, lambda step: transistor_deck(
+            band, vi, stop, step, reference, True,
+            f"CULVR loop on transistors, vdd18 {name}", f"{name}.dat",
+            vdd18=supplies[name]), step, again=False)
         clock = measure.crossings(data[:, 0], data[:, 4], 0.0, "rise")
-        rises[name] = clock[clock >= edge + RIPPLE_SETTLE / F_REF]
+        return clock[clock >= edge + RIPPLE_SETTLE / F_REF]
+
+    def run_pair(step):
+        with ThreadPoolExecutor(len(supplies)) as pool:
+            futures = {name: pool.submit(run_one, name, step) for name in supplies}
+        return {name: future.result() for name, future in futures.items()}
+
+    step = ring_step(N_DIV)
+    try:
+        rises = run_pair(step)
+    except SteppedOut:
+        step *= 0.75
+        print(f"ripple: running both runs again at {step * 1e12:.2f} ps", file=sys.stderr,
+              flush=True)
+        rises = run_pair(step)
+    for name in supplies:
         spread = measure.time_error_pp_ps(rises[name], 1 / F_TARGET)
         say(f"{name}: time error {spread:.2f} ps pk-pk over {rises[name].size} clock edges")
         print(f"{name}_pp_ps = {spread:.2f}")

@@ -380,6 +380,14 @@ def dynamics_from(data, band, vdd12, ring, gp):
 
 # Tuning and pump DC sweeps
 
+# Option lines of the DC deck, in order: the loop bench's, and last the first of them with
+# the ring's start-up switch started at rest (st low, its inverse at vring). In the
+# clean-clone CI run of commit 324e8f6 no other line found this deck's operating point at
+# typical, and a scratch run of that deck with the last line ran every sweep.
+DC_ORDER = (loop_bench.OPTIONS, *loop_bench.FALLBACK_OPTIONS,
+            loop_bench.OPTIONS + "\n.nodeset v(xclock.xring.st)=0.45 v(xclock.xring.stb)=1.5")
+
+
 def dc_deck(band, vdd12):
     lines = loop_bench.header_lines("CULVR tuning and pump currents, DC")
     lines += reference_held()
@@ -842,7 +850,7 @@ def main():
     ring = fit_ring(preset, near, points)
     lap("ring")
 
-    data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12))
+    data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12), DC_ORDER)
     gp, rp_dc, vrefp, proportional, integral, off_vi = fit_dc(split_dc(data))
     tune = fit_tune(off_vi, gp)
     proportional, integral = pumps(tune, proportional, integral)

@@ -1,7 +1,9 @@
 CULVR static phase offset of pfd and pumps at Vi = 0.3, 0.6 and 0.9 V
 
 .include $ROOT/cells/culvr_core.spice
-.param early=-50p late=0 vset=0.3 gpull=5m
+.param vset=0.3 gpull=5m
+.param lag0=-40p lag1=-40p lag2=-30p lag3=-20p lag4=-10p lag5=0 lag6=10p lag7=20p
+.param lag8=30p lag9=40p
 
 * Supplies
 Vdd18 vdd18 0 {vdd}
@@ -21,12 +23,21 @@ Rref refs refd 50
 Xref_drive ref_in refd vdd12 0 sg13g2_buf_2
 
 * Feedback through a kit buffer and its wire
-* Cycles 0 to 2 run early and 3 to 4 late.
-Vfb fbs 0 PWL(0 0 {1n+early} 0 {1.05n+early} {vdd12} {5n+early} {vdd12} {5.05n+early} 0
-+ {9n+early} 0 {9.05n+early} {vdd12} {13n+early} {vdd12} {13.05n+early} 0
-+ {17n+early} 0 {17.05n+early} {vdd12} {21n+early} {vdd12} {21.05n+early} 0
-+ {25n+late} 0 {25.05n+late} {vdd12} {29n+late} {vdd12} {29.05n+late} 0
-+ {33n+late} 0 {33.05n+late} {vdd12} {37n+late} {vdd12} {37.05n+late} 0)
+* Cycle 0 settles the pumps, and cycles 1 to 9 step the feedback source from 40 ps early to
+* 40 ps late in 10 ps. The feedback's buffer and wire delay it about 25 ps more than the
+* reference at the PFD's pins, so the pins see about 15 ps early to 65 ps late. A first run
+* from 45 ps early to 36 ps late at the pins (typical, mismatch sample 1) found the zero
+* 4 ps early at Vi = 0.9 V and 17 ps late at 0.6 V, and none yet at 0.3 V.
+Vfb fbs 0 PWL(0 0 {1n+lag0} 0 {1.05n+lag0} {vdd12} {5n+lag0} {vdd12} {5.05n+lag0} 0
++ {9n+lag1} 0 {9.05n+lag1} {vdd12} {13n+lag1} {vdd12} {13.05n+lag1} 0
++ {17n+lag2} 0 {17.05n+lag2} {vdd12} {21n+lag2} {vdd12} {21.05n+lag2} 0
++ {25n+lag3} 0 {25.05n+lag3} {vdd12} {29n+lag3} {vdd12} {29.05n+lag3} 0
++ {33n+lag4} 0 {33.05n+lag4} {vdd12} {37n+lag4} {vdd12} {37.05n+lag4} 0
++ {41n+lag5} 0 {41.05n+lag5} {vdd12} {45n+lag5} {vdd12} {45.05n+lag5} 0
++ {49n+lag6} 0 {49.05n+lag6} {vdd12} {53n+lag6} {vdd12} {53.05n+lag6} 0
++ {57n+lag7} 0 {57.05n+lag7} {vdd12} {61n+lag7} {vdd12} {61.05n+lag7} 0
++ {65n+lag8} 0 {65.05n+lag8} {vdd12} {69n+lag8} {vdd12} {69.05n+lag8} 0
++ {73n+lag9} 0 {73.05n+lag9} {vdd12} {77n+lag9} {vdd12} {77.05n+lag9} 0)
 Rfb fbs fbd 50
 Xfb_drive fb fbd vdd12 0 sg13g2_buf_2
 Xw5 fb 0 cparasitic C=15f
@@ -52,55 +63,16 @@ Bpull xcontrol.vi 0 I = {gpull}*(v(xcontrol.vi) - {vset})*(time > 0 ? 0 : 1)
 
 .control
 * Run once at each Vi, from its own operating point
+* benches/offset.py reads each run's edges and Vi, and finds the zero of the net charge
+* against the phase error by bisection.
 set names = ( vi03 vi06 vi09 )
 set levels = ( 0.3 0.6 0.9 )
-set worst = 0
-set failed = 0
 foreach index 1 2 3
   set name = $names[$index]
   alterparam vset = $levels[$index]
   reset
-  tran 10p 41n
-
-  * Measure the Vi change over two early and two late cycles
-  let level = 0.5*v(vdd12)[0]
-  meas tran v1 FIND v(xcontrol.vi) AT=8.5n
-  meas tran v2 FIND v(xcontrol.vi) AT=24.5n
-  meas tran v3 FIND v(xcontrol.vi) AT=40.5n
-
-  * Read the phase error at the PFD pins in one cycle of each kind
-  meas tran ref1 WHEN v(ref_in)=$&level RISE=2
-  meas tran fb1 WHEN v(fb)=$&level RISE=2
-  meas tran ref2 WHEN v(ref_in)=$&level RISE=4
-  meas tran fb2 WHEN v(fb)=$&level RISE=4
-
-  * Interpolate to zero net charge
-  let lag1 = (fb1 - ref1)*1e12
-  let lag2 = (fb2 - ref2)*1e12
-  let step1 = (v2 - v1)*1e6/2
-  let step2 = (v3 - v2)*1e6/2
-  let slope = (step2 - step1)/(lag2 - lag1)
-  let zero = lag1 - step1/slope
-  let offset = abs(zero)
-  let vi_mv = v1*1e3
-  echo "Vi $&vi_mv mV: lag $&lag1 and $&lag2 ps, Vi step $&step1 and $&step2 uV per cycle"
-  echo "slope_{$name}_uv_per_ps = $&slope"
-  echo "fb_lag_{$name}_ps = $&zero"
-  echo "offset_{$name}_ps = $&offset"
-  if slope > 0
-    if offset > $worst
-      set worst = "$&offset"
-    end
-  else
-    set failed = 1
-  end
-end
-
-* Report the worst only when Vi rose with feedback lag in every run
-if $failed eq 0
-  echo "offset_ps = $worst"
-else
-  echo "Vi does not rise with feedback lag in every run, so no offset is given"
+  tran 10p 80.8n
+  wrdata pumps_{$name}.dat v(ref_in) v(fb) v(xcontrol.vi) v(vdd12)
 end
 .endc
 .end

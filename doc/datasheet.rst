@@ -77,9 +77,10 @@ edge-by-edge model, whose parameters the ``model`` bench measures on transistors
 same corner, and every other figure from transistor simulation. The Run column gives the
 run: CI is the clean-clone CI run of commit 675d5d6, whose ring core differs from the
 committed one only in the start-up switch of its load bias, which is off in every bench
-that starts from an operating point, R is a ``signoff sim`` run on the committed
-schematics, and P is an earlier run of the pumps bench at slow and fast on the same pumps
-and PFD (CI runs the offset's samples at typical only). A blank cell was not run.
+that starts from an operating point, and R is a ``signoff sim`` run: the bank ratio on the
+schematics of commit 0f15350, whose start-up switch had no pMOS half yet, and the offset on
+the committed schematics (CI runs the offset's samples at typical only). A blank cell was
+not run.
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +227,12 @@ and PFD (CI runs the offset's samples at typical only). A blank cell was not run
      - power
      - CI
    * - Static phase offset, worst Vi, five mismatch samples
-     - 32.1 to 45.9 ps
-     - 14 to 25 ps
-     - 30 to 47 ps
+     - 35.8 to 53.3 ps
+     -
+     -
      - 25 ps
      - pumps
-     - CI, P
+     - R
    * - Lock window, lag and lead
      - 48.75 ps
      - 43.75 ps

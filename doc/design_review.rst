@@ -300,3 +300,14 @@ Second loop review
        ``bands``; ``ripple`` row (clean-clone CI run of commit 675d5d6); ``bank_after_ramp``
        of ``ring_ramp`` for the start-up switch; ``ring_start`` (outside CI) for the start
        from ``ring_en``
+   * - S-3
+     - The static offset exceeds the lock window at Vi = 0.3 V, so lock may never assert,
+       and the pumps bench read it from a line through two errors across the bend of the
+       net charge at zero error.
+     - major
+     - The pumps bench steps the feedback over nine errors 10 ps apart at each Vi and takes
+       the zero of the net charge by bisection between the errors that bracket it
+       (``benches/offset.py``, with known-answer tests on a bent curve). The switching charge
+       of cp_int is not cancelled yet (Design failures, "Static offset still over 25 ps").
+     - ``pump_offset`` row, pending: 35.8 to 53.3 ps at typical over five samples
+       (``signoff sim`` of pumps); logic-bench case ``lock_at_largest_offset``, a listed miss

@@ -359,6 +359,13 @@ Static offset still over 25 ps (open)
    dump switch drops 0.37 V. The fix is a reset delay near 150 ps, more gain in the copy
    buffer and larger sink devices.
 
+   The bench read that offset from a line through the net charge at two errors, 50 ps
+   apart across the bend of the curve at zero error. It now steps the feedback over nine
+   errors 10 ps apart in one run at each Vi and takes the zero of the net charge by
+   bisection between the two errors that bracket it (``benches/offset.py``). Read so, the
+   five samples at typical give 35.8 to 53.3 ps at Vi = 0.3 V, against 32 to 46 ps from
+   the line (``signoff sim`` of pumps on the committed schematics).
+
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the
    slow corner a chain released from its power-up state gave its first edge 2.6 to 5.1 ns
@@ -526,6 +533,23 @@ Time step too small at the ring's kick
    A ring run at the typical corner stopped at 40 ps in the held div2 latch with a 5.7 ps
    largest step and the 20 ps edges of the kick current, and ran with a 6 ps step. The loop
    bench's kick now has 50 ps edges.
+
+Model's DC deck without an operating point after the start-up gate
+   In the clean-clone CI run of commit 324e8f6, the first with the ring's start-up
+   transmission gate, the model bench's DC deck (the core with Vi and Vp forced) found no
+   operating point at typical with any of its four option lines, with singular-matrix
+   warnings spread over the ring, and the bench stopped. Every other deck that holds the
+   ring found its operating point at every corner. A scratch run of that deck with the
+   first option line and a nodeset of st at 0.45 V and its inverse at 1.5 V (the gate's
+   resting state) ran every sweep, as did the deck with the gate's three devices left out.
+   The DC deck, in the model bench and in the loop bench's comparison, now tries that line
+   last.
+
+Ripple run stopped on a time step
+   In the same run the ripple bench's run without ripple stopped on a time step at 103 ns
+   of 131 ns at slow, in the ring's replica transistor. The two runs now go side by side at
+   one step, and where either stops, both run again at three quarters of it, so that the
+   step still cancels in their difference.
 
 Loop model
 ----------

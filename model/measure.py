@@ -280,3 +280,52 @@ def paired_difference_pp_ps(edges, reference_edges, period):
     if np.any(np.abs(difference) >= period / 2) or np.unique(nearest).size != nearest.size:
         raise ValueError("the runs' edges do not pair one to one within half a period")
     return float(1e12 * (difference.max() - difference.min()))
+
+
+def charge_zero(errors, charges, tolerance=1e-3):
+    """Phase error at which the net charge per cycle crosses zero, and the slope there.
+
+    errors and charges are paired samples in any order. Between neighbouring errors
+    the curve is taken as straight, and the zero is found by halving the bracket of
+    its one sign change down to `tolerance` (in the unit of errors), so no line is
+    drawn across a bend of the curve outside that bracket. The charge must rise with
+    error across the bracket and change sign once; a sample exactly at zero is the
+    zero. Returns the error and the bracket's slope (charge per unit of error).
+    """
+    e = np.asarray(errors, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if e.ndim != 1 or e.shape != q.shape:
+        raise ValueError("errors and charges must be 1-D and of one length")
+    if e.size < 2:
+        raise ValueError("need at least two samples")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise ValueError("non-finite sample")
+    order = np.argsort(e)
+    e, q = e[order], q[order]
+    if np.any(np.diff(e) <= 0):
+        raise ValueError("two samples share one error")
+    sign = np.sign(q)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    zeros = np.flatnonzero(sign == 0)
+    if changes.size + zeros.size != 1:
+        raise ValueError(f"the net charge changes sign {changes.size + zeros.size} times "
+                         "over the samples, not once")
+    if zeros.size:
+        k = int(zeros[0])
+        low, high = max(k - 1, 0), min(k + 1, e.size - 1)
+        slope = (q[high] - q[low]) / (e[high] - e[low])
+        if not slope > 0:
+            raise ValueError("the net charge does not rise with error at its zero")
+        return float(e[k]), float(slope)
+    k = int(changes[0])
+    low, high = e[k], e[k + 1]
+    slope = (q[k + 1] - q[k]) / (high - low)
+    if not slope > 0:
+        raise ValueError("the net charge falls with error at its zero")
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if np.interp(middle, e, q) < 0:
+            low = middle
+        else:
+            high = middle
+    return float(0.5 * (low + high)), float(slope)

@@ -403,6 +403,18 @@ def test_loop_run_stepped_fails_on_a_second_stop_and_on_other_errors(tmp_path, m
     assert not (other / "deck.stopped.log").exists()
 
 
+def test_loop_run_stepped_leaves_the_step_to_its_caller(tmp_path, monkeypatch):
+    # A stop raises SteppedOut, and no second run is made
+    script = ("echo run >> runs.txt\n"
+              "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-07'\n"
+              "echo 'tran simulation(s) aborted'\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
+    with pytest.raises(loop.SteppedOut):
+        loop.run_stepped(tmp_path, "deck", stepped_deck, 4e-12, again=False)
+    assert (tmp_path / "runs.txt").read_text().count("run") == 1
+    assert (tmp_path / "deck.stopped.log").exists()
+
+
 def smooth_reference_wave(text, time_s):
     expression, gate = text.split("V = ", 1)[1].replace("{vdd12}", "1.2").split("*(time > ")
     start = float(gate.split(" ?")[0])
@@ -700,3 +712,79 @@ def test_count_fails_on_any_other_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(count.neighbours, "run", run)
     with pytest.raises(SystemExit):
         count.simulate(tmp_path, 8, 10e-12)
+
+
+# Offset of the PFD and pumps from the pumps bench's runs
+
+offset = load("offset")
+
+
+def pump_run(path, lags_ps, charge, vdd12=1.2, stop=80.8e-9):
+    """A wrdata file of ref_in, fb, Vi and vdd12 with the feedback at the given lags.
+
+    Vi steps by charge(lag) uV 0.2 ns after each reference edge.
+    """
+    t = np.arange(0.0, stop, 5e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    vi = np.full_like(t, 0.6)
+    def pulse(start):
+        # 50 ps linear edges, so an interpolated crossing is exact
+        rise = np.clip((t - start) / 50e-12, 0, 1)
+        return rise - np.clip((t - start - 4e-9) / 50e-12, 0, 1)
+
+    for k, lag in enumerate(lags_ps):
+        edge = 1e-9 + 8e-9 * k
+        ref += vdd12 * pulse(edge)
+        fb += vdd12 * pulse(edge + lag * 1e-12)
+        vi += 1e-6 * charge(lag) * (t >= edge + 0.2e-9)
+    columns = [t, ref, t, fb, t, vi, t, np.full_like(t, vdd12)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+LAGS = [-40, -40, -30, -20, -10, 0, 10, 20, 30, 40]
+
+
+def test_offset_reads_lags_and_steps_of_each_cycle(tmp_path):
+    pump_run(tmp_path / "run.dat", LAGS, lambda lag: 0.25 * (lag + 33.0))
+    lags, steps = offset.cycle_points(np.loadtxt(tmp_path / "run.dat"))
+    # The settling cycle is left out
+    assert lags == pytest.approx(LAGS[1:], abs=0.5)
+    assert steps == pytest.approx([0.25 * (lag + 33.0) for lag in LAGS[1:]], abs=1e-6)
+
+
+def test_offset_main_gives_the_worst_zero(tmp_path, monkeypatch, capsys):
+    # A straight curve at each Vi with its zero at -37, -12 and -24 ps
+    for run, zero, slope in zip(offset.RUNS, (-37.0, -12.0, -24.0), (3.0, 6.0, 4.0)):
+        pump_run(tmp_path / f"pumps_{run}.dat", LAGS,
+                 lambda lag, zero=zero, slope=slope: slope * (lag - zero))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main() == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["fb_lag_vi03_ps"]) == pytest.approx(-37.0, abs=1.0)
+    assert float(figures["fb_lag_vi06_ps"]) == pytest.approx(-12.0, abs=1.0)
+    assert float(figures["offset_ps"]) == pytest.approx(37.0, abs=1.0)
+
+
+def test_offset_worst_in_either_order_and_either_sign():
+    assert offset.worst_offset({"vi03": -37.0, "vi09": 12.0}) == (37.0, "vi03")
+    assert offset.worst_offset({"vi09": 12.0, "vi03": -37.0}) == (37.0, "vi03")
+    assert offset.worst_offset({"vi03": -12.0, "vi09": 37.0}) == (37.0, "vi09")
+    with pytest.raises(ValueError):
+        offset.worst_offset({})
+
+
+def test_offset_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for run in offset.RUNS[:2]:
+        pump_run(tmp_path / f"pumps_{run}.dat", LAGS, lambda lag: lag + 30.0)
+    assert offset.main() == 1                      # vi09 missing
+    (tmp_path / "pumps_vi09.dat").write_text("0 0.1 0 x\n")
+    assert offset.main() == 1                      # garbled
+    pump_run(tmp_path / "pumps_vi09.dat", LAGS[:-1], lambda lag: lag + 30.0)
+    assert offset.main() == 1                      # a cycle missing
+    pump_run(tmp_path / "pumps_vi09.dat", LAGS, lambda lag: -(lag + 30.0))
+    assert offset.main() == 1                      # Vi falls with lag: a swapped sign
+    pump_run(tmp_path / "pumps_vi09.dat", LAGS, lambda lag: lag + 30.0, stop=78e-9)
+    assert offset.main() == 1                      # the run ends before the last read

@@ -365,3 +365,52 @@ def test_paired_difference_unpaired_edges_fail():
         measure.paired_difference_pp_ps(edges, np.delete(edges, 10), period)
     with pytest.raises(ValueError):
         measure.paired_difference_pp_ps(edges[:2], edges, period)
+
+
+# Zero of the net charge against phase error
+
+def bent(errors, zero=-37.0, bend=-20.0):
+    """Net charge 3 per ps below the bend and 6 per ps above it, zero at `zero`."""
+    errors = np.asarray(errors, dtype=float)
+    at_bend = 3.0 * (bend - zero)
+    return np.where(errors <= bend, 3.0 * (errors - zero), at_bend + 6.0 * (errors - bend))
+
+
+def test_charge_zero_known_answer_on_a_bent_curve():
+    errors = np.arange(-70.0, 11.0, 10.0)
+    zero, slope = measure.charge_zero(errors, bent(errors))
+    assert zero == pytest.approx(-37.0, abs=0.01)
+    assert slope == pytest.approx(3.0)
+    # A line through -50 and 0 ps crosses the bend and reads 3.7 ps early
+    line = -50 - bent(-50.0) * 50 / (bent(0.0) - bent(-50.0))
+    assert abs(line - zero) > 3
+
+
+def test_charge_zero_in_either_order_and_with_a_lead():
+    errors = np.arange(-70.0, 11.0, 10.0)
+    forward = measure.charge_zero(errors, bent(errors))
+    backward = measure.charge_zero(errors[::-1], bent(errors)[::-1])
+    assert forward == pytest.approx(backward)
+    # A zero above the bend, where the slope is 6
+    zero, slope = measure.charge_zero(errors, bent(errors, zero=-37.0, bend=-40.0) - 150.0)
+    assert zero == pytest.approx(-13.5, abs=0.01) and slope == pytest.approx(6.0)
+
+
+def test_charge_zero_at_a_sample():
+    errors = np.array([-30.0, -20.0, -10.0])
+    zero, slope = measure.charge_zero(errors, 2.0 * (errors + 20.0))
+    assert zero == -20.0 and slope == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([-70, -60, -50], [-3, -2, -1]),              # no zero inside the samples
+    ([-70, -60, -50, -40], [-1, 1, -1, 1]),       # three sign changes
+    ([-70, -60, -50], [3, 0, -3]),                # falls with error: a swapped sign
+    ([-70, -60], [-1.0, float("nan")]),           # garbled
+    ([-70, -60, -50], [-1, 1]),                   # lengths differ
+    ([-60, -60, -50], [-1, 1, 2]),                # one error twice
+    ([-60], [0.0]),                               # one sample
+])
+def test_charge_zero_rejects_what_it_cannot_read(errors, charges):
+    with pytest.raises(ValueError):
+        measure.charge_zero(errors, charges)

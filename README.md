@@ -208,7 +208,14 @@ finish within its 120 minutes on 2 cores. A clean-clone run of commit 0f15350, w
 the ring's start-up switch, took 89 minutes with more simulations sharing the machine, met
 every row that 675d5d6 met and the bank ratio after the ramp, and failed on one bench:
 the power bench's run at typical had not finished after its 40 minutes. The power deck now
-tries the plain Newton solve first (`doc/failures.rst`), and CI has not been run since. The whole
+tries the plain Newton solve first (`doc/failures.rst`). A clean-clone run of commit 324e8f6,
+which made that switch a transmission gate, met the power row (24.51 mW, 15.8 CPU
+minutes), but the model bench's DC deck found no operating point at typical and the
+ripple bench's run without ripple stopped on a time step at slow; both are mended
+(`doc/failures.rst`), and CI has not been run since. Other simulations shared the machine
+during that run, so its wall time says little. To shorten CI's wall time, the count bench
+runs its two bands at once, and the review rows come in the order of their benches' run
+time, longest first, so that the short benches fill the last slots. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
