@@ -538,10 +538,12 @@ Model's DC deck without an operating point after the start-up gate
    In the clean-clone CI run of commit 324e8f6, the first with the ring's start-up
    transmission gate, the model bench's DC deck (the core with Vi and Vp forced) found no
    operating point at typical with any of its four option lines, with singular-matrix
-   warnings spread over the ring, and the bench stopped. Every other deck that holds the
-   ring found its operating point at every corner. A scratch run of that deck with the
-   first option line and a nodeset of st at 0.45 V and its inverse at 1.5 V (the gate's
-   resting state) ran every sweep, as did the deck with the gate's three devices left out.
+   warnings spread over the ring, and the bench stopped; the same deck in the loop bench's
+   comparison failed in the same way at typical. The other decks that hold the ring and
+   ran before that CI run was stopped found their operating points. Scratch runs of both
+   decks with the first option line and a nodeset of st at 0.45 V and its inverse at
+   1.5 V (the gate's resting state) ran every sweep, as did the model's deck with the
+   gate's three devices left out.
    The DC deck, in the model bench and in the loop bench's comparison, now tries that line
    last.
 
@@ -550,6 +552,17 @@ Ripple run stopped on a time step
    of 131 ns at slow, in the ring's replica transistor. The two runs now go side by side at
    one step, and where either stops, both run again at three quarters of it, so that the
    step still cancels in their difference.
+
+Ripple over its row at the smaller step (open)
+   In the clean-clone CI run of commit b022eff both ripple runs stopped at 102.9 ns at the
+   6.67 ps step, in the ring's replica transistor, and both ran again at 5.00 ps. They
+   read 11.18 ps of added time error against the 10 ps row (39.25 and 37.10 ps pk-pk
+   without and with ripple), where the clean-clone runs of commits 675d5d6 and 0f15350,
+   whose ring had the nMOS-only start-up switch, read 8.04 and 8.14 ps at 6.67 ps. The
+   edge-by-edge difference is a smooth 10 MHz wave, -6.1 ps at 45 ns and +5.1 ps at 130 ns
+   after the start. Whether the step or the ring's change moved it was not run apart: the
+   next runs are the ripple bench at 5.00 ps on the earlier ring and at a third step on
+   this one.
 
 Loop model
 ----------

@@ -210,10 +210,21 @@ every row that 675d5d6 met and the bank ratio after the ramp, and failed on one 
 the power bench's run at typical had not finished after its 40 minutes. The power deck now
 tries the plain Newton solve first (`doc/failures.rst`). A clean-clone run of commit 324e8f6,
 which made that switch a transmission gate, met the power row (24.51 mW, 15.8 CPU
-minutes), but the model bench's DC deck found no operating point at typical and the
-ripple bench's run without ripple stopped on a time step at slow; both are mended
-(`doc/failures.rst`), and CI has not been run since. Other simulations shared the machine
-during that run, so its wall time says little. To shorten CI's wall time, the count bench
+minutes), but the model bench's DC deck, in the model bench and in the loop bench's
+comparison, found no operating point at typical, and the ripple bench's run without
+ripple stopped on a time step at slow; both are mended
+(`doc/failures.rst`). Other simulations shared the machine during that run, so its wall
+time says little. The clean-clone run of commit b022eff, with the machine to itself, spent
+92 minutes on culvr's rows alone and failed on two benches. Both ripple runs stopped on a
+time step at 6.67 ps, ran again at 5.00 ps, and read 11.18 ps of added time error against
+10 ps (`doc/failures.rst`, ripple over its row at the smaller step). The model bench at
+slow had not finished within its 45-minute time-out, so its relock, bandwidth, phase
+margin and jitter rows gave no value there: the count and ripple benches now run two
+ngspice each, and more runs than cores shared the machine while it ran. In that run the model's DC
+deck found its operating point with its last option line, the loop locked at every corner
+(2.5, 46.1 and 14.5 ps at typical, slow and fast), and the pumps bench read 35.8 to
+53.3 ps of offset over its five samples. Its ripple bench took 62.6 CPU minutes and the
+loop bench at fast 52.0, so CI's total rose rather than fell. To shorten CI's wall time, the count bench
 runs its two bands at once, and the review rows come in the order of their benches' run
 time, longest first, so that the short benches fill the last slots. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
