@@ -553,6 +553,14 @@ Ripple run stopped on a time step
    one step, and where either stops, both run again at three quarters of it, so that the
    step still cancels in their difference.
 
+Model bench over its time-out at slow (open)
+   In the clean-clone CI run of commit b022eff the model bench at slow had not finished
+   its noise estimate after its 45-minute time-out, where it had taken 34 CPU minutes
+   before. The count bench now runs its two bands at once and the ripple bench its two
+   runs at once, and both ran beside it, so the machine held more ngspice runs than
+   cores for most of that time. Not mended yet: either fewer runs at once in those
+   benches or a time-out that fits the loaded machine.
+
 Ripple over its row at the smaller step (open)
    In the clean-clone CI run of commit b022eff both ripple runs stopped at 102.9 ns at the
    6.67 ps step, in the ring's replica transistor, and both ran again at 5.00 ps. They
