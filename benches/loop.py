@@ -7,7 +7,6 @@ import pathlib
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -582,22 +581,31 @@ def whole(folder, vdd12, band, vi0, first_edge):
     return 0
 
 
-def start_in_lock(folder, vdd12, n, title):
+def start_in_lock(folder, vdd12, n, title, step=None, curve=None):
     """Band, Vi and first feedback edge for a run that starts in lock at N.
 
     Vi comes from the start band's tuning curve at N times the reference. A
     loop-open run of the transistor deck there gives the frequency, Vi is
     moved by the ratio it is off, and a second loop-open run gives the first
-    feedback edge, on which the reference is placed.
+    feedback edge, on which the reference is placed. The two runs take the
+    time step of the run they start, because the ring's frequency in a
+    transient moves with the step. `curve` is (band, Vi points, frequencies)
+    from an earlier call, so that a second call runs the pilots alone.
     """
     target = n * F_REF
-    band, _, _, vi_points, f_points = characterise(folder, n)
+    step = step or ring_step(n)
+    if curve is None:
+        band, _, _, vi_points, f_points = characterise(folder, n)
+    else:
+        band, vi_points, f_points = curve
     vi = vi_for_frequency(vi_points, f_points, target)
     stop = T_RELEASE + 1.3 / F_REF + 1e-9
+    tag = "" if step == ring_step(n) else f"_{step * 1e12:.2f}ps"
     for attempt in (1, 2):
-        data = run_ngspice(folder, f"pilot{attempt}", transistor_deck(
-            band, vi, stop, ring_step(n), "0", False, f"{title}, loop open",
-            f"pilot{attempt}.dat", n=n))
+        name = f"pilot{attempt}{tag}"
+        data = run_ngspice(folder, name, transistor_deck(
+            band, vi, stop, step, "0", False, f"{title}, loop open",
+            f"{name}.dat", n=n))
         f_pilot = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
         edge = first_feedback_edge(data, vdd12, T_RELEASE)
         say(f"pilot {attempt}: band {band}, Vi {vi:.4f} V, {f_pilot / 1e9:.4f} GHz, "
@@ -605,7 +613,7 @@ def start_in_lock(folder, vdd12, n, title):
         if attempt == 1:
             vi = vi_for_frequency(vi_points, f_points, target * target / f_pilot)
     print(f"pilot_freq_error_pct = {100 * (f_pilot / target - 1):.3f}")
-    return band, vi, edge
+    return band, vi, edge, (band, vi_points, f_points)
 
 
 def ripple(folder, vdd12):
@@ -614,37 +622,42 @@ def ripple(folder, vdd12):
     The figure is the peak-to-peak of the edge-by-edge difference between the
     two runs, so what is left of the start transient cancels.
     """
-    band, vi, edge = start_in_lock(folder, vdd12, N_DIV, "CULVR ripple run")
-    edges = RIPPLE_SETTLE + RIPPLE_CYCLES + 1
-    reference = reference_pwl(edge, edges)
-    stop = edge + (edges - 1) / F_REF + 0.2e-9
     supplies = {
         "quiet": "{vdd}",
         "ripple": f"SIN({{vdd}} {RIPPLE_AMPLITUDE:.3e} {RIPPLE_FREQUENCY:.3e} {T_RELEASE:.3e})",
     }
-    # Both runs take one step, so that what the step does to the edges cancels; where
-    # one stops on a time step, both run again at three quarters of it. The two run at once.
-    def run_one(name, step):
-        data = run_stepped(folder, name, lambda step: transistor_deck(
-            band, vi, stop, step, reference, True,
-            f"CULVR loop on transistors, vdd18 {name}", f"{name}.dat",
-            vdd18=supplies[name]), step, again=False)
-        clock = measure.crossings(data[:, 0], data[:, 4], 0.0, "rise")
-        return clock[clock >= edge + RIPPLE_SETTLE / F_REF]
+    edges = RIPPLE_SETTLE + RIPPLE_CYCLES + 1
 
-    def run_pair(step):
-        with ThreadPoolExecutor(len(supplies)) as pool:
-            futures = {name: pool.submit(run_one, name, step) for name in supplies}
-        return {name: future.result() for name, future in futures.items()}
+    # Both runs and their pilots take one step, so that what the step does to the edges
+    # cancels and the runs start in lock. The pumps' pulse gain differs on the two sides
+    # of zero error, so a start off lock does not cancel. At slow, with the pilots at
+    # 6.67 ps and the pair at 5.00 ps, the quiet run swung 39 ps and the figure read 11.1 ps;
+    # with both at 5.00 ps they read 24 and 8.3 ps (signoff sim). Where one run stops on a
+    # time step, the pilots and both runs are run again at three quarters of it. The runs
+    # are made one after the other, so that the bench adds no run to the machine's load.
+    def run_pair(step, band, vi, edge):
+        reference = reference_pwl(edge, edges)
+        stop = edge + (edges - 1) / F_REF + 0.2e-9
+        rises = {}
+        for name, supply in supplies.items():
+            data = run_stepped(folder, name, lambda step: transistor_deck(
+                band, vi, stop, step, reference, True,
+                f"CULVR loop on transistors, vdd18 {name}", f"{name}.dat",
+                vdd18=supply), step, again=False)
+            clock = measure.crossings(data[:, 0], data[:, 4], 0.0, "rise")
+            rises[name] = clock[clock >= edge + RIPPLE_SETTLE / F_REF]
+        return rises
 
     step = ring_step(N_DIV)
+    band, vi, edge, curve = start_in_lock(folder, vdd12, N_DIV, "CULVR ripple run", step)
     try:
-        rises = run_pair(step)
+        rises = run_pair(step, band, vi, edge)
     except SteppedOut:
         step *= 0.75
-        print(f"ripple: running both runs again at {step * 1e12:.2f} ps", file=sys.stderr,
-              flush=True)
-        rises = run_pair(step)
+        print(f"ripple: running the pilots and both runs again at {step * 1e12:.2f} ps",
+              file=sys.stderr, flush=True)
+        band, vi, edge, _ = start_in_lock(folder, vdd12, N_DIV, "CULVR ripple run", step, curve)
+        rises = run_pair(step, band, vi, edge)
     for name in supplies:
         spread = measure.time_error_pp_ps(rises[name], 1 / F_TARGET)
         say(f"{name}: time error {spread:.2f} ps pk-pk over {rises[name].size} clock edges")
@@ -725,7 +738,7 @@ def split_supplies(lines):
 def power(folder, vdd12):
     """Supply power of the whole core at N = 28, loop started in lock."""
     n = POWER_N
-    band, vi, edge = start_in_lock(folder, vdd12, n, "CULVR power run")
+    band, vi, edge, _ = start_in_lock(folder, vdd12, n, "CULVR power run")
     edges = POWER_CYCLES + 1
     stop = edge + (edges - 1) / F_REF + 0.2e-9
     core = flatten_levels((ROOT / "cells" / "culvr_core.spice").read_text(), "culvr_core")

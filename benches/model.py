@@ -380,12 +380,13 @@ def dynamics_from(data, band, vdd12, ring, gp):
 
 # Tuning and pump DC sweeps
 
-# Option lines of the DC deck, in order: the loop bench's, and last the first of them with
-# the ring's start-up switch started at rest (st low, its inverse at vring). In the
-# clean-clone CI run of commit 324e8f6 no other line found this deck's operating point at
-# typical, and a scratch run of that deck with the last line ran every sweep.
-DC_ORDER = (loop_bench.OPTIONS, *loop_bench.FALLBACK_OPTIONS,
-            loop_bench.OPTIONS + "\n.nodeset v(xclock.xring.st)=0.45 v(xclock.xring.stb)=1.5")
+# Option lines of the DC deck, in order: first the loop bench's with the ring's start-up
+# switch started at rest (st low, its inverse at vring), then the loop bench's own. In the
+# clean-clone CI run of commit 324e8f6 no line without the rest state found this deck's
+# operating point at typical; in that of commit b022eff, where the rest-state line came
+# last, the four lines before it failed at typical and cost four minutes.
+DC_ORDER = (loop_bench.OPTIONS + "\n.nodeset v(xclock.xring.st)=0.45 v(xclock.xring.stb)=1.5",
+            loop_bench.OPTIONS, *loop_bench.FALLBACK_OPTIONS)
 
 
 def dc_deck(band, vdd12):
@@ -411,7 +412,8 @@ def dc_deck(band, vdd12):
         "* Skip the plain Newton solve and hold every node lightly to ground",
         "* These add at most 100 pA at a junction and 1 pA at a node, far under the currents",
         "* read. Where they find no operating point, the deck is run with the next option set.",
-        loop_bench.OPTIONS,
+        "* The ring's start-up switch is started at rest: st low, its inverse at vring.",
+        DC_ORDER[0],
         "",
         ".control",
         "set num_threads=1",

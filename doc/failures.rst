@@ -268,7 +268,9 @@ Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
    loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean
    cycles it needs and lock is never asserted (logic bench, listed miss
-   ``lock_at_largest_offset``). At a 30 ps offset the same case locks after 47 cycles and
+   ``lock_at_largest_offset``). Moved to the 53.27 ps that the pumps bench's zero of net
+   charge gives (typical, sample 3), the case flags 94.6 % of the cycles (``signoff sim`` of
+   logic at typical). At a 30 ps offset the same case locks after 47 cycles and
    holds for 10,000 cycles (a scratch run of that case alone). The fix is in the pump, whose
    switching charge sets the offset.
 
@@ -553,24 +555,30 @@ Ripple run stopped on a time step
    one step, and where either stops, both run again at three quarters of it, so that the
    step still cancels in their difference.
 
-Model bench over its time-out at slow (open)
+Model bench over its time-out at slow
    In the clean-clone CI run of commit b022eff the model bench at slow had not finished
    its noise estimate after its 45-minute time-out, where it had taken 34 CPU minutes
-   before. The count bench now runs its two bands at once and the ripple bench its two
-   runs at once, and both ran beside it, so the machine held more ngspice runs than
-   cores for most of that time. Not mended yet: either fewer runs at once in those
-   benches or a time-out that fits the loaded machine.
+   before. Its block runs took 24 minutes and its noise runs had reached the seventh of
+   16 ring bias points after 21 more. The count, ripple and bands benches ran two ngspice
+   each beside it, so the machine held more runs than cores for most of that time. The
+   ripple bench now makes its two runs one after the other, the model's DC deck starts
+   with the option line that finds its operating point at typical (the four lines before
+   it had failed there first), and the bench's time-out is 60 minutes.
 
-Ripple over its row at the smaller step (open)
+Ripple over its row at the smaller step
    In the clean-clone CI run of commit b022eff both ripple runs stopped at 102.9 ns at the
    6.67 ps step, in the ring's replica transistor, and both ran again at 5.00 ps. They
    read 11.18 ps of added time error against the 10 ps row (39.25 and 37.10 ps pk-pk
-   without and with ripple), where the clean-clone runs of commits 675d5d6 and 0f15350,
-   whose ring had the nMOS-only start-up switch, read 8.04 and 8.14 ps at 6.67 ps. The
-   edge-by-edge difference is a smooth 10 MHz wave, -6.1 ps at 45 ns and +5.1 ps at 130 ns
-   after the start. Whether the step or the ring's change moved it was not run apart: the
-   next runs are the ripple bench at 5.00 ps on the earlier ring and at a third step on
-   this one.
+   without and with ripple), where the clean-clone runs of commits 675d5d6 and 0f15350
+   read 8.04 and 8.14 ps at 6.67 ps with 26 ps pk-pk in the quiet run. The ring of
+   0f15350 at 5.00 ps read 11.06 ps with 39.24 ps in the quiet run (``signoff sim`` of
+   ripple at slow), so the step moved the figure and the ring's new switch did not. The
+   pilots that place the reference ran at 6.67 ps, where the ring runs 0.08 % slower than
+   at 5.00 ps, so the pair started off lock. The pumps' pulse gain differs on the two
+   sides of zero error, so that start transient does not cancel in the difference. The
+   pilots now run at the pair's step, and with both at 5.00 ps the quiet run swings
+   24.24 ps and the figure reads 8.34 ps (``signoff sim`` of ripple at slow, pilots and
+   pair forced to 5.00 ps in a scratch copy of the bench).
 
 Loop model
 ----------

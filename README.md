@@ -224,7 +224,10 @@ ngspice each, and more runs than cores shared the machine while it ran. In that 
 deck found its operating point with its last option line, the loop locked at every corner
 (2.5, 46.1 and 14.5 ps at typical, slow and fast), and the pumps bench read 35.8 to
 53.3 ps of offset over its five samples. Its ripple bench took 62.6 CPU minutes and the
-loop bench at fast 52.0, so CI's total rose rather than fell. To shorten CI's wall time, the count bench
+loop bench at fast 52.0, so CI's total rose rather than fell. The ripple bench's pilots
+now run at the step of its pair, which at slow reads 8.34 ps at 5.00 ps (`signoff sim` with pilots and pair forced to 5.00 ps),
+its two runs are made one after the other, and the model bench's time-out is 60 minutes
+(`doc/failures.rst`). To shorten CI's wall time, the count bench
 runs its two bands at once, and the review rows come in the order of their benches' run
 time, longest first, so that the short benches fill the last slots. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
