@@ -788,3 +788,53 @@ def test_offset_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
     assert offset.main() == 1                      # Vi falls with lag: a swapped sign
     pump_run(tmp_path / "pumps_vi09.dat", LAGS, lambda lag: lag + 30.0, stop=78e-9)
     assert offset.main() == 1                      # the run ends before the last read
+
+
+def test_ripple_runs_its_pilots_and_pair_again_at_the_smaller_step(monkeypatch, capsys):
+    # The quiet run stops at the loop's step: the pilots and both runs go again at 3/4 of it
+    period = 1 / loop.F_TARGET
+    curves, pilots, pair = [], [], []
+
+    def characterise(folder, n):
+        curves.append(n)
+        return 3, None, None, np.array([0.3, 0.9]), np.array([2.5e9, 3.5e9])
+
+    def deck(band, vi, stop, step, reference, closed, title, data, n=loop.N_DIV, vdd18=None):
+        return {"data": data, "step": step, "stop": stop}
+
+    def run_ngspice(folder, name, text):
+        pilots.append((name, text["step"]))
+        return np.zeros((4, 5))
+
+    def clock(stop, wander):
+        time_s = np.arange(0.0, stop, 0.5e-12)
+        k = time_s / period
+        return np.column_stack([time_s, *[np.zeros_like(time_s)] * 3,
+                                np.sin(2 * np.pi * (k + wander(time_s) / period))])
+
+    def run_stepped(folder, name, make, step, again=True):
+        assert again is False
+        pair.append((name, step))
+        if name == "quiet" and step > 6e-12:
+            raise loop.SteppedOut("quiet: stopped on a time step")
+        text = make(step)
+        if name == "quiet":
+            return clock(text["stop"], lambda t: 0.0 * t)
+        return clock(text["stop"], lambda t: 4e-12 * np.sin(2 * np.pi * 10e6 * t))
+
+    monkeypatch.setattr(loop, "characterise", characterise)
+    monkeypatch.setattr(loop, "transistor_deck", deck)
+    monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(loop, "run_stepped", run_stepped)
+    monkeypatch.setattr(loop.measure, "frequency", lambda *args, **kwargs: loop.F_TARGET)
+    monkeypatch.setattr(loop, "first_feedback_edge", lambda data, vdd12, after: 10.9e-9)
+    assert loop.ripple(pathlib.Path("."), 1.2) == 0
+
+    step = loop.ring_step(loop.N_DIV)
+    assert curves == [loop.N_DIV]
+    assert pilots == [("pilot1", step), ("pilot2", step),
+                      ("pilot1_5.00ps", 0.75 * step), ("pilot2_5.00ps", 0.75 * step)]
+    assert pair == [("quiet", step), ("quiet", 0.75 * step), ("ripple", 0.75 * step)]
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(figures["added_pp_ps"]) == pytest.approx(8.0, abs=0.1)
