@@ -75,12 +75,8 @@ Every figure is from a run of the named bench of ``signoff/culvr.toml`` on the s
 with estimated wire loads, at the corner of its column. "Model" figures come from the
 edge-by-edge model, whose parameters the ``model`` bench measures on transistors at the
 same corner, and every other figure from transistor simulation. The Run column gives the
-run: CI is the clean-clone CI run of commit 675d5d6, whose ring core differs from the
-committed one only in the start-up switch of its load bias, which is off in every bench
-that starts from an operating point, and R is a ``signoff sim`` run: the bank ratio on the
-schematics of commit 0f15350, whose start-up switch had no pMOS half yet, and the offset on
-the committed schematics (CI runs the offset's samples at typical only). A blank cell was
-not run.
+run: CI is the clean-clone CI run of commit e29892b, which runs the offset's five samples
+at typical only. A blank cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -102,13 +98,13 @@ not run.
      - CI
    * - Overlap of neighbouring bands
      - 37.9 %
-     - 31.8 %
+     - 31.7 %
      - 43.7 %
      - 25 % or more
      - bands
      - CI
    * - Overlap, five mismatch samples
-     - 36.0 to 37.9 %
+     - 36.0 to 37.8 %
      -
      -
      - 25 % or more
@@ -122,16 +118,16 @@ not run.
      - bands
      - CI
    * - Ring supply gain on the ring's pin, bands serving 3.0 and 3.5 GHz
-     - 16.0 MHz/V
-     - 7.5 MHz/V
-     - 30.0 MHz/V
+     - 15.9 MHz/V
+     - 7.4 MHz/V
+     - 29.9 MHz/V
      - 100 MHz/V
      - bands
      - CI
    * - Lag of the ring behind a 50 MHz proportional-current tone
-     - 2.29 deg
-     - 7.11 deg
-     - 0.66 deg
+     - 2.34 deg
+     - 7.18 deg
+     - 0.62 deg
      - 15 deg
      - ring_mod
      - CI
@@ -141,23 +137,23 @@ not run.
      - 3.68
      - 3.6 or more
      - ring_ramp
-     - R
+     - CI
    * - Phase error at lock, settling run at N = 24
      - 2.5 ps
-     - 46.0 ps
+     - 46.1 ps
      - 14.5 ps
      - 50 ps
      - loop, fitted ring
      - CI
    * - Phase error at the start of the settling run
-     - 344.0 ps
-     - 350.7 ps
+     - 344.1 ps
+     - 350.8 ps
      - 345.2 ps
      - 250 ps or more
      - loop, fitted ring
      - CI
    * - Reference spur at 3.0 GHz, transistor run
-     - -39.0 dBc
+     - -39.1 dBc
      - -54.8 dBc
      - -49.5 dBc
      - -35 dBc
@@ -172,22 +168,22 @@ not run.
      - CI
    * - Share of a 100 ps reference step removed 9 cycles later
      - 105.9 %
-     - 131.1 %
-     - 111.6 %
+     - 131.0 %
+     - 111.7 %
      - 25 % or more
      - loop
      - CI
    * - Model against transistors after the reference step (RMS)
-     - 23.2 %
-     - 40.0 %
-     - 17.6 %
+     - 23.1 %
+     - 39.9 %
+     - 17.5 %
      - 20 %
      - loop and agreement.py
      - CI
    * - Loop bandwidth, lowest / highest over every N and band
-     - 5.34 / 5.75 MHz
-     - 4.55 / 5.01 MHz
-     - 5.66 / 6.33 MHz
+     - 5.33 / 5.74 MHz
+     - 4.54 / 5.11 MHz
+     - 5.65 / 6.33 MHz
      - 3.5 to 7 MHz
      - model
      - CI
@@ -200,7 +196,7 @@ not run.
      - CI
    * - Relock after any change of N, worst
      - 0.704 us
-     - 0.704 us
+     - 0.712 us
      - 0.736 us
      - 1.5 us
      - model
@@ -214,7 +210,7 @@ not run.
      - CI
    * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
      -
-     - 8.04 ps
+     - 8.34 ps
      -
      - 10 ps at slow
      - ripple
@@ -232,7 +228,7 @@ not run.
      -
      - 25 ps
      - pumps
-     - R
+     - CI
    * - Lock window, lag and lead
      - 48.75 ps
      - 43.75 ps
@@ -256,7 +252,7 @@ not run.
      - CI
    * - Count error of the calibration counter, mid band / band 0
      - 0.08 / 0.04
-     - 0.06 / 0.30
+     - 0.00 / 0.39
      - 0.50 / 0.01
      - 1 count
      - count

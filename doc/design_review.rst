@@ -176,7 +176,7 @@ First loop review
        0.1 V.
      - ``tail_noise`` bench (207, 178 and 172 pA/rtHz at slow); ``jitter`` row of the model
        bench, whose tail bias term reads 2.17 ps of 7.79 ps at slow (clean-clone CI run of
-       commit 675d5d6)
+       commit e29892b)
    * - L-2
      - The tails moved 26 %/V of vring at 10 MHz at the slow corner, because the mirror
        gates did not follow vring.
@@ -296,8 +296,8 @@ Second loop review
        ``.noise`` density (Design failures, "Load bias noise through the replica
        amplifier").
      - ``jitter`` row of the ``model`` bench, 7.79 ps at slow with every source printed;
-       ``replica_lag`` of ``ring_mod``, 7.11, 2.29 and 0.66 deg; ``ring_supply_gain`` of
-       ``bands``; ``ripple`` row (clean-clone CI run of commit 675d5d6); ``bank_after_ramp``
+       ``replica_lag`` of ``ring_mod``, 7.18, 2.34 and 0.62 deg; ``ring_supply_gain`` of
+       ``bands``; ``ripple`` row, 8.34 ps (clean-clone CI run of commit e29892b); ``bank_after_ramp``
        of ``ring_ramp`` for the start-up switch; ``ring_start`` (outside CI) for the start
        from ``ring_en``
    * - S-3
@@ -310,4 +310,5 @@ Second loop review
        (``benches/offset.py``, with known-answer tests on a bent curve). The switching charge
        of cp_int is not cancelled yet (Design failures, "Static offset still over 25 ps").
      - ``pump_offset`` row, pending: 35.8 to 53.3 ps at typical over five samples
-       (``signoff sim`` of pumps); logic-bench case ``lock_at_largest_offset``, a listed miss
+       (clean-clone CI run of commit e29892b); logic-bench case ``lock_at_largest_offset`` at
+       53.27 ps, a listed miss

@@ -563,7 +563,8 @@ Model bench over its time-out at slow
    each beside it, so the machine held more runs than cores for most of that time. The
    ripple bench now makes its two runs one after the other, the model's DC deck starts
    with the option line that finds its operating point at typical (the four lines before
-   it had failed there first), and the bench's time-out is 60 minutes.
+   it had failed there first), and the bench's time-out is 60 minutes. In the clean-clone CI
+   run of commit e29892b the bench took 30.3 minutes at slow (1604 CPU seconds).
 
 Ripple over its row at the smaller step
    In the clean-clone CI run of commit b022eff both ripple runs stopped at 102.9 ns at the
@@ -578,7 +579,9 @@ Ripple over its row at the smaller step
    sides of zero error, so that start transient does not cancel in the difference. The
    pilots now run at the pair's step, and with both at 5.00 ps the quiet run swings
    24.24 ps and the figure reads 8.34 ps (``signoff sim`` of ripple at slow, pilots and
-   pair forced to 5.00 ps in a scratch copy of the bench).
+   pair forced to 5.00 ps in a scratch copy of the bench). The clean-clone CI run of commit
+   e29892b, where the quiet run stopped again at 102.9 ns at 6.67 ps and the bench ran its
+   pilots and both runs again at 5.00 ps, reads the same 8.34 ps.
 
 Loop model
 ----------

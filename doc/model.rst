@@ -137,24 +137,24 @@ the run's folder for inspection.
 Results
 -------
 
-Figures of the ``model`` bench in the clean-clone CI run of commit 675d5d6, on the
+Figures of the ``model`` bench in the clean-clone CI run of commit e29892b, on the
 schematics with estimated wire loads. The ring lag is the ring's response to a tone on Vp,
 through ring_tune's proportional path. CPU time is the bench's own count (ngspice and the
-model), on a machine shared with other runs.
+model).
 
 =====================================  ==============  ==============  ==============  ==========
 Figure                                 Typical         Slow            Fast            Limit
 =====================================  ==============  ==============  ==============  ==========
-Bandwidth, lowest (f_c)                5.34 MHz        4.55 MHz        5.66 MHz        3.5 MHz
-Bandwidth, highest (f_c)               5.75 MHz        5.01 MHz        6.33 MHz        7.0 MHz
+Bandwidth, lowest (f_c)                5.33 MHz        4.54 MHz        5.65 MHz        3.5 MHz
+Bandwidth, highest (f_c)               5.74 MHz        5.11 MHz        6.33 MHz        7.0 MHz
 Phase margin, lowest                   58.4 deg        57.6 deg        59.1 deg        50 deg
-Closed-loop -3 dB, highest             10.47 MHz       9.16 MHz        11.44 MHz
-Relock, worst change of N              0.704 us        0.704 us        0.736 us        1.5 us
+Closed-loop -3 dB, highest             10.46 MHz       9.38 MHz        11.43 MHz
+Relock, worst change of N              0.704 us        0.712 us        0.736 us        1.5 us
 Counts, most for one change of N       1               1               1               3
 Jitter at 3.0 GHz (estimate)           not run         7.79 ps         not run         10 ps
 PFD reset delay (both pumps on)        179.2 ps        180.6 ps        161.9 ps
-Ring lag at 50 MHz, from Vp            25.1 deg        33.6 deg        18.6 deg
-CPU time                               1285 s          1717 s          1635 s
+Ring lag at 50 MHz, from Vp            25.2 deg        33.7 deg        18.7 deg
+CPU time                               1010 s          1604 s          1313 s
 =====================================  ==============  ==============  ==============  ==========
 
 The bandwidth and phase margin are taken with the pumps' DC currents, while in pulses the

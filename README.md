@@ -22,14 +22,13 @@ The characteristics, with the run that gave each figure, are in the datasheet
 (`doc/datasheet.rst`). Every transistor figure there is from the schematics with estimated
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
-(`doc/model.rst`). In the clean-clone CI run of commit 675d5d6 the loop locks on
+(`doc/model.rst`). In the clean-clone CI run of commit e29892b the loop locks on
 transistors at every corner, and the bandwidth, phase margin, relock, spur, ripple, power,
-band, jitter and ring-lag rows are met. The static phase offset, the first PFD pulse after
-a release from the power-up state and the model's agreement with the transistor loop are
-not met yet, and `signoff/pending` gives the figures. The bank ratio after a ramp of vring
-from 0 V failed in that run, because the ring's load bias then took tens of microseconds
-to settle. The ring now has a start-up switch for it, and the ring_ramp bench reads the
-ratio later in its run (`doc/failures.rst`, load bias noise). That switch is now a
+band, bank-ratio, jitter and ring-lag rows are met. The static phase offset, the first PFD
+pulse after a release from the power-up state and the model's agreement with the
+transistor loop are not met yet, and `signoff/pending` gives the figures. The ring's load
+bias has a start-up switch, so that the bank ratio after a ramp of vring from 0 V is read
+with the bias settled (`doc/failures.rst`, load bias noise). That switch is a
 transmission gate, because its nMOS alone left the ring dead at slow after `ring_en`. The
 `ring_start` bench, outside CI, raises `ring_en` and `fast_start` at 100 ns with the supply
 up, an ideal 1.5 V regulator and band 15, and releases `fast_start` 256 reference cycles
@@ -68,11 +67,11 @@ runs the loop bench, which characterises the ring and then runs the loop twice:
    the RMS difference of the two phase-error sequences is printed as `model_error_pct`.
 
 The loop figures in the datasheet come from the loop bench in the clean-clone CI run of
-commit 675d5d6. The transistor run's first phase error is within 0.2 ps of zero at every
+commit e29892b. The transistor run's first phase error is within 0.2 ps of zero at every
 corner. Before the step its error rests at about 10 ps at typical and -12 ps at fast, and
-at slow it creeps up about 8 ps a cycle, which matches the 0.078 % that the transistor
-ring runs fast at the settling run's Vi there (the pilot run). The model comparison reads 23.2 %, 40.0 % and
-17.6 % at typical, slow and fast against 20 % (`benches/agreement.py`, with the model's
+at slow it creeps up about 8 ps a cycle, which matches the 0.077 % that the transistor
+ring runs fast at the settling run's Vi there (the pilot run). The model comparison reads 23.1 %, 39.9 % and
+17.5 % at typical, slow and fast against 20 % (`benches/agreement.py`, with the model's
 offset run). The model takes the pumps' net charge per locked cycle and their gain in
 pulses from a short run of culvr_control at three Vi (`doc/model.rst`).
 
@@ -116,15 +115,14 @@ The ring's swing control puts no amplifier noise on vbl above a few kHz. The rep
 amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
 currents are fed forward into vbl through copies of the stage tails that hang from vring
 through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
-675d5d6 the model bench at the slow corner gives 7.79 ps on the schematics, with the lock point at band 3
-and Vi = 0.674 V (3.005 GHz), the ring's figure of merit at 1 MHz -140 dBc/Hz at 6.0 mW,
-and vbl carrying 17.6, 8.4 and 6.7 nV/rtHz at 100 kHz, 1 MHz and 10 MHz. The committed
-ring differs from that run's only in the start-up switch of the load bias, which is off
-in every bench that starts from an operating point. The parts of the estimate were:
+e29892b the model bench at the slow corner gives 7.79 ps on the schematics, with the lock
+point at band 3 and Vi = 0.676 V (3.005 GHz), the ring's figure of merit at 1 MHz
+-140 dBc/Hz at 6.0 mW, and vbl carrying 17.6, 8.4 and 6.7 nV/rtHz at 100 kHz, 1 MHz and
+10 MHz. The parts of the estimate were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring devices, white | 3.68 |
+| ring devices, white | 3.67 |
 | integral path | 3.67 |
 | Rp and Gp | 2.98 |
 | vbl (swing control) | 2.79 |
@@ -138,29 +136,33 @@ in every bench that starts from an operating point. The parts of the estimate we
 | total | 7.79 |
 
 The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
-running and in lock (`pn_*_dbc` in its log). The plot below is from the same run, shrunk
-to a 64-colour palette as `make plots` does.
+running and in lock (`pn_*_dbc` in its log). The plot below is from the model bench in the
+clean-clone CI run of commit 675d5d6, whose sources differ from these by at most 0.01 ps,
+shrunk to a 64-colour palette as `make plots` does.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
 ### CPU time
 
-CPU time of one run of each bench in the clean-clone CI run of commit 675d5d6, single
-ngspice thread, on a machine shared with other runs (seconds, typical / slow / fast). The
-command benches give their own CPU count, and the deck benches, marked "wall", the wall
-time of their run, which on a full machine is close to its CPU time. The loop bench, with
-the model comparison, is the longest bench in CI.
+CPU time of one run of each bench in the clean-clone CI run of commit e29892b, single
+ngspice thread, with the machine to itself (seconds, typical / slow / fast). The command
+benches give their own CPU count, and the deck benches, marked "wall", the wall time of
+their run, which on a full machine is close to its CPU time.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop, whole bench | 2454 / 2118 / 2874 | model comparison in the loop bench | 598 / 410 / 825 |
-| model | 1285 / 1717 / 1635 | bands, each instance | 712 / 532 / 624, 525 to 701 a sample |
-| ripple (four runs) | 1794 at slow | power | 1302 at typical |
-| count (mid band and band 0) | 1192 / 1002 / 1853 | ring_mod | 136 / 113 / 253 |
-| pumps, each mismatch sample (wall) | 237 to 259 at typical | logic | 113 |
-| pfd_window (wall) | 194 / 200 / 192 | pfd_hold (wall) | 348 / 344 / 356 |
-| divchain (wall) | 552 / 590 / 625 | counter (wall) | 287 / 283 / 298 |
-| pump_sign (wall) | 83 / 87 / 84 | ring_ramp (wall, 230 ns form) | 202 / 199 / 194 |
+| loop, whole bench | 2124 / 1962 / 2646 | model comparison in the loop bench | 468 / 409 / 696 |
+| model | 1010 / 1604 / 1313 | bands, each instance | 473 / 487 / 510, 451 to 466 a sample |
+| ripple | 2952 at slow | power | 798 at typical |
+| count (mid band and band 0) | 1234 / 1039 / 1909 | ring_mod | 136 / 119 / 204 |
+| pumps, each mismatch sample (wall) | 438 to 480 at typical | logic | 164 |
+| pfd_window (wall) | 186 / 168 / 174 | pfd_hold (wall) | 282 / 282 / 330 |
+| divchain (wall) | 660 / 666 / 744 | counter (wall) | 270 / 258 / 264 |
+| pump_sign (wall) | 66 / 66 / 66 | ring_ramp (wall) | 678 / 642 / 726 |
+
+At slow the ripple bench's quiet run stopped on a time step at 102.9 ns at 6.67 ps in the
+clean-clone runs of commits b022eff and e29892b, so its CPU holds the two pilots and the stopped run at that step and the two
+pilots and both runs at 5.00 ps.
 
 `make loop` (0.7 us of the whole deck) took 3204, 2964 and 4254 CPU seconds at typical,
 slow and fast in its last runs, and the corner crossings (60 runs) 5470 in all.
@@ -198,38 +200,18 @@ make check
 ```
 
 `.ci/run` installs the system packages that both need, runs `make check`, prints the
-pending list and, last, the CPU minutes of every process that it started. A clean-clone
-run of commit 675d5d6 took 80 minutes of wall time on 8 cores, with other simulations
-sharing the machine, and its benches took about 8.6 CPU hours: 6.8 from the command
-benches' own CPU counts and about 1.8 from the wall times of the deck benches. The loop,
-model, ripple and power benches hold 4.2 hours of it. That is over the 70 minutes that CI
-were aimed at, and about twice the specification's aim of 4 CPU hours, so CI would not
-finish within its 120 minutes on 2 cores. A clean-clone run of commit 0f15350, which added
-the ring's start-up switch, took 89 minutes with more simulations sharing the machine, met
-every row that 675d5d6 met and the bank ratio after the ramp, and failed on one bench:
-the power bench's run at typical had not finished after its 40 minutes. The power deck now
-tries the plain Newton solve first (`doc/failures.rst`). A clean-clone run of commit 324e8f6,
-which made that switch a transmission gate, met the power row (24.51 mW, 15.8 CPU
-minutes), but the model bench's DC deck, in the model bench and in the loop bench's
-comparison, found no operating point at typical, and the ripple bench's run without
-ripple stopped on a time step at slow; both are mended
-(`doc/failures.rst`). Other simulations shared the machine during that run, so its wall
-time says little. The clean-clone run of commit b022eff, with the machine to itself, spent
-92 minutes on culvr's rows alone and failed on two benches. Both ripple runs stopped on a
-time step at 6.67 ps, ran again at 5.00 ps, and read 11.18 ps of added time error against
-10 ps (`doc/failures.rst`, ripple over its row at the smaller step). The model bench at
-slow had not finished within its 45-minute time-out, so its relock, bandwidth, phase
-margin and jitter rows gave no value there: the count and ripple benches now run two
-ngspice each, and more runs than cores shared the machine while it ran. In that run the model's DC
-deck found its operating point with its last option line, the loop locked at every corner
-(2.5, 46.1 and 14.5 ps at typical, slow and fast), and the pumps bench read 35.8 to
-53.3 ps of offset over its five samples. Its ripple bench took 62.6 CPU minutes and the
-loop bench at fast 52.0, so CI's total rose rather than fell. The ripple bench's pilots
-now run at the step of its pair, which at slow reads 8.34 ps at 5.00 ps (`signoff sim` with pilots and pair forced to 5.00 ps),
-its two runs are made one after the other, and the model bench's time-out is 60 minutes
-(`doc/failures.rst`). To shorten CI's wall time, the count bench
-runs its two bands at once, and the review rows come in the order of their benches' run
-time, longest first, so that the short benches fill the last slots. The whole
+pending list and, last, the CPU minutes of every process that it started. The clean-clone
+run of commit e29892b, with no other simulation on the machine, ended in SIGNOFF OPEN (every failing
+item on the pending list) after 72 minutes of wall time on 8 cores, 67 of them in culvr's
+rows, and its processes took 528.2 CPU minutes. The loop, model, count, bands and ripple
+benches hold about 6.0 hours of it. That is just over the 70 minutes that CI is aimed at
+and about twice the specification's aim of 4 CPU hours, so CI would not finish within its
+120 minutes on 2 cores. The clean-clone run of commit b022eff before it failed on the
+ripple row (11.18 ps, with the pilots and the pair at different steps) and on the model
+bench's time-out at slow; `doc/failures.rst` gives both causes and their repairs. The
+count bench runs its two bands at once, the ripple bench its two runs one after the other,
+and the review rows come in the order of their benches' run time, longest first, so that
+the short benches fill the last slots. The whole
 transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
