@@ -648,7 +648,9 @@ def ripple(folder, vdd12):
             rises[name] = clock[clock >= edge + RIPPLE_SETTLE / F_REF]
         return rises
 
-    step = ring_step(N_DIV)
+    # Start at three quarters of the loop's step
+    # At the loop's 6.67 ps the quiet run stopped at 102.9 ns at slow in two clean-clone runs.
+    step = 0.75 * ring_step(N_DIV)
     band, vi, edge, curve = start_in_lock(folder, vdd12, N_DIV, "CULVR ripple run", step)
     try:
         rises = run_pair(step, band, vi, edge)

@@ -791,7 +791,7 @@ def test_offset_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
 
 
 def test_ripple_runs_its_pilots_and_pair_again_at_the_smaller_step(monkeypatch, capsys):
-    # The quiet run stops at the loop's step: the pilots and both runs go again at 3/4 of it
+    # The quiet run stops at the first step: the pilots and both runs go again at 3/4 of it
     period = 1 / loop.F_TARGET
     curves, pilots, pair = [], [], []
 
@@ -815,7 +815,7 @@ def test_ripple_runs_its_pilots_and_pair_again_at_the_smaller_step(monkeypatch, 
     def run_stepped(folder, name, make, step, again=True):
         assert again is False
         pair.append((name, step))
-        if name == "quiet" and step > 6e-12:
+        if name == "quiet" and step > 4e-12:
             raise loop.SteppedOut("quiet: stopped on a time step")
         text = make(step)
         if name == "quiet":
@@ -830,10 +830,10 @@ def test_ripple_runs_its_pilots_and_pair_again_at_the_smaller_step(monkeypatch, 
     monkeypatch.setattr(loop, "first_feedback_edge", lambda data, vdd12, after: 10.9e-9)
     assert loop.ripple(pathlib.Path("."), 1.2) == 0
 
-    step = loop.ring_step(loop.N_DIV)
+    step = 0.75 * loop.ring_step(loop.N_DIV)
     assert curves == [loop.N_DIV]
-    assert pilots == [("pilot1", step), ("pilot2", step),
-                      ("pilot1_5.00ps", 0.75 * step), ("pilot2_5.00ps", 0.75 * step)]
+    assert pilots == [("pilot1_5.00ps", step), ("pilot2_5.00ps", step),
+                      ("pilot1_3.75ps", 0.75 * step), ("pilot2_3.75ps", 0.75 * step)]
     assert pair == [("quiet", step), ("quiet", 0.75 * step), ("ripple", 0.75 * step)]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
