@@ -76,7 +76,7 @@ with estimated wire loads, at the corner of its column. "Model" figures come fro
 edge-by-edge model, whose parameters the ``model`` bench measures on transistors at the
 same corner, and every other figure from transistor simulation. The Run column gives the
 run: CI is the clean-clone CI run of commit e29892b, which runs the offset's five samples
-at typical only. A blank cell was not run.
+at typical only, and whose every figure the run of commit 5747a50 repeated. A blank cell was not run.
 
 .. list-table::
    :header-rows: 1

@@ -581,7 +581,9 @@ Ripple over its row at the smaller step
    24.24 ps and the figure reads 8.34 ps (``signoff sim`` of ripple at slow, pilots and
    pair forced to 5.00 ps in a scratch copy of the bench). The clean-clone CI run of commit
    e29892b, where the quiet run stopped again at 102.9 ns at 6.67 ps and the bench ran its
-   pilots and both runs again at 5.00 ps, reads the same 8.34 ps.
+   pilots and both runs again at 5.00 ps, reads the same 8.34 ps. The bench now starts at
+   5.00 ps, and in the clean-clone CI run of commit 5747a50 it read 8.34 ps again in 36.3
+   CPU minutes, against 49.2 with the stopped run.
 
 Loop model
 ----------

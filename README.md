@@ -144,25 +144,26 @@ shrunk to a 64-colour palette as `make plots` does.
 
 ### CPU time
 
-CPU time of one run of each bench in the clean-clone CI run of commit e29892b, single
-ngspice thread, with the machine to itself (seconds, typical / slow / fast). The command
-benches give their own CPU count, and the deck benches, marked "wall", the wall time of
-their run, which on a full machine is close to its CPU time.
+CPU time of one run of each bench in the clean-clone CI run of commit 5747a50, single
+ngspice thread, with no other simulation on the machine (seconds, typical / slow / fast).
+The command benches give their own CPU count, and the deck benches, marked "wall", the
+wall time of their run to the nearest 6 s, which on a full machine is close to its CPU
+time. Between two such runs of the same benches the counts moved by up to 15 %.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop, whole bench | 2124 / 1962 / 2646 | model comparison in the loop bench | 468 / 409 / 696 |
-| model | 1010 / 1604 / 1313 | bands, each instance | 473 / 487 / 510, 451 to 466 a sample |
-| ripple | 2952 at slow | power | 798 at typical |
-| count (mid band and band 0) | 1234 / 1039 / 1909 | ring_mod | 136 / 119 / 204 |
-| pumps, each mismatch sample (wall) | 438 to 480 at typical | logic | 164 |
-| pfd_window (wall) | 186 / 168 / 174 | pfd_hold (wall) | 282 / 282 / 330 |
-| divchain (wall) | 660 / 666 / 744 | counter (wall) | 270 / 258 / 264 |
-| pump_sign (wall) | 66 / 66 / 66 | ring_ramp (wall) | 678 / 642 / 726 |
+| loop, whole bench | 2190 / 2064 / 2646 | model comparison in the loop bench | 469 / 461 / 658 |
+| model | 1024 / 1680 / 1345 | bands, each instance | 545 / 553 / 588, 507 to 538 a sample |
+| ripple | 2178 at slow | power | 780 at typical |
+| count (mid band and band 0) | 1337 / 1128 / 1875 | ring_mod | 133 / 121 / 234 |
+| pumps, each mismatch sample (wall) | 420 to 480 at typical | logic | 166 |
+| pfd_window (wall) | 168 / 180 / 168 | pfd_hold (wall) | 234 / 270 / 306 |
+| divchain (wall) | 594 / 594 / 594 | counter (wall) | 258 / 264 / 258 |
+| pump_sign (wall) | 72 / 72 / 66 | ring_ramp (wall) | 582 / 552 / 654 |
 
 At slow the ripple bench's quiet run stopped on a time step at 102.9 ns at 6.67 ps in the
-clean-clone runs of commits b022eff and e29892b, so its CPU holds the two pilots and the stopped run at that step and the two
-pilots and both runs at 5.00 ps.
+clean-clone runs of commits b022eff and e29892b, where the bench took 2952 CPU seconds
+with that run and its pilots. It now starts at 5.00 ps.
 
 `make loop` (0.7 us of the whole deck) took 3204, 2964 and 4254 CPU seconds at typical,
 slow and fast in its last runs, and the corner crossings (60 runs) 5470 in all.
@@ -201,12 +202,14 @@ make check
 
 `.ci/run` installs the system packages that both need, runs `make check`, prints the
 pending list and, last, the CPU minutes of every process that it started. The clean-clone
-run of commit e29892b, with no other simulation on the machine, ended in SIGNOFF OPEN (every failing
-item on the pending list) after 72 minutes of wall time on 8 cores, 67 of them in culvr's
-rows, and its processes took 528.2 CPU minutes. The loop, model, count, bands and ripple
-benches hold about 6.0 hours of it. That is just over the 70 minutes that CI is aimed at
-and about twice the specification's aim of 4 CPU hours, so CI would not finish within its
-120 minutes on 2 cores. The clean-clone run of commit b022eff before it failed on the
+run of commit 5747a50, with no other simulation on the machine, ended in SIGNOFF OPEN
+(every failing item on the pending list) after 70 minutes of wall time on 8 cores, 66 of
+them in culvr's rows, and its processes took 520.7 CPU minutes. The loop, model, count,
+bands and ripple benches hold about 6.0 hours of it. That meets the 70 minutes that CI is
+aimed at only just, and is about twice the specification's aim of 4 CPU hours, so CI would
+not finish within its 120 minutes on 2 cores. The run of commit e29892b before it, whose
+ripple bench still started at 6.67 ps, took 72 minutes and 528.2 CPU minutes with the same
+figures. The clean-clone run of commit b022eff before that failed on the
 ripple row (11.18 ps, with the pilots and the pair at different steps) and on the model
 bench's time-out at slow; `doc/failures.rst` gives both causes and their repairs. The
 count bench runs its two bands at once, the ripple bench its two runs one after the other,
