@@ -312,3 +312,18 @@ Second loop review
      - ``pump_offset`` row, pending: 35.8 to 53.3 ps at typical over five samples
        (clean-clone CI run of commit e29892b); logic-bench case ``lock_at_largest_offset`` at
        53.27 ps, a listed miss
+   * - S-5
+     - ``make lock`` printed nothing for about 23 minutes, reported ``model_agreement`` as
+       met at typical while the README called the row not met, wrote the committed plot for
+       any corner, and the plot did not label its limit lines, the error's sign or the
+       reference step.
+     - minor
+     - ``make lock`` streams the bench's log while signoff runs (``benches/follow.py``),
+       prints after the row lines the corners at which CI judges each loop row
+       (``benches/row_corners.py``), writes the plot of a corner other than typical under
+       ``build/``, and the plot labels the 50 ps lines, the sign of t_ref - t_fb and the
+       100 ps step.
+     - ``tests/test_plot_loop.py``; a run of ``make lock`` in a fresh clone of commit 5747a50
+       with ``HOME`` empty, which showed the log from the first ring run, printed the rows of
+       typical with ``model_agreement`` missed at 23.1 %, the corners of each loop row and the
+       plot it wrote, and ended with make's error status because that row is missed

@@ -193,6 +193,8 @@ other corners write `build/lock_transient_CORNER.png`. In the plot the phase err
 t_ref - t_fb, so a positive error means that the feedback edge leads. The plot marks the
 lock row's limit of 50 ps either way over the last 16 settling cycles, and the 100 ps
 reference step at cycle 9 of the transistor run.
+While `model_agreement` is missed at typical, the command ends with make's error status
+after it has printed the rows and written the plot.
 
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
