@@ -54,7 +54,7 @@ ifeq ($(CORNER),typical)
 LOCK_PLOT = doc/img/lock_transient.png
 endif
 
-# Run the loop bench (settling run, transistor run and model comparison) and plot it
+# Run the loop bench (whole transistor deck and model comparison) and plot it
 # signoff sim prints nothing until the bench ends, so the bench's log is shown as it grows.
 # The bench runs unbuffered, because Python holds figure lines back from a file until it
 # exits. A missed row still gets its corners line and plot, and then fails make with
@@ -70,7 +70,7 @@ lock: netlist $(PYTHON_READY)
 	  || [ $$status -ne 0 ] || status=1; \
 	exit $$status
 
-# Run the whole transistor loop deck, outside CI
+# Run the loop bench's lock run without the model comparison, outside CI
 loop: netlist $(PYTHON_READY)
 	PYTHONUNBUFFERED=1 $(PYTHON) benches/follow.py $(LOOP_RUN)/command.log -- \
 	  signoff sim benches/loop.toml loop_whole --corner $(CORNER)

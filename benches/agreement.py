@@ -72,11 +72,13 @@ def rms_difference_pct(model_ps, transistor_ps):
     return 100 * math.sqrt(float(np.mean((model - transistor) ** 2))) / scale
 
 
-def measure_params(folder, vdd12, band, law):
+def measure_params(folder, vdd12, band, law, vi=None):
     """Loop parameters at the corner for one band, from the model bench's runs.
 
     The ring law is the loop bench's own fit for the band. Every other band is
-    left empty, so a run that leaves the band fails at once.
+    left empty, so a run that leaves the band fails at once. With the lock Vi
+    given, the offset run adds it to its points and the ring step runs give the
+    ring's slow term there.
     """
     folder.mkdir(parents=True, exist_ok=True)
     ring = Ring([law if b == band else None for b in range(BANDS)])
@@ -88,10 +90,14 @@ def measure_params(folder, vdd12, band, law):
         say(f"{name}: {now - mark:.0f} CPU s")
         mark = now
 
-    # The five decks side by side; none needs another's result
+    # The decks side by side; none needs another's result
+    offset_vi = model_bench.offset_points(vi)
     decks = {"dc": model_bench.dc_deck(band, vdd12), "ac": model_bench.ac_deck(band),
-             "pfd": model_bench.pfd_deck(), "offset": model_bench.offset_deck(),
+             "pfd": model_bench.pfd_deck(), "offset": model_bench.offset_deck(offset_vi),
              "modulation": model_bench.modulation_deck(band)}
+    if vi is not None:
+        decks["step"] = model_bench.step_deck(band, vi, held=False)
+        decks["step_held"] = model_bench.step_deck(band, vi, held=True)
     orders = {"dc": model_bench.DC_ORDER}
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {name: pool.submit(model_bench.run_ngspice, folder, name, text,
@@ -126,7 +132,7 @@ def measure_params(folder, vdd12, band, law):
     say(f"pfd: reset delay {reset_delay * 1e12:.1f} ps")
 
     # Net pump charge per locked cycle
-    rows = model_bench.fit_offset(columns["offset"], vdd12, rp)
+    rows = model_bench.fit_offset(columns["offset"], vdd12, rp, offset_vi)
     proportional, integral = model_bench.offset_pumps(rows, proportional, integral, vrefp, tune)
     model_bench.report_offset(rows, proportional, integral)
 
@@ -134,13 +140,20 @@ def measure_params(folder, vdd12, band, law):
     dynamics, _, _, divider = model_bench.dynamics_from(columns["modulation"], band, vdd12, ring,
                                                         gp)
 
+    # Ring gain after a tail step, against the loop bench's law
+    slow = None
+    if vi is not None:
+        slow, _ = model_bench.slow_from(*model_bench.step_runs(columns["step"],
+                                                               columns["step_held"], vi),
+                                        band, ring)
+
     # The preset stays off throughout the comparison
     return LoopParams(
         ring=ring, dynamics=dynamics, tune=tune,
         proportional_pump=proportional, integral_pump=integral,
         filter=Filter(rp=rp, cp=cp, ci=ci, vrefp=vrefp),
         pfd=Pfd(reset_delay=reset_delay, window_lead=windows["lead"], window_lag=windows["lag"]),
-        divider=divider, preset=Preset(), f_ref=F_REF, supply=vdd12)
+        divider=divider, preset=Preset(), f_ref=F_REF, supply=vdd12, slow=slow)
 
 
 def model_trajectory(params, band, vi, f_start, first_error_ps, edges=EDGES, step_at=STEP_AT,
@@ -193,7 +206,7 @@ def model_error_pct(folder, vdd12, band, law, vi_lock, f_start, transistor_ps):
     start = cpu_seconds()
     say(f"model comparison: band {band}, Vi {vi_lock:.5f} V, ring at {f_start / 1e9:.5f} GHz")
     try:
-        params = measure_params(pathlib.Path(folder) / "agreement", vdd12, band, law)
+        params = measure_params(pathlib.Path(folder) / "agreement", vdd12, band, law, vi_lock)
         loop = Loop(params, band=band, vi=vi_lock)
         say(f"model ring at Vi {vi_lock:.5f} V: {loop.frequency() / 1e9:.5f} GHz before scaling")
         model = model_trajectory(params, band, vi_lock, f_start, float(transistor[0]))
@@ -208,18 +221,15 @@ def model_error_pct(folder, vdd12, band, law, vi_lock, f_start, transistor_ps):
 # Recompute from a finished loop run
 
 def read_run(folder):
-    """Band, settled Vi, vdd12 and transistor errors of a finished loop-bench run."""
+    """Band, Vi and ring frequency before the step, vdd12 and transistor errors of a loop run."""
     command = (folder / "command.log").read_text()
-    found = re.search(r"^band = (\d+)$", command, re.MULTILINE)
-    if not found:
-        raise ComparisonError(f"{folder / 'command.log'}: no band line")
-    band = int(found.group(1))
-
-    found = re.search(r"^\.ic v\(xloop\.xcontrol\.vi\)=([0-9.eE+-]+)$",
-                      (folder / "transistor.sp").read_text(), re.MULTILINE)
-    if not found:
-        raise ComparisonError(f"{folder / 'transistor.sp'}: no start Vi")
-    vi_lock = float(found.group(1))
+    figures = {}
+    for name, pattern in (("band", r"\d+"), ("vi_lock", r"[0-9.eE+-]+"),
+                          ("f_lock_ghz", r"[0-9.eE+-]+")):
+        found = re.search(rf"^{name} = ({pattern})$", command, re.MULTILINE)
+        if not found:
+            raise ComparisonError(f"{folder / 'command.log'}: no {name} line")
+        figures[name] = found.group(1)
 
     found = re.search(r"^\.param vdd12=([0-9.eE+-]+)", (folder / "header.spice").read_text(),
                       re.MULTILINE)
@@ -228,7 +238,8 @@ def read_run(folder):
     vdd12 = float(found.group(1))
 
     transistor = np.loadtxt(folder / "transistor_phase_error_ps.txt", ndmin=1)
-    return band, vi_lock, vdd12, transistor
+    return (int(figures["band"]), float(figures["vi_lock"]), 1e9 * float(figures["f_lock_ghz"]),
+            vdd12, transistor)
 
 
 def run_law(folder, band):
@@ -243,16 +254,11 @@ def run_law(folder, band):
     return BandLaw(currents, frequencies)
 
 
-def pilot_frequency(folder):
-    data = measure.read_wrdata(folder / "pilot.dat")
-    return measure.frequency(data[:, 0], data[:, 3], level=0.0, start=loop_bench.RING_START)
-
-
 def main():
     parser = argparse.ArgumentParser(description="model_error_pct of a finished loop run")
     parser.add_argument("run", type=pathlib.Path,
                         help="loop-bench run folder (header.spice, cells.spice, command.log, "
-                             "transistor.sp, transistor_phase_error_ps.txt, pilot.dat, band runs)")
+                             "transistor_phase_error_ps.txt, band runs)")
     args = parser.parse_args()
     folder = args.run.resolve()
 
@@ -266,10 +272,9 @@ def main():
         if not pathlib.Path(path).is_file():
             raise ComparisonError(f"{path} is missing")
 
-    band, vi_lock, vdd12, transistor = read_run(folder)
+    band, vi_lock, f_lock, vdd12, transistor = read_run(folder)
     law = run_law(folder, band)
-    f_start = pilot_frequency(folder)
-    value, _ = model_error_pct(folder, vdd12, band, law, vi_lock, f_start, transistor)
+    value, _ = model_error_pct(folder, vdd12, band, law, vi_lock, f_lock, transistor)
     print(f"model_error_pct = {value:.1f}")
     return 0
 

@@ -32,23 +32,18 @@ RING_START = 2e-9
 RING_STOP = 4.5e-9
 T_RELEASE = 3e-9
 
-# Settling run
-SETTLE_TIME = 0.6e-6
-SETTLE_STEP = 20e-12
-
-# Transistor run: 8 cycles in lock, then a reference step and 10 more
+# Lock run: the whole deck settles for 75 cycles (0.6 us), holds 8 more, then the
+# reference steps 100 ps late and 10 cycles show the correction
+SETTLE_CYCLES = 75
 SETTLED_CYCLES = 8
 STEP_CYCLES = 10
 REF_STEP = 100e-12
 
-# Largest time step: 50 steps a ring cycle wherever the ring is transistors
-# At 10 ps the transistor ring runs 0.2 to 0.3 % slower than at 6.7 ps, so the transistor
-# run would not start in lock from a law fitted at the finer step. The whole deck finds its
-# own lock point and keeps 10 ps.
+# Largest time step of the whole deck
+# 10 ps is 33 steps a ring cycle at 3 GHz. The deck finds its own lock point, so the
+# ring's 0.2 to 0.3 % slowdown against 6.7 ps does not matter here, and the runs that
+# start in lock from a fitted law (ripple, power) keep 50 steps a cycle.
 WHOLE_STEP = 10e-12
-
-# Whole transistor deck (make loop)
-WHOLE_TIME = 0.7e-6
 
 OPTIONS = ".options method=trap klu noopiter gmin=1e-10 rshunt=1e12"
 FALLBACK_OPTIONS = (".options method=trap klu gmin=1e-12",
@@ -193,53 +188,6 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP, n=N_DIV):
                "i(Vsense_r)", "v(xcontrol.vi)"]
     lines += control_lines("ring.dat", vectors, stop, ring_step(n))
     return "\n".join(lines) + "\n"
-
-
-def settling_deck(band, vi0, law, supply, phase0, ref_delay):
-    lines = header_lines(f"CULVR settling run, band {band}, fitted ring and divider")
-    lines += [
-        f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}",
-        "",
-        "* Reference through 50 ohm with 50 ps edges",
-        reference_smooth(ref_delay + 25e-12),
-        "Rref ref_src ref_in 50",
-        "",
-        "* Codes and controls",
-        codes(band),
-        release("loop_en", T_RELEASE, rising=True),
-        release("div_hold", T_RELEASE, rising=False),
-        "",
-        "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
-        "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
-        "Xclock vdd18 vdd12 0 vring vbcml itail_i itail_p band0 band1 band2 band3 m0 m1 m2",
-        "+ div_hold cnt_en clk_p clk_n fb quarter_p quarter_n culvr_clock_fit",
-        f"+ law0={law.coefficients[0]:.6f} law1={law.coefficients[1]:.6f} "
-        f"law2={law.coefficients[2]:.6f}",
-        f"+ iscale={law.scale:.5e} imin={law.i_min:.5e} imax={law.i_max:.5e}",
-        f"+ n_div={N_DIV} phase0={phase0:.6f} supply0={supply[0]:.5e} supply1={supply[1]:.5f}",
-        "Xw5 fb 0 cparasitic C=15f",
-        "Xw11 vbcml 0 cparasitic C=50f",
-        "",
-        "* Start Vi off lock",
-        f".ic v(xcontrol.vi)={vi0:.4f}",
-        "",
-    ]
-    vectors = ["v(ref_in)", "v(fb)", "v(xcontrol.vi)", "v(xcontrol.vp)"]
-    lines += control_lines("settle.dat", vectors, T_RELEASE + SETTLE_TIME, SETTLE_STEP)
-    return "\n".join(lines) + "\n"
-
-
-def reference_smooth(first_edge):
-    """Reference rising through half supply at first_edge + k / F_REF, k >= 0, with 50 ps edges.
-
-    A PULSE or PWL source stops the settling run after about 16 cycles with a time step
-    too small at one of its breakpoints, at every corner, so the settling run's reference
-    is a smooth function of time with no breakpoint. It is held low until a quarter cycle
-    before the first edge, where the wave is low anyway.
-    """
-    return (f"Bref ref_src 0 V = 0.5*{{vdd12}}*(1 + tanh({EDGE_SHARPNESS}*sin("
-            f"{2 * np.pi * F_REF:.10e}*(time - {first_edge:.7e}))))"
-            f"*(time > {first_edge - 0.25 / F_REF:.7e} ? 1 : 0)")
 
 
 def reference_pwl(first_edge, edges, step_at=None, step=0.0):
@@ -444,7 +392,7 @@ def main():
     parser = argparse.ArgumentParser()
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--whole", action="store_true",
-                      help="run the whole transistor deck from the start point instead")
+                      help="run the lock run alone, without the model comparison")
     mode.add_argument("--ripple", action="store_true",
                       help="time error added by supply ripple, loop started in lock")
     mode.add_argument("--power", action="store_true",
@@ -460,73 +408,42 @@ def main():
         return power(folder, vdd12)
     say(f"loop at {corner}: characterising the ring")
 
-    band, law, supply, vi_points, f_points = characterise(folder)
+    band, law, _, vi_points, f_points = characterise(folder)
     vi0 = vi_for_frequency(vi_points, f_points, F_TARGET * (1 + START_OFFSET))
     say(f"law: ln f = {law.coefficients[0]:.4f} + {law.coefficients[1]:.4f} x "
         f"+ {law.coefficients[2]:.4f} x^2, x = ln(I / {law.scale * 1e6:.1f} uA); "
         f"start Vi {vi0:.4f} V")
 
-    # Measure the start frequency and the first feedback edge
-    data = run_ngspice(folder, "start", ring_deck(band, vi=vi0, release_at=T_RELEASE,
-                                                  stop=T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9))
-    f_start, i_start, _ = ring_figures(data)
+    # Measure the start frequency and the first feedback edge on the lock run's own deck
+    # Until its first feedback edge the lock run is this deck with the loop open. The
+    # divider's first count after release can differ by a ring cycle between time steps
+    # and deck forms (295 ps at fast between a 6.67 ps ring run and the 10 ps lock run),
+    # so the start error is set on the same deck at the same step.
+    stop = T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9
+    data = run_ngspice(folder, "start", transistor_deck(
+        band, vi0, stop, WHOLE_STEP, "0", False, "CULVR loop, open, at the start Vi",
+        "start.dat"))
+    f_start = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
     first_edge = first_feedback_edge(data, vdd12, T_RELEASE)
-    cycles_to_first = (first_edge - T_RELEASE) * f_start / N_DIV
-    law_error = 100 * (law.frequency(i_start) / f_start - 1)
-    say(f"start: {f_start / 1e9:.4f} GHz, first feedback edge {cycles_to_first:.3f} "
-        f"divided cycles after release, law off by {law_error:+.2f} %")
+    curve_error = 100 * (np.interp(vi0, vi_points, f_points) / f_start - 1)
+    say(f"start: {f_start / 1e9:.4f} GHz at Vi {vi0:.4f} V, first feedback edge at "
+        f"{first_edge * 1e9:.3f} ns, tuning curve off by {curve_error:+.2f} %")
     print(f"band = {band}")
     print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.2f}")
-    print(f"law_error_pct = {abs(law_error):.2f}")
+    print(f"curve_error_pct = {abs(curve_error):.2f}")
 
+    data = run_stepped(folder, "lock", lambda step: lock_deck(band, vi0, first_edge, step),
+                       WHOLE_STEP)
+    errors, vi_lock, f_lock = lock_figures(folder, data, vdd12)
     if args.whole:
-        return whole(folder, vdd12, band, vi0, first_edge)
+        report_cpu()
+        return 0
 
-    # Settling run: feedback leads by 400 ps at its first edge
-    ref_delay = first_edge + START_PHASE - 25e-12
-    data = run_ngspice(folder, "settle", settling_deck(band, vi0, law, supply,
-                                                       -cycles_to_first, ref_delay))
-    ref_edges = measure.crossings(data[:, 0], data[:, 1], vdd12 / 2, "rise")
-    fb_edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
-    errors = measure.phase_error_ps(ref_edges, fb_edges)
-    np.savetxt(folder / "settle_phase_error_ps.txt", errors)
-    lock_error = measure.lock_error_ps(ref_edges, fb_edges, last=LOCK_CYCLES)
-    start_error = measure.start_error_ps(ref_edges, fb_edges)
-    window = data[:, 0] >= ref_edges[-LOCK_CYCLES]
-    vi_lock = float(np.mean(data[window, 3]))
-    say(f"settling run: {errors.size} paired edges, locks at Vi {vi_lock:.4f} V")
-    print(f"start_error_ps = {start_error:.1f}")
-    print(f"lock_error_ps = {lock_error:.1f}")
-    print(f"settle_ns = {settle_ns(errors):.0f}")
-
-    # Pilot: the transistor deck with the loop open finds the first feedback edge
-    # The transistor run starts at the same Vi with no other change before its first
-    # reference edge, so it reuses the pilot's operating point and edge. A small Vi change
-    # there has cost the operating point at the slow corner.
-    pilot_stop = T_RELEASE + 1.3 * N_DIV / F_TARGET + 1e-9
-    data = run_ngspice(folder, "pilot", transistor_deck(
-        band, vi_lock, pilot_stop, ring_step(N_DIV), "0", False,
-        "CULVR loop, open, at the settled Vi", "pilot.dat"))
-    f_pilot = measure.frequency(data[:, 0], data[:, 3], level=0.0, start=RING_START)
-    edge_run = first_feedback_edge(data, vdd12, T_RELEASE)
-    say(f"pilot: {f_pilot / 1e9:.4f} GHz at Vi {vi_lock:.4f} V, first edge at "
-        f"{edge_run * 1e9:.3f} ns")
-    print(f"pilot_freq_error_pct = {100 * (f_pilot / F_TARGET - 1):.3f}")
-
-    # Transistor run
-    edges = SETTLED_CYCLES + STEP_CYCLES + 1
-    reference = reference_pwl(edge_run, edges, step_at=SETTLED_CYCLES + 1, step=REF_STEP)
-    stop = edge_run + (edges - 1) / F_REF + REF_STEP + 0.5e-9
-    data = run_stepped(folder, "transistor", lambda step: transistor_deck(
-        band, vi_lock, stop, step, reference, True,
-        "CULVR loop on transistors, in lock", "transistor.dat"), ring_step(N_DIV))
-    errors = transistor_figures(folder, data, vdd12)
-
-    # Model from the transistor run's start, with the same step
+    # Model from the state before the step, with the same step
     # Imported here, because the comparison loads this file again through benches/model.py.
     from agreement import ComparisonError, model_error_pct
     try:
-        value, model_errors = model_error_pct(folder, vdd12, band, law, vi_lock, f_pilot, errors)
+        value, model_errors = model_error_pct(folder, vdd12, band, law, vi_lock, f_lock, errors)
     except ComparisonError as error:
         raise SimulationError(str(error)) from error
     np.savetxt(folder / "model_phase_error_ps.txt", model_errors)
@@ -535,50 +452,69 @@ def main():
     return 0
 
 
-def transistor_figures(folder, data, vdd12):
+def lock_deck(band, vi0, first_edge, step):
+    """Whole transistor loop from the start Vi, feedback 400 ps ahead, with the late step."""
+    edges = SETTLE_CYCLES + SETTLED_CYCLES + STEP_CYCLES + 1
+    step_at = SETTLE_CYCLES + SETTLED_CYCLES + 1
+    ref_first = first_edge + START_PHASE
+    reference = reference_pwl(ref_first, edges, step_at=step_at, step=REF_STEP)
+    stop = ref_first + (edges - 1) / F_REF + REF_STEP + 0.5e-9
+    return transistor_deck(band, vi0, stop, step, reference, True,
+                           f"CULVR closed loop on transistors at N = {N_DIV}", "lock.dat")
+
+
+def lock_figures(folder, data, vdd12):
+    """Figures of the lock run, and its errors around the step for the model comparison.
+
+    Returns the phase errors (ps, ref - fb) of the 8 settled cycles, the edge before
+    the step and the 10 after it, the mean Vi over the last 16 cycles before the step
+    and the ring's mean frequency over the 8 settled cycles.
+    """
     time_s = data[:, 0]
     ref_edges = measure.crossings(time_s, data[:, 1], vdd12 / 2, "rise")
     fb_edges = measure.crossings(time_s, data[:, 2], vdd12 / 2, "rise")
     clock_rises = measure.crossings(time_s, data[:, 3], 0.0, "rise")
     errors = measure.phase_error_ps(ref_edges, fb_edges)
-    np.savetxt(folder / "transistor_phase_error_ps.txt", errors)
-    edges = SETTLED_CYCLES + STEP_CYCLES + 1
+    np.savetxt(folder / "lock_phase_error_ps.txt", errors)
+    edges = SETTLE_CYCLES + SETTLED_CYCLES + STEP_CYCLES + 1
     if ref_edges.size != edges or errors.size != edges:
-        raise SimulationError(f"transistor run: {errors.size} of {ref_edges.size} reference "
+        raise SimulationError(f"lock run: {errors.size} of {ref_edges.size} reference "
                               f"edges paired, expected {edges} of {edges}")
-    say("transistor run errors (ps): " + " ".join(f"{e:.1f}" for e in errors))
+    step_at = SETTLE_CYCLES + SETTLED_CYCLES + 1
+    before = errors[:step_at]
+    around = errors[step_at - SETTLED_CYCLES - 1:]
+    np.savetxt(folder / "transistor_phase_error_ps.txt", around)
+    say("lock run errors (ps), last 16 before the step: "
+        + " ".join(f"{e:.1f}" for e in before[-LOCK_CYCLES:]))
+    say("lock run errors (ps), from the edge before the step: "
+        + " ".join(f"{e:.1f}" for e in around[SETTLED_CYCLES:]))
 
+    # Every feedback period after the first holds N ring cycles
     counts = measure.cycles_between(clock_rises, fb_edges)
     count_error = int(np.max(np.abs(counts - N_DIV)))
-    correction = measure.step_correction_pct(errors, SETTLED_CYCLES + 1, STEP_CYCLES - 1)
+    correction = measure.step_correction_pct(around, SETTLED_CYCLES + 1, STEP_CYCLES - 1)
 
-    # Spur over the settled cycles
-    first, last = ref_edges[0], ref_edges[SETTLED_CYCLES]
+    # Spur, Vi and ring frequency over the settled cycles before the step
+    lock_window = (time_s >= ref_edges[step_at - LOCK_CYCLES]) & (time_s < ref_edges[step_at])
+    vi_lock = float(np.mean(data[lock_window, 5]))
+    first, last = ref_edges[step_at - LOCK_CYCLES - 1], ref_edges[step_at - 1]
     window = (time_s >= first - 0.1e-9) & (time_s <= last)
     spur = measure.spur_dbc(time_s[window], data[window, 4], F_TARGET, F_REF)
+    settled = (time_s >= ref_edges[step_at - SETTLED_CYCLES - 1]) & (time_s < ref_edges[step_at])
+    f_lock = measure.frequency(time_s[settled], data[settled, 3], level=0.0,
+                               start=time_s[settled][0])
+    say(f"lock run: Vi {vi_lock:.5f} V and ring at {f_lock / 1e9:.5f} GHz before the step")
 
-    print(f"transistor_start_error_ps = {abs(errors[0]):.1f}")
+    print(f"start_error_ps = {abs(errors[0]):.1f}")
+    print(f"lock_error_ps = {float(np.max(np.abs(before[-LOCK_CYCLES:]))):.1f}")
+    print(f"static_error_ps = {float(np.mean(before[-LOCK_CYCLES:])):.1f}")
+    print(f"settle_ns = {settle_ns(before):.0f}")
     print(f"count_error_cycles = {count_error}")
     print(f"correction_pct = {correction:.1f}")
     print(f"spur_dbc = {spur:.1f}")
-    return errors
-
-
-def whole(folder, vdd12, band, vi0, first_edge):
-    """Whole transistor deck from the start point, for make loop."""
-    ref_delay = first_edge + START_PHASE
-    edges = int(WHOLE_TIME * F_REF) + 1
-    data = run_ngspice(folder, "loop", transistor_deck(
-        band, vi0, T_RELEASE + WHOLE_TIME, WHOLE_STEP, reference_pwl(ref_delay, edges), True,
-        "CULVR closed loop on transistors at N = 24", "loop.dat"))
-    ref_edges = measure.crossings(data[:, 0], data[:, 1], vdd12 / 2, "rise")
-    fb_edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
-    print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.1f}")
-    print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges, last=LOCK_CYCLES):.1f}")
-    window = data[:, 0] >= data[-1, 0] - LOCK_CYCLES / F_REF
-    print(f"spur_dbc = {measure.spur_dbc(data[window, 0], data[window, 4], F_TARGET, F_REF):.1f}")
-    report_cpu()
-    return 0
+    print(f"vi_lock = {vi_lock:.5f}")
+    print(f"f_lock_ghz = {f_lock / 1e9:.6f}")
+    return around, vi_lock, f_lock
 
 
 def start_in_lock(folder, vdd12, n, title, step=None, curve=None):

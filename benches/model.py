@@ -9,6 +9,7 @@ import pathlib
 import pickle
 import resource
 import sys
+import types
 
 import numpy as np
 
@@ -19,7 +20,8 @@ sys.path[:] = [p for p in sys.path if pathlib.Path(p or ".").resolve() != ROOT /
 sys.path.insert(0, str(ROOT))
 
 from model import linear, measure, search  # noqa: E402
-from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, Tune  # noqa: E402
+from model.blocks import (Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics,  # noqa: E402
+                          RingSlow, Tune)
 from model.loop import LoopParams  # noqa: E402
 from model.ring import BandLaw  # noqa: E402
 
@@ -55,6 +57,19 @@ MOD_START = 2e-9
 MOD_CURRENT = 6e-6
 RELEASE_AT = 3e-9
 LATENCY_N = 24
+
+# Ring step runs: a charge into Ci steps Vi, and with it the tail current through
+# ring_tune, and the ring is read before the step and 15 to 25 ns after it, against a run
+# that starts settled at the stepped Vi
+STEP_VI = 0.04
+STEP_CHARGE_TIME = 1e-9
+STEP_AT = 5e-9
+STEP_EARLY = (2e-9, STEP_AT)
+STEP_LATE = (STEP_AT + 15e-9, STEP_AT + 25e-9)
+STEP_VI_TOLERANCE = 5e-3
+# The rest of the load bias's move settles through ring_core's XRF (2 MOhm) and XCFF
+# (15 pF), too slow for a transistor run
+RING_SLOW_TAU = 30e-6
 
 # DC sweeps against vrefp and of Vi
 VP_OFFSETS = (-0.4, 0.5, 0.05)
@@ -378,6 +393,115 @@ def dynamics_from(data, band, vdd12, ring, gp):
     return dynamics, lag, gain, Divider(extra_cycles=cycles - LATENCY_N, delay=delay)
 
 
+# Ring gain after a tail step
+
+def lock_point(ring, tune, bands, n=LATENCY_N):
+    """Band among `bands` whose Vi at N f_ref is nearest the preset, and that Vi."""
+    params = types.SimpleNamespace(ring=ring, tune=tune, f_ref=F_REF)
+    found = [(band, linear.lock_vi(params, band, n, VI_LOW, VI_HIGH)) for band in bands]
+    found = [(band, vi) for band, vi in found if vi is not None]
+    if not found:
+        raise SimulationError(f"no band reaches N = {n} within Vi {VI_LOW} to {VI_HIGH} V")
+    return min(found, key=lambda item: abs(item[1] - VI_PRESET))
+
+
+def step_deck(band, vi, held, ci=CI_NOMINAL):
+    """Ring at Vi with Vi stepped by STEP_VI at STEP_AT, or at Vi + STEP_VI throughout if held."""
+    kind = "held at the step" if held else "stepped"
+    lines = loop_bench.header_lines(f"CULVR ring tail step, band {band}, {kind}")
+    lines += reference_held()
+    lines += ["* Codes and controls"]
+    lines += control_sources(static_bands(band), preset=0, loop_en=0, div_hold=1)
+    lines += [""] + open_loop() + [output_load("xclock.ph_p")]
+    if held:
+        lines += [f".ic v(xcontrol.vi)={vi + STEP_VI:.4f}", ""]
+    else:
+        current = ci * STEP_VI / STEP_CHARGE_TIME
+        stop = STEP_AT + STEP_CHARGE_TIME
+        lines += [
+            "* Step Vi with a charge into Ci, as the integral pump does",
+            f"Istep 0 xcontrol.vi PWL(0 0 {STEP_AT:.4e} 0 {STEP_AT + 20e-12:.4e} {current:.4e} "
+            f"{stop:.4e} {current:.4e} {stop + 20e-12:.4e} 0)",
+            "",
+            f".ic v(xcontrol.vi)={vi:.4f}",
+            "",
+        ]
+    vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "i(Vsense_i)+i(Vsense_p)", "v(xcontrol.vi)",
+               "v(xcontrol.vp)-v(xcontrol.vrefp)"]
+    lines += loop_bench.control_lines("step.dat", vectors, STEP_LATE[1], RING_STEP)
+    return "\n".join(lines) + "\n"
+
+
+def step_figures(data, vi_early, vi_late):
+    """Ring frequency and tail input current before the step and 15 to 25 ns after it.
+
+    Vi must sit within STEP_VI_TOLERANCE of vi_early and vi_late in the two windows.
+    """
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise SimulationError(f"step run: {data.shape} columns, expected 5")
+    time_s = data[:, 0]
+    if time_s[-1] < STEP_LATE[1] - 1e-12:
+        raise SimulationError(f"step run: ends at {time_s[-1] * 1e9:.2f} ns")
+    figures = []
+    for (start, stop), vi in ((STEP_EARLY, vi_early), (STEP_LATE, vi_late)):
+        window = (time_s >= start) & (time_s <= stop)
+        held = float(np.mean(data[window, 3]))
+        if abs(held - vi) > STEP_VI_TOLERANCE:
+            raise SimulationError(f"step run: Vi at {held:.4f} V between {start * 1e9:.0f} and "
+                                  f"{stop * 1e9:.0f} ns, expected {vi:.4f} V")
+        figures.append((segment_frequency(time_s, data[:, 1], start, stop),
+                        float(np.mean(data[window, 2]))))
+    return figures
+
+
+def step_runs(stepped_data, held_data, vi):
+    """Figures of the stepped and the held run."""
+    return (step_figures(stepped_data, vi, vi + STEP_VI),
+            step_figures(held_data, vi + STEP_VI, vi + STEP_VI))
+
+
+def step_gains(stepped, held):
+    """Settled and dynamic d f / d I (Hz/A) from the stepped and the held run.
+
+    Each run gives (frequency, current) before the step and after it. The
+    settled gain compares the two runs before the step, where each sits at its
+    own operating point. The dynamic gain is the stepped run's move, less the
+    drift that the held run shows between the same windows.
+    """
+    (f_0, i_0), (f_1, i_1) = stepped
+    (f_2, i_2), (f_3, i_3) = held
+    settled_step = i_2 - i_0
+    dynamic_step = (i_1 - i_0) - (i_3 - i_2)
+    for name, value in (("held", settled_step), ("stepped", dynamic_step)):
+        if not value > 0:
+            raise SimulationError(f"step run: the tail current moves {value * 1e6:.3f} uA "
+                                  f"in the {name} run")
+    settled = (f_2 - f_0) / settled_step
+    dynamic = ((f_1 - f_0) - (f_3 - f_2)) / dynamic_step
+    if not (settled > 0 and dynamic > 0):
+        raise SimulationError(f"step run: ring gains {settled / 1e12:.3f} and "
+                              f"{dynamic / 1e12:.3f} MHz/uA (settled, dynamic)")
+    return settled, dynamic, 0.5 * (i_0 + i_2)
+
+
+def measure_step(folder, band, vi, ring, ci):
+    """Ring slow term at band and Vi, as ratios to the band's law."""
+    data = [run_ngspice(folder, name, step_deck(band, vi, held, ci))
+            for name, held in (("step", False), ("step_held", True))]
+    return slow_from(*step_runs(*data, vi), band, ring)
+
+
+def slow_from(stepped, held, band, ring):
+    settled, dynamic, current = step_gains(stepped, held)
+    law = ring.gain(band, current)
+    say(f"ring step at band {band}, {current * 1e6:.1f} uA: {dynamic / 1e12:.3f} MHz/uA within "
+        f"25 ns, {settled / 1e12:.3f} MHz/uA settled, law {law / 1e12:.3f} MHz/uA; "
+        f"{stepped[0][0] / 1e9:.4f} GHz at {stepped[0][1] * 1e6:.1f} uA against "
+        f"{ring.frequency(band, stepped[0][1]) / 1e9:.4f} GHz from the law")
+    return RingSlow(dynamic=dynamic / law, settled=settled / law, tau=RING_SLOW_TAU), \
+        (settled, dynamic, law)
+
+
 # Tuning and pump DC sweeps
 
 # Option lines of the DC deck, in order: first the loop bench's with the ring's start-up
@@ -627,11 +751,18 @@ def window_between(flags):
 
 # Net pump charge per locked cycle
 
-def offset_plan():
+def offset_points(vi_lock=None):
+    """Vi points of the offset run, with the lock Vi last unless it is within 10 mV of one."""
+    if vi_lock is None or min(abs(vi_lock - v) for v in OFFSET_VI) < 0.01:
+        return OFFSET_VI
+    return (*OFFSET_VI, round(float(vi_lock), 4))
+
+
+def offset_plan(points=OFFSET_VI):
     """Reference edge time, feedback offset, Vi point and offset group of each cycle."""
     plan = []
     at = OFFSET_START
-    for point in range(len(OFFSET_VI)):
+    for point in range(len(points)):
         for group, (cycles, offset) in enumerate(zip(OFFSET_CYCLES,
                                                      (0.0, OFFSET_SIDE, -OFFSET_SIDE))):
             for _ in range(cycles):
@@ -640,22 +771,22 @@ def offset_plan():
     return plan
 
 
-def offset_deck():
+def offset_deck(held_vi=OFFSET_VI):
     lines = loop_bench.header_lines("CULVR pump charge per cycle against phase error")
     lines += [f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}", ""]
-    plan = offset_plan()
+    plan = offset_plan(held_vi)
     ref_points, fb_points = ["0 0"], ["0 0"]
     for at, offset, _, _ in plan:
-        for points, edge, rise in ((ref_points, at, 50e-12),
-                                   (fb_points, at + offset - OFFSET_FB_LEAD, OFFSET_FB_EDGE)):
-            points += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd12}}",
+        for wave, edge, rise in ((ref_points, at, 50e-12),
+                                 (fb_points, at + offset - OFFSET_FB_LEAD, OFFSET_FB_EDGE)):
+            wave += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd12}}",
                        f"{edge + PFD_PERIOD / 2 - rise / 2:.5e} {{vdd12}}",
                        f"{edge + PFD_PERIOD / 2 + rise / 2:.5e} 0"]
 
     # Step Vi midway between reference edges
-    vi_points = [f"0 {OFFSET_VI[0]}"]
+    vi_points = [f"0 {held_vi[0]}"]
     for k in range(1, len(plan)):
-        before, after = OFFSET_VI[plan[k - 1][2]], OFFSET_VI[plan[k][2]]
+        before, after = held_vi[plan[k - 1][2]], held_vi[plan[k][2]]
         if before != after:
             at = plan[k][0] - PFD_PERIOD / 2
             vi_points += [f"{at:.5e} {before}", f"{at + 0.2e-9:.5e} {after}"]
@@ -694,7 +825,7 @@ def offset_deck():
         "Vsense_vi vi_force vi_hold 0",
         "Rhold_i vi_hold xcontrol.vi 1k",
         "",
-        f".ic v(xcontrol.vi)={OFFSET_VI[0]}",
+        f".ic v(xcontrol.vi)={held_vi[0]}",
         "",
     ]
     vectors = ["v(ref_in)", "v(fb)", "i(Vsense_vi)", "v(xcontrol.vp)-v(xcontrol.vrefp)",
@@ -704,7 +835,7 @@ def offset_deck():
     return "\n".join(lines) + "\n"
 
 
-def fit_offset(data, vdd12, rp):
+def fit_offset(data, vdd12, rp, held_vi=OFFSET_VI):
     """Pin offset (s), net charge into Vi and into Vp (C) per cycle for each Vi and group.
 
     Returns one row per Vi: (Vi, offsets, charges into Vi, charges into Vp), each a
@@ -718,7 +849,7 @@ def fit_offset(data, vdd12, rp):
         raise ValueError(f"Rp {rp} Ohm")
     time_s = data[:, 0]
     half = vdd12 / 2
-    plan = offset_plan()
+    plan = offset_plan(held_vi)
     ref = measure.crossings(time_s, data[:, 1], half, "rise")
     fb = measure.crossings(time_s, data[:, 2], half, "rise")
     if ref.size != len(plan) or fb.size != len(plan):
@@ -751,13 +882,13 @@ def fit_offset(data, vdd12, rp):
             raise SimulationError(f"offset run: feedback {offset * 1e12:.1f} ps after the "
                                   f"reference, planned {target * 1e12:.0f} ps")
         held = float(np.interp(0.5 * (start + stop), time_s, data[:, 5]))
-        if abs(held - OFFSET_VI[point]) > 1e-3:
+        if abs(held - held_vi[point]) > 1e-3:
             raise SimulationError(f"offset run: Vi at {held:.4f} V, held at "
-                                  f"{OFFSET_VI[point]} V")
+                                  f"{held_vi[point]} V")
         figures[(point, group)] = (offset, float(charge_i), float(charge_p))
 
     rows = []
-    for point, vi in enumerate(OFFSET_VI):
+    for point, vi in enumerate(held_vi):
         offsets, charges_i, charges_p = zip(*(figures[(point, g)]
                                               for g in range(len(OFFSET_CYCLES))))
         rows.append((vi, offsets, charges_i, charges_p))
@@ -814,22 +945,65 @@ def report_offset(rows, proportional, integral):
 
 # Model figures
 
+@dataclasses.dataclass
+class Point:
+    """Linearised loops at one N, band and lock Vi: DC form, and pulse gains both ways."""
+
+    n: int
+    band: int
+    vi: float
+    dc: linear.LinearLoop
+    high: linear.LinearLoop
+    low: linear.LinearLoop
+    mean: linear.LinearLoop
+
+    @property
+    def margin(self):
+        return min(self.high.phase_margin_deg(), self.low.phase_margin_deg())
+
+
 def loop_figures(params):
-    rows = []
+    points = []
     for n in DIVISIONS:
         for band in BANDS:
             vi = linear.lock_vi(params, band, n, VI_LOW, VI_HIGH)
             if vi is None:
                 continue
-            loop = linear.linearise(params, band, n, vi)
-            rows.append((n, band, vi, loop.unity_gain_hz(), loop.phase_margin_deg(),
-                         loop.bandwidth_3db_hz(), loop))
-    if not rows:
+            high, low = linear.worse_directions(params, band, n, vi)
+            points.append(Point(n, band, vi, linear.linearise(params, band, n, vi), high, low,
+                                linear.linearise(params, band, n, vi, "mean")))
+    if not points:
         raise SimulationError("no band reaches any N within Vi 0.3 to 0.9 V")
-    missing = sorted(set(DIVISIONS) - {row[0] for row in rows})
+    missing = sorted(set(DIVISIONS) - {point.n for point in points})
     if missing:
         raise SimulationError(f"no band reaches N = {missing}")
-    return rows
+    return points
+
+
+def bandwidth_figures(points):
+    """Row figures on the pulse gains in the worse direction, and the DC form beside them."""
+    def mhz(loop):
+        return loop.unity_gain_hz() / 1e6
+
+    widest = max(points, key=lambda point: mhz(point.high))
+    narrowest = min(points, key=lambda point: mhz(point.low))
+    return {
+        "bw_min_mhz": mhz(narrowest.low),
+        "bw_max_mhz": mhz(widest.high),
+        "pm_min_deg": min(point.margin for point in points),
+        "bw_3db_max_mhz": max(point.high.bandwidth_3db_hz() for point in points) / 1e6,
+        "bw_dc_min_mhz": min(mhz(point.dc) for point in points),
+        "bw_dc_max_mhz": max(mhz(point.dc) for point in points),
+        "pm_dc_min_deg": min(point.dc.phase_margin_deg() for point in points),
+        "bw_3db_dc_max_mhz": max(point.dc.bandwidth_3db_hz() for point in points) / 1e6,
+    }, widest, narrowest
+
+
+def pulse_gains_at(pump, vi):
+    """UP and DN pulse gains of a pump at Vi, interpolated in its tables."""
+    pump.check_gains()
+    return (float(np.interp(vi, pump.lock_vi, pump.up_gain)),
+            float(np.interp(vi, pump.lock_vi, pump.down_gain)))
 
 
 def main():
@@ -848,8 +1022,8 @@ def main():
         say(f"{name}: {times[name]:.0f} CPU s")
 
     # Measure the blocks
-    preset, near, points = measure_ring(folder)
-    ring = fit_ring(preset, near, points)
+    preset, near, ring_points = measure_ring(folder)
+    ring = fit_ring(preset, near, ring_points)
     lap("ring")
 
     data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12), DC_ORDER)
@@ -860,6 +1034,10 @@ def main():
         f"{tune.dc(0.6) * 1e6:.1f} uA at 0.6 V (DC) against "
         f"{np.mean([preset[b][1] for b in near]) * 1e6:.1f} uA at the preset (running)")
     lap("dc")
+
+    # Lock point at N = 24, where the pulse gains and the ring step are read
+    lock_band, vi_lock = lock_point(ring, tune, near)
+    say(f"lock at N = {LATENCY_N}: band {lock_band}, Vi {vi_lock:.4f} V")
 
     data = run_ngspice(folder, "ac", ac_deck(near[len(near) // 2]))
     rp, cp, ci = fit_filter(data)
@@ -883,7 +1061,8 @@ def main():
     window_lag, window_lead = windows["lag"], windows["lead"]
     lap("pfd")
 
-    rows = fit_offset(run_ngspice(folder, "offset", offset_deck()), vdd12, rp)
+    offset_vi = offset_points(vi_lock)
+    rows = fit_offset(run_ngspice(folder, "offset", offset_deck(offset_vi)), vdd12, rp, offset_vi)
     proportional, integral = offset_pumps(rows, proportional, integral, vrefp, tune)
     report_offset(rows, proportional, integral)
     lap("offset")
@@ -891,6 +1070,10 @@ def main():
     middle = min(near, key=lambda b: abs(preset[b][0] - LATENCY_N * F_REF))
     dynamics, lag, gain, divider = measure_dynamics(folder, middle, vdd12, ring, gp)
     lap("modulation")
+
+    slow, (ring_settled, ring_dynamic, ring_law) = measure_step(folder, lock_band, vi_lock, ring,
+                                                                 ci)
+    lap("step")
 
     params = LoopParams(
         ring=ring, dynamics=dynamics, tune=tune,
@@ -900,17 +1083,24 @@ def main():
         divider=divider,
         preset=Preset(voltage=float(np.mean([preset[b][2] for b in BANDS])),
                       tau=LoopParams.typical().preset.tau),
-        f_ref=F_REF, supply=vdd12)
+        f_ref=F_REF, supply=vdd12, slow=slow)
 
     # Keep the fitted parameters beside the runs for inspection
     with open(folder / "params.pkl", "wb") as handle:
         pickle.dump(params, handle)
 
     # Bandwidth and phase margin at every N and band
-    rows = loop_figures(params)
-    for n, band, vi, f_c, margin, f_3db, loop in rows:
-        say(f"N {n:2d} band {band:2d}: Vi {vi:.3f} V, f_c {f_c / 1e6:.2f} MHz, "
-            f"PM {margin:.1f} deg, -3 dB {f_3db / 1e6:.2f} MHz, beta {loop.beta:.3f}")
+    points = loop_figures(params)
+    for point in points:
+        say(f"N {point.n:2d} band {point.band:2d}: Vi {point.vi:.3f} V, pulse gains "
+            f"f_c {point.high.unity_gain_hz() / 1e6:.2f} MHz ({point.high.direction}) and "
+            f"{point.low.unity_gain_hz() / 1e6:.2f} MHz ({point.low.direction}), "
+            f"PM {point.high.phase_margin_deg():.1f} and {point.low.phase_margin_deg():.1f} deg; "
+            f"DC form f_c {point.dc.unity_gain_hz() / 1e6:.2f} MHz, "
+            f"PM {point.dc.phase_margin_deg():.1f} deg")
+    figures, widest, narrowest = bandwidth_figures(points)
+    say(f"highest bandwidth at N {widest.n} band {widest.band} ({widest.high.direction}), "
+        f"lowest at N {narrowest.n} band {narrowest.band} ({narrowest.low.direction})")
     lap("linear")
 
     # Relock over every change of N
@@ -919,11 +1109,9 @@ def main():
             f"{result.time_s * 1e6:.3f} us" + (", cal_fail" if result.cal_fail else ""))
 
     # Figures of the linear loop
-    widest = max(rows, key=lambda row: row[6].unity_gain_hz())
-    print(f"bw_min_mhz = {min(row[3] for row in rows) / 1e6:.2f}")
-    print(f"bw_max_mhz = {widest[3] / 1e6:.2f}")
-    print(f"pm_min_deg = {min(row[4] for row in rows):.1f}")
-    print(f"bw_3db_max_mhz = {max(row[5] for row in rows) / 1e6:.2f}")
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_3db_max_mhz", "bw_dc_min_mhz",
+                 "bw_dc_max_mhz", "pm_dc_min_deg", "bw_3db_dc_max_mhz"):
+        print(f"{name} = {figures[name]:.{1 if name.startswith('pm') else 2}f}", flush=True)
 
     sweep, relocks = search.every_change(params, DIVISIONS, progress=progress)
     say("start-up sweep: " + " ".join(str(c) for c in sweep))
@@ -939,15 +1127,30 @@ def main():
         print(f"relock_us = {max(r.time_s for r in relocks.values()) * 1e6:.3f}")
     print(f"relock_unsettled = {len(failed)}")
     print(f"relock_counts_max = {max(r.counts for r in relocks.values())}")
-    print(f"kvco_per_n_mhz_per_ua = {widest[6].ring_gain / widest[6].n / 1e12:.4f}")
-    print(f"beta_min = {min(row[6].beta for row in rows):.3f}")
-    print(f"beta_max = {max(row[6].beta for row in rows):.3f}")
-    print(f"zero_mhz = {min(row[6].zero_hz for row in rows) / 1e6:.3f}")
-    print(f"ripple_pole_mhz = {widest[6].ripple_pole_hz / 1e6:.1f}")
+    high = widest.high
+    print(f"kvco_per_n_mhz_per_ua = {high.ring_gain_high / high.n / 1e12:.4f}")
+    print(f"kvco_dc_per_n_mhz_per_ua = {widest.dc.ring_gain / widest.dc.n / 1e12:.4f}")
+    print(f"beta_min = {min(point.low.beta for point in points):.3f}")
+    print(f"beta_max = {max(point.high.beta for point in points):.3f}")
+    print(f"beta_dc_max = {max(point.dc.beta for point in points):.3f}")
+    print(f"zero_mhz = {min(min(p.high.zero_hz, p.low.zero_hz) for p in points) / 1e6:.3f}")
+    print(f"ripple_pole_mhz = {high.ripple_pole_hz / 1e6:.1f}")
     print(f"gp_us = {gp * 1e6:.1f}")
     print(f"gi_us = {params.tune.gi(VI_PRESET) * 1e6:.1f}")
-    print(f"ip_ua = {widest[6].ip * 1e6:.2f}")
-    print(f"ii_ua = {widest[6].ii * 1e6:.2f}")
+    print(f"ip_ua = {high.ip * 1e6:.2f}")
+    print(f"ii_ua = {high.ii * 1e6:.2f}")
+    print(f"ip_dc_ua = {widest.dc.ip * 1e6:.2f}")
+    print(f"ii_dc_ua = {widest.dc.ii * 1e6:.2f}")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vi_v = {vi_lock:.4f}")
+    for name, pump in (("int", integral), ("prop", proportional)):
+        up, down = pulse_gains_at(pump, vi_lock)
+        print(f"pulse_gain_{name}_up = {up:.3f}")
+        print(f"pulse_gain_{name}_down = {down:.3f}")
+    print(f"ring_dynamic_mhz_per_ua = {ring_dynamic / 1e12:.3f}")
+    print(f"ring_settled_mhz_per_ua = {ring_settled / 1e12:.3f}")
+    print(f"ring_law_mhz_per_ua = {ring_law / 1e12:.3f}")
+    print(f"ring_lift = {slow.lift:.3f}")
     print(f"rp_kohm = {rp / 1e3:.3f}")
     print(f"cp_pf = {cp * 1e12:.3f}")
     print(f"ci_pf = {ci * 1e12:.3f}")
@@ -964,14 +1167,14 @@ def main():
 
     # Jitter, at the slow corner only
     if corner == "slow":
-        jitter(folder, rows, times)
+        jitter(folder, points, times)
     for name, seconds in times.items():
         print(f"cpu_{name}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(times.values()):.0f}")
     return 0
 
 
-def jitter(folder, rows, times):
+def jitter(folder, points, times):
     """Jitter at N = 24 from the noise bench's entry point, if it is there and runs."""
     path = ROOT / "benches" / "noise.py"
     try:
@@ -985,15 +1188,17 @@ def jitter(folder, rows, times):
 
     # The noise bench finds its own lock on the real bias. The band that locks N = 24
     # nearest the middle of its Vi range here is printed beside it where the two differ.
-    lock = min((row for row in rows if row[0] == 24), key=lambda row: abs(row[2] - VI_PRESET))
-    loops = {row[1]: row[6].open_loop for row in rows if row[0] == 24}
+    # Noise moves the error both ways, so the loop takes the mean of the two pulse gains.
+    at_24 = [point for point in points if point.n == 24]
+    lock = min(at_24, key=lambda point: abs(point.vi - VI_PRESET))
+    loops = {point.band: point.mean.open_loop for point in at_24}
     workdir = folder / "noise"
     workdir.mkdir(exist_ok=True)
     start = cpu_seconds()
     try:
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         figures = entry(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir,
-                        lock[6].open_loop, model_lock=(lock[1], lock[2]), loops=loops,
+                        lock.mean.open_loop, model_lock=(lock.band, lock.vi), loops=loops,
                         plot=workdir / "phase_noise.png", table=workdir / "jitter.md",
                         title=f"CULVR phase noise at N = 24, {corner} corner, fitted loop")
         value = float(figures.pop("jitter_ps"))

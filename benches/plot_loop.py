@@ -20,11 +20,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from model import measure  # noqa: E402
 
-# Time and the vectors of each data file
-COLUMNS = {"settle.dat": 5, "transistor.dat": 7, "loop.dat": 7}
+# Time and the six vectors of the lock run
+COLUMNS = 7
 LOCK_LIMIT_PS = 50
-STEP_INDEX = loop.SETTLED_CYCLES + 1
-TRANSISTOR_EDGES = loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1
+STEP_AT = loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + 1
+EDGES = STEP_AT + loop.STEP_CYCLES
+AROUND = loop.SETTLED_CYCLES + 1
 SIGN_NOTE = "error = t_ref \u2212 t_fb, positive when the feedback edge leads"
 PALETTE = 64
 
@@ -40,58 +41,50 @@ def phase_errors(time_s, ref, fb):
     return ref_edges[-errors.size:], errors
 
 
-def read_data(folder, name):
-    path = folder / name
+def read_run(folder):
+    """Phase errors, loop voltages and model errors of a loop-bench run folder."""
+    folder = pathlib.Path(folder)
+    path = folder / "lock.dat"
+    if not path.exists():
+        raise ValueError(f"{folder} holds no lock.dat")
     print(f"reading {path}")
     data = measure.read_wrdata(path)
-    if data.shape[1] != COLUMNS[name]:
-        raise ValueError(f"{path}: {data.shape[1]} columns, expected {COLUMNS[name]}")
-    return data
-
-
-def read_run(folder):
-    """Phase errors and loop voltages of a loop run folder, settling run or whole deck."""
-    folder = pathlib.Path(folder)
-    run = {"two_run": (folder / "settle.dat").exists()}
-    if not (run["two_run"] or (folder / "loop.dat").exists()):
-        raise ValueError(f"{folder} holds neither settle.dat nor loop.dat")
-
-    # Read the settling run, or the whole transistor deck
-    data = read_data(folder, "settle.dat" if run["two_run"] else "loop.dat")
-    run["time_s"] = data[:, 0]
-    run["vi"], run["vp"] = (data[:, 3], data[:, 4]) if run["two_run"] else (data[:, 5], data[:, 6])
+    if data.shape[1] != COLUMNS:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {COLUMNS}")
+    run = {"time_s": data[:, 0], "vi": data[:, 5], "vp": data[:, 6]}
     run["edge_times"], run["errors"] = phase_errors(data[:, 0], data[:, 1], data[:, 2])
-    if run["errors"].size < loop.LOCK_CYCLES:
-        raise ValueError(f"{run['errors'].size} paired edges, the lock row needs "
-                         f"{loop.LOCK_CYCLES}")
-    if not run["two_run"]:
-        return run
+    if run["errors"].size != EDGES:
+        raise ValueError(f"lock run: {run['errors'].size} paired edges, expected {EDGES}")
 
-    # Check the transistor run's edges and its reference step
-    data = read_data(folder, "transistor.dat")
-    _, errors = phase_errors(data[:, 0], data[:, 1], data[:, 2])
-    if errors.size != TRANSISTOR_EDGES:
-        raise ValueError(f"transistor run: {errors.size} paired edges, expected "
-                         f"{TRANSISTOR_EDGES}")
-    jump = errors[STEP_INDEX] - errors[STEP_INDEX - 1]
+    # Check the reference step
+    jump = run["errors"][STEP_AT] - run["errors"][STEP_AT - 1]
     step_ps = 1e12 * loop.REF_STEP
     if not 0.5 * step_ps < jump < 1.5 * step_ps:
-        raise ValueError(f"transistor run: the error moves {jump:.1f} ps at cycle {STEP_INDEX}, "
+        raise ValueError(f"lock run: the error moves {jump:.1f} ps at cycle {STEP_AT}, "
                          f"where the reference steps {step_ps:.0f} ps later")
-    run["transistor_errors"] = errors
+
+    # Add the model's errors from the same state, where the bench compared them
+    model = folder / "model_phase_error_ps.txt"
+    run["model_errors"] = None
+    if model.exists():
+        errors = np.loadtxt(model, ndmin=1)
+        if errors.shape != (EDGES - STEP_AT + AROUND,):
+            raise ValueError(f"{model}: {errors.size} errors, expected "
+                             f"{EDGES - STEP_AT + AROUND}")
+        run["model_errors"] = errors
     return run
 
 
 def plot(run, corner, output):
-    rows = 3 if run["two_run"] else 2
-    figure, axes = plt.subplots(rows, 1, figsize=(6, 2.0 * rows + 0.5))
-    top, middle = axes[0], axes[1]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
 
     # Plot the settling error against the lock row
     edge_times_us = run["edge_times"] * 1e6
     top.plot(edge_times_us, run["errors"], ".-", markersize=3)
-    top.axvspan(edge_times_us[-loop.LOCK_CYCLES], edge_times_us[-1], color="tab:green",
-                alpha=0.15, label=f"last {loop.LOCK_CYCLES} cycles, lock error")
+    top.axvspan(edge_times_us[STEP_AT - loop.LOCK_CYCLES], edge_times_us[STEP_AT - 1],
+                color="tab:green", alpha=0.15, label=f"{loop.LOCK_CYCLES} cycles of the lock error")
+    top.axvline(edge_times_us[STEP_AT], color="tab:red", linestyle="--",
+                label=f"reference {1e12 * loop.REF_STEP:.0f} ps later")
     top.axhline(LOCK_LIMIT_PS, color="grey", linestyle=":",
                 label=f"lock limit, \u00b1{LOCK_LIMIT_PS} ps")
     top.axhline(-LOCK_LIMIT_PS, color="grey", linestyle=":")
@@ -108,25 +101,20 @@ def plot(run, corner, output):
     middle.legend(loc="best", fontsize=7)
     middle.grid(True, alpha=0.3)
 
-    # Add the transistor run's cycles around the reference step
-    if run["two_run"]:
-        errors = run["transistor_errors"]
-        bottom = axes[2]
-        bottom.plot(np.arange(errors.size), errors, "o-", markersize=3)
-        bottom.axvline(STEP_INDEX, color="tab:red", linestyle="--",
-                       label=f"reference {1e12 * loop.REF_STEP:.0f} ps later "
-                             f"from cycle {STEP_INDEX}")
-        bottom.xaxis.set_major_locator(MaxNLocator(integer=True))
-        bottom.set_xlabel("reference cycle of the transistor run")
-        bottom.set_ylabel("phase error (ps)")
-        bottom.set_title(SIGN_NOTE, fontsize=8)
-        bottom.legend(loc="upper right", fontsize=7)
-        bottom.grid(True, alpha=0.3)
-        title = (f"Settling run (fitted ring and dividers) and transistor run, "
-                 f"N = 24, {corner} corner, schematic")
-    else:
-        title = f"Whole transistor loop, N = 24, {corner} corner, schematic"
-    figure.suptitle(title, fontsize=9)
+    # Show the cycles around the step, with the model from the same state
+    errors = run["errors"][STEP_AT - AROUND:]
+    cycles = np.arange(errors.size)
+    bottom.plot(cycles, errors, "o-", markersize=3, label="transistors")
+    if run["model_errors"] is not None:
+        bottom.plot(cycles, run["model_errors"], "s--", markersize=3, label="model")
+    bottom.axvline(AROUND, color="tab:red", linestyle="--",
+                   label=f"reference {1e12 * loop.REF_STEP:.0f} ps later")
+    bottom.xaxis.set_major_locator(MaxNLocator(integer=True))
+    bottom.set_xlabel("reference cycle from the 8 settled cycles before the step")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.legend(loc="upper right", fontsize=7)
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle(f"Whole transistor loop, N = 24, {corner} corner, schematic", fontsize=9)
     figure.tight_layout()
     output = pathlib.Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

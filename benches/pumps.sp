@@ -1,7 +1,8 @@
-CULVR static phase offset of pfd and pumps at Vi = 0.3, 0.6 and 0.9 V
+CULVR static phase offset of pfd and pumps at Vi = 0.3, 0.6 and 0.9 V, feedback from the divider
 
 .include $ROOT/cells/culvr_core.spice
 .param vset=0.3 gpull=5m
+.param fbfirst=10n refdrive=35p
 .param lag0=-40p lag1=-40p lag2=-30p lag3=-20p lag4=-10p lag5=0 lag6=10p lag7=20p
 .param lag8=30p lag9=40p
 
@@ -17,30 +18,51 @@ Roff offs off 50
 Vhold holds 0 PWL(0 {vdd12} 0.5n {vdd12} 0.55n 0)
 Rhold holds hold 50
 
+* Program cell 3 to divide by 3 through 1 kOhm
+Vm2 m2s 0 {vdd12}
+Rm2 m2s m2 1k
+
+* Cell 3's clock at 375 MHz from a kit buffer, as cml2cmos gives it at N = 24
+Vclk clks 0 PULSE(0 {vdd12} 0 50p 50p {1/0.75e9-50p} {1/0.375e9})
+Rclk clks clkd 50
+Xclk_drive out2 clkd vdd12 0 sg13g2_buf_2
+
+* End of the feedback divider as in culvr_clock, with its wire loads
+* The return's outputs carry cell 2's modulus input and its wire.
+Xcell3 vdd12 0 m2 out2 vdd12 out3 fb hold div23_cmos
+Xlevel3 vdd12 vdd18 0 vbcml fb mod3_p mod3_n hold cmos2cml
+Xw15 out2 0 cparasitic C=10f
+Xw5 fb 0 cparasitic C=15f
+Xw18 mod3_p 0 cparasitic C=10f
+Xw19 mod3_n 0 cparasitic C=10f
+
 * Reference at 125 MHz through a kit buffer
-Vref refs 0 PULSE(0 {vdd12} 1n 50p 50p 3.95n 8n)
+* Cycle 0 settles the pumps, and cycles 1 to 9 step the reference from 40 ps late to 40 ps
+* early against the feedback in 10 ps. The control block measures the first feedback edge
+* (fbfirst) and the buffer's delay (refdrive) in a short run first, and the reference
+* edges are placed from them, so that the pins see these lags.
+Vref refs 0 PWL(0 0 {fbfirst-refdrive-lag0-25p} 0 {fbfirst-refdrive-lag0+25p} {vdd12}
++ {fbfirst-refdrive-lag0+3.975n} {vdd12} {fbfirst-refdrive-lag0+4.025n} 0
++ {fbfirst-refdrive-lag1+7.975n} 0 {fbfirst-refdrive-lag1+8.025n} {vdd12}
++ {fbfirst-refdrive-lag1+11.975n} {vdd12} {fbfirst-refdrive-lag1+12.025n} 0
++ {fbfirst-refdrive-lag2+15.975n} 0 {fbfirst-refdrive-lag2+16.025n} {vdd12}
++ {fbfirst-refdrive-lag2+19.975n} {vdd12} {fbfirst-refdrive-lag2+20.025n} 0
++ {fbfirst-refdrive-lag3+23.975n} 0 {fbfirst-refdrive-lag3+24.025n} {vdd12}
++ {fbfirst-refdrive-lag3+27.975n} {vdd12} {fbfirst-refdrive-lag3+28.025n} 0
++ {fbfirst-refdrive-lag4+31.975n} 0 {fbfirst-refdrive-lag4+32.025n} {vdd12}
++ {fbfirst-refdrive-lag4+35.975n} {vdd12} {fbfirst-refdrive-lag4+36.025n} 0
++ {fbfirst-refdrive-lag5+39.975n} 0 {fbfirst-refdrive-lag5+40.025n} {vdd12}
++ {fbfirst-refdrive-lag5+43.975n} {vdd12} {fbfirst-refdrive-lag5+44.025n} 0
++ {fbfirst-refdrive-lag6+47.975n} 0 {fbfirst-refdrive-lag6+48.025n} {vdd12}
++ {fbfirst-refdrive-lag6+51.975n} {vdd12} {fbfirst-refdrive-lag6+52.025n} 0
++ {fbfirst-refdrive-lag7+55.975n} 0 {fbfirst-refdrive-lag7+56.025n} {vdd12}
++ {fbfirst-refdrive-lag7+59.975n} {vdd12} {fbfirst-refdrive-lag7+60.025n} 0
++ {fbfirst-refdrive-lag8+63.975n} 0 {fbfirst-refdrive-lag8+64.025n} {vdd12}
++ {fbfirst-refdrive-lag8+67.975n} {vdd12} {fbfirst-refdrive-lag8+68.025n} 0
++ {fbfirst-refdrive-lag9+71.975n} 0 {fbfirst-refdrive-lag9+72.025n} {vdd12}
++ {fbfirst-refdrive-lag9+75.975n} {vdd12} {fbfirst-refdrive-lag9+76.025n} 0)
 Rref refs refd 50
 Xref_drive ref_in refd vdd12 0 sg13g2_buf_2
-
-* Feedback through a kit buffer and its wire
-* Cycle 0 settles the pumps, and cycles 1 to 9 step the feedback source from 40 ps early to
-* 40 ps late in 10 ps. The feedback's buffer and wire delay it about 25 ps more than the
-* reference at the PFD's pins, so the pins see about 15 ps early to 65 ps late. A first run
-* from 45 ps early to 36 ps late at the pins (typical, mismatch sample 1) found the zero
-* 4 ps early at Vi = 0.9 V and 17 ps late at 0.6 V, and none yet at 0.3 V.
-Vfb fbs 0 PWL(0 0 {1n+lag0} 0 {1.05n+lag0} {vdd12} {5n+lag0} {vdd12} {5.05n+lag0} 0
-+ {9n+lag1} 0 {9.05n+lag1} {vdd12} {13n+lag1} {vdd12} {13.05n+lag1} 0
-+ {17n+lag2} 0 {17.05n+lag2} {vdd12} {21n+lag2} {vdd12} {21.05n+lag2} 0
-+ {25n+lag3} 0 {25.05n+lag3} {vdd12} {29n+lag3} {vdd12} {29.05n+lag3} 0
-+ {33n+lag4} 0 {33.05n+lag4} {vdd12} {37n+lag4} {vdd12} {37.05n+lag4} 0
-+ {41n+lag5} 0 {41.05n+lag5} {vdd12} {45n+lag5} {vdd12} {45.05n+lag5} 0
-+ {49n+lag6} 0 {49.05n+lag6} {vdd12} {53n+lag6} {vdd12} {53.05n+lag6} 0
-+ {57n+lag7} 0 {57.05n+lag7} {vdd12} {61n+lag7} {vdd12} {61.05n+lag7} 0
-+ {65n+lag8} 0 {65.05n+lag8} {vdd12} {69n+lag8} {vdd12} {69.05n+lag8} 0
-+ {73n+lag9} 0 {73.05n+lag9} {vdd12} {77n+lag9} {vdd12} {77.05n+lag9} 0)
-Rfb fbs fbd 50
-Xfb_drive fb fbd vdd12 0 sg13g2_buf_2
-Xw5 fb 0 cparasitic C=15f
 
 * Bias, regulator, tuning, PFD and both pumps
 Xcontrol vdd18 vdd12 0 ref_in fb hold en off en off en en vring vbcml itail_i itail_p
@@ -62,6 +84,20 @@ Bpull xcontrol.vi 0 I = {gpull}*(v(xcontrol.vi) - {vset})*(time > 0 ? 0 : 1)
 .options method=trap noopiter
 
 .control
+* Find the first feedback edge and the reference buffer's delay in a short run
+* Neither depends on Vi, so one run serves all three levels.
+tran 10p 14n
+meas tran supply FIND v(vdd12) AT=1n
+let half = supply / 2
+meas tran fbedge WHEN v(fb)=half RISE=1 FROM=2n
+meas tran refsource WHEN v(refs)=half RISE=1
+meas tran refpin WHEN v(ref_in)=half RISE=1
+let drive = refpin - refsource
+let stop = fbedge + 79.6n
+set stop = $&stop
+alterparam fbfirst = $&fbedge
+alterparam refdrive = $&drive
+
 * Run once at each Vi, from its own operating point
 * benches/offset.py reads each run's edges and Vi, and finds the zero of the net charge
 * against the phase error by bisection.
@@ -71,7 +107,7 @@ foreach index 1 2 3
   set name = $names[$index]
   alterparam vset = $levels[$index]
   reset
-  tran 10p 80.8n
+  tran 10p $stop
   wrdata pumps_{$name}.dat v(ref_in) v(fb) v(xcontrol.vi) v(vdd12)
 end
 .endc

@@ -58,19 +58,22 @@ C {lab_pin.sym} 620 270 0 1 {name=l16 lab=sfoot}
 C {lab_pin.sym} 580 300 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 620 330 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l19 lab=vss}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 600 0 0 {name=x1 VDD=vdd12 VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 600 0 0 {name=x1 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {nand2_2: switch gates swing fully within the shortest pulse at slow} 40 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 580 0 0 {name=l36 lab=up}
 C {lab_pin.sym} -60 620 0 0 {name=l37 lab=en}
 C {lab_pin.sym} 60 600 0 1 {name=l38 lab=up_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 600 0 0 {name=x2 VDD=vdd12 VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 600 0 0 {name=x2 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {inv_2: dump gate as fast as the output gate} 340 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 600 0 0 {name=l39 lab=up_n}
 C {lab_pin.sym} 340 600 0 1 {name=l40 lab=up_p}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 600 600 0 0 {name=x3 VDD=vdd12 VSS=vss prefix=sg13g2_}
-T {and2: output switch leads the dump switch, as for UP} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_2.sym} 600 600 0 0 {name=x3 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {and2_2: output switch leads the dump switch, as for UP} 640 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 580 0 0 {name=l41 lab=dn}
 C {lab_pin.sym} 540 620 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 660 600 0 1 {name=l43 lab=dn_p}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 600 0 0 {name=x4 VDD=vdd12 VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 600 0 0 {name=x4 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {inv_2: dump gate as fast as the output gate} 940 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 600 0 0 {name=l44 lab=dn_p}
 C {lab_pin.sym} 940 600 0 1 {name=l45 lab=dn_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.13u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}

@@ -376,15 +376,15 @@ C {lab_pin.sym} 1520 2370 0 1 {name=l260 lab=vdd12}
 C {lab_pin.sym} 1480 2400 0 0 {name=l261 lab=x2}
 C {lab_pin.sym} 1520 2430 0 1 {name=l262 lab=out}
 C {lab_pin.sym} 1520 2400 0 1 {name=l263 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MN13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives the PFD and cmos2cml} 1840 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MN13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 3/6 um: feedback edge near the reference's at the PFD, so both input buffers delay alike} 1840 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2370 0 1 {name=l264 lab=mod_out}
-C {lab_pin.sym} 1780 2400 0 0 {name=l265 lab=x3}
+C {lab_pin.sym} 1780 2400 0 0 {name=l265 lab=mod_drive}
 C {lab_pin.sym} 1820 2430 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l267 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2400 0 0 {name=MP13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2400 0 0 {name=MP13 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2370 0 1 {name=l268 lab=vdd12}
-C {lab_pin.sym} 2080 2400 0 0 {name=l269 lab=x3}
+C {lab_pin.sym} 2080 2400 0 0 {name=l269 lab=mod_drive}
 C {lab_pin.sym} 2120 2430 0 1 {name=l270 lab=mod_out}
 C {lab_pin.sym} 2120 2400 0 1 {name=l271 lab=vdd12}
 C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=Cck_p model=cparasitic C=5f spiceprefix=X}
@@ -409,3 +409,33 @@ C {lab_pin.sym} 1220 2670 0 1 {name=l280 lab=x2}
 C {lab_pin.sym} 1180 2700 0 0 {name=l281 lab=hold}
 C {lab_pin.sym} 1220 2730 0 1 {name=l282 lab=vss}
 C {lab_pin.sym} 1220 2700 0 1 {name=l283 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MN14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 0.5/1 um: light load on the latch node x3} 40 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2970 0 1 {name=l400 lab=mod_tap}
+C {lab_pin.sym} -20 3000 0 0 {name=l401 lab=x3}
+C {lab_pin.sym} 20 3030 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l403 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MP14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 1 {name=l404 lab=vdd12}
+C {lab_pin.sym} 280 3000 0 0 {name=l405 lab=x3}
+C {lab_pin.sym} 320 3030 0 1 {name=l406 lab=mod_tap}
+C {lab_pin.sym} 320 3000 0 1 {name=l407 lab=vdd12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MN15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 1.5/3 um: taper to the output stage} 640 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2970 0 1 {name=l408 lab=mod_drive}
+C {lab_pin.sym} 580 3000 0 0 {name=l409 lab=mod_tap}
+C {lab_pin.sym} 620 3030 0 1 {name=l410 lab=vss}
+C {lab_pin.sym} 620 3000 0 1 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=MP15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 1 {name=l412 lab=vdd12}
+C {lab_pin.sym} 880 3000 0 0 {name=l413 lab=mod_tap}
+C {lab_pin.sym} 920 3030 0 1 {name=l414 lab=mod_drive}
+C {lab_pin.sym} 920 3000 0 1 {name=l415 lab=vdd12}
+C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=Cmod_tap model=cparasitic C=1f spiceprefix=X}
+T {estimated wire load} 1240 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 2970 0 1 {name=l416 lab=mod_tap}
+C {lab_pin.sym} 1200 3030 0 1 {name=l417 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 3000 0 0 {name=Cmod_drive model=cparasitic C=1f spiceprefix=X}
+T {estimated wire load} 1540 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 2970 0 1 {name=l418 lab=mod_drive}
+C {lab_pin.sym} 1500 3030 0 1 {name=l419 lab=vss}

@@ -22,12 +22,16 @@ Ring           one ``BandLaw`` per band, f against tail        every band at the
                                                                Vi moved to about 0.3 and 0.9 V
 RingDynamics   the response of the ring frequency to Vp:       50 and 100 MHz currents into Vp,
                a pole and a delay                              ring frequency against Vp
+RingSlow       the ring's gain 15 to 25 ns after a tail step   two step runs at the lock Vi of
+               and once its load bias has settled, over the    N = 24
+               law's slope, and the time constant between
 Tune           tail input current against Vi at Vp = vrefp     DC sweeps of Vi (cubic fit over
                (cubic), and Gp                                 0.25 to 0.95 V) and of Vp against
                                                                vrefp (Gp)
 Pump           UP and DN current against output voltage,       DC sweeps of Vp and of Vi with UP
                with the bias current of each point, and        or DN held on, and the offset run
-               the net charge and gain of pulses against Vi    at Vi = 0.3, 0.6 and 0.9 V
+               the net charge and gain of pulses against Vi    at Vi = 0.3, 0.6 and 0.9 V and at
+                                                               the lock Vi of N = 24
 Filter         Rp, Cp, Ci and vrefp                            an AC run into Vp and Vi
 Pfd            reset delay, lock window for a lead and a lag   one run of 16 edge pairs
 Divider        ring cycles from release to the ring edge of    the modulation run, which
@@ -54,6 +58,29 @@ largest clear and the smallest flagged offset at the pins. A window that does no
 is reported and left out, and the model then never sets that flag. No figure of the bench
 depends on the flags.
 
+The lock point is the band whose Vi at N = 24 (3.0 GHz) is nearest the preset, at that Vi
+from the band's law. The offset run adds it to its Vi points unless it is within 10 mV of
+one, and the ring step runs are taken there.
+
+The ring's load bias vbl follows a tail-current step at once through the feed-forward
+capacitor, and the rest of its move settles through the amplifier's 2 MOhm and 15 pF in
+about 30 us. The ring's gain inside the loop is therefore not its settled slope. Two runs
+at the lock point measure both, with the pumps off. The stepped run starts with Vi at the
+lock Vi by ``.ic`` and moves it 40 mV at 5 ns with a 1 ns charge into Ci, so the tail
+current moves by about 2 % through the real ring_tune. The held run starts at the stepped
+Vi, so its load bias is settled. The settled gain is the difference of the two runs before
+the step, over the difference of their tail input currents. The dynamic gain is the stepped
+run's move from before the step to 15 to 25 ns after it, less the drift that the held run
+shows between the same windows. ``RingSlow`` keeps both as ratios to the slope of the band's
+law at the mean current, with a time constant of 30 us typed in from the schematic (XRF and
+XCFF of ring_core), because a transistor run of that length is out of reach.
+
+The step goes into Vi, because the slow term only matters far below the integral zero,
+where the integral path carries the loop. A step of the proportional current settles to a
+different slope: 3 uA into Vp read 6.25 MHz/uA within 25 ns and 8.15 MHz/uA settled at
+typical (band 6, Vi 0.651 V), and 8.10 and 9.46 MHz/uA at slow (band 3, Vi 0.656 V), in
+model bench runs with that step (``build/h2/vp_step``).
+
 The pumps take their current from a copy of the ring's DC tail current, so a pump's
 current is scaled by the tail current at the loop's Vi over the tail current of its sweep
 point. For cp_int the sweep moves Vi itself, so the scale is one.
@@ -72,11 +99,21 @@ currents are constant, so Vi is a ramp (an exponential toward vpreset while ``pr
 high), Vp less vrefp is an exponential toward Ip·Rp with time constant Rp·Cp, and the
 lagged proportional drive follows Vp through one pole whose time constant is the sum of
 the fitted pole and delay (the same group delay at low frequency). The ring frequency is the
-band's law at the resulting tail current, and the ring phase is its integral, taken by
+band's law at an effective tail current, and the ring phase is its integral, taken by
 Gauss-Legendre quadrature over pieces of at most 2 ns. A feedback edge leaves the divider
 delay after the ring phase passes N + extra cycles from release and every N cycles after
 that. Its time is found with ``brentq``. Pump currents are taken from the tables at the
 start of each piece, and a piece with a pump on is at most 1 ns long.
+
+With a ``RingSlow`` in the parameters, the loop carries the settled part of the tail
+current, a low-pass copy with the slow term's time constant that starts equal to the tail
+current of the loop's starting state. The effective current is the starting current, plus
+``settled`` times the move of the settled part from it, plus ``dynamic`` times the rest of
+the tail current. A step therefore moves the ring at the dynamic gain at once and at the
+settled gain after many time constants. Inside a piece the settled part is a ramp at its
+rate at the start of the piece, and at the end of the piece it is moved by the mean tail
+current over the piece. Without a ``RingSlow`` (``LoopParams.typical()``), the ring follows
+its law at the tail current itself.
 
 ``div_hold`` resets the PFD and clears every edge in flight. When it falls, the divider
 restarts on that period's reference edge, and that edge does not set UP, so the first
@@ -95,17 +132,34 @@ Bandwidth and phase margin
 
 .. math::
 
-   L(s) = \frac{K}{N s}\left(\frac{I_i G_i}{s C_i}
+   L(s) = \frac{K S(s)}{N s}\left(\frac{I_i G_i}{s C_i}
           + \frac{I_p G_p R_p H(s)}{1 + s R_p C_p}\right) e^{-s T/2}
 
-K is d f / d I of the band's law at the lock current, Gi the slope of the tail current
-against Vi there, Ip and Ii the means of UP and DN at the lock voltages, H the ring's
-response to Vp and T the reference period. The integral path does not pass through the
-ripple pole or the ring's lag, because Vi moves slowly. Bandwidth is the lowest frequency
-where |L| = 1, and phase margin is 180 degrees plus the phase of L there. The closed-loop
--3 dB frequency is printed for information. The bench evaluates every N from 16 to 28
-(even) in every band whose Vi range of 0.3 to 0.9 V reaches N · 125 MHz, at the Vi where
-that band runs at N · 125 MHz with Vp at vrefp.
+   S(s) = \frac{1 + s \tau k_d / k_s}{1 + s \tau}
+
+K is the settled d f / d I (the band law's slope at the lock current times ``settled``,
+k_s), S the slow term with the dynamic gain k_d above its pole at 1 / (2 pi tau), Gi the
+slope of the tail current against Vi there, H the ring's response to Vp and T the
+reference period. The integral path does not pass through the ripple pole or the ring's
+lag, because Vi moves slowly.
+
+Ii and Ip are the charge per second of phase error that each pump delivers in pulses, its
+DC current times its pulse gain at the operating point's Vi from the offset run's tables. Both pumps see the same error, so the
+loop is built twice: with the feedback late (both UP gains) and early (both DN gains).
+``bw_max_mhz`` is the highest crossover of the higher-gain direction, ``bw_min_mhz`` the
+lowest crossover of the lower-gain direction, and ``pm_min_deg`` the lowest margin of
+either direction. The DC form, with the mean of each pump's UP and DN DC currents, the
+settled slope and no slow term, is printed beside them as ``bw_dc_min_mhz``,
+``bw_dc_max_mhz`` and ``pm_dc_min_deg`` for information. A pump without a gain table, or
+with one that does not pair with its Vi points or holds a gain that is not positive, stops
+the bench.
+
+Bandwidth is the lowest frequency where |L| = 1, and phase margin is 180 degrees plus the
+phase of L there. The closed-loop -3 dB frequency is printed for information. The bench
+evaluates every N from 16 to 28 (even) in every band whose Vi range of 0.3 to 0.9 V
+reaches N · 125 MHz, at the Vi where that band runs at N · 125 MHz with Vp at vrefp. The
+jitter estimate at slow takes the mean of the two directions' pulse currents, because
+noise moves the error both ways.
 
 Relock
 ------
@@ -129,7 +183,8 @@ Run it at one corner through signoff:
    signoff sim signoff/culvr.toml model --corner slow
 
 It prints the rows' figures (``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``, ``relock_us``),
-the fitted parameters, and the CPU seconds of each part. At the slow corner it calls
+the DC form beside them, the lock point with the pulse gains and ring gains there, the fitted
+parameters, and the CPU seconds of each part. At the slow corner it calls
 ``jitter_figures`` of ``benches/noise.py`` with the linearised loop at N = 24 and prints
 ``jitter_ps`` when that call succeeds. The fitted parameters are kept in ``params.pkl`` in
 the run's folder for inspection.
@@ -157,10 +212,48 @@ Ring lag at 50 MHz, from Vp            25.2 deg        33.7 deg        18.7 deg
 CPU time                               1010 s          1604 s          1313 s
 =====================================  ==============  ==============  ==============  ==========
 
-The bandwidth and phase margin are taken with the pumps' DC currents, while in pulses the
-pumps deliver more charge per ps of error (Pump charge in pulses, below), so the bandwidth
-on transistors is likely above these figures (``linear_pulse_gain`` in
-``signoff/pending``).
+That run took the bandwidth and phase margin from the pumps' DC currents and the law's
+slope, before the pulse gains and the slow term were added.
+
+Figures of the ``model`` bench on the pulse gains and the ring's slow term, from
+``signoff sim`` at each corner into ``build/h2/round2`` on the schematics of the working
+tree at 15:35 UTC (the pumps and PFD as they stood then). The typical run had the
+divider's last cell before a resize of its output stage that the slow and fast runs
+include, which moves only the divider delay. The pulse gains and ring gains are those at
+the lock point of N = 24. CPU time is the bench's own count.
+
+=====================================  ==============  ==============  ==============  ==========
+Figure                                 Typical         Slow            Fast            Limit
+=====================================  ==============  ==============  ==============  ==========
+Lock point at N = 24 (band, Vi)        6, 0.651 V      3, 0.656 V      10, 0.677 V
+Pulse gain, cp_int UP / DN             1.16 / 1.57     0.75 / 1.67     1.43 / 1.44
+Pulse gain, cp_prop UP / DN            0.96 / 1.41     0.96 / 1.51     1.52 / 1.05
+Ring gain within 25 ns of a Vi step    6.24 MHz/uA     8.04 MHz/uA     4.76 MHz/uA
+Ring gain settled                      5.45 MHz/uA     6.29 MHz/uA     4.64 MHz/uA
+Slope of the band's law                6.24 MHz/uA     8.01 MHz/uA     4.76 MHz/uA
+Bandwidth, lowest (lower direction)    5.42 MHz        4.53 MHz        5.49 MHz        3.5 MHz
+Bandwidth, highest (higher direction)  7.63 MHz        7.19 MHz        9.55 MHz        7.0 MHz
+Phase margin, lowest                   52.6 deg        51.1 deg        50.9 deg        50 deg
+Closed-loop -3 dB, highest             15.24 MHz       14.37 MHz       19.62 MHz
+DC form: bandwidth, lowest             4.69 MHz        3.63 MHz        5.52 MHz
+DC form: bandwidth, highest            5.05 MHz        4.08 MHz        6.19 MHz
+DC form: phase margin, lowest          59.6 deg        59.4 deg        59.3 deg
+Relock, worst change of N              0.632 us        1.000 us        0.904 us        1.5 us
+Counts, most for one change of N       1               2               1               3
+Jitter at 3.0 GHz (estimate)           not run         7.36 ps         not run         10 ps
+CPU time                               689 s           952 s           1008 s
+=====================================  ==============  ==============  ==============  ==========
+
+The pulse gains are far from one and differ between UP and DN, so at one operating point
+the higher-gain direction crosses 1.28 to 1.67 times as high as the other. The ring step reads the same dynamic
+gain as the slope of the band's law, within 0.4 %, because the law's points away from the
+preset are read 14 to 45 ns after Vi has left it. The law is therefore the ring's map just
+after a preset, and its frequency at the lock point is 0.35 to 0.77 % above that of the
+ring settled at the same Vi (2.9992 against 2.9817 GHz at typical). With the slow term the
+model's relock at slow takes 1.000 us and two counts (24 to 16), against 0.912 us and one
+count with the term left out of the same parameters. At typical and fast the term leaves
+the relock time as it was (0.632 and 0.904 us).
+
 
 Comparison with the transistor loop
 -----------------------------------
@@ -214,8 +307,12 @@ alone) and early (DN alone). The ``Pump`` class keeps them against Vi as ``lock_
 and as ``up_gain`` and ``down_gain`` over the DC currents. The loop multiplies each pump's
 DC current by its gain at the loop's Vi, and at every PFD reset adds the charge that brings
 a zero-error cycle to the measured net charge. ``LoopParams.typical()`` has no tables, so
-its pumps give their DC currents alone. The linearised loop (``model/linear.py``) still
-uses the DC currents.
+its pumps give their DC currents alone. The linearised loop takes the same gains at the
+lock Vi of each band and N.
+
+Given the loop run's settled Vi, the comparison also adds it to the offset run's points and
+takes the ring step runs there, against the loop bench's law of the band. The figures
+below were taken before that.
 
 You can recompute the figure from a finished loop run without running the loop bench again:
 

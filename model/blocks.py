@@ -1,5 +1,6 @@
 """Loop block models."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -95,6 +96,36 @@ class RingDynamics:
 
 
 @dataclass
+class RingSlow:
+    """Ring gain within about 20 ns of a tail step and once the load bias has settled.
+
+    Both are ratios to the slope of the band's law. The load bias vbl follows a tail
+    step at once through the feed-forward capacitor and settles the rest of the way
+    through the amplifier's 2 MOhm and 15 pF, so the gain is a pole-zero pair:
+    settled + (dynamic - settled) s tau / (1 + s tau).
+    """
+
+    dynamic: float = 1.0
+    settled: float = 1.0
+    tau: float = 30e-6
+
+    def __post_init__(self):
+        for name in ("dynamic", "settled", "tau"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"ring slow term: {name} = {value!r}")
+
+    @property
+    def lift(self):
+        """Gain above the pole over the gain at DC."""
+        return self.dynamic / self.settled
+
+    def factor(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.settled + (self.dynamic - self.settled) * s * self.tau / (1 + s * self.tau)
+
+
+@dataclass
 class Tune:
     """ring_tune: tail input current against Vi at Vp = vrefp, and Gp."""
 
@@ -139,12 +170,23 @@ class Pump:
         up = np.interp(v_out, self.voltages, self.up) * scale
         down = np.interp(v_out, self.voltages, self.down) * scale
         if vi is not None and self.up_gain:
-            for table in (self.up_gain, self.down_gain):
-                if len(table) != len(self.lock_vi):
-                    raise ValueError(f"{len(table)} gains for {len(self.lock_vi)} Vi points")
+            self.check_gains()
             up *= np.interp(vi, self.lock_vi, self.up_gain)
             down *= np.interp(vi, self.lock_vi, self.down_gain)
         return float(up), float(down)
+
+    def check_gains(self):
+        """Raise unless both gain tables pair with lock_vi and hold positive numbers."""
+        if not self.up_gain or not self.down_gain:
+            raise ValueError("the pump has no pulse-gain table")
+        if not all(math.isfinite(v) for v in self.lock_vi) or \
+                list(self.lock_vi) != sorted(self.lock_vi):
+            raise ValueError(f"pulse-gain Vi points {self.lock_vi} are not in order")
+        for table in (self.up_gain, self.down_gain):
+            if len(table) != len(self.lock_vi):
+                raise ValueError(f"{len(table)} gains for {len(self.lock_vi)} Vi points")
+            if not all(math.isfinite(g) and g > 0 for g in table):
+                raise ValueError(f"pulse gains {table} are not all positive")
 
     def offset_charge(self, vi, up, down, overlap):
         """Charge to add at a reset so that a zero-error cycle gives lock_charge.

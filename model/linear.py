@@ -5,16 +5,18 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+DIRECTIONS = ("up", "down")
+
 
 @dataclass
 class LinearLoop:
     """Open-loop gain of the charge-pump loop at one operating point.
 
-    L(s) = K / (N s) (Ii Gi / (s Ci) + Ip Gp Rp H(s) / (1 + s Rp Cp)) exp(-s T / 2)
+    L(s) = K S(s) / (N s) (Ii Gi / (s Ci) + Ip Gp Rp H(s) / (1 + s Rp Cp)) exp(-s T / 2)
 
-    with K = d f / d I of the ring (Hz/A), Ii and Ip the pump currents, Gi and
-    Gp the tuning transconductances (A/V), H the ring's response to the
-    proportional current and T the reference period.
+    with K = d f / d I of the ring at DC (Hz/A), S its slow term (1 without one),
+    Ii and Ip the pump currents, Gi and Gp the tuning transconductances (A/V), H
+    the ring's response to the proportional current and T the reference period.
     """
 
     ring_gain: float      # Hz/A
@@ -28,6 +30,14 @@ class LinearLoop:
     ci: float
     f_ref: float = 125e6
     dynamics: object = None
+    slow: object = None
+    direction: str = "dc"
+
+    def ring_factor(self, frequency):
+        """Ring gain at `frequency` over its DC gain."""
+        if self.slow is None:
+            return 1.0
+        return self.slow.factor(frequency) / self.slow.settled
 
     def open_loop(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -35,16 +45,22 @@ class LinearLoop:
         proportional = self.ip * self.gp * self.rp * lag / (1 + s * self.rp * self.cp)
         integral = self.ii * self.gi / (s * self.ci)
         delay = np.exp(-s / (2 * self.f_ref))
-        return self.ring_gain / (self.n * s) * (integral + proportional) * delay
+        ring = self.ring_gain * self.ring_factor(frequency)
+        return ring / (self.n * s) * (integral + proportional) * delay
 
     def closed_loop(self, frequency):
         gain = self.open_loop(frequency)
         return gain / (1 + gain)
 
     @property
+    def ring_gain_high(self):
+        """d f / d I above the slow term's pole (Hz/A)."""
+        return self.ring_gain * (1.0 if self.slow is None else self.slow.lift)
+
+    @property
     def beta(self):
         """f_c / f_ref in the proportional-only limit (per radian)."""
-        return self.ring_gain * self.ip * self.gp * self.rp / (self.n * self.f_ref)
+        return self.ring_gain_high * self.ip * self.gp * self.rp / (self.n * self.f_ref)
 
     @property
     def zero_hz(self):
@@ -89,24 +105,51 @@ class LinearLoop:
                       grid[k], grid[k + 1], xtol=1e-6, rtol=1e-12)
 
 
-def linearise(params, band, n, vi):
-    """LinearLoop of the loop parameters at band, N and Vi, with Vp at vrefp."""
+def linearise(params, band, n, vi, direction="dc"):
+    """LinearLoop of the loop parameters at band, N and Vi, with Vp at vrefp.
+
+    direction "dc" takes the mean of each pump's DC currents and the ring's
+    settled slope. "up" (feedback late) and "down" (feedback early) take the
+    charge per second of error that each pump delivers in pulses in that
+    direction, and the ring's slow term; "mean" takes the mean of the two.
+    """
     i_lock = params.tune.dc(vi)
-    up_i, dn_i = params.integral_pump.currents(vi, i_lock)
-    up_p, dn_p = params.proportional_pump.currents(params.filter.vrefp, i_lock)
+    slow = params.slow
+    law_gain = params.ring.gain(band, i_lock)
+    pumps = (params.integral_pump, params.proportional_pump)
+    outputs = (vi, params.filter.vrefp)
+    if direction == "dc":
+        (up_i, dn_i), (up_p, dn_p) = (pump.currents(out, i_lock)
+                                       for pump, out in zip(pumps, outputs))
+        ii, ip = 0.5 * (up_i + dn_i), 0.5 * (up_p + dn_p)
+        settled = 1.0 if slow is None else slow.settled
+        return LinearLoop(
+            ring_gain=law_gain * settled, n=n, ip=ip, ii=ii, gp=params.tune.gp,
+            gi=params.tune.gi(vi), rp=params.filter.rp, cp=params.filter.cp,
+            ci=params.filter.ci, f_ref=params.f_ref, dynamics=params.dynamics,
+            direction=direction)
+    if direction not in (*DIRECTIONS, "mean"):
+        raise ValueError(f"direction {direction!r} is not dc, up, down or mean")
+    if slow is None:
+        raise ValueError("the loop parameters have no ring slow term")
+
+    # Pulse currents of each pump in the chosen direction
+    currents = []
+    for pump, out in zip(pumps, outputs):
+        pump.check_gains()
+        up, down = pump.currents(out, i_lock, vi)
+        currents.append({"up": up, "down": down, "mean": 0.5 * (up + down)}[direction])
+    ii, ip = currents
     return LinearLoop(
-        ring_gain=params.ring.gain(band, i_lock),
-        n=n,
-        ip=0.5 * (up_p + dn_p),
-        ii=0.5 * (up_i + dn_i),
-        gp=params.tune.gp,
-        gi=params.tune.gi(vi),
-        rp=params.filter.rp,
-        cp=params.filter.cp,
-        ci=params.filter.ci,
-        f_ref=params.f_ref,
-        dynamics=params.dynamics,
-    )
+        ring_gain=law_gain * slow.settled, n=n, ip=ip, ii=ii, gp=params.tune.gp,
+        gi=params.tune.gi(vi), rp=params.filter.rp, cp=params.filter.cp, ci=params.filter.ci,
+        f_ref=params.f_ref, dynamics=params.dynamics, slow=slow, direction=direction)
+
+
+def worse_directions(params, band, n, vi):
+    """Pulse-gain loops with the feedback late and early, the higher-gain one first."""
+    loops = [linearise(params, band, n, vi, direction) for direction in DIRECTIONS]
+    return sorted(loops, key=lambda loop: loop.unity_gain_hz(), reverse=True)
 
 
 def lock_vi(params, band, n, low=0.3, high=0.9):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, Tune
+from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, RingSlow, Tune
 from model.ring import BandLaw
 
 # Gauss-Legendre nodes for the ring phase over one piece
@@ -33,6 +33,7 @@ class LoopParams:
     preset: Preset
     f_ref: float = 125e6
     supply: float = 1.2
+    slow: RingSlow | None = None
 
     @classmethod
     def typical(cls) -> "LoopParams":
@@ -104,7 +105,7 @@ class CycleResult:
 class _Piece:
     """Closed forms of Vi, Vp and the lagged proportional drive from one instant on."""
 
-    def __init__(self, params, band, scale, vi, x, z, i_int, i_prop, preset):
+    def __init__(self, params, band, scale, vi, x, z, i_int, i_prop, preset, slow_state=None):
         self.params = params
         self.band = band
         self.scale = scale
@@ -118,6 +119,14 @@ class _Piece:
         self.direct = params.dynamics.direct
         if preset:
             self.vi_end = params.preset.voltage + i_int * params.preset.tau / f.ci
+
+        # Settled part of the tail current, a ramp toward the current at the start
+        # Over a piece of at most one period the slow term moves by under 1e-3 of the
+        # difference, so its second-order part is left out.
+        self.slow = params.slow
+        if self.slow is not None:
+            self.i_ref, self.i_slow0 = slow_state
+            self.slow_rate = (self.tune_current(0.0) - self.i_slow0) / self.slow.tau
 
     def vi(self, h):
         if self.preset:
@@ -140,11 +149,23 @@ class _Piece:
         k = b * tau_f / (tau_f - tau_r)
         return a + k * np.exp(-h / tau_f) + (self.z0 - a - k) * np.exp(-h / tau_r)
 
-    def current(self, h):
+    def tune_current(self, h):
         tune = self.params.tune
         drive = self.direct * self.x(h) + (1 - self.direct) * self.z(h)
         dc = np.polynomial.polynomial.polyval(self.vi(h), tune.dc_coefficients)
         return dc + tune.gp * drive
+
+    def slow_current(self, h):
+        return self.i_slow0 + self.slow_rate * h
+
+    def current(self, h):
+        """Tail current that gives the ring frequency through the band's law."""
+        current = self.tune_current(h)
+        if self.slow is None:
+            return current
+        settled = self.slow_current(h)
+        return (self.i_ref + self.slow.settled * (settled - self.i_ref)
+                + self.slow.dynamic * (current - settled))
 
     def frequency(self, h):
         if self.scale == 0:
@@ -174,6 +195,9 @@ class Loop:
         self.x = 0.0
         self.z = 0.0
         self.phase = 0.0
+
+        # The load bias starts settled, at the tail current of the starting state
+        self.i_ref = self.i_slow = params.tune.dc(self.vi)
         self.time = 0.0
         self.period = 1 / params.f_ref
         self._pending_step = 0.0
@@ -253,12 +277,17 @@ class Loop:
             i_int = up_i * self.up - dn_i * self.dn
             i_prop = up_p * self.up - dn_p * self.dn
         return _Piece(params, self.band, self.ring_scale, self.vi, self.x, self.z,
-                      i_int, i_prop, self.preset_on)
+                      i_int, i_prop, self.preset_on, (self.i_ref, self.i_slow))
 
     def _pumping(self):
         return self.loop_en and (self.up or self.dn)
 
     def _move(self, piece, h):
+        slow = self.params.slow
+        if slow is not None and h > 0:
+            nodes = 0.5 * h * (1 + _NODES)
+            mean = float(0.5 * _WEIGHTS @ piece.tune_current(nodes))
+            self.i_slow += (mean - self.i_slow) * -math.expm1(-h / slow.tau)
         self.phase += piece.phase(h)
         self.vi = float(piece.vi(h))
         self.x = float(piece.x(h))

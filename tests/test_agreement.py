@@ -96,27 +96,28 @@ def test_entry_point_rejects_a_short_transistor_run(tmp_path):
     assert not (tmp_path / "agreement").exists()
 
 
-def write_run(folder, command="band = 6\n", ic=".ic v(xloop.xcontrol.vi)=0.65013\n"):
+def write_run(folder, command="band = 6\nvi_lock = 0.65013\nf_lock_ghz = 2.999930\n"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "command.log").write_text(command)
-    (folder / "transistor.sp").write_text("CULVR loop\n" + ic)
     (folder / "header.spice").write_text("* typical\n.param vdd=1.8\n.param vdd12=1.2\n")
     np.savetxt(folder / "transistor_phase_error_ps.txt", np.arange(19.0))
 
 
 def test_read_run(tmp_path):
     write_run(tmp_path)
-    band, vi, vdd12, transistor = agreement.read_run(tmp_path)
+    band, vi, f_lock, vdd12, transistor = agreement.read_run(tmp_path)
     assert (band, vi, vdd12) == (6, pytest.approx(0.65013), pytest.approx(1.2))
+    assert f_lock == pytest.approx(2.99993e9)
     assert transistor.shape == (19,)
 
 
-@pytest.mark.parametrize("command, ic", [
-    ("band = \n", ".ic v(xloop.xcontrol.vi)=0.65\n"),
-    ("band = 6\n", ".ic v(xcontrol.vi)=0.65\n"),
+@pytest.mark.parametrize("command", [
+    "band = \nvi_lock = 0.65\nf_lock_ghz = 3.0\n",
+    "band = 6\nf_lock_ghz = 3.0\n",
+    "band = 6\nvi_lock = 0.65\n",
 ])
-def test_read_run_rejects_a_garbled_run(tmp_path, command, ic):
-    write_run(tmp_path, command, ic)
+def test_read_run_rejects_a_garbled_run(tmp_path, command):
+    write_run(tmp_path, command)
     with pytest.raises(agreement.ComparisonError):
         agreement.read_run(tmp_path)
 

@@ -86,52 +86,105 @@ def test_first_feedback_edge_after_release():
         loop.first_feedback_edge(data, 1.2, 10e-9)
 
 
-def transistor_record(ring_cycles=24, decay=0.7):
-    """Locked loop record with a 100 ps reference step at edge 9 and a known recovery."""
+def lock_record(ring_cycles=24, decay=0.7, static_ps=20.0):
+    """Lock run record: a 400 ps start error decaying to a static error, then a 100 ps step.
+
+    The feedback leads by the static error once settled, and the step's error decays
+    by `decay` a cycle.
+    """
     period = 1 / loop.F_REF
-    edges = loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1
+    step_at = loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + 1
+    edges = step_at + loop.STEP_CYCLES
     ref_edges = 11e-9 + period * np.arange(edges)
-    ref_edges[9:] += 100e-12
-    errors = np.zeros(edges)
-    errors[9:] = 100e-12 * decay ** np.arange(edges - 9)
+    ref_edges[step_at:] += 100e-12
+    errors = 1e-12 * (static_ps + 400 * 0.93 ** np.arange(edges))
+    errors[step_at:] += 100e-12 * decay ** np.arange(edges - step_at)
     fb_edges = ref_edges - errors
-    time_s = np.arange(0, ref_edges[-1] + 0.6e-9, 2e-12)
+    time_s = np.arange(0, ref_edges[-1] + 0.6e-9, 5e-12)
 
+    # Edges of 50 ps, so that the crossings fall exactly between samples
     def square(rises):
-        wave = np.zeros_like(time_s)
-        for rise in rises:
-            wave[(time_s >= rise) & (time_s < rise + period / 2)] = 1.2
-        return wave
+        corners = np.sort(np.concatenate([rises - 25e-12, rises + 25e-12,
+                                          rises + period / 2 - 25e-12,
+                                          rises + period / 2 + 25e-12]))
+        levels = np.tile([0.0, 1.2, 1.2, 0.0], rises.size)
+        return np.interp(time_s, corners, levels)
 
-    f_ring = ring_cycles * loop.F_REF
-    clock = np.sin(2 * np.pi * f_ring * (time_s - fb_edges[0]) + 0.3)
+    # Ring phase: ring_cycles between feedback edges, straight on beyond them
+    edge_count = np.arange(fb_edges.size, dtype=float)
+    slope = 1 / period
+    phase = np.interp(time_s, fb_edges, edge_count)
+    phase = np.where(time_s < fb_edges[0], (time_s - fb_edges[0]) * slope, phase)
+    phase = np.where(time_s > fb_edges[-1], edge_count[-1] + (time_s - fb_edges[-1]) * slope,
+                     phase)
+    clock = np.sin(2 * np.pi * ring_cycles * phase + 0.3)
     return np.column_stack([time_s, square(ref_edges), square(fb_edges), clock, clock,
                             np.full_like(time_s, 0.65), np.full_like(time_s, 0.6)])
 
 
-def test_transistor_figures_known_run(tmp_path, capsys):
-    errors = loop.transistor_figures(tmp_path, transistor_record(), 1.2)
+def settling_tail():
+    """What is left of the 400 ps start over the last 16 cycles before the step (ps)."""
+    step_at = loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + 1
+    return 400 * 0.93 ** np.arange(step_at - loop.LOCK_CYCLES, step_at)
+
+
+def lock_figures_printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_lock_figures_known_run(tmp_path, capsys):
+    errors, vi_lock, f_lock = loop.lock_figures(tmp_path, lock_record(), 1.2)
     assert errors.shape == (loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1,)
-    assert errors[loop.SETTLED_CYCLES + 1] == pytest.approx(100, abs=3)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert errors[loop.SETTLED_CYCLES + 1] - errors[loop.SETTLED_CYCLES] == pytest.approx(
+        100, abs=3)
+    assert vi_lock == pytest.approx(0.65)
+    assert f_lock == pytest.approx(24 * loop.F_REF, rel=1e-4)
+    figures = lock_figures_printed(capsys)
+    assert float(figures["start_error_ps"]) == pytest.approx(420, abs=3)
+    assert float(figures["lock_error_ps"]) == pytest.approx(20 + settling_tail()[0], abs=1)
+    assert float(figures["static_error_ps"]) == pytest.approx(20 + settling_tail().mean(),
+                                                              abs=1)
     assert int(figures["count_error_cycles"]) == 0
     assert float(figures["correction_pct"]) == pytest.approx(100 * (1 - 0.7 ** 9), abs=2.5)
     assert float(figures["spur_dbc"]) < -60
-    assert float(figures["transistor_start_error_ps"]) < 3
+    assert (tmp_path / "transistor_phase_error_ps.txt").exists()
 
 
-def test_transistor_figures_wrong_count_and_sign(tmp_path, capsys):
-    loop.transistor_figures(tmp_path, transistor_record(ring_cycles=25, decay=1.1), 1.2)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+def test_lock_figures_lagging_feedback_reads_negative(tmp_path, capsys):
+    loop.lock_figures(tmp_path, lock_record(static_ps=-30.0), 1.2)
+    figures = lock_figures_printed(capsys)
+    assert float(figures["static_error_ps"]) == pytest.approx(-30 + settling_tail().mean(),
+                                                              abs=1)
+    assert float(figures["lock_error_ps"]) == pytest.approx(30 - settling_tail()[-1], abs=1)
+
+
+def test_lock_figures_wrong_count_and_sign(tmp_path, capsys):
+    loop.lock_figures(tmp_path, lock_record(ring_cycles=25, decay=1.1), 1.2)
+    figures = lock_figures_printed(capsys)
     assert int(figures["count_error_cycles"]) == 1
     assert float(figures["correction_pct"]) < 0
 
 
-def test_transistor_figures_missing_edges_fail(tmp_path):
-    data = transistor_record()
-    data = data[data[:, 0] < 100e-9]
+def test_lock_figures_missing_edges_fail(tmp_path):
+    data = lock_record()
+    data = data[data[:, 0] < 600e-9]
     with pytest.raises(loop.SimulationError):
-        loop.transistor_figures(tmp_path, data, 1.2)
+        loop.lock_figures(tmp_path, data, 1.2)
+
+
+def test_lock_deck_steps_the_reference_after_settling(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = loop.lock_deck(6, 0.61, 4.2e-9, 10e-12)
+    points = deck.split("Vref ref_src 0 PWL(")[1].split(")")[0].split()
+    rises = np.array([float(points[k]) for k in range(2, len(points), 8)]) + 25e-12
+    step_at = loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + 1
+    assert rises.size == step_at + loop.STEP_CYCLES
+    assert rises[0] == pytest.approx(4.6e-9, abs=1e-13)
+    assert np.diff(rises)[:step_at - 1] == pytest.approx(8e-9, abs=1e-13)
+    assert rises[step_at] - rises[step_at - 1] == pytest.approx(8.1e-9, abs=1e-13)
+    assert ".ic v(xloop.xcontrol.vi)=0.61000" in deck
+    assert "tran 10p" in deck and "1.000e-11" in deck
 
 
 count = load("count")
@@ -413,27 +466,6 @@ def test_loop_run_stepped_leaves_the_step_to_its_caller(tmp_path, monkeypatch):
         loop.run_stepped(tmp_path, "deck", stepped_deck, 4e-12, again=False)
     assert (tmp_path / "runs.txt").read_text().count("run") == 1
     assert (tmp_path / "deck.stopped.log").exists()
-
-
-def smooth_reference_wave(text, time_s):
-    expression, gate = text.split("V = ", 1)[1].replace("{vdd12}", "1.2").split("*(time > ")
-    start = float(gate.split(" ?")[0])
-    wave = eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time_s})
-    return wave * (time_s > start)
-
-
-def test_reference_smooth_edges_and_rise_time():
-    measure = loop.measure
-    time_s = np.arange(0, 40e-9, 0.1e-12)
-    wave = smooth_reference_wave(loop.reference_smooth(10.0123e-9), time_s)
-    rises = measure.crossings(time_s, wave, 0.6, "rise")
-    assert rises == pytest.approx(10.0123e-9 + np.arange(4) * 8e-9, abs=0.05e-12, rel=0)
-    assert np.all(wave[time_s < 9e-9] < 1e-6)
-    low = measure.crossings(time_s, wave, 0.12, "rise")[0]
-    high = measure.crossings(time_s, wave, 1.08, "rise")[0]
-    assert high - low == pytest.approx(50e-12, abs=3e-12)
-    falls = measure.crossings(time_s, wave, 0.6, "fall")
-    assert falls[0] == pytest.approx(14.0123e-9, abs=0.05e-12, rel=0)
 
 
 def test_loop_run_stops_at_the_first_option_set_that_converges(tmp_path, monkeypatch):

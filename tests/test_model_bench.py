@@ -141,12 +141,12 @@ def test_dc_sweeps_split_and_fit():
 
 
 
-def offset_run(charges_i, vp_steps, fb_shift=0.0, held=None):
+def offset_run(charges_i, vp_steps, fb_shift=0.0, held=None, points=bench.OFFSET_VI):
     """Offset run columns: ref, fb, ammeter, Vp less vrefp, Vi.
 
     charges_i and vp_steps hold one value per Vi point and offset group.
     """
-    plan = bench.offset_plan()
+    plan = bench.offset_plan(points)
     t = np.arange(0, plan[-1][0] + bench.PFD_PERIOD, 2e-12)
     edges = np.array([at for at, _, _, _ in plan])
     offsets = np.array([offset for _, offset, _, _ in plan]) + fb_shift
@@ -236,3 +236,185 @@ def test_offset_pumps_fit_two_lines_through_zero():
     with pytest.raises(ValueError):
         bench.offset_pumps([(0.6, (0.0, -side, side), (0, 0, 0), (0, 0, 0))], flat, flat,
                            0.6, tune)
+
+
+def step_run(f_before, f_after, i_before, i_after, vi=(0.65, 0.69), stop=None):
+    """Step run columns: ring, tail current and Vi, with the step at STEP_AT."""
+    stop = bench.STEP_LATE[1] if stop is None else stop
+    t = np.arange(0, stop + 0.5e-12, 1e-12)
+    after = t >= bench.STEP_AT
+    f = np.where(after, f_after, f_before)
+    phase = 2 * np.pi * np.cumsum(f) * 1e-12
+    current = np.where(after, i_after, i_before)
+    return np.column_stack([t, np.sin(phase), current, np.where(after, *vi[::-1]),
+                            np.zeros_like(t)])
+
+
+def test_step_figures_known_answer():
+    figures = bench.step_figures(step_run(3.0e9, 3.06e9, 400e-6, 410e-6), 0.65, 0.69)
+    assert figures[0] == pytest.approx((3.0e9, 400e-6), rel=1e-4)
+    assert figures[1] == pytest.approx((3.06e9, 410e-6), rel=1e-4)
+
+
+def test_step_runs_check_vi_against_the_step():
+    stepped = step_run(3.0e9, 3.06e9, 400e-6, 410e-6, vi=(0.65, 0.65 + bench.STEP_VI))
+    held = step_run(3.07e9, 3.07e9, 410e-6, 410e-6, vi=(0.65 + bench.STEP_VI,) * 2)
+    runs = bench.step_runs(stepped, held, 0.65)
+    assert runs[0][1] == pytest.approx((3.06e9, 410e-6), rel=1e-4)
+    assert runs[1][0] == pytest.approx((3.07e9, 410e-6), rel=1e-4)
+    with pytest.raises(bench.SimulationError):
+        bench.step_runs(held, stepped, 0.65)
+
+
+@pytest.mark.parametrize("change", ["columns", "short", "early", "late"])
+def test_step_figures_reject(change):
+    data = step_run(3.0e9, 3.06e9, 400e-6, 410e-6)
+    vi = (0.65, 0.69)
+    if change == "columns":
+        data = data[:, :4]
+    elif change == "short":
+        data = step_run(3.0e9, 3.06e9, 400e-6, 410e-6, stop=bench.STEP_LATE[1] - 5e-9)
+    elif change == "early":
+        vi = (0.62, 0.69)
+    else:
+        vi = (0.65, 0.65)
+    with pytest.raises(bench.SimulationError):
+        bench.step_figures(data, *vi)
+
+
+def test_step_decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    stepped = bench.step_deck(6, 0.65, held=False, ci=3e-12)
+    held = bench.step_deck(6, 0.65, held=True)
+    assert ".ic v(xcontrol.vi)=0.6500\n" in stepped
+    assert f".ic v(xcontrol.vi)={0.65 + bench.STEP_VI:.4f}\n" in held
+    assert "Istep" not in held
+    pulse = next(line for line in stepped.splitlines() if line.startswith("Istep"))
+    assert pulse.startswith("Istep 0 xcontrol.vi PWL(")
+    levels = [float(value) for value in pulse.split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert max(levels) * bench.STEP_CHARGE_TIME == pytest.approx(3e-12 * bench.STEP_VI,
+                                                                 rel=1e-3)
+
+
+def test_step_gains_known_answer():
+    # Settled 6 MHz/uA; the stepped run moves 80 MHz for 10 uA, less the held run's 2 MHz drift
+    stepped = ((3.00e9, 400e-6), (3.08e9, 410e-6))
+    held = ((3.06e9, 410e-6), (3.062e9, 410e-6))
+    settled, dynamic, current = bench.step_gains(stepped, held)
+    assert settled == pytest.approx(6e12)
+    assert dynamic == pytest.approx(7.8e12)
+    assert current == pytest.approx(405e-6)
+
+    # The dynamic gain below the settled one reads as such
+    settled, dynamic, _ = bench.step_gains(((3.00e9, 400e-6), (3.04e9, 410e-6)),
+                                           ((3.06e9, 410e-6), (3.06e9, 410e-6)))
+    assert (settled, dynamic) == pytest.approx((6e12, 4e12))
+
+
+@pytest.mark.parametrize("stepped, held", [
+    (((3.00e9, 400e-6), (3.08e9, 400e-6)), ((3.06e9, 400e-6), (3.06e9, 400e-6))),
+    (((3.00e9, 410e-6), (3.08e9, 400e-6)), ((3.06e9, 400e-6), (3.06e9, 400e-6))),
+    (((3.00e9, 400e-6), (2.98e9, 410e-6)), ((3.06e9, 410e-6), (3.06e9, 410e-6))),
+    (((3.00e9, 400e-6), (3.08e9, 410e-6)), ((2.96e9, 410e-6), (2.96e9, 410e-6))),
+])
+def test_step_gains_reject(stepped, held):
+    with pytest.raises(bench.SimulationError):
+        bench.step_gains(stepped, held)
+
+
+def test_slow_term_is_taken_against_the_law():
+    law = bench.BandLaw([300e-6, 500e-6], [2.25e9, 3.75e9])
+    ring = bench.Ring([law] * 16)
+    stepped = ((3.00e9, 400e-6), (3.08e9, 410e-6))
+    held = ((3.06e9, 410e-6), (3.06e9, 410e-6))
+    slow, (settled, dynamic, slope) = bench.slow_from(stepped, held, 6, ring)
+    assert slope == pytest.approx(7.5e12, rel=1e-6)
+    assert slow.settled == pytest.approx(6 / 7.5)
+    assert slow.dynamic == pytest.approx(8 / 7.5)
+    assert slow.tau == bench.RING_SLOW_TAU
+
+
+class FakeLoop:
+    def __init__(self, f_c, margin, direction):
+        self.f_c, self.margin, self.direction = f_c, margin, direction
+
+    def unity_gain_hz(self):
+        return self.f_c
+
+    def phase_margin_deg(self):
+        return self.margin
+
+    def bandwidth_3db_hz(self):
+        return 2 * self.f_c
+
+
+def point(n, band, high, low, dc):
+    """A Point from (MHz, deg) pairs, the higher-gain direction first."""
+    return bench.Point(n, band, 0.6, FakeLoop(dc[0] * 1e6, dc[1], "dc"),
+                       FakeLoop(high[0] * 1e6, high[1], high[2]),
+                       FakeLoop(low[0] * 1e6, low[1], low[2]), None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_figures_take_the_worse_direction(order):
+    points = [point(16, 3, (9.0, 44.0, "up"), (6.0, 52.0, "down"), (5.0, 58.0)),
+              point(28, 9, (7.5, 47.0, "down"), (4.0, 41.0, "up"), (5.5, 57.0))][::order]
+    figures, widest, narrowest = bench.bandwidth_figures(points)
+    assert figures["bw_max_mhz"] == pytest.approx(9.0)
+    assert figures["bw_min_mhz"] == pytest.approx(4.0)
+    assert figures["pm_min_deg"] == pytest.approx(41.0)
+    assert figures["bw_3db_max_mhz"] == pytest.approx(18.0)
+    assert (widest.n, narrowest.n) == (16, 28)
+    assert figures["bw_dc_min_mhz"] == pytest.approx(5.0)
+    assert figures["bw_dc_max_mhz"] == pytest.approx(5.5)
+    assert figures["pm_dc_min_deg"] == pytest.approx(57.0)
+
+
+def test_offset_points_add_the_lock_vi():
+    assert bench.offset_points(None) == bench.OFFSET_VI
+    assert bench.offset_points(0.605) == bench.OFFSET_VI
+    assert bench.offset_points(0.6512345) == (*bench.OFFSET_VI, 0.6512)
+    plan = bench.offset_plan((*bench.OFFSET_VI, 0.65))
+    assert len(plan) == 4 * sum(bench.OFFSET_CYCLES)
+    assert plan[-1][2] == 3
+
+
+def test_fit_offset_at_four_points():
+    points = (*bench.OFFSET_VI, 0.65)
+    charges = (*CHARGES_I, (-0.1e-15, 0.9e-15, -1.5e-15))
+    steps = (*VP_STEPS, (-1e-3, 2e-3, -4e-3))
+    rows = bench.fit_offset(offset_run(charges, steps, held=points, points=points), 1.2, 10e3,
+                            points)
+    assert [row[0] for row in rows] == list(points)
+    assert rows[3][2] == pytest.approx(charges[3], rel=0.02)
+    with pytest.raises(bench.SimulationError):
+        bench.fit_offset(offset_run(charges, steps, held=points, points=points), 1.2, 10e3)
+
+
+def test_lock_point_nearest_the_preset():
+    # f = 7.5 GHz/mA of I, with I = 400 uA at 0.6 V and 0.2 mS
+    tune = bench.Tune((400e-6 - 0.6 * 0.2e-3, 0.2e-3), 0.4e-3)
+    laws = [bench.BandLaw([300e-6, 500e-6], [scale * 2.25e9, scale * 3.75e9])
+            for scale in (0.9, 1.0, 1.05, 1.4)]
+    ring = bench.Ring(laws)
+    band, vi = bench.lock_point(ring, tune, [0, 1, 2, 3])
+    assert band == 1
+    assert vi == pytest.approx(0.6, abs=1e-6)
+    band, vi = bench.lock_point(ring, tune, [0, 2])
+    assert band == 2
+    assert vi == pytest.approx(0.6 + (400e-6 / 1.05 - 400e-6) / 0.2e-3, abs=1e-6)
+    with pytest.raises(bench.SimulationError):
+        bench.lock_point(ring, tune, [3])
+
+
+def test_offset_deck_holds_each_vi_in_turn(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    held = (*bench.OFFSET_VI, 0.65)
+    deck = bench.offset_deck(held)
+    assert ".ic v(xcontrol.vi)=0.6\n" in deck
+    force = next(line for line in deck.splitlines() if line.startswith("Vforce_i"))
+    levels = [float(value) for value in force.split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert levels == [0.6, 0.6, 0.3, 0.3, 0.9, 0.9, 0.65]
+    assert deck.count("{vdd12}") == bench.offset_deck().count("{vdd12}") + 4 * 14

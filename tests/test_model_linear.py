@@ -1,13 +1,15 @@
 """Linearised loop tests."""
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from model.blocks import RingDynamics
-from model.linear import LinearLoop, linearise, lock_vi
+from model.blocks import Filter, Pump, Ring, RingDynamics, RingSlow, Tune
+from model.linear import LinearLoop, linearise, lock_vi, worse_directions
 from model.loop import LoopParams
+from model.ring import BandLaw
 
 
 def second_order(**changes):
@@ -117,3 +119,105 @@ def test_typical_loop_is_near_its_design():
     assert 3.5e6 < loop.unity_gain_hz() < 6e6
     assert 50 < loop.phase_margin_deg() < 70
     assert lock_vi(params, 0, 16) is None
+
+
+def pulse_params(up_gain, down_gain, slow=RingSlow(dynamic=1.3, settled=1.0)):
+    """Ring with f proportional to I, pumps of 20 and 10 uA DC, no ripple pole or ring lag.
+
+    Each gain is (cp_int, cp_prop), the same at every Vi.
+    """
+    law = BandLaw([200e-6, 600e-6], [1.5e9, 4.5e9])
+    params = LoopParams.typical()
+
+    def pump(current, up, down):
+        return dataclasses.replace(Pump.flat(current, 400e-6), lock_vi=(0.3, 0.9),
+                                   lock_charge=(0.0, 0.0), up_gain=(up, up),
+                                   down_gain=(down, down))
+
+    return dataclasses.replace(
+        params, ring=Ring([law] * 16), dynamics=None, slow=slow,
+        tune=Tune((400e-6 - 0.6 * 0.2e-3, 0.2e-3), 0.5e-3),
+        integral_pump=pump(10e-6, up_gain[0], down_gain[0]),
+        proportional_pump=pump(20e-6, up_gain[1], down_gain[1]),
+        filter=Filter(rp=10e3, cp=0.0, ci=3e-12, vrefp=0.6), f_ref=1e15)
+
+
+def expected_crossover(ii, ip, ring_gain):
+    return closed_forms(second_order(ring_gain=ring_gain, ii=ii, ip=ip))[0]
+
+
+def test_bandwidth_follows_the_pulse_gains_and_the_dynamic_ring_gain():
+    params = pulse_params((1.5, 1.2), (2.0, 1.8))
+    law_gain = 3e9 / 400e-6
+    high, low = worse_directions(params, 6, 24, 0.6)
+    assert (high.direction, low.direction) == ("down", "up")
+    assert high.unity_gain_hz() == pytest.approx(
+        expected_crossover(20e-6, 36e-6, 1.3 * law_gain), rel=2e-3)
+    assert low.unity_gain_hz() == pytest.approx(
+        expected_crossover(15e-6, 24e-6, 1.3 * law_gain), rel=2e-3)
+
+    # The DC form takes the DC currents and the settled slope
+    dc = linearise(params, 6, 24, 0.6)
+    assert dc.unity_gain_hz() == pytest.approx(expected_crossover(10e-6, 20e-6, law_gain),
+                                               rel=1e-6)
+    assert high.unity_gain_hz() > 2 * dc.unity_gain_hz()
+
+
+def test_worse_direction_in_both_orders():
+    up_first = worse_directions(pulse_params((2.0, 2.2), (1.1, 1.3)), 6, 24, 0.6)
+    down_first = worse_directions(pulse_params((1.1, 1.3), (2.0, 2.2)), 6, 24, 0.6)
+    assert [loop.direction for loop in up_first] == ["up", "down"]
+    assert [loop.direction for loop in down_first] == ["down", "up"]
+    for one, other in zip(up_first, down_first):
+        assert one.unity_gain_hz() == pytest.approx(other.unity_gain_hz(), rel=1e-9)
+    assert up_first[0].phase_margin_deg() != pytest.approx(up_first[1].phase_margin_deg(),
+                                                           abs=0.1)
+
+
+def test_ring_slow_term_is_a_pole_zero_pair():
+    slow = RingSlow(dynamic=1.3, settled=0.9, tau=30e-6)
+    assert slow.factor(0.0) == pytest.approx(0.9)
+    assert abs(slow.factor(1e9)) == pytest.approx(1.3, rel=1e-6)
+    pole = 1 / (2 * math.pi * 30e-6)
+    assert slow.factor(pole) == pytest.approx(0.9 + 0.4j / (1 + 1j))
+    assert slow.lift == pytest.approx(1.3 / 0.9)
+
+    # Settled below the pole and dynamic above it, scaled by the law's slope
+    params = pulse_params((1.0, 1.0), (1.0, 1.0), slow)
+    loop = linearise(params, 6, 24, 0.6, "up")
+    assert loop.ring_gain == pytest.approx(0.9 * 3e9 / 400e-6)
+    assert loop.ring_gain_high == pytest.approx(1.3 * 3e9 / 400e-6)
+    assert loop.unity_gain_hz() == pytest.approx(
+        expected_crossover(10e-6, 20e-6, 1.3 * 3e9 / 400e-6), rel=2e-3)
+
+
+@pytest.mark.parametrize("change", ["no table", "short", "nan", "negative", "order", "no slow",
+                                    "direction"])
+def test_pulse_form_rejects_a_bad_table(change):
+    params = pulse_params((1.5, 1.5), (2.0, 2.0))
+    pump = params.integral_pump
+    direction = "up"
+    if change == "no table":
+        pump = dataclasses.replace(pump, up_gain=(), down_gain=())
+    elif change == "short":
+        pump = dataclasses.replace(pump, down_gain=(2.0,))
+    elif change == "nan":
+        pump = dataclasses.replace(pump, up_gain=(1.5, math.nan))
+    elif change == "negative":
+        pump = dataclasses.replace(pump, down_gain=(2.0, -2.0))
+    elif change == "order":
+        pump = dataclasses.replace(pump, lock_vi=(0.9, 0.3))
+    elif change == "no slow":
+        params = dataclasses.replace(params, slow=None)
+    else:
+        direction = "sideways"
+    params = dataclasses.replace(params, integral_pump=pump)
+    with pytest.raises(ValueError):
+        linearise(params, 6, 24, 0.6, direction)
+
+
+@pytest.mark.parametrize("values", [dict(dynamic=math.nan), dict(settled=0.0),
+                                    dict(tau=-1e-6), dict(dynamic=None)])
+def test_ring_slow_term_rejects_garbage(values):
+    with pytest.raises(ValueError):
+        RingSlow(**values)

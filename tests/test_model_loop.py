@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, Tune
+from model.blocks import Divider, Filter, Pfd, Preset, Pump, Ring, RingDynamics, RingSlow, Tune
 from model.loop import Loop, LoopParams
 from model.ring import BandLaw
 
@@ -226,3 +226,66 @@ def test_up_gain_sets_the_resting_error():
         with_lock_charge(params.integral_pump, -0.5e-15), up_gain=(2.0, 2.0),
         down_gain=(1.0, 1.0))
     assert resting_error(params, 300) == pytest.approx(25e-12, abs=1e-12)
+
+
+def test_phase_step_decays_at_the_dynamic_ring_gain():
+    # The ring follows the pulse at 1.5 times the law's slope, so each pulse removes 0.3
+    share = 1.5 * 0.4e-3 * 10e3 * 20e-6 / I_LOCK
+    params = dataclasses.replace(linear_params(), slow=RingSlow(dynamic=1.5, settled=1.0))
+    loop = released(params)
+    closed(loop, 3)
+    loop.step_reference_phase(200e-12)
+    errors = [r.phase_error_s for r in closed(loop, 12)][1:]
+    expected = [-200e-12 * (1 - share) ** k for k in range(11)]
+    # The settled part follows each pulse a little, by 0.05 ps over these cycles
+    assert errors == pytest.approx(expected, rel=2e-3, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("step, gain", [(200e-12, 2.0), (-200e-12, 1.4)])
+def test_phase_step_decays_at_the_pulse_gain_of_its_direction(step, gain):
+    # DN pulses (feedback early) at twice and UP pulses at 1.4 times the DC current
+    # Ip is 10 uA so that Vp stays within the pump's headroom during a pulse.
+    pump = dataclasses.replace(Pump.flat(10e-6, I_LOCK), lock_vi=(0.3, 0.9),
+                               up_gain=(1.4, 1.4), down_gain=(2.0, 2.0))
+    params = dataclasses.replace(linear_params(gp=0.8e-3), proportional_pump=pump)
+    share = gain * 0.8e-3 * 10e3 * 10e-6 / I_LOCK
+    loop = released(params)
+    closed(loop, 3)
+    loop.step_reference_phase(step)
+    errors = [r.phase_error_s for r in closed(loop, 8)][1:]
+    if step > 0:
+        expected = [-step * (1 - share) ** k for k in range(7)]
+        assert errors == pytest.approx(expected, rel=2e-3)
+    else:
+        # A late edge is pulled in by the UP pulse before it arrives, which ends the pulse
+        ratios = [errors[k + 1] / errors[k] for k in range(3, 6)]
+        assert ratios == pytest.approx([1 / (1 + share)] * 3, rel=2e-3)
+
+
+def test_slow_term_settles_to_the_law():
+    # Vi moves 0.1 V at once; the ring takes 1.5 times the move and settles to the law's
+    gi, tau, delta = 0.2e-3, 200e-9, -0.2e-3 * 0.1 / I_LOCK
+    params = dataclasses.replace(linear_params(gi=gi),
+                                 slow=RingSlow(dynamic=1.5, settled=1.0, tau=tau))
+    loop = Loop(params, vi=0.6)
+    loop.vi = 0.5
+    f_lock = N * F_REF
+    period = 1 / F_REF
+    for k in (0, 1, 10, 300):
+        while loop.time < k * period - 1e-15:
+            loop.reference_cycle(band=8, n=N, loop_en=False, preset=False, div_hold=True)
+        start = loop.time
+        cycles = loop.reference_cycle(band=8, n=N, loop_en=False, preset=False,
+                                      div_hold=True).ring_cycles
+        lift = 0.5 * tau * (math.exp(-start / tau) - math.exp(-(start + period) / tau))
+        assert cycles == pytest.approx(f_lock * (period * (1 + delta) + delta * lift), abs=2e-3)
+    assert cycles == pytest.approx(N * (1 + delta), abs=2e-3)
+
+
+def test_slow_term_left_out_leaves_the_law():
+    params = linear_params(gi=0.2e-3)
+    loop = Loop(params, vi=0.6)
+    loop.vi = 0.5
+    cycles = loop.reference_cycle(band=8, n=N, loop_en=False, preset=False,
+                                  div_hold=True).ring_cycles
+    assert cycles == pytest.approx(N * (1 - 0.2e-3 * 0.1 / I_LOCK), abs=1e-6)

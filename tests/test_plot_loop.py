@@ -52,23 +52,17 @@ def write_record(path, data):
     np.savetxt(path, data, fmt="%.12e")
 
 
-def settling_errors(cycles=40):
-    return 400.0 * np.exp(-np.arange(cycles) / 8.0)
+def lock_errors(static_ps=5.0):
+    """Errors of a lock run before the reference step: a 400 ps start settling to static_ps."""
+    return static_ps + 400.0 * np.exp(-np.arange(plot_loop.EDGES) / 8.0)
 
 
-def transistor_errors():
-    cycles = plot_loop.TRANSISTOR_EDGES
-    errors = np.full(cycles, 5.0)
-    after = np.arange(cycles - plot_loop.STEP_INDEX)
-    errors[plot_loop.STEP_INDEX:] += 100.0 * 0.7 ** after - 100.0
-    return errors
-
-
-def two_run_folder(folder, step_at=None, step_ps=100.0):
-    step_at = plot_loop.STEP_INDEX if step_at is None else step_at
-    write_record(folder / "settle.dat", loop_record(settling_errors()))
-    write_record(folder / "transistor.dat",
-                 loop_record(transistor_errors(), step_at, step_ps, extra=4))
+def lock_folder(folder, step_at=None, step_ps=100.0, model=True):
+    step_at = plot_loop.STEP_AT if step_at is None else step_at
+    write_record(folder / "lock.dat", loop_record(lock_errors(), step_at, step_ps, extra=4))
+    if model:
+        np.savetxt(folder / "model_phase_error_ps.txt",
+                   np.full(plot_loop.EDGES - plot_loop.STEP_AT + plot_loop.AROUND, 5.0))
     return folder
 
 
@@ -88,73 +82,68 @@ def test_phase_errors_without_feedback_fail():
         plot_loop.phase_errors(data[:, 0], data[:, 1], np.zeros(data.shape[0]))
 
 
-def test_read_run_known_two_run_folder(tmp_path):
-    run = plot_loop.read_run(two_run_folder(tmp_path))
-    assert run["two_run"]
-    assert run["errors"] == pytest.approx(settling_errors(), abs=1e-6)
-    assert run["transistor_errors"] == pytest.approx(transistor_errors() + np.where(
-        np.arange(plot_loop.TRANSISTOR_EDGES) >= plot_loop.STEP_INDEX, 100.0, 0.0), abs=1e-6)
-    assert run["vi"] == pytest.approx(0.60)
-    assert run["vp"] == pytest.approx(0.61)
+def test_read_run_known_folder(tmp_path):
+    run = plot_loop.read_run(lock_folder(tmp_path))
+    stepped = np.where(np.arange(plot_loop.EDGES) >= plot_loop.STEP_AT, 100.0, 0.0)
+    assert run["errors"] == pytest.approx(lock_errors() + stepped, abs=1e-6)
+    assert run["model_errors"] == pytest.approx(5.0)
+    assert run["vi"] == pytest.approx(0.62)
+    assert run["vp"] == pytest.approx(0.63)
+
+
+def test_read_run_without_model_errors(tmp_path):
+    run = plot_loop.read_run(lock_folder(tmp_path, model=False))
+    assert run["model_errors"] is None
 
 
 @pytest.mark.parametrize("step_at, step_ps", [
-    (plot_loop.STEP_INDEX - 1, 100.0),
-    (plot_loop.STEP_INDEX + 1, 100.0),
-    (plot_loop.STEP_INDEX, -100.0),
-    (plot_loop.STEP_INDEX, 200.0),
+    (plot_loop.STEP_AT - 1, 100.0),
+    (plot_loop.STEP_AT + 1, 100.0),
+    (plot_loop.STEP_AT, -100.0),
+    (plot_loop.STEP_AT, 200.0),
 ])
 def test_read_run_step_at_another_cycle_or_sign_fails(tmp_path, step_at, step_ps):
-    two_run_folder(tmp_path, step_at, step_ps)
+    lock_folder(tmp_path, step_at, step_ps)
     with pytest.raises(ValueError, match="steps"):
         plot_loop.read_run(tmp_path)
 
 
-def test_read_run_missing_transistor_run_fails(tmp_path):
-    two_run_folder(tmp_path)
-    (tmp_path / "transistor.dat").unlink()
-    with pytest.raises(ValueError, match="transistor.dat"):
-        plot_loop.read_run(tmp_path)
-
-
 def test_read_run_empty_folder_fails(tmp_path):
-    with pytest.raises(ValueError, match="neither"):
+    with pytest.raises(ValueError, match="lock.dat"):
         plot_loop.read_run(tmp_path)
 
 
-def test_read_run_garbled_settling_run_fails(tmp_path):
-    two_run_folder(tmp_path)
-    path = tmp_path / "settle.dat"
+def test_read_run_garbled_run_fails(tmp_path):
+    lock_folder(tmp_path)
+    path = tmp_path / "lock.dat"
     path.write_text(path.read_text().replace("e-09", "e-0x", 1))
     with pytest.raises(ValueError, match="non-numeric"):
         plot_loop.read_run(tmp_path)
 
 
 def test_read_run_wrong_columns_fail(tmp_path):
-    two_run_folder(tmp_path)
-    write_record(tmp_path / "settle.dat", loop_record(settling_errors(), extra=1))
+    write_record(tmp_path / "lock.dat", loop_record(lock_errors(), extra=3))
     with pytest.raises(ValueError, match="columns"):
         plot_loop.read_run(tmp_path)
 
 
-def test_read_run_short_transistor_run_fails(tmp_path):
-    two_run_folder(tmp_path)
-    write_record(tmp_path / "transistor.dat", loop_record(transistor_errors()[:-2], extra=4))
+def test_read_run_short_run_fails(tmp_path):
+    write_record(tmp_path / "lock.dat", loop_record(lock_errors()[:-2], extra=4))
     with pytest.raises(ValueError, match="paired edges"):
         plot_loop.read_run(tmp_path)
 
 
-def test_read_run_short_settling_run_fails(tmp_path):
-    two_run_folder(tmp_path)
-    write_record(tmp_path / "settle.dat", loop_record(settling_errors(10)))
-    with pytest.raises(ValueError, match="lock row"):
+def test_read_run_short_model_record_fails(tmp_path):
+    lock_folder(tmp_path)
+    np.savetxt(tmp_path / "model_phase_error_ps.txt", np.zeros(5))
+    with pytest.raises(ValueError, match="model_phase_error_ps"):
         plot_loop.read_run(tmp_path)
 
 
 # Plot
 
 def test_main_writes_a_small_palette_png(tmp_path):
-    two_run_folder(tmp_path)
+    lock_folder(tmp_path)
     output = tmp_path / "img" / "lock.png"
     plot_loop.main([str(tmp_path), "typical", str(output)])
     with Image.open(output) as image:
@@ -164,17 +153,9 @@ def test_main_writes_a_small_palette_png(tmp_path):
     assert output.stat().st_size < 40_000
 
 
-def test_main_plots_the_whole_deck(tmp_path):
-    write_record(tmp_path / "loop.dat", loop_record(settling_errors(), extra=4))
-    output = tmp_path / "whole.png"
-    plot_loop.main([str(tmp_path), "slow", str(output)])
-    with Image.open(output) as image:
-        assert image.size == (480, 360)
-
-
 def test_main_garbled_run_fails_without_output(tmp_path):
-    two_run_folder(tmp_path)
-    (tmp_path / "transistor.dat").write_text("0 1 2\n0 1\n")
+    lock_folder(tmp_path)
+    (tmp_path / "lock.dat").write_text("0 1 2\n0 1\n")
     output = tmp_path / "lock.png"
     with pytest.raises(SystemExit) as stop:
         plot_loop.main([str(tmp_path), "typical", str(output)])

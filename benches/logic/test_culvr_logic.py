@@ -31,10 +31,10 @@ START_BOUND = 2 * STAGE_CYCLES + LDO_CYCLES + SETTLE_CYCLES + 16 * (GATE_CYCLES 
 LOCK_BOUND = 500
 QUIET_CYCLES = 400
 
-# Phase error at the largest pump offset: 53.27 ps, the pumps bench's zero of net charge at
-# Vi = 0.3 V, typical, sample 3 (clean-clone CI run of commit b022eff); slow and fast
-# have not been read that way
-PUMP_OFFSET = 53.27e-12
+# Phase error at the largest pump offset: 33.94 ps, the pumps bench's zero of net charge at
+# Vi = 0.9 V, slow, sample 4, with the feedback from the real divider (signoff sim of pumps
+# at the three corners with five samples, on the redrawn PFD output and pump drivers)
+PUMP_OFFSET = 33.94e-12
 PHASE_NOISE_RMS = 6e-12
 LOCK_WINDOW = 43.75e-12  # narrowest window of pfd_window at the CI corners (slow and fast)
 OFFSET_SEED = 47
