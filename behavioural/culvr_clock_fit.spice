@@ -1,10 +1,10 @@
 * Behavioural ring and feedback divider
 
-* Stands in for culvr_clock (cells/culvr_core.spice) in the loop's settling run, so that
-* the run needs no GHz time step. The frequency law of one band, ln(f) = law0 + law1 x + law2 x^2 with
-* x = ln(I / iscale), is fitted by the loop bench at its corner from transistor runs of
-* culvr_clock, where I is the sum of the two tail input currents. The divided phase is
-* held in a 1 F capacitor in cycles of the feedback clock.
+* Loads ring_tune in the model bench's pump runs, so that those runs need no GHz time
+* step. The frequency law of one band, ln(f) = law0 + law1 x + law2 x^2 with
+* x = ln(I / iscale), is fitted at the corner from transistor runs of culvr_clock, where I
+* is the sum of the two tail input currents. The divided phase is held in a 1 F capacitor
+* in cycles of the feedback clock.
 
 .subckt culvr_clock_fit vdd18 vdd12 vss vring vbcml itail_i itail_p band0 band1 band2 band3
 + m0 m1 m2 div_hold cnt_en clk_p clk_n fb quarter_p quarter_n

@@ -75,8 +75,10 @@ Every figure is from a run of the named bench of ``signoff/culvr.toml`` on the s
 with estimated wire loads, at the corner of its column. "Model" figures come from the
 edge-by-edge model, whose parameters the ``model`` bench measures on transistors at the
 same corner, and every other figure from transistor simulation. The Run column gives the
-run: CI is the clean-clone CI run of commit e29892b, which runs the offset's five samples
-at typical only, and whose every figure the run of commit 5747a50 repeated. A blank cell was not run.
+run: CI is the clean-clone CI run of commit f782226, which runs the offset's five samples
+at typical only, and CI-1 the clean-clone CI run of commit e29892b, for rows whose circuits
+did not change since (the worst figure of each such row is the same in the run of f782226).
+A blank cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -95,71 +97,71 @@ at typical only, and whose every figure the run of commit 5747a50 repeated. A bl
      - 1.87 / 8.56 GHz
      - 2.0 / 3.5 GHz
      - bands
-     - CI
+     - CI-1
    * - Overlap of neighbouring bands
      - 37.9 %
      - 31.7 %
      - 43.7 %
      - 25 % or more
      - bands
-     - CI
+     - CI-1
    * - Overlap, five mismatch samples
      - 36.0 to 37.8 %
      -
      -
      - 25 % or more
      - bands
-     - CI
+     - CI-1
    * - Band 0 / band 15 at the preset Vi
      - 6.00 / 1.59 GHz
      - 4.44 / 1.13 GHz
      - 7.74 / 2.16 GHz
      -
      - bands
-     - CI
+     - CI-1
    * - Ring supply gain on the ring's pin, bands serving 3.0 and 3.5 GHz
      - 15.9 MHz/V
      - 7.4 MHz/V
      - 29.9 MHz/V
      - 100 MHz/V
      - bands
-     - CI
+     - CI-1
    * - Lag of the ring behind a 50 MHz proportional-current tone
      - 2.34 deg
      - 7.18 deg
      - 0.62 deg
      - 15 deg
      - ring_mod
-     - CI
+     - CI-1
    * - Bank ratio after vring ramps from 0 V
      - 3.92
      - 4.04
      - 3.68
      - 3.6 or more
      - ring_ramp
-     - CI
-   * - Phase error at lock, settling run at N = 24
-     - 2.5 ps
-     - 46.1 ps
-     - 14.5 ps
+     - CI-1
+   * - Phase error at lock, whole loop at N = 24
+     - 18.0 ps
+     - 35.5 ps
+     - 13.8 ps
      - 50 ps
-     - loop, fitted ring
+     - loop
      - CI
-   * - Phase error at the start of the settling run
-     - 344.1 ps
-     - 350.8 ps
-     - 345.2 ps
+   * - Phase error at the start of the lock run
+     - 400.2 ps
+     - 400.1 ps
+     - 400.2 ps
      - 250 ps or more
-     - loop, fitted ring
+     - loop
      - CI
-   * - Reference spur at 3.0 GHz, transistor run
-     - -39.1 dBc
-     - -54.8 dBc
-     - -49.5 dBc
+   * - Reference spur at 3.0 GHz, lock run
+     - -46.4 dBc
+     - -46.1 dBc
+     - -62.6 dBc
      - -35 dBc
      - loop
      - CI
-   * - Ring cycles per feedback period less 24, transistor run
+   * - Ring cycles per feedback period less 24, lock run
      - 0
      - 0
      - 0
@@ -167,63 +169,71 @@ at typical only, and whose every figure the run of commit 5747a50 repeated. A bl
      - loop
      - CI
    * - Share of a 100 ps reference step removed 9 cycles later
-     - 105.9 %
-     - 131.0 %
-     - 111.7 %
+     - 112.7 %
+     - 115.8 %
+     - 113.3 %
      - 25 % or more
      - loop
      - CI
-   * - Model against transistors after the reference step (RMS)
-     - 23.1 %
-     - 39.9 %
-     - 17.5 %
+   * - Model against transistors after the reference step (RMS), missed at fast
+     - 19.7 %
+     - 9.8 %
+     - 51.7 %
      - 20 %
      - loop and agreement.py
      - CI
-   * - Loop bandwidth, lowest / highest over every N and band
-     - 5.33 / 5.74 MHz
-     - 4.54 / 5.11 MHz
-     - 5.65 / 6.33 MHz
+   * - Loop bandwidth on the pulse gains, lowest / highest over every N and band, missed
+       above 7 MHz
+     - 5.42 / 7.63 MHz
+     - 4.53 / 7.19 MHz
+     - 5.49 / 9.55 MHz
      - 3.5 to 7 MHz
      - model
      - CI
-   * - Phase margin, lowest over every N and band
-     - 58.4 deg
-     - 57.6 deg
-     - 59.1 deg
+   * - Loop bandwidth on DC currents and the settled ring slope (information)
+     - 4.69 / 5.05 MHz
+     - 3.63 / 4.08 MHz
+     - 5.52 / 6.19 MHz
+     -
+     - model
+     - CI
+   * - Phase margin on the pulse gains, lowest over every N and band
+     - 52.6 deg
+     - 51.1 deg
+     - 50.9 deg
      - 50 deg
      - model
      - CI
    * - Relock after any change of N, worst
-     - 0.704 us
-     - 0.712 us
-     - 0.736 us
+     - 0.632 us
+     - 1.000 us
+     - 0.904 us
      - 1.5 us
      - model
      - CI
    * - Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate)
      -
-     - 7.79 ps
+     - 7.36 ps
      -
      - 10 ps at slow
      - model, estimate
      - CI
    * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
      -
-     - 8.34 ps
+     - 5.11 ps
      -
      - 10 ps at slow
      - ripple
      - CI
    * - Power at N = 28, both supplies
-     - 24.51 mW
+     - 24.54 mW
      -
      -
      - 30 mW
      - power
      - CI
-   * - Static phase offset, worst Vi, five mismatch samples
-     - 35.8 to 53.3 ps
+   * - Static phase offset, worst Vi, five mismatch samples, missed
+     - 10.2 to 28.1 ps
      -
      -
      - 25 ps
@@ -243,10 +253,10 @@ at typical only, and whose every figure the run of commit 5747a50 repeated. A bl
      - 0
      - pfd_window
      - CI
-   * - First UP pulse after hold is released, real chain
-     - 2.08 ns
-     - 0.55 ns
-     - 0.17 ns
+   * - First UP pulse after hold is released, real chain, missed at typical
+     - 2.09 ns
+     - 0.60 ns
+     - 0.15 ns
      - 1 ns
      - pfd_hold
      - CI
@@ -256,14 +266,14 @@ at typical only, and whose every figure the run of commit 5747a50 repeated. A bl
      - 0.50 / 0.01
      - 1 count
      - count
-     - CI
+     - CI-1
    * - Counter clock for an exact count
      - 1.8 GHz
      - 1.8 GHz
      - 1.8 GHz
      - 1.8 GHz or more
      - counter
-     - CI
+     - CI-1
    * - Divider ratio error, every M
      - 0
      - 0
@@ -277,14 +287,14 @@ at typical only, and whose every figure the run of commit 5747a50 repeated. A bl
      - 0.50 / 0.66 mV
      - 5 mV
      - bandgap_preset
-     - CI
+     - CI-1
    * - vdd18 to vring at 10 MHz, 1.69 V, worst load
      -
      - -12.2 dB
      -
      - -11 dB at slow
      - ldo_psrr
-     - CI
+     - CI-1
 
 The figures that miss their limit are listed, with their reasons, in ``signoff/pending``.
 Random jitter is an estimate, because ngspice devices are silent in transient. The ``model``
@@ -314,9 +324,9 @@ cmos2cml                                      0.18        0.00
 cp_prop                                                   0.11
 pfd                                                       0.10
 cp_int                                                    0.07
-div23_cmos                                                0.05
+div23_cmos                                                0.06
 div4_cml and the counter path (off in lock)   0.00        0.00
-Total                                         24.08       0.43
+Total                                         24.09       0.45
 ============================================  ==========  ==========
 
-The run (``power``, typical corner, CI) reads 24.51 mW in all, against 30 mW.
+The run (``power``, typical corner, CI) reads 24.54 mW in all, against 30 mW.

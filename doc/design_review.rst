@@ -9,7 +9,8 @@ it. A row covered by a pending item names that item of ``signoff/pending``.
 The first loop that locked on transistors was read again in the same way, and its findings
 (L-1 to L-14) are in the second table. The loop as it stood once the logic, the model and
 the three corners had landed was read a third time, and its findings (S-1 to S-5) are in the
-third table as they are closed.
+third table as they are closed. The loop with the feed-forward swing control was read a
+fourth time, and its findings (T-1 to T-4) are in the fourth table.
 
 Findings
 --------
@@ -95,10 +96,10 @@ Findings
      - major
      - Short windows from ``.ic``, a loop bench that characterises only N = 24, timed runs,
        and the two-run form where the loop deck exceeds 30 minutes.
-     - CPU time of each bench in the README. The whole transistor loop deck took 54 CPU
-       minutes at typical, so it runs as ``make loop`` outside CI, and the ``loop`` bench
-       in CI is the two-run form (settling run with the fitted ring and dividers, then 19
-       reference cycles on transistors)
+     - CPU time of each bench in the README. The first whole transistor loop deck took 54 CPU
+       minutes at typical, so CI first ran the two-run form. On the feed-forward ring the
+       ``loop`` bench judges the lock on the whole deck at every corner (S-4), about 23 CPU
+       minutes at typical and slow and 35 at fast (pending ``loop_fast_whole_deck_time``)
    * - DR-11
      - Relock settling is set by the integral zero, lowest at the slow corner.
      - minor
@@ -300,18 +301,44 @@ Second loop review
        ``bands``; ``ripple`` row, 8.34 ps (clean-clone CI run of commit e29892b); ``bank_after_ramp``
        of ``ring_ramp`` for the start-up switch; ``ring_start`` (outside CI) for the start
        from ``ring_en``
+   * - S-2
+     - Bandwidth and phase margin were judged on the pumps' DC currents, while pulses deliver
+       0.7 to 2.1 times that charge per ps of error, and at slow the charge bends at zero
+       error.
+     - major
+     - The model bench measures each pump's charge per ps of error on both sides of zero at
+       the lock Vi (offset run with the lock Vi as a fourth point), linearises the loop with
+       the feedback late and early, and prints the rows in the worse direction with the DC
+       form beside them. The pumps now have full-swing PFD outputs (nand2_1 and inv_4) and
+       _2 drivers, but their pulse gain is not yet within 10 % of the DC current (Design
+       failures, "Pump charge in pulses").
+     - ``bandwidth_low``, ``bandwidth_high`` (pending) and ``phase_margin`` of the ``model``
+       bench, with ``pulse_gain_*`` printed: at typical 1.16/1.57 (cp_int UP/DN) and
+       0.96/1.41 (cp_prop), at slow 0.75/1.67 and 0.96/1.51 (clean-clone CI run of commit f782226); model tests in
+       ``tests/test_model_linear.py`` whose bandwidth follows a given pulse-gain table
    * - S-3
      - The static offset exceeds the lock window at Vi = 0.3 V, so lock may never assert,
        and the pumps bench read it from a line through two errors across the bend of the
        net charge at zero error.
      - major
-     - The pumps bench steps the feedback over nine errors 10 ps apart at each Vi and takes
-       the zero of the net charge by bisection between the errors that bracket it
-       (``benches/offset.py``, with known-answer tests on a bent curve). The switching charge
-       of cp_int is not cancelled yet (Design failures, "Static offset still over 25 ps").
-     - ``pump_offset`` row, pending: 35.8 to 53.3 ps at typical over five samples
-       (clean-clone CI run of commit e29892b); logic-bench case ``lock_at_largest_offset`` at
-       53.27 ps, a listed miss
+     - The pumps bench steps the reference over nine errors 10 ps apart at each Vi and takes
+       the zero of the net charge by bisection (``benches/offset.py``), with the feedback
+       from the real end of the divider (div23_cmos with its cmos2cml return). The PFD's
+       outputs and the pump drivers now swing fully on the shortest pulse. The offset at
+       Vi = 0.9 V is not mended yet (Design failures, "Static offset still over 25 ps").
+     - ``pump_offset`` row, pending: 10.2 to 28.1 ps over five samples at typical (clean-clone CI run of commit f782226), 17.0 to 33.9 ps at slow and 14.9 to 28.7 ps at fast (``signoff sim`` of pumps); logic-bench case
+       ``lock_at_largest_offset`` at 33.94 ps, a listed miss
+   * - S-4
+     - The slow corner's ``lock`` row rested on a settling run with a fitted ring, which read
+       46.1 ps while the whole transistor deck settled to 64.4 ps.
+     - major
+     - The loop bench's lock run is the whole deck at every corner, with the reference step
+       for the model comparison after it has settled, and the settling run is gone. The
+       lock run takes about 23 CPU minutes at typical and slow, and about 35 at fast, over
+       the 30 minutes for which the specification allows it (pending
+       ``loop_fast_whole_deck_time``).
+     - ``lock``, ``lock_typical`` and ``model_agreement`` of the ``loop`` bench at every
+       corner: 18.0, 35.5 and 13.8 ps at typical, slow and fast, with the model's agreement 19.7, 9.8 and 51.7 % (pending at fast) (clean-clone CI run of commit f782226)
    * - S-5
      - ``make lock`` printed nothing for about 23 minutes, reported ``model_agreement`` as
        met at typical while the README called the row not met, wrote the committed plot for
@@ -327,3 +354,38 @@ Second loop review
        with ``HOME`` empty, which showed the log from the first ring run, printed the rows of
        typical with ``model_agreement`` missed at 23.1 %, the corners of each loop row and the
        plot it wrote, and ended with make's error status because that row is missed
+
+Third loop review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-4
+     - At the slow corner the whole transistor loop settled to a flat 64.4 ps, the feedback
+       edge leading, outside the PFD's lock window, so lock would not assert.
+     - blocker
+     - The feedback edge took 212 ps and reached the PFD's flop 52 ps later than the
+       reference's. The divider's feedback output now comes through a tapered chain of three
+       inverters (83 ps edge at slow), the PFD's outputs swing fully (nand2_1 and inv_4 from
+       each flop, reset RC 1.7 um) and the pump drivers are the _2 cells. The lock is judged
+       on the whole deck (S-4).
+     - ``lock`` of the ``loop`` bench at every corner: 18.0, 35.5 and 13.8 ps at typical, slow and fast, with the model's agreement 19.7, 9.8 and 51.7 % (pending at fast) (clean-clone CI run of commit f782226)
+   * - T-1
+     - Bandwidth and phase margin were met on a loop gain that the transistors do not have:
+       the pumps' DC currents and the ring's settled slope, while the ring follows a tail
+       step 1.3 times faster than its settled slope at slow.
+     - major
+     - The model bench reads the ring's gain 15 to 25 ns after a 40 mV step of Vi against
+       its settled gain at the lock point, carries the difference as a pole-zero pair at
+       30 us in the linearised loop and the edge-by-edge model, and uses the pulse gains
+       (S-2). Ip, Rp and Gp are not re-sized yet.
+     - ``bandwidth_high`` (pending), ``bandwidth_low``, ``phase_margin`` and
+       ``model_agreement`` (pending) at every corner: 5.42 to 7.63, 4.53 to 7.19 and 5.49 to 9.55 MHz and at least 52.6, 51.1 and 50.9 deg at typical, slow and fast, against 4.69 to 5.05, 3.63 to 4.08 and 5.52 to 6.19 MHz in the DC form (clean-clone CI run of commit f782226); model tests whose
+       bandwidth follows a given dynamic ring gain

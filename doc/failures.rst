@@ -255,14 +255,31 @@ Power deck stalled by an option set
 
 Pump charge in pulses (open)
    On a scratch bench with a 20 ps step (charge per cycle against phase error from -100 to
-   +100 ps, real PFD, pumps biased from ring_tune), the committed pumps deliver 1.0 to 2.3
-   times their DC current per ps of error. Their nand2, and2 and inv_1 drivers give
-   100 ps edges, so the switch gates do not swing fully on the PFD's short pulses. Faster
-   full-swing drivers with dummy switches brought the UP side within 10 % at typical and
-   fast, but at slow, where the PFD's reset pulse peaks at 0.89 V, they read 0.5 to 1.7 UP
-   and 3.6 to 5.8 DN, so the cells were left as they were. The PFD's own UP width grows 1.3
-   to 1.4 ps per ps of error just below zero, and cp_int's copy of Vi sits 10 mV high at
-   0.3 V and 13 mV low at 0.9 V (typical), so both must change with the pumps.
+   +100 ps, real PFD, pumps biased from ring_tune), the pumps of the earlier PFD delivered
+   1.0 to 2.3 times their DC current per ps of error. A later scratch bench (charge into Vi
+   and Vp per cycle at -40 to +40 ps, 50 ps reference edges and a 145 ps feedback edge)
+   read 0.06 to 2.8 over the corners and Vi. The zero-error pulses were triangles: at slow
+   the DN switch gate peaked at 0.74 V and the UP gate fell only to 0.18 V, so added error
+   turned a partial pulse into a full one. The attempts, all on scratch netlists:
+
+   1. Full-swing drivers with dummy switches (an earlier attempt): within 10 % on the UP
+      side at typical and fast, but 0.5 to 1.7 (UP) and 3.6 to 5.8 (DN) at slow.
+   2. A PFD output of nand2_2 and inv_4 from the flops, with the reset taken from the
+      delayed both-high signal, _2 pump drivers and the reset RC at 1.2 um: 1.09 to 1.19 at
+      Vi = 0.6 V at slow and fast.
+      The rest is charge that each steering switch leaves on the source and sink nodes
+      (about 16 and 24 mV), which relaxes into the output over 250 to 400 ps.
+   3. The same with the steering switches at half width: 0.93 to 1.15 at every corner and
+      Vi, with cp_int's DN side at Vi = 0.6 V (1.12 to 1.15) and cp_prop's DN side at
+      0.9 V (up to 1.12) still over. The pulses at slow grow from about 200 to 320 ps,
+      which would put the pumps' jitter term near 2.2 ps against their 2.0 ps budget
+      (scaled, not run). Bypass capacitors on the steering nodes (the pump current then
+      follows Vp), pass-gate drivers (200 ps slower at slow) and a shorter reset RC did
+      worse.
+
+   The design carries the PFD output and drivers of the static-error repair (nand2_1 and
+   inv_4 outputs, reset RC at 1.7 um, full-size steering switches). Attempt 3 was not
+   merged, because its offset and the whole deck were not run on it.
 
 Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
@@ -355,18 +372,23 @@ DN short at Vi = 0.3 V (L-5)
 
 Static offset still over 25 ps (open)
    With the currents matched, five mismatch samples at typical read 12.3 to 42.9 ps and the
-   slow corner 55.9 ps at Vi = 0.9 V. The PFD holds both pumps on for 550 to 780 ps, so each
-   percent of UP/DN mismatch costs 5 to 8 ps, and the sink devices run in weak inversion with
-   about 2 % sigma. At 0.9 V at the slow corner the Vi copy buffer sits 25 mV low and the
-   dump switch drops 0.37 V. The fix is a reset delay near 150 ps, more gain in the copy
-   buffer and larger sink devices.
+   slow corner 55.9 ps at Vi = 0.9 V. The PFD then held both pumps on for 550 to 780 ps, so
+   each percent of UP/DN mismatch cost 5 to 8 ps, and the sink devices run in weak inversion
+   with about 2 % sigma. The bench read that offset from a line through the net charge at
+   two errors, and later stepped the feedback over nine errors 10 ps apart and took the zero
+   of the net charge by bisection (``benches/offset.py``): 35.8 to 53.3 ps at typical.
 
-   The bench read that offset from a line through the net charge at two errors, 50 ps
-   apart across the bend of the curve at zero error. It now steps the feedback over nine
-   errors 10 ps apart in one run at each Vi and takes the zero of the net charge by
-   bisection between the two errors that bracket it (``benches/offset.py``). Read so, the
-   five samples at typical give 35.8 to 53.3 ps at Vi = 0.3 V, against 32 to 46 ps from
-   the line (``signoff sim`` of pumps on the committed schematics).
+   The feedback in that bench came from a kit buffer with a fast edge. The bench now takes
+   it from the real end of the divider (div23_cmos set to divide by 3, with its cmos2cml
+   return and the wire loads of the core), and first measures the feedback edge, so that the
+   reference steps from 40 ps early to 40 ps late at the pins. With the PFD output and
+   drivers of the static-error repair, five samples read 10.2 to 28.1 ps at typical, 17.0
+   to 33.9 ps at slow and 14.9 to 28.7 ps at fast, every miss at Vi = 0.9 V, where the DN
+   switches' threshold sits near the top of their gate swing (``signoff sim`` of pumps with
+   five samples at each corner). A run with cell 2 and cml2cmos in the bench took 6.8 CPU
+   minutes a sample and stopped on a time step at a 20 ps largest step, so the bench clocks
+   cell 3 from a kit buffer and keeps a 10 ps step. It takes about 5 CPU minutes a sample,
+   against the 1 minute that the CI budget allows.
 
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the
@@ -419,13 +441,35 @@ Variables in ngspice control blocks
 Closed loop
 -----------
 
-Whole deck still settling at slow (open)
-   ``make loop`` at the slow corner, on the committed schematics, ends its 0.7 us with the
-   error falling about 1.4 % a cycle, from 104 ps to 51 ps over the last 50 cycles, and reads
-   59.4 ps over the last 16. The settling run with the fitted ring reads 39.0 ps at 0.6 us
-   at the same corner, so at slow the fitted ring settles faster than the transistors. The
-   cause is not found yet. The whole deck needs a longer run at slow, and the fitted block
-   a check of its dynamics at slow against the transistor ring.
+Static error of the whole deck at slow
+   ``make loop`` at the slow corner settled to a flat 64.4 ps, the feedback edge leading, over
+   the lock window of 43.75 to 48.75 ps. Short closed-loop probe runs of the whole deck at
+   slow (band 3, 8 cycles) put about 52 ps of it at the PFD's input: the feedback edge took
+   212 ps from 10 to 90 %, so its clock reached the flop 170.1 ps after the pin where the
+   reference's took 118.2 ps. The divider's output stage hung straight on a latch node
+   that already carried about 10 um of gate. The rest came from runt pump pulses at the lock
+   point: the PFD's nor2_2 outputs (two pMOS in series into about 20 fF) peaked at 0.87 V on
+   1.14 V, the UP switch gate fell only to 0.58 V and the DN gate rose to 0.6 to 0.8 V, so
+   cp_int's switches never fully changed state, and 3 to 12 ps, depending on Vi, is
+   cp_int's switching charge. The feedback output now comes through a tapered chain of
+   three inverters (0.5/1, 1.5/3 and 3/6 um), which gives an 83 ps edge and 18.6 ps between
+   the two input paths at slow. The PFD's outputs are a nand2_1 and an inv_4 from each flop,
+   the pump drivers are the _2 cells, and the reset RC is 1.7 um of rhigh (290 ps of overlap
+   at slow). The loop bench's lock run, which is now the whole deck, reads 18.0, 35.5 and
+   13.8 ps at typical, slow and fast (clean-clone CI run of commit f782226). At slow it is
+   still falling about 0.6 ps a cycle over the 16 cycles before the step.
+
+Divider output stage of 4/8 um
+   The first sizing of the feedback output stage, 4/8 um, stopped ``divchain`` at fast,
+   M = 14, on a time step in the bench's bias HBT at 4.45 ns. The original stage ran clean,
+   and so does 3/6 um, which is kept (``divchain`` at slow and fast, 0 cycles of error).
+
+Start error set on another deck
+   The loop bench placed the reference 400 ps after the first feedback edge of a ring run at
+   6.67 ps, while its lock run steps at 10 ps. At fast the divider's first count after
+   release came one ring cycle earlier in the lock run, so it started 695.5 ps off. The
+   first edge is now taken from a loop-open run of the lock run's own deck at its own step,
+   which is the same circuit up to that edge.
 
 No operating point at the fast corner
    At -40 C the whole loop deck found no operating point while Vi and Vp were set by
@@ -634,6 +678,42 @@ Jitter estimate over the limit (open)
    the rest comes from the minimum-length loads. The fix is a longer and wider replica load
    and amplifier, and longer loads where the band top allows, while keeping the replica
    loop's 50 MHz bandwidth.
+
+Bandwidth on the transistors' gains (open)
+   The linearised loop took the pumps' DC currents and the ring's settled slope. The model
+   bench now measures each pump's charge per ps of error on both sides of zero at the lock
+   Vi, and the ring's gain 15 to 25 ns after a 40 mV step of Vi against its settled gain
+   (6.24 against 5.45 MHz/uA at typical, 8.04 against 6.29 at slow, 4.76 against 4.64 at
+   fast), and builds the loop with the feedback late and early. On those gains the highest
+   crossover is 7.63, 7.19 and 9.55 MHz at typical, slow and fast, while the DC form of the
+   same runs stays at 4.08 to 6.19 MHz (model bench, clean-clone CI run of commit f782226).
+   Ip, Rp and Gp are not re-sized yet, because the pumps' pulse gain is still moving with
+   their repair (Design failures, "Pump charge in pulses").
+
+Model against the whole deck at fast (open)
+   With the loop bench judged on the whole deck, the model agrees within 19.7 and 9.8 % at
+   typical and slow, and reads 51.7 % at fast (clean-clone CI run of commit f782226). At
+   fast the transistors rest at -12 to -14 ps before the step and the model near 0 ps, and
+   after the step both settle about 13 ps below where they were, so the difference is the
+   resting error. The model takes it from the net charge of its offset run, which drives
+   the PFD with a 170 ps feedback ramp through 1 kOhm, while the divider's edge at fast now
+   takes about 40 ps from 10 to 90 %. The next step is an offset run fed by the divider's
+   own edge, as the pumps bench now is.
+
+Relock stretch at slow
+   With the ring's slow term in the model, relock at slow reads 1.000 us with two counts
+   for N = 24 to 16, against 0.912 us and one count with the same parameters and no slow
+   term (model bench at slow, scratch run, and the relock rerun in Python alone). The
+   count after a preset sees the ring before its load bias has settled. The 1.5 us row
+   holds, and the 0.8 us stretch row is missed.
+
+Band law read just after a preset (open)
+   The band law comes from ring runs started at a solved state, where vbl is at the
+   amplifier's value for the preset Vi. Its slope equals the dynamic gain within 0.4 %, and
+   at the lock point its frequency is 0.35 to 0.77 % above the settled ring at the same Vi
+   (2.9992 against 2.9817 GHz at typical), so the model's lock Vi is about 14 mV off at
+   typical (estimate from the slope). Either the law or the lock Vi must come from settled
+   runs.
 
 Corner crossings
 ----------------

@@ -79,7 +79,7 @@ The step goes into Vi, because the slow term only matters far below the integral
 where the integral path carries the loop. A step of the proportional current settles to a
 different slope: 3 uA into Vp read 6.25 MHz/uA within 25 ns and 8.15 MHz/uA settled at
 typical (band 6, Vi 0.651 V), and 8.10 and 9.46 MHz/uA at slow (band 3, Vi 0.656 V), in
-model bench runs with that step (``build/h2/vp_step``).
+scratch runs of the model bench with that step in place of the Vi step.
 
 The pumps take their current from a copy of the ring's DC tail current, so a pump's
 current is scaled by the tail current at the loop's Vi over the tail current of its sweep
@@ -215,12 +215,10 @@ CPU time                               1010 s          1604 s          1313 s
 That run took the bandwidth and phase margin from the pumps' DC currents and the law's
 slope, before the pulse gains and the slow term were added.
 
-Figures of the ``model`` bench on the pulse gains and the ring's slow term, from
-``signoff sim`` at each corner into ``build/h2/round2`` on the schematics of the working
-tree at 15:35 UTC (the pumps and PFD as they stood then). The typical run had the
-divider's last cell before a resize of its output stage that the slow and fast runs
-include, which moves only the divider delay. The pulse gains and ring gains are those at
-the lock point of N = 24. CPU time is the bench's own count.
+Figures of the ``model`` bench on the pulse gains and the ring's slow term, in the
+clean-clone CI run of commit f782226, on the schematics with estimated wire loads. The
+pulse gains and ring gains are those at the lock point of N = 24. CPU time is the bench's
+own count.
 
 =====================================  ==============  ==============  ==============  ==========
 Figure                                 Typical         Slow            Fast            Limit
@@ -241,7 +239,7 @@ DC form: phase margin, lowest          59.6 deg        59.4 deg        59.3 deg
 Relock, worst change of N              0.632 us        1.000 us        0.904 us        1.5 us
 Counts, most for one change of N       1               2               1               3
 Jitter at 3.0 GHz (estimate)           not run         7.36 ps         not run         10 ps
-CPU time                               689 s           952 s           1008 s
+CPU time                               776 s           1068 s          1090 s
 =====================================  ==============  ==============  ==============  ==========
 
 The pulse gains are far from one and differ between UP and DN, so at one operating point
@@ -258,21 +256,22 @@ the relock time as it was (0.632 and 0.904 us).
 Comparison with the transistor loop
 -----------------------------------
 
-The loop bench checks the model against its own transistor run of the whole loop at N = 24
-and prints ``model_error_pct``. The transistor run starts in lock at the settled Vi with the
-reference on the first feedback edge, runs 8 reference cycles, and then every reference edge
-from the tenth on comes 100 ps late. ``benches/agreement.py`` builds the model for the band
-in use at the bench's corner and runs it over the same 19 reference edges.
+The loop bench checks the model against its own lock run of the whole transistor loop at
+N = 24 and prints ``model_error_pct``. The lock run settles for 75 reference cycles, holds
+8 more, and then every reference edge from the next on comes 100 ps late. The comparison
+takes the 19 edges from the edge 8 cycles before the last one on time. ``benches/agreement.py``
+builds the model for the band in use at the bench's corner and runs it over the same 19
+reference edges.
 
 The band's law is the one the loop bench fits from its own three ring runs. Every other
 block is measured with the model bench's DC, AC, PFD, offset and modulation runs at that
 band, in the run's ``agreement`` folder. The other bands are left empty, so a model run that leaves
 the band stops with an error. The model starts where the transistor run starts:
 
-- Vi at the settled value, with the preset off, and Vp at rest.
-- The ring at the frequency that the loop bench's pilot run measured at that Vi. The model's
-  ring is scaled by the ratio, because a 0.1 % error in the static Vi-to-frequency map moves
-  the phase by 8 ps a cycle and would hide the loop's dynamics.
+- Vi at its mean over the 16 cycles before the step, with the preset off, and Vp at rest.
+- The ring at its mean frequency over the 8 cycles before the step. The model's ring is
+  scaled by the ratio, because a 0.1 % error in the static Vi-to-frequency map moves the
+  phase by 8 ps a cycle and would hide the loop's dynamics.
 - The divider released one period before the first reference edge, with its first feedback
   edge placed to give the transistor run's first phase error.
 
@@ -292,12 +291,13 @@ on transistors.
 The run holds ``culvr_control`` with Vi at 0.6, 0.3 and 0.9 V in turn, from a source
 through 1 kOhm, and Vp on its own filter. At each Vi the reference and feedback pins are
 driven together for 6 cycles, then with the feedback 60 ps late and 60 ps early for 4
-cycles each. The tail outputs go into the fitted ring of the loop bench's settling run
+cycles each. The tail outputs go into a fitted ring
 (``behavioural/culvr_clock_fit.spice``) with its divider held, so the run needs no GHz
 time step. A transistor ring left unkicked leaves its balanced point within a few
-nanoseconds. The feedback edge takes 170 ps, as slow as the last divider cell's, because
-the PFD sets DN about 25 ps later on a 150 ps edge than on a 50 ps one at the same pin
-crossing. Over the last two cycles at each offset, the charge into Vi is what the holding
+nanoseconds. The feedback edge takes 170 ps, as slow as the last divider cell's was before
+its output chain was tapered, because the PFD sets DN about 25 ps later on a 150 ps edge
+than on a 50 ps one at the same pin crossing. The divider's edge now takes about 40 to
+80 ps from 10 to 90 %, so this ramp is out of date (``signoff/pending``, model_pfd_edges). Over the last two cycles at each offset, the charge into Vi is what the holding
 source takes up, and the charge into Vp is the mean of Vp less vrefp over Rp, against its
 value before the first edge.
 
@@ -320,7 +320,8 @@ You can recompute the figure from a finished loop run without running the loop b
 
    build/venv/bin/python benches/agreement.py build/signoff/culvr.sim.loop/spec/loop/typical
 
-It reads the run's band, start Vi, pilot run, ring runs and phase errors, and simulates with
+It reads the run's band, Vi and ring frequency before the step (from its command log), its
+ring runs and phase errors, and simulates with
 the run's ``header.spice`` and ``cells.spice``. ngspice also needs the init file that loads
 the kit's compact models. signoff keeps it in the ``spice`` folder three levels above the
 run, and you can set ``SPICE_USERINIT_DIR`` to another folder that holds a copy.
@@ -328,44 +329,25 @@ run, and you can set ``SPICE_USERINIT_DIR`` to another folder that holds a copy.
 Results of the comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures of ``benches/agreement.py`` on copies of the finished loop-bench runs of each
-corner (configurations ``culvr_rtypical``, ``culvr_rslow`` and ``culvr_rfast``, with the
-netlists of those runs and the PFD as committed). CPU time is that of the comparison alone,
-ngspice included. The phase error
-before the step is the one at the ninth edge, and the decay is from the tenth edge to the
-last.
+Figures of the loop bench in the clean-clone CI run of commit f782226, on the whole
+transistor loop. The phase error before the step is the one at the ninth edge, and the
+one after it the last of the 19.
 
 =========================================  ==============  ==============  ==============
 Figure                                     Typical         Slow            Fast
 =========================================  ==============  ==============  ==============
-Model error (``model_error_pct``)          19.2 %          23.3 %          13.5 %
-Phase error before the step, transistor    9.2 ps          11.1 ps         -6.4 ps
-Phase error before the step, model         9.4 ps          -1.5 ps         -1.6 ps
-Decay after the step, transistor           105.2 ps        101.9 ps        108.8 ps
-Decay after the step, model                118.9 ps        99.5 ps         110.3 ps
-Net charge into Vi at 0.6 V, zero error    -0.210 fC       +0.051 fC       -0.013 fC
-Net charge into Vp at 0.6 V, zero error    -0.802 fC       -0.020 fC       -0.871 fC
-Pulse gain at 0.6 V, cp_int UP / DN        1.68 / 2.12     2.11 / 1.08     1.27 / 1.98
-Pulse gain at 0.6 V, cp_prop UP / DN       1.71 / 1.68     1.55 / 0.72     1.43 / 1.81
-Offset run CPU time                        206 s           160 s           184 s
-CPU time                                   672 s           449 s           672 s
+Model error (``model_error_pct``)          19.7 %          9.8 %           51.7 %
+Phase error before the step, transistor    10.3 ps         25.0 ps         -13.8 ps
+Phase error before the step, model         19.7 ps         21.0 ps         -0.2 ps
+Phase error at the last edge, transistor   -2.3 ps         9.3 ps          -27.0 ps
+Phase error at the last edge, model        9.4 ps          12.8 ps         -10.5 ps
 =========================================  ==============  ==============  ==============
 
-Before the offset run, the model at typical gave 156 %. Its pumps' DC currents over the
-179 ps overlap gave +0.17 fC into Vi and +0.46 fC into Vp per locked cycle. On transistors
-the loop holds Vp 1.8 mV below its rest value in lock, which with Vi 0.5 mV lower accounts
-for the 5.1 MHz between the ring at rest (3.0051 GHz at the pilot run's Vi) and 3.0 GHz. The
-model had to take that offset out through Vi alone, about 5 mV or 15 fC into Ci, and its
-phase error rose to 62 ps while it did. With the net charges alone and DC currents in the
-pulses, typical gave 59 %, because the model then took out a phase step at about 60 % of
-the transistor loop's rate.
+At fast the two sequences have nearly the same shape, and the difference is the 12 to
+17 ps between their resting errors. The model's resting error follows from the net charge
+that its offset run measures at zero error with a 170 ps feedback ramp, while the lock run
+has the divider's real edge.
 
-At the slow corner the transistor run's error rises by about 1 ps a cycle before the step.
-There Vp stays at its rest value and Vi rises by about 0.05 mV a cycle (0.17 fC) while the
-feedback leads by 4 to 11 ps, so the integral pump delivers about 0.25 fC a cycle more in
-the loop than the offset run's +0.05 fC at zero error. The cause is not known yet. One
-candidate is the fitted ring in place of the transistor ring. At typical, one 36 ns run
-with the transistor ring and the 50 ps feedback edge gave about 0.1 fC a cycle more into
-Vi at 0.65 V than the fitted ring. Another is the feedback edge, which in the offset run
-has the divider's rise time but not its shape. The row stays open while slow is above
-20 %.
+Earlier results, on the two-run form of the loop bench (settling run with a fitted ring,
+then a transistor run started in lock) and DC pump gains in the linearised loop, read
+19.2, 23.3 and 13.5 % at typical, slow and fast, and before the offset run 156 % at typical.

@@ -22,11 +22,15 @@ The characteristics, with the run that gave each figure, are in the datasheet
 (`doc/datasheet.rst`). Every transistor figure there is from the schematics with estimated
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
-(`doc/model.rst`). In the clean-clone CI run of commit e29892b the loop locks on
-transistors at every corner, and the bandwidth, phase margin, relock, spur, ripple, power,
-band, bank-ratio, jitter and ring-lag rows are met. The static phase offset, the first PFD
-pulse after a release from the power-up state and the model's agreement with the
-transistor loop are not met yet, and `signoff/pending` gives the figures. The ring's load
+(`doc/model.rst`). In the clean-clone CI run of commit f782226 the whole loop locks on
+transistors at every corner within the 50 ps lock row, and the bandwidth-low, phase
+margin, relock, spur, ripple, power, band, bank-ratio, jitter and ring-lag rows are met.
+The bandwidth and phase margin are now taken on the gains that the transistors have: the
+pumps' charge per ps of error in pulses on either side of zero, and the ring's gain read
+within 25 ns of a tail step. On those gains the highest crossover is over 7 MHz at every
+corner. The static phase offset, the highest bandwidth, the first PFD pulse after a release
+from the power-up state and the model's agreement with the transistor loop at fast are not
+met yet, and `signoff/pending` gives the figures. The ring's load
 bias has a start-up switch, so that the bank ratio after a ramp of vring from 0 V is read
 with the bias settled (`doc/failures.rst`, load bias noise). That switch is a
 transmission gate, because its nMOS alone left the ring dead at slow after `ring_en`. The
@@ -46,45 +50,52 @@ regulator, ring_tune and vco_buf with the input stages that vco_buf drives.
 
 ### Loop bench
 
-The whole loop on transistors (about 490 devices) needs a time step of a few ps for 0.7 us,
-which takes about an hour a corner, so it is kept as a recorded run (`make loop`), and CI
-runs the loop bench, which characterises the ring and then runs the loop twice:
+The loop bench runs the whole loop on transistors (about 490 devices) at every corner:
 
-1. The bench finds the start band at its corner by bisection over short transistor runs of
-   the ring at the preset Vi (the band whose count would be nearest 4N), measures that band
-   at Vi = 0.3 and 0.9 V, and fits its frequency against the tail current. It places Vi 2 %
-   fast and measures, on transistors, the frequency there and the delay from release to the
-   first feedback edge.
-2. The settling run holds culvr_control on transistors and the fitted ring-and-divider block
-   (`behavioural/culvr_clock_fit.spice`), starts with the feedback edge 400 ps ahead of the
-   reference, and runs 0.6 us at a 20 ps largest step. It gives the lock and start errors.
-3. The transistor run holds the whole loop on transistors at the settled Vi, with the
-   reference placed on the first feedback edge that a loop-open run of the same deck gives.
-   After 8 cycles, which give the spur, the reference steps 100 ps later, and the next 10
-   cycles show the correction. Every feedback period is checked for 24 ring cycles.
-4. The model is run from the transistor run's band, Vi and first phase error with the same
-   step, on parameters measured at the corner for that band (`benches/agreement.py`), and
-   the RMS difference of the two phase-error sequences is printed as `model_error_pct`.
+1. It finds the start band at its corner by bisection over short transistor runs of the
+   ring at the preset Vi (the band whose count would be nearest 4N), measures that band at
+   Vi = 0.3 and 0.9 V, and places Vi 2 % fast.
+2. A loop-open run of the lock run's own deck, at its own 10 ps step, gives the start
+   frequency and the first feedback edge. Up to that edge the lock run is the same circuit.
+3. The lock run holds the whole loop on transistors. It starts with the reference 400 ps
+   after the first feedback edge, settles for 75 reference cycles (0.6 us), holds 8 more,
+   and then the reference steps 100 ps later and 10 more cycles show the correction. The
+   lock error is the largest error over the 16 cycles before the step, and the spur is read
+   over the same cycles. Every feedback period is checked for 24 ring cycles.
+4. The model is run from the lock run's band, Vi and ring frequency over the 8 cycles
+   before the step, and from its error there, with the same step (`benches/agreement.py`).
+   The RMS difference of the two phase-error sequences is printed as `model_error_pct`.
 
-The loop figures in the datasheet come from the loop bench in the clean-clone CI run of
-commit e29892b. The transistor run's first phase error is within 0.2 ps of zero at every
-corner. Before the step its error rests at about 10 ps at typical and -12 ps at fast, and
-at slow it creeps up about 8 ps a cycle, which matches the 0.077 % that the transistor
-ring runs fast at the settling run's Vi there (the pilot run). The model comparison reads 23.1 %, 39.9 % and
-17.5 % at typical, slow and fast against 20 % (`benches/agreement.py`, with the model's
-offset run). The model takes the pumps' net charge per locked cycle and their gain in
-pulses from a short run of culvr_control at three Vi (`doc/model.rst`).
+In the clean-clone CI run of commit f782226 the lock run took about 23 CPU minutes at
+typical and slow and about 35 at fast (each bench's CPU count less its model comparison and
+ring runs), so at fast it is over the 30 minutes a corner for which the specification allows
+the whole deck. The two-run form for fast is not built (`signoff/pending`), and the whole
+deck is judged there too. `make loop CORNER=...` runs the same characterisation and lock run
+without the model comparison.
 
-The whole deck of `make loop`, started from the same band, Vi and phase error as the
-settling run, was last run at each corner with the ring's earlier amplifier form of the
-swing control (0.7 us at a 10 ps largest step), and has not been run on the feed-forward
-ring. At typical it gave a start error of 373.4 ps, a lock error of 11.0 ps and a spur of
--41.9 dBc over its last 16 cycles (53.4 CPU minutes). At slow it was still settling at the
-end of the run: the error fell from 104 ps to 51 ps over the last 50 cycles, about 1.4 % a
-cycle, and read 59.4 ps over the last 16 (49.4 CPU minutes), while the settling run with
-the fitted ring read 39.0 ps at slow at 0.6 us. At fast it gave a start error of 366.9 ps,
-a lock error of 6.8 ps and a spur of -45.3 dBc (70.9 CPU minutes). The lock-transient plot
-below is from the typical loop run of the clean-clone CI run of commit 675d5d6.
+Figures of the loop bench in the clean-clone CI run of commit f782226, on the schematics with estimated wire
+loads (the lock run is the deck that `make loop` runs):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Start band, Vi over the last 16 cycles before the step | 6, 0.6800 V | 3, 0.6965 V | 9, 0.5357 V |
+| Start error (ps) | 400.2 | 400.1 | 400.2 |
+| Lock error, largest over 16 cycles before the step (ps) | 18.0 | 35.5 | 13.8 |
+| Mean error over those cycles, positive with the feedback leading (ps) | 13.5 | 29.7 | -12.0 |
+| Time until the error stays within 50 ps (ns) | 368 | 464 | 232 |
+| Reference spur (dBc) | -46.4 | -46.1 | -62.6 |
+| Share of the 100 ps step removed 9 cycles later (%) | 112.7 | 115.8 | 113.3 |
+| Model against transistors after the step, RMS (%) | 19.7 | 9.8 | 51.7 |
+| Bench CPU, lock run and comparison (minutes) | 36.0 | 32.5 | 46.4 |
+
+At slow the error is still falling about 0.6 ps a cycle over the 16 cycles before the step,
+so its lock error is read on the way down. At fast the model rests near 0 ps where the
+transistors rest at -12 ps, and that offset, not the step response, gives most of the
+51.7 % (`signoff/pending`). The lock-transient plot below is from the typical run.
+`make loop` itself was not run on these netlists. Its bench (`signoff sim benches/loop.toml
+loop_whole`) on the netlists before the divider, PFD and pump changes read a lock error of
+13.4 ps at typical and 13.9 ps at fast, in 24.2 and 31.0 CPU minutes with the ring runs,
+and 35.5 ps at slow on the netlists of this commit in 25.3 CPU minutes.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -115,58 +126,54 @@ The ring's swing control puts no amplifier noise on vbl above a few kHz. The rep
 amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
 currents are fed forward into vbl through copies of the stage tails that hang from vring
 through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
-e29892b the model bench at the slow corner gives 7.79 ps on the schematics, with the lock
-point at band 3 and Vi = 0.676 V (3.005 GHz), the ring's figure of merit at 1 MHz
--140 dBc/Hz at 6.0 mW, and vbl carrying 17.6, 8.4 and 6.7 nV/rtHz at 100 kHz, 1 MHz and
-10 MHz. The parts of the estimate were:
+f782226 the model bench at the slow corner gives 7.36 ps on the schematics, with the lock
+point at band 3 and Vi = 0.676 V and the ring's figure of merit at 1 MHz -140 dBc/Hz. The
+loop is linearised there with the mean of the pumps' pulse gains in the two directions and
+the ring's dynamic gain. The parts of the estimate were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring devices, white | 3.67 |
-| integral path | 3.67 |
-| Rp and Gp | 2.98 |
-| vbl (swing control) | 2.79 |
-| loads, flicker | 2.49 |
-| tail bias | 2.17 |
-| mirror inputs | 1.72 |
-| pumps | 1.72 |
-| vrefp | 0.33 |
-| tail devices | 0.26 |
-| LDO output | 0.22 |
-| total | 7.79 |
+| ring devices, white | 3.43 |
+| integral path | 3.39 |
+| Rp and Gp | 2.74 |
+| vbl (swing control) | 2.57 |
+| loads, flicker | 2.27 |
+| pumps | 2.18 |
+| tail bias | 2.01 |
+| mirror inputs | 1.61 |
+| vrefp | 0.28 |
+| tail devices | 0.24 |
+| LDO output | 0.18 |
+| total | 7.36 |
 
-The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
+The pumps' term is over its 2.0 ps budget, because the full-swing PFD outputs hold both
+pumps on for about 290 ps at slow. The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
 running and in lock (`pn_*_dbc` in its log). The plot below is from the model bench in the
-clean-clone CI run of commit 675d5d6, whose sources differ from these by at most 0.01 ps,
-shrunk to a 64-colour palette as `make plots` does.
+clean-clone CI run of commit 675d5d6, before the pump and loop changes of commit f782226,
+shrunk to a 64-colour palette as `make plots` does; it has not been remade.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
 ### CPU time
 
-CPU time of one run of each bench in the clean-clone CI run of commit 5747a50, single
-ngspice thread, with no other simulation on the machine (seconds, typical / slow / fast).
-The command benches give their own CPU count, and the deck benches, marked "wall", the
-wall time of their run to the nearest 6 s, which on a full machine is close to its CPU
-time. Between two such runs of the same benches the counts moved by up to 15 %.
+The per-bench table below is from the clean-clone CI run of commit 5747a50, before the loop
+bench took the whole deck. In the clean-clone CI run of commit f782226 the benches that
+give their own CPU count read: loop 36.0 / 32.5 / 46.4 CPU minutes at typical / slow / fast
+(characterisation, lock run and model comparison), model 776 / 1068 / 1090 CPU seconds,
+ripple 18.8 CPU minutes at slow and power 7.8 at typical. The deck benches give no CPU
+count of their own, so the table is not redone for them.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
-| loop, whole bench | 2190 / 2064 / 2646 | model comparison in the loop bench | 469 / 461 / 658 |
-| model | 1024 / 1680 / 1345 | bands, each instance | 545 / 553 / 588, 507 to 538 a sample |
-| ripple | 2178 at slow | power | 780 at typical |
-| count (mid band and band 0) | 1337 / 1128 / 1875 | ring_mod | 133 / 121 / 234 |
-| pumps, each mismatch sample (wall) | 420 to 480 at typical | logic | 166 |
+| bands, each instance | 545 / 553 / 588, 507 to 538 a sample | count (mid band and band 0) | 1337 / 1128 / 1875 |
+| ring_mod | 133 / 121 / 234 | logic | 166 |
 | pfd_window (wall) | 168 / 180 / 168 | pfd_hold (wall) | 234 / 270 / 306 |
 | divchain (wall) | 594 / 594 / 594 | counter (wall) | 258 / 264 / 258 |
 | pump_sign (wall) | 72 / 72 / 66 | ring_ramp (wall) | 582 / 552 / 654 |
 
-At slow the ripple bench's quiet run stopped on a time step at 102.9 ns at 6.67 ps in the
-clean-clone runs of commits b022eff and e29892b, where the bench took 2952 CPU seconds
-with that run and its pilots. It now starts at 5.00 ps.
-
-`make loop` (0.7 us of the whole deck) took 3204, 2964 and 4254 CPU seconds at typical,
-slow and fast in its last runs, and the corner crossings (60 runs) 5470 in all.
+The pumps bench now drives the PFD from the real end of the divider, and takes about 5 CPU
+minutes a mismatch sample (`signoff sim` of pumps at typical); its earlier form took 420 to
+480 s of wall time a sample in the run of commit 5747a50.
 
 ## Getting started
 
@@ -178,8 +185,8 @@ Verilog. Both commands below set up a Python environment in `build/venv` from
 `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb, all served by the package
 index) before they run.
 
-Run the loop bench at the typical corner (the settling run, the transistor run and the model
-comparison, about 40 CPU minutes). It prints the lock figures and writes the lock-transient
+Run the loop bench at the typical corner (the whole transistor loop and the model
+comparison, 36 CPU minutes at typical in the last clean-clone CI run). It prints the lock figures and writes the lock-transient
 plot `doc/img/lock_transient.png`:
 
 ```
@@ -191,8 +198,8 @@ the corners at which CI judges each loop row, because a row that reads met here 
 at the run's corner only. Only `make lock CORNER=typical` replaces the committed plot, and
 other corners write `build/lock_transient_CORNER.png`. In the plot the phase error is
 t_ref - t_fb, so a positive error means that the feedback edge leads. The plot marks the
-lock row's limit of 50 ps either way over the last 16 settling cycles, and the 100 ps
-reference step at cycle 9 of the transistor run.
+lock row's limit of 50 ps either way over the 16 cycles before the 100 ps reference step,
+marks the step, and shows the cycles around it with the model's errors from the same state.
 While `model_agreement` is missed at typical, the command ends with make's error status
 after it has printed the rows and written the plot.
 
@@ -204,20 +211,14 @@ make check
 
 `.ci/run` installs the system packages that both need, runs `make check`, prints the
 pending list and, last, the CPU minutes of every process that it started. The clean-clone
-run of commit 5747a50, with no other simulation on the machine, ended in SIGNOFF OPEN
-(every failing item on the pending list) after 70 minutes of wall time on 8 cores, 66 of
-them in culvr's rows, and its processes took 520.7 CPU minutes. The loop, model, count,
-bands and ripple benches hold about 6.0 hours of it. That meets the 70 minutes that CI is
-aimed at only just, and is about twice the specification's aim of 4 CPU hours, so CI would
-not finish within its 120 minutes on 2 cores. The run of commit e29892b before it, whose
-ripple bench still started at 6.67 ps, took 72 minutes and 528.2 CPU minutes with the same
-figures. The clean-clone run of commit b022eff before that failed on the
-ripple row (11.18 ps, with the pilots and the pair at different steps) and on the model
-bench's time-out at slow; `doc/failures.rst` gives both causes and their repairs. The
-count bench runs its two bands at once, the ripple bench its two runs one after the other,
-and the review rows come in the order of their benches' run time, longest first, so that
-the short benches fill the last slots. The whole
-transistor loop deck runs outside CI with `make loop CORNER=typical` (or `slow`, `fast`), and
+run of commit f782226, with no other simulation on the machine, ended in SIGNOFF OPEN
+(every failing item on the pending list) after 49 minutes of wall time on 8 cores, and its
+processes took 339.4 CPU minutes. That is over the architecture's CI budget of 285 CPU
+minutes with the layout and the flow in, and over the 240 that 120 minutes on 2 cores
+give, before the layout and the flow are added. The review rows come in the order of their
+benches' run time, longest first, so that the short benches fill the last slots.
+`make loop CORNER=typical` (or `slow`, `fast`) runs the loop bench's lock run without the
+model comparison, and
 `make plots` remakes the tuning-curve and phase-noise plots (about 30 CPU minutes). Any
 single bench runs with `signoff sim signoff/culvr.toml BENCH --corner typical`, which also
 reaches the block benches that no row uses (for example `div4`, `powerup`, `ldo_load` or the
@@ -229,7 +230,7 @@ reaches the block benches that no row uses (for example `div4`, `powerup`, `ldo_
 |---|---|
 | `cells/` | one hand-edited xschem schematic per leaf block, and `culvr_core.spice`, the level above them |
 | `benches/` | ngspice decks and bench scripts |
-| `behavioural/` | behavioural views of every block for bring-up, the swap script, and the fitted ring-and-divider block of the loop bench's settling run |
+| `behavioural/` | behavioural views of every block for bring-up, the swap script, and the fitted ring-and-divider block that loads ring_tune in the model bench's pump runs |
 | `model/` | Python package: waveform measurements, the block classes, the edge-by-edge loop, the linearised loop, the band search and the noise estimate (`doc/model.rst`) |
 | `rtl/` | the control logic in SystemVerilog (`doc/logic.rst`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
