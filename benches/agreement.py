@@ -33,8 +33,12 @@ loop_bench = model_bench.loop_bench
 
 F_REF = loop_bench.F_REF
 N_DIV = loop_bench.N_DIV
+# The compared edges: the settled cycles, the edge before the step and the cycles after it
 STEP_AT = loop_bench.SETTLED_CYCLES + 1
 EDGES = loop_bench.SETTLED_CYCLES + loop_bench.STEP_CYCLES + 1
+# Every edge of the lock run, which the model runs through from the same start
+RUN_EDGES = loop_bench.SETTLE_CYCLES + EDGES
+RUN_STEP_AT = loop_bench.SETTLE_CYCLES + STEP_AT
 BANDS = 16
 
 # ngspice runs of the comparison at a time
@@ -90,21 +94,29 @@ def measure_params(folder, vdd12, band, law, vi=None):
         say(f"{name}: {now - mark:.0f} CPU s")
         mark = now
 
-    # The decks side by side; none needs another's result
+    # The decks side by side; only the PFD and offset runs wait, for the modulation run's
+    # feedback edge
     offset_vi = model_bench.offset_points(vi)
-    decks = {"dc": model_bench.dc_deck(band, vdd12), "ac": model_bench.ac_deck(band),
-             "pfd": model_bench.pfd_deck(), "offset": model_bench.offset_deck(offset_vi),
-             "modulation": model_bench.modulation_deck(band)}
+    decks = {"modulation": model_bench.modulation_deck(band),
+             "dc": model_bench.dc_deck(band, vdd12), "ac": model_bench.ac_deck(band)}
     if vi is not None:
         decks["step"] = model_bench.step_deck(band, vi, held=False)
         decks["step_held"] = model_bench.step_deck(band, vi, held=True)
-    orders = {"dc": model_bench.DC_ORDER}
+    orders = {"dc": model_bench.dc_order(vdd12)}
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {name: pool.submit(model_bench.run_ngspice, folder, name, text,
                                      orders.get(name))
                    for name, text in decks.items()}
-    columns = {name: future.result() for name, future in futures.items()}
-    lap(f"{len(decks)} decks")
+        modulation = futures["modulation"].result()
+        fb_edge = model_bench.feedback_edge(modulation[:, 0], modulation[:, 2], vdd12,
+                                            model_bench.RELEASE_AT)
+        say(f"divider: feedback edge from 10 to 90 % in {fb_edge * 1e12:.1f} ps")
+        futures["pfd"] = pool.submit(model_bench.run_ngspice, folder, "pfd",
+                                     model_bench.pfd_deck(fb_edge))
+        futures["offset"] = pool.submit(model_bench.run_ngspice, folder, "offset",
+                                        model_bench.offset_deck(fb_edge, offset_vi))
+        columns = {name: future.result() for name, future in futures.items()}
+    lap(f"{len(futures)} decks")
 
     # Tuning and pumps
     data = columns["dc"]
@@ -137,7 +149,7 @@ def measure_params(folder, vdd12, band, law, vi=None):
     model_bench.report_offset(rows, proportional, integral)
 
     # Ring response to Vp and divider delay
-    dynamics, _, _, divider = model_bench.dynamics_from(columns["modulation"], band, vdd12, ring,
+    dynamics, _, _, divider, _ = model_bench.dynamics_from(columns["modulation"], band, vdd12, ring,
                                                         gp)
 
     # Ring gain after a tail step, against the loop bench's law
@@ -195,37 +207,45 @@ def model_trajectory(params, band, vi, f_start, first_error_ps, edges=EDGES, ste
     return np.array(errors)
 
 
-def model_error_pct(folder, vdd12, band, law, vi_lock, f_start, transistor_ps):
-    """Measure the model at the corner, run it from the transistor run's start, and compare.
+def model_error_pct(folder, vdd12, band, law, vi_lock, start, run_ps):
+    """Measure the model at the corner, run it from the lock run's start, and compare.
 
-    Returns the figure and the model's phase errors (ps, ref - fb).
+    start is the lock run's start Vi and ring frequency, and run_ps its phase error at
+    every reference edge. The model runs from the same Vi, frequency and first error
+    through the whole run, so that it carries what is left of the pull-in into the step,
+    and the two are compared over the last EDGES edges. Returns the figure and the model's
+    phase errors (ps, ref - fb) over those edges.
     """
-    transistor = np.asarray(transistor_ps, dtype=float)
-    if transistor.shape != (EDGES,):
-        raise ComparisonError(f"{transistor.size} transistor phase errors, expected {EDGES}")
-    start = cpu_seconds()
-    say(f"model comparison: band {band}, Vi {vi_lock:.5f} V, ring at {f_start / 1e9:.5f} GHz")
+    run = np.asarray(run_ps, dtype=float)
+    if run.shape != (RUN_EDGES,):
+        raise ComparisonError(f"{run.size} transistor phase errors, expected {RUN_EDGES}")
+    vi_start, f_start = start
+    begin = cpu_seconds()
+    say(f"model comparison: band {band}, from Vi {vi_start:.5f} V with the ring at "
+        f"{f_start / 1e9:.5f} GHz, lock Vi {vi_lock:.5f} V")
     try:
         params = measure_params(pathlib.Path(folder) / "agreement", vdd12, band, law, vi_lock)
-        loop = Loop(params, band=band, vi=vi_lock)
-        say(f"model ring at Vi {vi_lock:.5f} V: {loop.frequency() / 1e9:.5f} GHz before scaling")
-        model = model_trajectory(params, band, vi_lock, f_start, float(transistor[0]))
-        value = rms_difference_pct(model, transistor)
+        loop = Loop(params, band=band, vi=vi_start)
+        say(f"model ring at Vi {vi_start:.5f} V: {loop.frequency() / 1e9:.5f} GHz before "
+            "scaling")
+        model = model_trajectory(params, band, vi_start, f_start, float(run[0]),
+                                 edges=RUN_EDGES, step_at=RUN_STEP_AT)[-EDGES:]
+        value = rms_difference_pct(model, run[-EDGES:])
     except (model_bench.SimulationError, ValueError, IndexError) as error:
         raise ComparisonError(f"model comparison: {error}") from error
     say("model errors (ps): " + " ".join(f"{e:.1f}" for e in model))
-    say(f"model comparison: {cpu_seconds() - start:.0f} CPU s")
+    say(f"model comparison: {cpu_seconds() - begin:.0f} CPU s")
     return value, model
 
 
 # Recompute from a finished loop run
 
 def read_run(folder):
-    """Band, Vi and ring frequency before the step, vdd12 and transistor errors of a loop run."""
+    """Band, lock Vi, start Vi and frequency, vdd12 and every phase error of a loop run."""
     command = (folder / "command.log").read_text()
     figures = {}
     for name, pattern in (("band", r"\d+"), ("vi_lock", r"[0-9.eE+-]+"),
-                          ("f_lock_ghz", r"[0-9.eE+-]+")):
+                          ("vi_start", r"[0-9.eE+-]+"), ("f_start_ghz", r"[0-9.eE+-]+")):
         found = re.search(rf"^{name} = ({pattern})$", command, re.MULTILINE)
         if not found:
             raise ComparisonError(f"{folder / 'command.log'}: no {name} line")
@@ -237,9 +257,9 @@ def read_run(folder):
         raise ComparisonError(f"{folder / 'header.spice'}: no vdd12")
     vdd12 = float(found.group(1))
 
-    transistor = np.loadtxt(folder / "transistor_phase_error_ps.txt", ndmin=1)
-    return (int(figures["band"]), float(figures["vi_lock"]), 1e9 * float(figures["f_lock_ghz"]),
-            vdd12, transistor)
+    run = np.loadtxt(folder / "lock_phase_error_ps.txt", ndmin=1)
+    return (int(figures["band"]), float(figures["vi_lock"]),
+            (float(figures["vi_start"]), 1e9 * float(figures["f_start_ghz"])), vdd12, run)
 
 
 def run_law(folder, band):
@@ -258,7 +278,7 @@ def main():
     parser = argparse.ArgumentParser(description="model_error_pct of a finished loop run")
     parser.add_argument("run", type=pathlib.Path,
                         help="loop-bench run folder (header.spice, cells.spice, command.log, "
-                             "transistor_phase_error_ps.txt, band runs)")
+                             "lock_phase_error_ps.txt, band runs)")
     args = parser.parse_args()
     folder = args.run.resolve()
 
@@ -272,9 +292,9 @@ def main():
         if not pathlib.Path(path).is_file():
             raise ComparisonError(f"{path} is missing")
 
-    band, vi_lock, f_lock, vdd12, transistor = read_run(folder)
+    band, vi_lock, start, vdd12, run = read_run(folder)
     law = run_law(folder, band)
-    value, _ = model_error_pct(folder, vdd12, band, law, vi_lock, f_lock, transistor)
+    value, _ = model_error_pct(folder, vdd12, band, law, vi_lock, start, run)
     print(f"model_error_pct = {value:.1f}")
     return 0
 

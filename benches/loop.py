@@ -429,21 +429,28 @@ def main():
     say(f"start: {f_start / 1e9:.4f} GHz at Vi {vi0:.4f} V, first feedback edge at "
         f"{first_edge * 1e9:.3f} ns, tuning curve off by {curve_error:+.2f} %")
     print(f"band = {band}")
+    print(f"vi_start = {vi0:.5f}")
+    print(f"f_start_ghz = {f_start / 1e9:.6f}")
     print(f"start_freq_error_pct = {100 * (f_start / F_TARGET - 1):.2f}")
     print(f"curve_error_pct = {abs(curve_error):.2f}")
 
     data = run_stepped(folder, "lock", lambda step: lock_deck(band, vi0, first_edge, step),
                        WHOLE_STEP)
-    errors, vi_lock, f_lock = lock_figures(folder, data, vdd12)
+    errors, vi_lock, _ = lock_figures(folder, data, vdd12)
     if args.whole:
         report_cpu()
         return 0
 
-    # Model from the state before the step, with the same step
+    # Model from the lock run's start through the same step, compared over the cycles around it
+    # Started from the state before the step with Vp at rest, the model lost what is left
+    # of the pull-in (the ring's slow term still moving), and settled faster than the
+    # transistors (31.2 % at slow against 16.0 % from the start, scratch runs on the loop
+    # bench's slow run of this change).
     # Imported here, because the comparison loads this file again through benches/model.py.
     from agreement import ComparisonError, model_error_pct
     try:
-        value, model_errors = model_error_pct(folder, vdd12, band, law, vi_lock, f_lock, errors)
+        value, model_errors = model_error_pct(folder, vdd12, band, law, vi_lock, (vi0, f_start),
+                                              errors)
     except ComparisonError as error:
         raise SimulationError(str(error)) from error
     np.savetxt(folder / "model_phase_error_ps.txt", model_errors)
@@ -466,9 +473,9 @@ def lock_deck(band, vi0, first_edge, step):
 def lock_figures(folder, data, vdd12):
     """Figures of the lock run, and its errors around the step for the model comparison.
 
-    Returns the phase errors (ps, ref - fb) of the 8 settled cycles, the edge before
-    the step and the 10 after it, the mean Vi over the last 16 cycles before the step
-    and the ring's mean frequency over the 8 settled cycles.
+    Returns the phase errors (ps, ref - fb) at every reference edge of the run, the mean
+    Vi over the last 16 cycles before the step and the ring's mean frequency over the 8
+    settled cycles.
     """
     time_s = data[:, 0]
     ref_edges = measure.crossings(time_s, data[:, 1], vdd12 / 2, "rise")
@@ -514,7 +521,7 @@ def lock_figures(folder, data, vdd12):
     print(f"spur_dbc = {spur:.1f}")
     print(f"vi_lock = {vi_lock:.5f}")
     print(f"f_lock_ghz = {f_lock / 1e9:.6f}")
-    return around, vi_lock, f_lock
+    return errors, vi_lock, f_lock
 
 
 def start_in_lock(folder, vdd12, n, title, step=None, curve=None):

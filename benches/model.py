@@ -93,11 +93,16 @@ OFFSET_RELEASE = 1e-9
 OFFSET_START = 4e-9
 # Cycles at each offset, the first group at a Vi longer because the bias follows Vi slowly
 OFFSET_CYCLES = (6, 4, 4)
+# The first group after the release from the operating point takes more cycles: at fast,
+# six cycles read +0.03 fC a cycle into Vi at the first Vi against -0.25 fC after twenty,
+# with pulse gains of 0.61 and 1.41 against 1.08 and 1.06 (scratch offset runs at fast,
+# this change)
+OFFSET_FIRST_CYCLES = 20
 OFFSET_MEASURED = 2
-# The feedback edge is as slow as the last divider cell's (145 ps from 10 to 90 % at the
-# loop bench's pin), because the PFD sets DN about 25 ps later on a 150 ps edge than on a
-# 50 ps one at the same pin crossing. The pin follows its source about 18 ps later.
-OFFSET_FB_EDGE = 170e-12
+# The feedback source ramps linearly over the divider's own edge at the corner (10 to 90 %
+# read at the PFD's pin in the modulation run) over 0.8, because the PFD sets DN later on a
+# slow edge than on a sharp one at the same pin crossing. The pin follows its source about
+# 18 ps later.
 OFFSET_FB_LEAD = 18e-12
 OFFSET_TOLERANCE = 15e-12
 
@@ -358,6 +363,26 @@ def divider_latency(time_s, wave, fb, vdd12, release):
     return cycles, float(fb_edges[0] - before[-1]), spacing
 
 
+def feedback_edge(time_s, fb, vdd12, release):
+    """Median 10 to 90 % rise time (s) of the feedback edges after release."""
+    low, high = 0.1 * vdd12, 0.9 * vdd12
+    starts = measure.crossings(time_s, fb, low, "rise")
+    stops = measure.crossings(time_s, fb, high, "rise")
+    starts = starts[starts > release]
+    rises = []
+    for start in starts:
+        later = stops[stops > start]
+        if later.size == 0:
+            break
+        # A start with another start before its stop is a runt, not an edge
+        if np.count_nonzero((starts > start) & (starts < later[0])):
+            raise SimulationError(f"feedback edge at {start * 1e9:.3f} ns falls back below 10 %")
+        rises.append(later[0] - start)
+    if len(rises) < 2:
+        raise SimulationError(f"{len(rises)} whole feedback edges after release, need 2")
+    return float(np.median(rises))
+
+
 def measure_dynamics(folder, band, vdd12, ring, gp):
     return dynamics_from(run_ngspice(folder, "modulation", modulation_deck(band)), band, vdd12,
                          ring, gp)
@@ -388,9 +413,10 @@ def dynamics_from(data, band, vdd12, ring, gp):
     cycles, delay, spacing = divider_latency(time_s, data[:, 1], data[:, 2], vdd12, RELEASE_AT)
     if spacing != LATENCY_N:
         raise SimulationError(f"{spacing} ring cycles between feedback edges, expected {LATENCY_N}")
+    edge = feedback_edge(time_s, data[:, 2], vdd12, RELEASE_AT)
     say(f"divider: ring edge {cycles:.3f} cycles after release, feedback edge "
-        f"{delay * 1e12:.1f} ps later")
-    return dynamics, lag, gain, Divider(extra_cycles=cycles - LATENCY_N, delay=delay)
+        f"{delay * 1e12:.1f} ps later, rising from 10 to 90 % in {edge * 1e12:.1f} ps")
+    return dynamics, lag, gain, Divider(extra_cycles=cycles - LATENCY_N, delay=delay), edge
 
 
 # Ring gain after a tail step
@@ -428,7 +454,9 @@ def step_deck(band, vi, held, ci=CI_NOMINAL):
         ]
     vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "i(Vsense_i)+i(Vsense_p)", "v(xcontrol.vi)",
                "v(xcontrol.vp)-v(xcontrol.vrefp)"]
-    lines += loop_bench.control_lines("step.dat", vectors, STEP_LATE[1], RING_STEP)
+    # Each run writes its own file, because the loop bench's comparison runs both at once
+    lines += loop_bench.control_lines("step_held.dat" if held else "step.dat", vectors,
+                                      STEP_LATE[1], RING_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -504,12 +532,23 @@ def slow_from(stepped, held, band, ring):
 
 # Tuning and pump DC sweeps
 
-# Option lines of the DC deck, in order: first the loop bench's with the ring's start-up
-# switch started at rest (st low, its inverse at vring), then the loop bench's own. In the
-# clean-clone CI run of commit 324e8f6 no line without the rest state found this deck's
-# operating point at typical; in that of commit b022eff, where the rest-state line came
-# last, the four lines before it failed at typical and cost four minutes.
-DC_ORDER = (loop_bench.OPTIONS + "\n.nodeset v(xclock.xring.st)=0.45 v(xclock.xring.stb)=1.5",
+# Option lines of the DC deck, in order: the loop bench's with the ring's start-up switch
+# started at rest (st low, its inverse at vring), the same with the held PFD started in its
+# held state at the corner's supply, then the loop bench's own. In the clean-clone CI run of
+# commit 324e8f6 no line without the ring's rest state found this deck's operating point at
+# typical; in that of commit b022eff, where the rest-state line came last, the four lines
+# before it failed at typical and cost four minutes. With the PFD's reset taken from its
+# delayed both signal, the first line found no operating point for the sweeps with a pump
+# forced on at fast, and the held-PFD line found every one (signoff sim of model at fast and
+# scratch runs of its DC deck, this change); the held state at 1.2 V instead of the corner's
+# 1.26 V failed one sweep.
+def dc_order(vdd12):
+    """Option lines of the DC deck, in the order they are tried."""
+    held_pfd = " ".join(f"v(xcontrol.xpfd.{node})={level:g}" for node, level in (
+        ("reset_n", 0), ("up_q", 0), ("dn_q", 0), ("both_n", vdd12), ("both_delay", vdd12),
+        ("both_late", 0), ("both_clear", vdd12)))
+    return (loop_bench.OPTIONS + "\n.nodeset v(xclock.xring.st)=0.45 v(xclock.xring.stb)=1.5",
+            loop_bench.OPTIONS + "\n.nodeset " + held_pfd,
             loop_bench.OPTIONS, *loop_bench.FALLBACK_OPTIONS)
 
 
@@ -537,7 +576,7 @@ def dc_deck(band, vdd12):
         "* These add at most 100 pA at a junction and 1 pA at a node, far under the currents",
         "* read. Where they find no operating point, the deck is run with the next option set.",
         "* The ring's start-up switch is started at rest: st low, its inverse at vring.",
-        DC_ORDER[0],
+        dc_order(vdd12)[0],
         "",
         ".control",
         "set num_threads=1",
@@ -661,17 +700,22 @@ def fit_filter(data):
 
 # PFD
 
-def pfd_deck():
+def pfd_deck(fb_edge):
+    """PFD run with 50 ps reference ramps and feedback ramps of fb_edge / 0.8."""
+    if not 5e-12 <= fb_edge <= 1e-9:
+        raise ValueError(f"feedback edge {fb_edge * 1e12:.1f} ps from 10 to 90 %")
     lines = loop_bench.header_lines("CULVR PFD reset delay and lock window")
     edges = [PFD_START + k * PFD_PERIOD for k in range(len(PFD_OFFSETS_PS))]
     ref_points, fb_points = ["0 0"], ["0 0"]
     for at, offset in zip(edges, PFD_OFFSETS_PS):
-        for points, edge in ((ref_points, at), (fb_points, at + offset * 1e-12)):
-            points += [f"{edge - 25e-12:.5e} 0", f"{edge + 25e-12:.5e} {{vdd12}}",
-                       f"{edge + PFD_PERIOD / 2 - 25e-12:.5e} {{vdd12}}",
-                       f"{edge + PFD_PERIOD / 2 + 25e-12:.5e} 0"]
+        for points, edge, rise in ((ref_points, at, 50e-12),
+                                   (fb_points, at + offset * 1e-12, fb_edge / 0.8)):
+            points += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 - rise / 2:.5e} {{vdd12}}",
+                       f"{edge + PFD_PERIOD / 2 + rise / 2:.5e} 0"]
     lines += [
-        "* Reference through 50 ohm, feedback as the last divider cell drives it",
+        "* Reference through 50 ohm, feedback through 1 kOhm on the divider's edge at the",
+        f"* corner ({fb_edge * 1e12:.1f} ps from 10 to 90 %)",
         f"Vref ref_src 0 PWL({' '.join(ref_points)})",
         "Rref ref_src ref_in 50",
         f"Vfb fb_src 0 PWL({' '.join(fb_points)})",
@@ -765,20 +809,25 @@ def offset_plan(points=OFFSET_VI):
     for point in range(len(points)):
         for group, (cycles, offset) in enumerate(zip(OFFSET_CYCLES,
                                                      (0.0, OFFSET_SIDE, -OFFSET_SIDE))):
+            if point == 0 and group == 0:
+                cycles = OFFSET_FIRST_CYCLES
             for _ in range(cycles):
                 plan.append((at, offset, point, group))
                 at += PFD_PERIOD
     return plan
 
 
-def offset_deck(held_vi=OFFSET_VI):
+def offset_deck(fb_edge, held_vi=OFFSET_VI):
+    """Offset run with the feedback source ramping over fb_edge / 0.8 (10 to 90 % in fb_edge)."""
+    if not 5e-12 <= fb_edge <= 1e-9:
+        raise ValueError(f"feedback edge {fb_edge * 1e12:.1f} ps from 10 to 90 %")
     lines = loop_bench.header_lines("CULVR pump charge per cycle against phase error")
     lines += [f".include {ROOT / 'behavioural' / 'culvr_clock_fit.spice'}", ""]
     plan = offset_plan(held_vi)
     ref_points, fb_points = ["0 0"], ["0 0"]
     for at, offset, _, _ in plan:
         for wave, edge, rise in ((ref_points, at, 50e-12),
-                                 (fb_points, at + offset - OFFSET_FB_LEAD, OFFSET_FB_EDGE)):
+                                 (fb_points, at + offset - OFFSET_FB_LEAD, fb_edge / 0.8)):
             wave += [f"{edge - rise / 2:.5e} 0", f"{edge + rise / 2:.5e} {{vdd12}}",
                        f"{edge + PFD_PERIOD / 2 - rise / 2:.5e} {{vdd12}}",
                        f"{edge + PFD_PERIOD / 2 + rise / 2:.5e} 0"]
@@ -792,7 +841,8 @@ def offset_deck(held_vi=OFFSET_VI):
             vi_points += [f"{at:.5e} {before}", f"{at + 0.2e-9:.5e} {after}"]
 
     lines += [
-        "* Reference through 50 ohm with 50 ps edges, feedback through 1 kOhm",
+        "* Reference through 50 ohm with 50 ps edges, feedback through 1 kOhm on the divider's",
+        f"* edge at the corner ({fb_edge * 1e12:.1f} ps from 10 to 90 %)",
         f"Vref ref_src 0 PWL({' '.join(ref_points)})",
         "Rref ref_src ref_in 50",
         f"Vfb fb_src 0 PWL({' '.join(fb_points)})",
@@ -1026,7 +1076,8 @@ def main():
     ring = fit_ring(preset, near, ring_points)
     lap("ring")
 
-    data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12), DC_ORDER)
+    data = run_ngspice(folder, "dc", dc_deck(near[len(near) // 2], vdd12),
+                      dc_order(vdd12))
     gp, rp_dc, vrefp, proportional, integral, off_vi = fit_dc(split_dc(data))
     tune = fit_tune(off_vi, gp)
     proportional, integral = pumps(tune, proportional, integral)
@@ -1045,7 +1096,12 @@ def main():
         f"Ci {ci * 1e12:.3f} pF")
     lap("ac")
 
-    data = run_ngspice(folder, "pfd", pfd_deck())
+    # The modulation run gives the divider's feedback edge, which the offset run copies
+    middle = min(near, key=lambda b: abs(preset[b][0] - LATENCY_N * F_REF))
+    dynamics, lag, gain, divider, fb_edge = measure_dynamics(folder, middle, vdd12, ring, gp)
+    lap("modulation")
+
+    data = run_ngspice(folder, "pfd", pfd_deck(fb_edge))
     reset_delay, lag_flags, lead_flags = fit_pfd(data, vdd12)
     say(f"pfd: reset delay {reset_delay * 1e12:.1f} ps")
 
@@ -1062,14 +1118,11 @@ def main():
     lap("pfd")
 
     offset_vi = offset_points(vi_lock)
-    rows = fit_offset(run_ngspice(folder, "offset", offset_deck(offset_vi)), vdd12, rp, offset_vi)
+    rows = fit_offset(run_ngspice(folder, "offset", offset_deck(fb_edge, offset_vi)), vdd12, rp,
+                      offset_vi)
     proportional, integral = offset_pumps(rows, proportional, integral, vrefp, tune)
     report_offset(rows, proportional, integral)
     lap("offset")
-
-    middle = min(near, key=lambda b: abs(preset[b][0] - LATENCY_N * F_REF))
-    dynamics, lag, gain, divider = measure_dynamics(folder, middle, vdd12, ring, gp)
-    lap("modulation")
 
     slow, (ring_settled, ring_dynamic, ring_law) = measure_step(folder, lock_band, vi_lock, ring,
                                                                  ci)
@@ -1164,6 +1217,7 @@ def main():
             print(f"window_{name}_ps = {value * 1e12:.0f}")
     print(f"divider_extra_cycles = {divider.extra_cycles:.3f}")
     print(f"divider_delay_ps = {divider.delay * 1e12:.1f}")
+    print(f"feedback_edge_ps = {fb_edge * 1e12:.1f}")
 
     # Jitter, at the slow corner only
     if corner == "slow":

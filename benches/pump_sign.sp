@@ -48,6 +48,11 @@ XRDP edp 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
 Xw11 vbcml 0 cparasitic C=50f
 
 .options method=trap
+* Start the held PFD in its held state: with its reset taken from the delayed both signal,
+* the operating point at fast failed without it (signoff sim of pump_sign at fast)
+.nodeset v(xcontrol.xpfd.reset_n)=0 v(xcontrol.xpfd.up_q)=0 v(xcontrol.xpfd.dn_q)=0
++ v(xcontrol.xpfd.both_n)={vdd12} v(xcontrol.xpfd.both_delay)={vdd12}
++ v(xcontrol.xpfd.both_late)=0 v(xcontrol.xpfd.both_clear)={vdd12}
 .tran 10p 48.6n
 
 * Read Vi and the integral tail once a cycle, 0.5 ns before a reference edge

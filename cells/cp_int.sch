@@ -53,8 +53,8 @@ C {lab_pin.sym} 320 270 0 1 {name=l124 lab=sink}
 C {lab_pin.sym} 280 300 0 0 {name=l125 lab=vcas}
 C {lab_pin.sym} 320 330 0 1 {name=l126 lab=sfoot}
 C {lab_pin.sym} 320 300 0 1 {name=l127 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of M4: DN sink} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=2u w=15.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DN sink, 1.25 % under M4: the zero of net charge has the feedback leading at Vi = 0.3 V and lagging at 0.9 V, and this centres it} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 1 {name=l16 lab=sfoot}
 C {lab_pin.sym} 580 300 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 620 330 0 1 {name=l18 lab=vss}
@@ -77,25 +77,25 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 600 0 0 {name=x4 VDD=vdd12 VSS=vss pref
 T {inv_2: dump gate as fast as the output gate} 940 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 600 0 0 {name=l44 lab=dn_p}
 C {lab_pin.sym} 940 600 0 1 {name=l45 lab=dn_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W = 2 um: 20 mV drop, small injection} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W = 1 um: its gate swings fully within the shortest pulse at slow} 1240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 570 0 1 {name=l20 lab=source}
 C {lab_pin.sym} 1180 600 0 0 {name=l21 lab=up_n}
 C {lab_pin.sym} 1220 630 0 1 {name=l22 lab=vi}
 C {lab_pin.sym} 1220 600 0 1 {name=l23 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of M6: idle current to the reference line} 1540 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 570 0 1 {name=l24 lab=source}
 C {lab_pin.sym} 1480 600 0 0 {name=l25 lab=up_p}
 C {lab_pin.sym} 1520 630 0 1 {name=l26 lab=copy}
 C {lab_pin.sym} 1520 600 0 1 {name=l27 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W = 1 um: 20 mV drop, small injection} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 0.5 um: half the pMOS, its gate swings fully within the shortest pulse} 1840 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 570 0 1 {name=l28 lab=vi}
 C {lab_pin.sym} 1780 600 0 0 {name=l29 lab=dn_p}
 C {lab_pin.sym} 1820 630 0 1 {name=l30 lab=sink}
 C {lab_pin.sym} 1820 600 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M8: idle current from the reference line} 2140 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 570 0 1 {name=l32 lab=copy}
 C {lab_pin.sym} 2080 600 0 0 {name=l33 lab=dn_n}

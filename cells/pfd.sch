@@ -41,18 +41,17 @@ C {lab_pin.sym} 1410 0 0 0 {name=l14 lab=vdd12}
 C {lab_pin.sym} 1410 20 0 0 {name=l15 lab=reset_n}
 C {lab_pin.sym} 1590 -20 0 1 {name=l16 lab=dn_q}
 C {lab_pin.sym} 1590 0 0 1 {name=l17 lab=dn_qn}
-C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 1820 0 0 0 {name=x7 VDD=vdd12 VSS=vss prefix=sg13g2_}
-T {a21oi: one gate from both set to clear} 1860 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1740 -40 0 0 {name=l18 lab=up_q}
-C {lab_pin.sym} 1740 0 0 0 {name=l19 lab=dn_q}
-C {lab_pin.sym} 1740 40 0 0 {name=l20 lab=hold}
-C {lab_pin.sym} 1900 0 0 1 {name=l21 lab=reset_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1820 0 0 0 {name=x7 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {nor2: the flops clear only after the delayed both signal, so the pulses' end is set by both_clear alone} 1860 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1760 -20 0 0 {name=l18 lab=both_late}
+C {lab_pin.sym} 1760 20 0 0 {name=l20 lab=hold}
+C {lab_pin.sym} 1880 0 0 1 {name=l21 lab=reset_n}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2200 0 0 0 {name=x8 VDD=vdd12 VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2140 -20 0 0 {name=l22 lab=up_q}
 C {lab_pin.sym} 2140 20 0 0 {name=l23 lab=dn_q}
 C {lab_pin.sym} 2260 0 0 1 {name=l24 lab=both_n}
-C {sg13g2_pr/rhigh.sym} 2500 0 0 0 {name=R1 w=0.5u l=1.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {l = 1.7 um: pump overlap 220 ps at typical, 290 ps at slow, where the drivers need it for a full swing} 2540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2500 0 0 0 {name=R1 w=0.5u l=1.2u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {l = 1.2 um: pump overlap about 230 ps at typical and 300 ps at slow, the flop reset added, so the switches swing fully} 2540 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 -30 0 1 {name=l25 lab=both_n}
 C {lab_pin.sym} 2500 30 0 1 {name=l26 lab=both_delay}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M1 l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -64,12 +63,12 @@ C {lab_pin.sym} 2820 0 0 1 {name=l30 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=x9 VDD=vdd12 VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 300 0 0 {name=l31 lab=both_delay}
 C {lab_pin.sym} 40 300 0 1 {name=l32 lab=both_late}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 300 0 0 {name=x15 VDD=vdd12 VSS=vss prefix=sg13g2_}
-T {inv_1: both_clear stays high until the delayed reset, so a nand2 can end the pulse} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 300 0 0 {name=x15 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {inv_2: both_clear ends UP and DN together, ahead of the flop reset, and drives two nand2_2} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 300 0 0 {name=l33 lab=both_late}
 C {lab_pin.sym} 340 300 0 1 {name=l34 lab=both_clear}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 300 0 0 {name=x10 VDD=vdd12 VSS=vss prefix=sg13g2_}
-T {nand2 and inv_4 from Q: UP and the end of the overlap share these gates, so the RC and two inverters set the overlap} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 600 300 0 0 {name=x10 VDD=vdd12 VSS=vss prefix=sg13g2_}
+T {nand2_2 and inv_4 from Q: the start and the end of UP pass the same two gates, so a pulse's charge follows its width} 640 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 280 0 0 {name=l37 lab=up_q}
 C {lab_pin.sym} 540 320 0 0 {name=l38 lab=both_clear}
 C {lab_pin.sym} 660 300 0 1 {name=l39 lab=up_nand}
@@ -77,7 +76,7 @@ C {sg13g2_stdcells/sg13g2_inv_4.sym} 900 300 0 0 {name=x16 VDD=vdd12 VSS=vss pre
 T {inv_4: one pMOS lifts both pump inputs, so the shortest pulse swings fully at slow} 940 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 300 0 0 {name=l35 lab=up_nand}
 C {lab_pin.sym} 940 300 0 1 {name=l36 lab=up}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 450 0 0 {name=x11 VDD=vdd12 VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 600 450 0 0 {name=x11 VDD=vdd12 VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 540 430 0 0 {name=l40 lab=dn_q}
 C {lab_pin.sym} 540 470 0 0 {name=l41 lab=both_clear}
 C {lab_pin.sym} 660 450 0 1 {name=l42 lab=dn_nand}

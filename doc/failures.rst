@@ -253,7 +253,7 @@ Power deck stalled by an option set
    line first and the others after it, and a ``signoff sim`` run of the power bench at
    typical on the committed schematics reads 24.51 mW in 10.5 CPU minutes.
 
-Pump charge in pulses (open)
+Pump charge in pulses
    On a scratch bench with a 20 ps step (charge per cycle against phase error from -100 to
    +100 ps, real PFD, pumps biased from ring_tune), the pumps of the earlier PFD delivered
    1.0 to 2.3 times their DC current per ps of error. A later scratch bench (charge into Vi
@@ -270,16 +270,35 @@ Pump charge in pulses (open)
       The rest is charge that each steering switch leaves on the source and sink nodes
       (about 16 and 24 mV), which relaxes into the output over 250 to 400 ps.
    3. The same with the steering switches at half width: 0.93 to 1.15 at every corner and
-      Vi, with cp_int's DN side at Vi = 0.6 V (1.12 to 1.15) and cp_prop's DN side at
-      0.9 V (up to 1.12) still over. The pulses at slow grow from about 200 to 320 ps,
-      which would put the pumps' jitter term near 2.2 ps against their 2.0 ps budget
-      (scaled, not run). Bypass capacitors on the steering nodes (the pump current then
-      follows Vp), pass-gate drivers (200 ps slower at slow) and a shorter reset RC did
-      worse.
+      Vi on that bench with twelve cycles at each error. Bypass capacitors on the steering
+      nodes (the pump current then follows Vp), pass-gate drivers (200 ps slower at slow)
+      and a shorter reset RC did worse.
 
-   The design carries the PFD output and drivers of the static-error repair (nand2_1 and
-   inv_4 outputs, reset RC at 1.7 um, full-size steering switches). Attempt 3 was not
-   merged, because its offset and the whole deck were not run on it.
+   Attempt 3 is now the design (PFD reset from both_late through a nor2, both_clear from an
+   inv_2 ending UP and DN together through nand2_2 and inv_4, reset RC at 1.2 um, steering
+   switches of 1 and 0.5 um). The model bench's offset run on it first read 0.97 to 1.65 at
+   typical, because it still drove the feedback with a 170 ps ramp (next entry). With the
+   divider's own edge, the model bench reads 0.69 to 1.10 at typical, 0.75 to 1.30 at slow
+   and 0.63 to 1.46 at fast over the four Vi points, and 0.84 to 1.04, 0.79 to 1.21 and 0.98
+   to 1.32 at the lock Vi (``signoff sim`` of model at the three corners, this change), so
+   the pulse charge is not within 10 % of the DC current at every corner, and the loop is
+   judged on the gains as measured (Design failures, "Bandwidth on the transistors' gains").
+   The pumps' jitter term reads 2.08 ps at slow against their 2.0 ps budget.
+
+Feedback ramp of the model's offset run
+   The offset run drove the PFD's feedback pin through 1 kOhm from a 170 ps ramp, the edge
+   of the divider before its output was tapered. On the repaired pumps that read pulse gains
+   of 1.24 to 1.65 at typical; the same run with a 57 ps edge read 0.81 to 1.01, and with
+   twelve instead of six cycles at each error the same again (scratch offset runs at
+   typical), so the slow ramp, not settling, set the high gains. The model bench now reads
+   the divider's 10 to 90 % edge at the PFD's pin in its modulation run (56.3, 81.9 and
+   39.1 ps at typical, slow and fast) and ramps the offset and PFD runs' feedback over it.
+
+First group of the offset run after its operating point
+   At fast, six cycles on the reference at the first Vi after the release from the operating
+   point read +0.03 fC a cycle into Vi, with pulse gains of 0.61 and 1.41, where twenty
+   cycles read -0.25 fC and 1.08 and 1.06 (scratch offset runs at fast). At typical six and
+   twelve cycles read the same. The first group now runs twenty cycles.
 
 Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
@@ -389,6 +408,18 @@ Static offset still over 25 ps (open)
    minutes a sample and stopped on a time step at a 20 ps largest step, so the bench clocks
    cell 3 from a kit buffer and keeps a 10 ps step. It takes about 5 CPU minutes a sample,
    against the 1 minute that the CI budget allows.
+
+   On the pulse repair (PFD reset from both_late, half-width steering switches) five samples
+   read 6.78 to 26.14 ps at typical. The zero of net charge moves with Vi in every sample:
+   its means over the samples are -4.3, +2.3 and +15.8 ps (feedback lagging) at Vi = 0.3, 0.6
+   and 0.9 V. A DN sink 2.5 % under its mirror moved every zero about 11 ps earlier (3 of 5
+   samples run); at 1.25 % under it the five samples read 2.99 to 20.34 ps at typical and
+   4.84 to 9.79 ps at fast, and that is the design. At slow the row is still missed: the
+   zero at Vi = 0.9 V lies 29.5 to 39.1 ps late in three samples and outside the bench's
+   sweep in two, and at 0.3 V the feedback leads by up to 36.9 ps (``signoff sim`` of pumps
+   with five samples at each corner, this change). The trim centres the offset over Vi; it
+   does not remove its slope with Vi, which comes from the steering switches near the ends of
+   their gate swing on 1.14 V. The row is judged in CI at typical.
 
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the
@@ -593,6 +624,20 @@ Model's DC deck without an operating point after the start-up gate
    The DC deck, in the model bench and in the loop bench's comparison, now tries that line
    last.
 
+Operating points with the PFD reset from its delayed both signal
+   With the PFD's flops cleared from both_late, the model bench's DC deck found no operating
+   point at fast for the sweeps with a pump forced on, with any of its option lines, and
+   the pump_sign deck found none at fast. Both now start the held PFD in its held state with
+   a nodeset (reset_n, the flops' outputs and the delayed both signal); with the high levels
+   at 1.2 V instead of the corner's 1.26 V the DC deck still failed one sweep (scratch runs of
+   both decks at fast, this change).
+
+Step runs of the comparison on one file
+   The loop bench's comparison runs its decks side by side in one folder, and the ring step
+   run and its held twin both wrote ``step.dat``: in the slow run of this change the stepped
+   run's file was renamed away by the held run, so which data each fit read depended on which
+   run ended first. Each now writes its own file.
+
 Ripple run stopped on a time step
    In the same run the ripple bench's run without ripple stopped on a time step at 103 ns
    of 131 ns at slow, in the ring's replica transistor. The two runs now go side by side at
@@ -685,20 +730,46 @@ Bandwidth on the transistors' gains (open)
    Vi, and the ring's gain 15 to 25 ns after a 40 mV step of Vi against its settled gain
    (6.24 against 5.45 MHz/uA at typical, 8.04 against 6.29 at slow, 4.76 against 4.64 at
    fast), and builds the loop with the feedback late and early. On those gains the highest
-   crossover is 7.63, 7.19 and 9.55 MHz at typical, slow and fast, while the DC form of the
-   same runs stays at 4.08 to 6.19 MHz (model bench, clean-clone CI run of commit f782226).
-   Ip, Rp and Gp are not re-sized yet, because the pumps' pulse gain is still moving with
-   their repair (Design failures, "Pump charge in pulses").
+   crossover was 7.63, 7.19 and 9.55 MHz at typical, slow and fast, while the DC form of the
+   same runs stayed at 4.08 to 6.19 MHz (model bench, clean-clone CI run of commit f782226).
+   The attempts:
+
+   1. The pulse repair (Design failures, "Pump charge in pulses") with the model's offset
+      run still on a 170 ps feedback ramp: 5.43 to 8.43 MHz at typical and 4.26 to 5.05 MHz
+      at slow (``signoff sim`` of model; fast found no operating point in its DC deck).
+   2. The same with the offset run on the divider's own edge: 4.24 to 5.82 MHz at typical
+      (57.8 degrees), 3.76 to 5.80 MHz at slow (55.1 degrees) and 4.83 to 7.59 MHz at fast
+      (55.8 degrees), the DC form 4.69 to 5.04, 3.62 to 4.07 and 5.52 to 6.18 MHz
+      (``signoff sim`` of model at the three corners, before the DN sink trim).
+   3. Lowering Ip, Rp or Gp by the 8 % that fast needs would put slow's lowest crossover
+      under 3.5 MHz (estimate from the runs of attempt 2): the corner spread of the loop gain,
+      2.0 from slow to fast, is the whole width of the 3.5 to 7 MHz window. Most of it is Gp
+      (310 to 576 uS), which MOS transconductance still sets (review L8), so the fix is a Gp
+      that does not follow the corner, not a smaller loop gain. Not built.
+
+Model from the state before the step
+   With the pulse repair the loop at slow is slower, and over the 16 cycles before the step
+   its error still falls 0.7 ps a cycle (41.2 to 28.3 ps), the tail of the pull-in that the
+   ring's slow term keeps moving. The model, started where the compared window begins with
+   Vp at rest, settled to 7 ps in those cycles and read 31.2 % at slow and 20.0 % at typical.
+   The model now runs from the lock run's own start (its Vi, ring frequency and 400 ps error)
+   through all 94 edges with the same step, and is compared over the same 19 edges: 16.0 and
+   19.0 % at slow and typical on the same runs (``benches/agreement.py`` rerun on the loop
+   bench's runs of this change).
 
 Model against the whole deck at fast (open)
-   With the loop bench judged on the whole deck, the model agrees within 19.7 and 9.8 % at
-   typical and slow, and reads 51.7 % at fast (clean-clone CI run of commit f782226). At
-   fast the transistors rest at -12 to -14 ps before the step and the model near 0 ps, and
-   after the step both settle about 13 ps below where they were, so the difference is the
-   resting error. The model takes it from the net charge of its offset run, which drives
-   the PFD with a 170 ps feedback ramp through 1 kOhm, while the divider's edge at fast now
-   takes about 40 ps from 10 to 90 %. The next step is an offset run fed by the divider's
-   own edge, as the pumps bench now is.
+   At fast the transistors rest at -0.5 ps before the step on the repaired pumps (loop
+   bench at fast, this change), and the model rests at -19 ps and reads 56.0 % from the
+   run's start (rerun of the comparison). The model takes its resting error from its offset
+   run's net charge at the lock Vi, -0.32 fC a cycle into Vi there (-0.25 fC with twenty
+   settled cycles), while the pumps bench, which drives the PFD from the real end of the
+   divider, puts the zero of net charge within 10 ps of zero at fast in every sample. The
+   offset run drives the feedback pin from a ramp through 1 kOhm, so its pin edge is slower
+   than the divider's, and it has no divider switching on vdd12 and vss; which of these gives
+   the difference is not found. The next step is an offset run driven by the real end of the
+   divider, as the pumps bench is. A scratch form that held the lock Vi first, from the
+   operating point, read 11.7 % at fast only because its first group was not settled (the
+   entry above), and was not kept.
 
 Relock stretch at slow
    With the ring's slow term in the model, relock at slow reads 1.000 us with two counts

@@ -91,30 +91,56 @@ def test_trajectory_rejects_a_bad_start():
 
 
 def test_entry_point_rejects_a_short_transistor_run(tmp_path):
-    with pytest.raises(agreement.ComparisonError):
-        agreement.model_error_pct(tmp_path, 1.2, BAND, None, VI, 3e9, np.zeros(5))
+    # The comparison needs every edge of the lock run, not only those around the step
+    for size in (5, agreement.EDGES, agreement.RUN_EDGES + 1):
+        with pytest.raises(agreement.ComparisonError):
+            agreement.model_error_pct(tmp_path, 1.2, BAND, None, VI, (VI, 3e9), np.zeros(size))
     assert not (tmp_path / "agreement").exists()
 
 
-def write_run(folder, command="band = 6\nvi_lock = 0.65013\nf_lock_ghz = 2.999930\n"):
+def test_run_edges_hold_the_compared_edges_at_the_end():
+    # The step falls on the same edge of the compared window in both forms
+    assert agreement.RUN_EDGES - agreement.EDGES == agreement.RUN_STEP_AT - agreement.STEP_AT
+    assert agreement.RUN_EDGES - agreement.RUN_STEP_AT == agreement.EDGES - agreement.STEP_AT
+
+
+def test_trajectory_from_the_start_carries_the_pull_in():
+    # From 400 ps off the model is still pulling in over the compared edges, so running it
+    # from the start differs from starting it at rest where the window begins
+    params = LoopParams.typical()
+    f_start = 1.02 * model_frequency(params)
+    whole = agreement.model_trajectory(params, BAND, VI, f_start, 400.0,
+                                       edges=agreement.RUN_EDGES, step_at=agreement.RUN_STEP_AT)
+    assert whole.shape == (agreement.RUN_EDGES,)
+    assert whole[0] == pytest.approx(400.0, abs=0.01)
+    window = whole[-agreement.EDGES:]
+    assert 80 < window[agreement.STEP_AT] - window[agreement.STEP_AT - 1] < 101
+    assert abs(window[0]) < 400
+
+
+COMMAND = "band = 6\nvi_lock = 0.65013\nvi_start = 0.70712\nf_start_ghz = 3.061200\n"
+
+
+def write_run(folder, command=COMMAND):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "command.log").write_text(command)
     (folder / "header.spice").write_text("* typical\n.param vdd=1.8\n.param vdd12=1.2\n")
-    np.savetxt(folder / "transistor_phase_error_ps.txt", np.arange(19.0))
+    np.savetxt(folder / "lock_phase_error_ps.txt", np.arange(float(agreement.RUN_EDGES)))
 
 
 def test_read_run(tmp_path):
     write_run(tmp_path)
-    band, vi, f_lock, vdd12, transistor = agreement.read_run(tmp_path)
+    band, vi, start, vdd12, run = agreement.read_run(tmp_path)
     assert (band, vi, vdd12) == (6, pytest.approx(0.65013), pytest.approx(1.2))
-    assert f_lock == pytest.approx(2.99993e9)
-    assert transistor.shape == (19,)
+    assert start == (pytest.approx(0.70712), pytest.approx(3.0612e9))
+    assert run.shape == (agreement.RUN_EDGES,)
 
 
 @pytest.mark.parametrize("command", [
-    "band = \nvi_lock = 0.65\nf_lock_ghz = 3.0\n",
-    "band = 6\nf_lock_ghz = 3.0\n",
-    "band = 6\nvi_lock = 0.65\n",
+    COMMAND.replace("band = 6", "band = "),
+    COMMAND.replace("vi_lock = 0.65013\n", ""),
+    COMMAND.replace("vi_start = 0.70712\n", ""),
+    COMMAND.replace("f_start_ghz = 3.061200", "f_start_ghz = fast"),
 ])
 def test_read_run_rejects_a_garbled_run(tmp_path, command):
     write_run(tmp_path, command)

@@ -134,9 +134,10 @@ def lock_figures_printed(capsys):
 
 def test_lock_figures_known_run(tmp_path, capsys):
     errors, vi_lock, f_lock = loop.lock_figures(tmp_path, lock_record(), 1.2)
-    assert errors.shape == (loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1,)
-    assert errors[loop.SETTLED_CYCLES + 1] - errors[loop.SETTLED_CYCLES] == pytest.approx(
-        100, abs=3)
+    assert errors.shape == (loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1,)
+    step_at = loop.SETTLE_CYCLES + loop.SETTLED_CYCLES + 1
+    assert errors[step_at] - errors[step_at - 1] == pytest.approx(100, abs=3)
+    assert errors[0] == pytest.approx(420, abs=3)
     assert vi_lock == pytest.approx(0.65)
     assert f_lock == pytest.approx(24 * loop.F_REF, rel=1e-4)
     figures = lock_figures_printed(capsys)
@@ -147,7 +148,8 @@ def test_lock_figures_known_run(tmp_path, capsys):
     assert int(figures["count_error_cycles"]) == 0
     assert float(figures["correction_pct"]) == pytest.approx(100 * (1 - 0.7 ** 9), abs=2.5)
     assert float(figures["spur_dbc"]) < -60
-    assert (tmp_path / "transistor_phase_error_ps.txt").exists()
+    around = np.loadtxt(tmp_path / "transistor_phase_error_ps.txt")
+    assert np.array_equal(around, errors[-(loop.SETTLED_CYCLES + loop.STEP_CYCLES + 1):])
 
 
 def test_lock_figures_lagging_feedback_reads_negative(tmp_path, capsys):

@@ -290,6 +290,8 @@ def test_step_decks(monkeypatch):
     assert ".ic v(xcontrol.vi)=0.6500\n" in stepped
     assert f".ic v(xcontrol.vi)={0.65 + bench.STEP_VI:.4f}\n" in held
     assert "Istep" not in held
+    # The two run at once in the loop bench's comparison, so each writes its own file
+    assert "wrdata step.dat " in stepped and "wrdata step_held.dat " in held
     pulse = next(line for line in stepped.splitlines() if line.startswith("Istep"))
     assert pulse.startswith("Istep 0 xcontrol.vi PWL(")
     levels = [float(value) for value in pulse.split("PWL(")[1].rstrip(")").split()[1::2]]
@@ -376,8 +378,12 @@ def test_offset_points_add_the_lock_vi():
     assert bench.offset_points(0.605) == bench.OFFSET_VI
     assert bench.offset_points(0.6512345) == (*bench.OFFSET_VI, 0.6512)
     plan = bench.offset_plan((*bench.OFFSET_VI, 0.65))
-    assert len(plan) == 4 * sum(bench.OFFSET_CYCLES)
+    first = bench.OFFSET_FIRST_CYCLES - bench.OFFSET_CYCLES[0]
+    assert len(plan) == 4 * sum(bench.OFFSET_CYCLES) + first
     assert plan[-1][2] == 3
+    # The first group runs longer, from the release after the operating point
+    assert [entry[2:] for entry in plan[:bench.OFFSET_FIRST_CYCLES + 1]] == \
+        [(0, 0)] * bench.OFFSET_FIRST_CYCLES + [(0, 1)]
 
 
 def test_fit_offset_at_four_points():
@@ -412,9 +418,75 @@ def test_offset_deck_holds_each_vi_in_turn(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     held = (*bench.OFFSET_VI, 0.65)
-    deck = bench.offset_deck(held)
+    deck = bench.offset_deck(60e-12, held)
     assert ".ic v(xcontrol.vi)=0.6\n" in deck
     force = next(line for line in deck.splitlines() if line.startswith("Vforce_i"))
     levels = [float(value) for value in force.split("PWL(")[1].rstrip(")").split()[1::2]]
     assert levels == [0.6, 0.6, 0.3, 0.3, 0.9, 0.9, 0.65]
-    assert deck.count("{vdd12}") == bench.offset_deck().count("{vdd12}") + 4 * 14
+    assert deck.count("{vdd12}") == bench.offset_deck(60e-12).count("{vdd12}") + 4 * 14
+
+
+def test_offset_deck_ramps_over_the_divider_edge(monkeypatch):
+    # A 10 to 90 % edge of 80 ps is a 100 ps linear ramp at the source
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.offset_deck(80e-12)
+    source = next(line for line in deck.splitlines() if line.startswith("Vfb "))
+    times = [float(value) for value in source.split("PWL(")[1].rstrip(")").split()[2::2]]
+    assert times[1] - times[0] == pytest.approx(100e-12, abs=0.1e-12)
+    assert "(80.0 ps from 10 to 90 %)" in deck
+    for edge in (0, -50e-12, 2e-9):
+        with pytest.raises(ValueError):
+            bench.offset_deck(edge)
+
+
+def test_pfd_deck_ramps_the_feedback_over_the_divider_edge(monkeypatch):
+    # The reference keeps its 50 ps ramp, and a 40 ps edge from 10 to 90 % is a 50 ps ramp
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    for edge, ramp in ((40e-12, 50e-12), (120e-12, 150e-12)):
+        deck = bench.pfd_deck(edge)
+        for name, expected in (("Vref ", 50e-12), ("Vfb ", ramp)):
+            source = next(line for line in deck.splitlines() if line.startswith(name))
+            times = [float(value) for value in source.split("PWL(")[1].rstrip(")").split()[2::2]]
+            assert times[1] - times[0] == pytest.approx(expected, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        bench.pfd_deck(0.0)
+
+
+def ramp_edges(t, starts, rises, vdd=1.2):
+    """Feedback wave with linear rising edges of the given 0 to 100 % times, 2 ns high."""
+    wave = np.zeros_like(t)
+    for start, rise in zip(starts, rises):
+        up = (t >= start) & (t < start + rise)
+        wave[up] = vdd * (t[up] - start) / rise
+        wave[(t >= start + rise) & (t < start + 2e-9)] = vdd
+    return wave
+
+
+def test_feedback_edge_known_answer():
+    # Ramps of 100 and 50 ps from 0 to 100 % rise from 10 to 90 % in 80 and 40 ps; the
+    # median of three takes the middle one in either order
+    t = np.arange(0, 20e-9, 0.5e-12)
+    for rises in ((100e-12, 50e-12, 100e-12), (50e-12, 100e-12, 50e-12)):
+        wave = ramp_edges(t, (4e-9, 9e-9, 14e-9), rises)
+        expected = 0.8 * sorted(rises)[1]
+        assert bench.feedback_edge(t, wave, 1.2, 3e-9) == pytest.approx(expected, abs=1e-12)
+
+    # Edges before release are not counted
+    wave = ramp_edges(t, (1e-9, 9e-9, 14e-9), (400e-12, 50e-12, 50e-12))
+    assert bench.feedback_edge(t, wave, 1.2, 3e-9) == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_feedback_edge_rejects():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    with pytest.raises(bench.SimulationError):
+        bench.feedback_edge(t, np.zeros_like(t), 1.2, 3e-9)
+    with pytest.raises(bench.SimulationError):
+        bench.feedback_edge(t, ramp_edges(t, (4e-9,), (50e-12,)), 1.2, 3e-9)
+
+    # A runt that turns back below 10 % before reaching 90 %
+    wave = ramp_edges(t, (4e-9, 9e-9, 14e-9), (50e-12, 50e-12, 50e-12))
+    wave[(t > 6.5e-9) & (t < 6.6e-9)] = 0.6
+    with pytest.raises(bench.SimulationError):
+        bench.feedback_edge(t, wave, 1.2, 3e-9)
