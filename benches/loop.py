@@ -201,7 +201,7 @@ def reference_pwl(first_edge, edges, step_at=None, step=0.0):
 
 
 def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data, n=N_DIV,
-                    vdd18="{vdd}"):
+                    vdd18="{vdd}", extra=()):
     lines = header_lines(title, vdd18)
     lines += [
         "* Reference through 50 ohm with 50 ps edges",
@@ -223,7 +223,7 @@ def transistor_deck(band, vi, stop, step, reference, loop_closed, title, data, n
         "",
     ]
     vectors = ["v(ref_in)", "v(fb)", "v(xloop.xclock.osc_p)-v(xloop.xclock.osc_n)",
-               "v(clk_p)-v(clk_n)", "v(xloop.xcontrol.vi)", "v(xloop.xcontrol.vp)"]
+               "v(clk_p)-v(clk_n)", "v(xloop.xcontrol.vi)", "v(xloop.xcontrol.vp)", *extra]
     lines += control_lines(data, vectors, stop, step)
     return "\n".join(lines) + "\n"
 
@@ -613,130 +613,36 @@ def ripple(folder, vdd12):
     return 0
 
 
-def flatten_levels(text, top):
-    """Body of the hand-written level `top` with its level instances expanded.
-
-    Every level instance must name its nets exactly as its subcircuit names its
-    ports, so the expanded body is the same circuit with each leaf at the top,
-    where ngspice can probe its power.
-    """
-    levels, name, body = {}, None, []
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            name, ports, body = tokens[1], tokens[2:], []
-        elif tokens[0].lower() == ".ends":
-            levels[name] = (ports, body)
-            name = None
-        elif name is not None:
-            body.append(tokens)
-    if top not in levels:
-        raise ValueError(f"no level {top}")
-
-    def expand(level):
-        flat = []
-        for tokens in levels[level][1]:
-            cell = tokens[-1]
-            if tokens[0][0] in "xX" and cell in levels:
-                ports = levels[cell][0]
-                if tokens[1:-1] != ports:
-                    raise ValueError(f"{tokens[0]} in {level} does not name its nets as "
-                                     f"{cell} names its ports")
-                flat += expand(cell)
-            else:
-                flat.append(tokens)
-        return flat
-
-    return [" ".join("0" if token == "vss" else token for token in tokens)
-            for tokens in expand(top)]
-
-
-def split_supplies(lines):
-    """Give every leaf its own supply nets, each joined to the rail by an ammeter.
-
-    The ring and ring_tune take vring from the regulator, so their vring is
-    split too, and the regulator's own vring is its output.
-    """
-    split, ammeters, probes = [], [], []
-    for line in lines:
-        tokens = line.split()
-        if tokens[0][0] not in "xX" or tokens[-1].startswith("C="):
-            split.append(line)
-            continue
-        leaf = tokens[0].lower()
-        rails = ["vdd18", "vdd12"] + (["vring"] if tokens[-1] in REGULATED else [])
-        for rail in rails:
-            if rail in tokens[1:-1]:
-                tokens = [f"{rail}_{leaf}" if token == rail else token for token in tokens]
-                ammeters.append(f"Vi_{rail}_{leaf} {rail} {rail}_{leaf} 0")
-                probes.append((leaf, rail))
-        split.append(" ".join(tokens))
-    return split, ammeters, probes
-
-
 def power(folder, vdd12):
-    """Supply power of the whole core at N = 28, loop started in lock."""
+    """Supply power of the whole loop deck at N = 28, loop started in lock.
+
+    The deck is the loop bench's own (culvr_loop, the core less the counter, whose
+    dynamic TSPC nodes are off in lock and draw leakage only), read at its two supplies.
+    A one-level deck with an ammeter on every supply pin of every block gave each block's
+    share, but with the PFD reset from its delayed both signal its transient took about
+    four times as many time points from the loop's release on (4 ns in 112 CPU s against
+    21 s for this deck, typical) and did not end within the bench's 40 minutes in CI.
+    """
     n = POWER_N
     band, vi, edge, _ = start_in_lock(folder, vdd12, n, "CULVR power run")
     edges = POWER_CYCLES + 1
     stop = edge + (edges - 1) / F_REF + 0.2e-9
-    core = flatten_levels((ROOT / "cells" / "culvr_core.spice").read_text(), "culvr_core")
+    text = transistor_deck(band, vi, stop, ring_step(n), reference_pwl(edge, edges), True,
+                           f"CULVR power at N = {n}, loop on transistors in lock", "power.dat",
+                           n=n, extra=["i(Vdd18)", "i(Vdd12)"])
+    data = run_ngspice(folder, "power", text)
 
-    # Leave out the counter
-    # With its clock held at vdd12 by the disabled converter, the TSPC stages keep
-    # dynamic nodes with no DC path, and the operating point is then not found. In lock
-    # it draws leakage only.
-    core = [line for line in core if line.split()[-1] != "counter_tspc"]
-    core, ammeters, probes = split_supplies(core)
-    lines = header_lines(f"CULVR power at N = {n}, loop on transistors in lock")
-    lines += [
-        "* Reference through 50 ohm with 50 ps edges",
-        f"Vref ref_src 0 {reference_pwl(edge, edges)}",
-        "Rref ref_src ref_in 50",
-        "",
-        "* Codes and controls",
-        codes(band, n=n),
-        release("loop_en", T_RELEASE, rising=True),
-        release("div_hold", T_RELEASE, rising=False),
-        "",
-        "* Core with an ammeter on each supply of each block",
-        *core,
-        *ammeters,
-        "",
-        output_load("ph_p"),
-        f".ic v(vi)={vi:.5f}",
-        "",
-    ]
-    vectors = ["i(Vdd18)", "i(Vdd12)", "v(ref_in)", "v(fb)", "v(vring)"]
-    vectors += [f"i(Vi_{rail}_{leaf})" for leaf, rail in probes]
-    lines += control_lines("power.dat", vectors, stop, ring_step(n))
-
-    # Try the plain Newton solve first
-    # Where OPTIONS finds this deck's operating point, its transient at typical ran over
-    # 40 minutes in CI, against 399 s with the first fallback line.
-    order = (FALLBACK_OPTIONS[0], OPTIONS, *FALLBACK_OPTIONS[1:])
-    text = "\n".join(lines).replace(OPTIONS, order[0]) + "\n"
-    data = run_ngspice(folder, "power", text, order)
-
-    fb_edges = measure.crossings(data[:, 0], data[:, 4], vdd12 / 2, "rise")
+    fb_edges = measure.crossings(data[:, 0], data[:, 2], vdd12 / 2, "rise")
     if fb_edges.size < POWER_CYCLES:
         raise SimulationError(f"power run: {fb_edges.size} feedback edges, "
                               f"expected {POWER_CYCLES}")
     window = data[:, 0] >= stop - 0.2e-9 - POWER_AVERAGE / F_REF
-    levels = {"vdd18": float(os.environ["SIGNOFF_VDD"]), "vdd12": vdd12,
-              "vring": float(np.mean(data[window, 5]))}
-    total = -1e3 * (levels["vdd18"] * np.mean(data[window, 1])
-                    + vdd12 * np.mean(data[window, 2]))
-    for k, (leaf, rail) in enumerate(probes):
-        current = np.mean(data[window, 6 + k])
-        print(f"power_{leaf[1:]}_{rail}_mw = {1e3 * levels[rail] * current:.3f}")
-    print(f"total_mw = {total:.2f}")
+    vdd18 = float(os.environ["SIGNOFF_VDD"])
+    supply18 = -1e3 * vdd18 * float(np.mean(data[window, 7]))
+    supply12 = -1e3 * vdd12 * float(np.mean(data[window, 8]))
+    print(f"power_vdd18_mw = {supply18:.3f}")
+    print(f"power_vdd12_mw = {supply12:.3f}")
+    print(f"total_mw = {supply18 + supply12:.2f}")
     report_cpu()
     return 0
 

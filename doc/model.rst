@@ -51,8 +51,12 @@ point with Vi held at 0.3 V by ``.ic`` does not converge at the slow corner. The
 start 14 ns later, because the tail current follows Vi with a time constant of about 5 ns
 at the slow corner. The law of a band uses the current and frequency measured together, so
 it does not depend on where Vi lands. The DC sweeps hold Vi, and Vp against vrefp, with voltage
-sources through ammeters, and drive the pump switches over the held PFD's outputs. The PFD
-run holds ``culvr_control`` alone with the ring tails off and drives ``fb`` through 1 kOhm.
+sources through ammeters, and drive the pump switches over the held PFD's outputs. The
+modulation run also gives the divider's feedback edge at the PFD's pin, from 10 to 90 %
+(the median over its edges after release). The PFD run holds ``culvr_control`` alone with
+the ring tails off and drives ``fb`` through 1 kOhm from a linear ramp over that edge
+divided by 0.8, so the source's 10 to 90 % time is the divider's; the ramp has the
+divider's rise time, not its shape, and the 1 kOhm and the pin's load slow it further.
 The reset delay is the time both pumps are on, and a window is the middle between the
 largest clear and the smallest flagged offset at the pins. A window that does not bracket
 is reported and left out, and the model then never sets that flag. No figure of the bench
@@ -257,23 +261,30 @@ Comparison with the transistor loop
 -----------------------------------
 
 The loop bench checks the model against its own lock run of the whole transistor loop at
-N = 24 and prints ``model_error_pct``. The lock run settles for 75 reference cycles, holds
-8 more, and then every reference edge from the next on comes 100 ps late. The comparison
-takes the 19 edges from the edge 8 cycles before the last one on time. ``benches/agreement.py``
-builds the model for the band in use at the bench's corner and runs it over the same 19
-reference edges.
+N = 24 and prints ``model_error_pct``. The lock run starts 400 ps off with Vi 2 % fast,
+settles for 75 reference cycles, holds 8 more, and then every reference edge from the next
+on comes 100 ps late. ``benches/agreement.py`` builds the model for the band in use at the
+bench's corner, runs it from the lock run's start through all 94 reference edges with the
+same step, and compares the 19 edges from the edge 8 cycles before the last one on time.
 
 The band's law is the one the loop bench fits from its own three ring runs. Every other
 block is measured with the model bench's DC, AC, PFD, offset and modulation runs at that
 band, in the run's ``agreement`` folder. The other bands are left empty, so a model run that leaves
 the band stops with an error. The model starts where the transistor run starts:
 
-- Vi at its mean over the 16 cycles before the step, with the preset off, and Vp at rest.
-- The ring at its mean frequency over the 8 cycles before the step. The model's ring is
-  scaled by the ratio, because a 0.1 % error in the static Vi-to-frequency map moves the
-  phase by 8 ps a cycle and would hide the loop's dynamics.
+- Vi at the lock run's start Vi, with the preset off, Vp at rest and the ring's slow term
+  at rest there, as the lock run's operating point has them.
+- The ring at the start frequency that the loop bench's loop-open run of the same deck
+  measures. The model's ring is scaled by the ratio, because a 0.1 % error in the static
+  Vi-to-frequency map moves the phase by 8 ps a cycle and would hide the loop's dynamics.
 - The divider released one period before the first reference edge, with its first feedback
-  edge placed to give the transistor run's first phase error.
+  edge placed to give the transistor run's first phase error (400 ps).
+
+The model first started where the compared window begins, at the Vi and ring frequency of
+the cycles before the step, with Vp at rest. On the repaired pumps the transistor loop is
+still pulling in there (at slow its error falls 0.7 ps a cycle while the ring's slow term
+moves), and a model started at rest lost that tail: 31.2 % at slow against 16.0 % from the
+start (Design failures, "Model from the state before the step").
 
 ``step_reference_phase`` delays the reference from the same edge on. The figure is the RMS
 of the difference between the two phase-error sequences (ref − fb at each reference edge),
@@ -288,16 +299,18 @@ picosecond of phase error than the DC current. The resting phase error and the o
 Vp in lock both follow from the net charge per locked cycle, so the offset run measures it
 on transistors.
 
-The run holds ``culvr_control`` with Vi at 0.6, 0.3 and 0.9 V in turn, from a source
-through 1 kOhm, and Vp on its own filter. At each Vi the reference and feedback pins are
-driven together for 6 cycles, then with the feedback 60 ps late and 60 ps early for 4
-cycles each. The tail outputs go into a fitted ring
+The run holds ``culvr_control`` with Vi at 0.6, 0.3 and 0.9 V in turn, and then at the
+lock Vi, from a source through 1 kOhm, and Vp on its own filter. At each Vi the reference
+and feedback pins are driven together for 6 cycles (20 at the first Vi, after the release
+from the operating point), then with the feedback 60 ps late and 60 ps early for 4 cycles
+each. The tail outputs go into a fitted ring
 (``behavioural/culvr_clock_fit.spice``) with its divider held, so the run needs no GHz
 time step. A transistor ring left unkicked leaves its balanced point within a few
-nanoseconds. The feedback edge takes 170 ps, as slow as the last divider cell's was before
-its output chain was tapered, because the PFD sets DN about 25 ps later on a 150 ps edge
-than on a 50 ps one at the same pin crossing. The divider's edge now takes about 40 to
-80 ps from 10 to 90 %, so this ramp is out of date (``signoff/pending``, model_pfd_edges). Over the last two cycles at each offset, the charge into Vi is what the holding
+nanoseconds. The feedback source ramps over the divider's edge from the modulation run, as
+in the PFD run, because the PFD sets DN later on a slow edge than on a sharp one at the
+same pin crossing: with the 170 ps ramp that the run used before, the repaired pumps read
+pulse gains of 1.24 to 1.65 at typical, and with a 57 ps edge 0.81 to 1.01. The run has no
+divider, so the divider's switching on vdd12 and vss is not in it. Over the last two cycles at each offset, the charge into Vi is what the holding
 source takes up, and the charge into Vp is the mean of Vp less vrefp over Rp, against its
 value before the first edge.
 
@@ -310,9 +323,8 @@ a zero-error cycle to the measured net charge. ``LoopParams.typical()`` has no t
 its pumps give their DC currents alone. The linearised loop takes the same gains at the
 lock Vi of each band and N.
 
-Given the loop run's settled Vi, the comparison also adds it to the offset run's points and
-takes the ring step runs there, against the loop bench's law of the band. The figures
-below were taken before that.
+Given the loop run's Vi before the step, the comparison also adds it to the offset run's
+points and takes the ring step runs there, against the loop bench's law of the band.
 
 You can recompute the figure from a finished loop run without running the loop bench again:
 
@@ -320,8 +332,8 @@ You can recompute the figure from a finished loop run without running the loop b
 
    build/venv/bin/python benches/agreement.py build/signoff/culvr.sim.loop/spec/loop/typical
 
-It reads the run's band, Vi and ring frequency before the step (from its command log), its
-ring runs and phase errors, and simulates with
+It reads the run's band, its Vi before the step and its start Vi and ring frequency (from
+its command log), its ring runs and every phase error of its lock run, and simulates with
 the run's ``header.spice`` and ``cells.spice``. ngspice also needs the init file that loads
 the kit's compact models. signoff keeps it in the ``spice`` folder three levels above the
 run, and you can set ``SPICE_USERINIT_DIR`` to another folder that holds a copy.

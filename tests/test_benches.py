@@ -234,42 +234,6 @@ def test_count_evaluate_garbled_file_fails(tmp_path):
         count.evaluate(tmp_path, 5)
 
 
-LEVELS = """* levels
-.subckt inner vdd out vss
-Xr vdd mid rppd
-Xc mid vss cap
-.ends inner
-.subckt outer vdd vss out
-Xa vdd out vss inner
-Xw out vss cparasitic C=5f
-.ends outer
-"""
-
-
-def test_flatten_levels_expands_inner_levels():
-    flat = loop.flatten_levels(LEVELS, "outer")
-    assert flat == ["Xr vdd mid rppd", "Xc mid 0 cap", "Xw out 0 cparasitic C=5f"]
-
-
-def test_flatten_levels_refuses_renamed_nets():
-    renamed = LEVELS.replace("Xa vdd out vss inner", "Xa vdd vss out inner")
-    with pytest.raises(ValueError):
-        loop.flatten_levels(renamed, "outer")
-    with pytest.raises(ValueError):
-        loop.flatten_levels(LEVELS, "missing")
-
-
-def test_flatten_levels_core_keeps_every_leaf():
-    text = (BENCHES.parent / "cells" / "culvr_core.spice").read_text()
-    flat = loop.flatten_levels(text, "culvr_core")
-    cells = [line.split()[-1] for line in flat if not line.split()[-1].startswith("C=")]
-    assert sorted(set(cells)) == sorted([
-        "bandgap", "ldo", "ring_tune", "pfd", "cp_prop", "cp_int", "ring_core", "vco_buf",
-        "outbuf_cml", "div2_cml", "div23_cml", "cml2cmos", "div23_cmos", "cmos2cml",
-        "div4_cml", "counter_tspc"])
-    assert cells.count("div23_cml") == 2 and cells.count("cml2cmos") == 2
-
-
 bands = load("bands_loaded")
 
 
@@ -356,18 +320,6 @@ def test_run_fails_on_a_short_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, f"printf '{rows}\\n' > deck.dat\n"))
     with pytest.raises(bands.SimulationError):
         bands.run(tmp_path, "deck", "CULVR test\n.end\n", 5e-9)
-
-
-def test_split_supplies_gives_each_block_its_ammeters():
-    lines = ["Xldo vdd18 0 en vref ib vring ldo", "Xtune vring vdd12 0 en vp ring_tune",
-             "Xbuf vdd18 0 vb in out vco_buf", "Xw out 0 cparasitic C=5f"]
-    split, ammeters, probes = loop.split_supplies(lines)
-    assert split == ["Xldo vdd18_xldo 0 en vref ib vring ldo",
-                     "Xtune vring_xtune vdd12_xtune 0 en vp ring_tune",
-                     "Xbuf vdd18_xbuf 0 vb in out vco_buf", "Xw out 0 cparasitic C=5f"]
-    assert probes == [("xldo", "vdd18"), ("xtune", "vdd12"), ("xtune", "vring"),
-                      ("xbuf", "vdd18")]
-    assert "Vi_vring_xtune vring vring_xtune 0" in ammeters
 
 
 def test_loop_run_retries_a_missing_operating_point(tmp_path, monkeypatch):

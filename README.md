@@ -62,9 +62,11 @@ The loop bench runs the whole loop on transistors (about 490 devices) at every c
    and then the reference steps 100 ps later and 10 more cycles show the correction. The
    lock error is the largest error over the 16 cycles before the step, and the spur is read
    over the same cycles. Every feedback period is checked for 24 ring cycles.
-4. The model is run from the lock run's band, Vi and ring frequency over the 8 cycles
-   before the step, and from its error there, with the same step (`benches/agreement.py`).
-   The RMS difference of the two phase-error sequences is printed as `model_error_pct`.
+4. The model is run from the lock run's start (its band, start Vi, start frequency and
+   400 ps error) through the same 94 reference edges and the same step
+   (`benches/agreement.py`). The RMS difference of the two phase-error sequences over the
+   8 cycles before the step, the edge before it and the 10 after it is printed as
+   `model_error_pct`.
 
 In the clean-clone CI run of commit f782226 the lock run took about 23 CPU minutes at
 typical and slow and about 35 at fast (each bench's CPU count less its model comparison and
