@@ -75,9 +75,9 @@ Every figure is from a run of the named bench of ``signoff/culvr.toml`` on the s
 with estimated wire loads, at the corner of its column. "Model" figures come from the
 edge-by-edge model, whose parameters the ``model`` bench measures on transistors at the
 same corner, and every other figure from transistor simulation. The Run column gives the
-run: CI is the clean-clone CI run of commit f782226, which runs the offset's five samples
+run: CI is the clean-clone CI run of commit 651e599, which runs the offset's five samples
 at typical only, and CI-1 the clean-clone CI run of commit e29892b, for rows whose circuits
-did not change since (the worst figure of each such row is the same in the run of f782226).
+did not change since (the worst figure of each such row is the same in the run of 651e599).
 A blank cell was not run.
 
 .. list-table::
@@ -141,23 +141,23 @@ A blank cell was not run.
      - ring_ramp
      - CI-1
    * - Phase error at lock, whole loop at N = 24
-     - 18.0 ps
-     - 35.5 ps
-     - 13.8 ps
+     - 26.6 ps
+     - 47.4 ps
+     - 3.4 ps
      - 50 ps
      - loop
      - CI
    * - Phase error at the start of the lock run
-     - 400.2 ps
+     - 400.1 ps
      - 400.1 ps
      - 400.2 ps
      - 250 ps or more
      - loop
      - CI
    * - Reference spur at 3.0 GHz, lock run
-     - -46.4 dBc
-     - -46.1 dBc
-     - -62.6 dBc
+     - -47.6 dBc
+     - -48.0 dBc
+     - -53.4 dBc
      - -35 dBc
      - loop
      - CI
@@ -169,58 +169,58 @@ A blank cell was not run.
      - loop
      - CI
    * - Share of a 100 ps reference step removed 9 cycles later
-     - 112.7 %
-     - 115.8 %
-     - 113.3 %
+     - 114.4 %
+     - 115.7 %
+     - 111.2 %
      - 25 % or more
      - loop
      - CI
-   * - Model against transistors after the reference step (RMS), missed at fast
-     - 19.7 %
-     - 9.8 %
-     - 51.7 %
+   * - Model against transistors around the reference step (RMS), missed at fast
+     - 17.7 %
+     - 15.6 %
+     - 54.1 %
      - 20 %
      - loop and agreement.py
      - CI
    * - Loop bandwidth on the pulse gains, lowest / highest over every N and band, missed
-       above 7 MHz
-     - 5.42 / 7.63 MHz
-     - 4.53 / 7.19 MHz
-     - 5.49 / 9.55 MHz
+       above 7 MHz at fast
+     - 4.23 / 5.86 MHz
+     - 3.78 / 5.59 MHz
+     - 5.92 / 7.20 MHz
      - 3.5 to 7 MHz
      - model
      - CI
    * - Loop bandwidth on DC currents and the settled ring slope (information)
-     - 4.69 / 5.05 MHz
-     - 3.63 / 4.08 MHz
-     - 5.52 / 6.19 MHz
+     - 4.68 / 5.04 MHz
+     - 3.62 / 4.07 MHz
+     - 5.51 / 6.18 MHz
      -
      - model
      - CI
    * - Phase margin on the pulse gains, lowest over every N and band
-     - 52.6 deg
-     - 51.1 deg
-     - 50.9 deg
+     - 57.7 deg
+     - 55.7 deg
+     - 56.9 deg
      - 50 deg
      - model
      - CI
    * - Relock after any change of N, worst
-     - 0.632 us
-     - 1.000 us
-     - 0.904 us
+     - 0.736 us
+     - 1.016 us
+     - 0.872 us
      - 1.5 us
      - model
      - CI
    * - Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate)
      -
-     - 7.36 ps
+     - 7.98 ps
      -
      - 10 ps at slow
      - model, estimate
      - CI
    * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
      -
-     - 5.11 ps
+     - 4.12 ps
      -
      - 10 ps at slow
      - ripple
@@ -232,10 +232,11 @@ A blank cell was not run.
      - 30 mW
      - power
      - CI
-   * - Static phase offset, worst Vi, five mismatch samples, missed
-     - 10.2 to 28.1 ps
-     -
-     -
+   * - Static phase offset, worst Vi, five mismatch samples; slow and fast from ``signoff sim``
+       of pumps outside CI (scratch runs of commit b815fda's netlists), missed at slow
+     - 2.99 to 20.34 ps
+     - 29.5 to over 39 ps
+     - 4.84 to 9.79 ps
      - 25 ps
      - pumps
      - CI
@@ -253,10 +254,10 @@ A blank cell was not run.
      - 0
      - pfd_window
      - CI
-   * - First UP pulse after hold is released, real chain, missed at typical
+   * - First UP pulse after hold is released, real chain, missed at typical and fast
      - 2.09 ns
-     - 0.60 ns
-     - 0.15 ns
+     - 0.64 ns
+     - 2.10 ns
      - 1 ns
      - pfd_hold
      - CI
@@ -305,8 +306,13 @@ linearised loop.
 Power
 -----
 
-The ``power`` bench runs the core at N = 28 in lock with an ammeter on every supply pin of
-every block. The regulator's share includes the ring's supply current.
+The ``power`` bench runs the whole loop deck at N = 28 in lock and reads its two supplies:
+24.10 mW from vdd18 and 0.45 mW from vdd12 (``signoff sim`` of power at typical on commit
+651e599's netlists). The split by block below is from the clean-clone CI run of commit
+f782226, when the bench still ran the core one level deep with an ammeter on every supply
+pin of every block; that deck now runs past the bench's time-out (Design failures, "Power
+run past its time-out"). The PFD and pump changes since then are in blocks that draw
+0.28 mW in all. The regulator's share includes the ring's supply current.
 
 ============================================  ==========  ==========
 Block                                         vdd18 (mW)  vdd12 (mW)
@@ -329,4 +335,5 @@ div4_cml and the counter path (off in lock)   0.00        0.00
 Total                                         24.09       0.45
 ============================================  ==========  ==========
 
-The run (``power``, typical corner, CI) reads 24.54 mW in all, against 30 mW.
+The run of commit f782226 read 24.54 mW in all, and the run of the two supplies now reads
+the same 24.54 mW, against 30 mW.

@@ -98,8 +98,9 @@ Findings
        and the two-run form where the loop deck exceeds 30 minutes.
      - CPU time of each bench in the README. The first whole transistor loop deck took 54 CPU
        minutes at typical, so CI first ran the two-run form. On the feed-forward ring the
-       ``loop`` bench judges the lock on the whole deck at every corner (S-4), about 23 CPU
-       minutes at typical and slow and 35 at fast (pending ``loop_fast_whole_deck_time``)
+       ``loop`` bench judges the lock on the whole deck at every corner (S-4), 24.2 and 22.2
+       CPU minutes at typical and slow and 31.2 at fast with the bench's ring runs (pending
+       ``loop_fast_whole_deck_time``)
    * - DR-11
      - Relock settling is set by the integral zero, lowest at the slow corner.
      - minor
@@ -309,13 +310,17 @@ Second loop review
      - The model bench measures each pump's charge per ps of error on both sides of zero at
        the lock Vi (offset run with the lock Vi as a fourth point), linearises the loop with
        the feedback late and early, and prints the rows in the worse direction with the DC
-       form beside them. The pumps now have full-swing PFD outputs (nand2_1 and inv_4) and
-       _2 drivers, but their pulse gain is not yet within 10 % of the DC current (Design
-       failures, "Pump charge in pulses").
-     - ``bandwidth_low``, ``bandwidth_high`` (pending) and ``phase_margin`` of the ``model``
-       bench, with ``pulse_gain_*`` printed: at typical 1.16/1.57 (cp_int UP/DN) and
-       0.96/1.41 (cp_prop), at slow 0.75/1.67 and 0.96/1.51 (clean-clone CI run of commit f782226); model tests in
-       ``tests/test_model_linear.py`` whose bandwidth follows a given pulse-gain table
+       form beside them. The PFD's flops now clear from the delayed both signal, after
+       both_clear has ended UP and DN together, and the steering switches are half width;
+       the offset and PFD runs drive the feedback over the divider's own edge, measured at
+       the PFD's pin. The pulse gain is still not within 10 % of the DC current at every
+       corner (Design failures, "Pump charge in pulses").
+     - ``bandwidth_low``, ``bandwidth_high`` (pending at fast) and ``phase_margin`` of the
+       ``model`` bench, with ``pulse_gain_*`` printed: at typical 1.04/0.84 (cp_int UP/DN)
+       and 1.00/0.82 (cp_prop), at slow 0.79/1.23 and 0.78/1.16, at fast 0.98/1.32 and
+       0.95/1.17 (clean-clone CI run of commit 651e599); model tests in
+       ``tests/test_model_linear.py`` whose bandwidth follows a given pulse-gain table, and
+       in ``tests/test_model_bench.py`` for the feedback-edge measurement
    * - S-3
      - The static offset exceeds the lock window at Vi = 0.3 V, so lock may never assert,
        and the pumps bench read it from a line through two errors across the bend of the
@@ -324,21 +329,27 @@ Second loop review
      - The pumps bench steps the reference over nine errors 10 ps apart at each Vi and takes
        the zero of the net charge by bisection (``benches/offset.py``), with the feedback
        from the real end of the divider (div23_cmos with its cmos2cml return). The PFD's
-       outputs and the pump drivers now swing fully on the shortest pulse. The offset at
-       Vi = 0.9 V is not mended yet (Design failures, "Static offset still over 25 ps").
-     - ``pump_offset`` row, pending: 10.2 to 28.1 ps over five samples at typical (clean-clone CI run of commit f782226), 17.0 to 33.9 ps at slow and 14.9 to 28.7 ps at fast (``signoff sim`` of pumps); logic-bench case
-       ``lock_at_largest_offset`` at 33.94 ps, a listed miss
+       outputs and the pump drivers swing fully on the shortest pulse, and the DN sink sits
+       1.25 % under its mirror, which centres the zero of net charge over Vi. Its slope with
+       Vi is not mended, so the slow corner still misses (Design failures, "Static offset
+       still over 25 ps").
+     - ``pump_offset`` row, met at typical: 2.99 to 20.34 ps over five samples (clean-clone
+       CI run of commit 651e599); 4.84 to 9.79 ps at fast and 29.5 to over 39 ps at slow
+       (``signoff sim`` of pumps, pending ``pump_offset_slow``); logic-bench case
+       ``lock_at_largest_offset`` at 39.07 ps, a listed miss
    * - S-4
      - The slow corner's ``lock`` row rested on a settling run with a fitted ring, which read
        46.1 ps while the whole transistor deck settled to 64.4 ps.
      - major
      - The loop bench's lock run is the whole deck at every corner, with the reference step
        for the model comparison after it has settled, and the settling run is gone. The
-       lock run takes about 23 CPU minutes at typical and slow, and about 35 at fast, over
-       the 30 minutes for which the specification allows it (pending
-       ``loop_fast_whole_deck_time``).
+       model runs from the lock run's own start through the same step. The lock run with
+       the bench's ring runs takes 24.2 and 22.2 CPU minutes at typical and slow and 31.2 at
+       fast, so at fast it is not shown to be within the 30 minutes for which the
+       specification allows it (pending ``loop_fast_whole_deck_time``).
      - ``lock``, ``lock_typical`` and ``model_agreement`` of the ``loop`` bench at every
-       corner: 18.0, 35.5 and 13.8 ps at typical, slow and fast, with the model's agreement 19.7, 9.8 and 51.7 % (pending at fast) (clean-clone CI run of commit f782226)
+       corner: 26.6, 47.4 and 3.4 ps at typical, slow and fast, with the model's agreement
+       17.7, 15.6 and 54.1 % (pending at fast) (clean-clone CI run of commit 651e599)
    * - S-5
      - ``make lock`` printed nothing for about 23 minutes, reported ``model_agreement`` as
        met at typical while the README called the row not met, wrote the committed plot for
@@ -373,10 +384,12 @@ Third loop review
      - blocker
      - The feedback edge took 212 ps and reached the PFD's flop 52 ps later than the
        reference's. The divider's feedback output now comes through a tapered chain of three
-       inverters (83 ps edge at slow), the PFD's outputs swing fully (nand2_1 and inv_4 from
-       each flop, reset RC 1.7 um) and the pump drivers are the _2 cells. The lock is judged
-       on the whole deck (S-4).
-     - ``lock`` of the ``loop`` bench at every corner: 18.0, 35.5 and 13.8 ps at typical, slow and fast, with the model's agreement 19.7, 9.8 and 51.7 % (pending at fast) (clean-clone CI run of commit f782226)
+       inverters (83 ps edge at slow), the PFD's outputs swing fully (nand2_2 and inv_4 from
+       each flop, ended together by both_clear, the flops cleared after it, reset RC 1.2 um)
+       and the pump drivers are the _2 cells. The lock is judged on the whole deck (S-4).
+     - ``lock`` of the ``loop`` bench at every corner: 26.6, 47.4 and 3.4 ps at typical,
+       slow and fast (clean-clone CI run of commit 651e599); at slow the error is still
+       falling over the 16 cycles read, from 47.4 to 33.6 ps
    * - T-1
      - Bandwidth and phase margin were met on a loop gain that the transistors do not have:
        the pumps' DC currents and the ring's settled slope, while the ring follows a tail
@@ -385,7 +398,11 @@ Third loop review
      - The model bench reads the ring's gain 15 to 25 ns after a 40 mV step of Vi against
        its settled gain at the lock point, carries the difference as a pole-zero pair at
        30 us in the linearised loop and the edge-by-edge model, and uses the pulse gains
-       (S-2). Ip, Rp and Gp are not re-sized yet.
-     - ``bandwidth_high`` (pending), ``bandwidth_low``, ``phase_margin`` and
-       ``model_agreement`` (pending) at every corner: 5.42 to 7.63, 4.53 to 7.19 and 5.49 to 9.55 MHz and at least 52.6, 51.1 and 50.9 deg at typical, slow and fast, against 4.69 to 5.05, 3.63 to 4.08 and 5.52 to 6.19 MHz in the DC form (clean-clone CI run of commit f782226); model tests whose
-       bandwidth follows a given dynamic ring gain
+       (S-2). Ip, Rp and Gp are not re-sized: fast needs 8 % less gain and slow has 8 % to
+       spare, because Gp still follows MOS transconductance (review L8).
+     - ``bandwidth_high`` (pending at fast), ``bandwidth_low``, ``phase_margin`` and
+       ``model_agreement`` (pending at fast) at every corner: 4.23 to 5.86, 3.78 to 5.59 and
+       5.92 to 7.20 MHz and at least 57.7, 55.7 and 56.9 deg at typical, slow and fast,
+       against 4.68 to 5.04, 3.62 to 4.07 and 5.51 to 6.18 MHz in the DC form (clean-clone
+       CI run of commit 651e599); model tests whose bandwidth follows a given dynamic ring
+       gain

@@ -308,7 +308,11 @@ Lock at the largest pump offset (open)
    charge gives (typical, sample 3), the case flags 94.6 % of the cycles (``signoff sim`` of
    logic at typical). At a 30 ps offset the same case locks after 47 cycles and
    holds for 10,000 cycles (a scratch run of that case alone). The fix is in the pump, whose
-   switching charge sets the offset.
+   switching charge sets the offset. On the pumps of commit b815fda the largest offset the
+   pumps bench finds is 39.07 ps (slow, sample 5, Vi = 0.9 V; two slow samples have larger
+   offsets outside the bench's sweep), and at that lag 21.6 % of the cycles are flagged, the
+   longest clean run is 31 cycles against the 32 the detector needs, and lock never asserts
+   (``signoff sim`` of logic at typical).
 
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a
@@ -632,6 +636,18 @@ Operating points with the PFD reset from its delayed both signal
    at 1.2 V instead of the corner's 1.26 V the DC deck still failed one sweep (scratch runs of
    both decks at fast, this change).
 
+Power run past its time-out
+   In the clean-clone CI run of commit b815fda the power bench had not finished after its
+   40 minutes. Its deck flattened the core one level, to put an ammeter on every supply pin
+   of every block. With the PFD reset from its delayed both signal that deck took about four
+   times as many time points from the loop's release on (4 ns in 112 CPU s, against 20 s
+   with the earlier reset alone, and 21 s for the loop bench's own deck at the same N, step
+   and release), with the same waveforms; its operating point option lines, a smaller or
+   larger largest step, gear integration, a stronger reset gate and looser tolerances did not
+   change that, and holding loop_en low did. The cause is not found. The power bench now runs
+   the loop bench's own deck and reads the two supplies (24.54 mW at typical, 5.6 CPU
+   minutes, ``signoff sim`` of power), so the bench no longer gives each block's share.
+
 Step runs of the comparison on one file
    The loop bench's comparison runs its decks side by side in one folder, and the ring step
    run and its held twin both wrote ``step.dat``: in the slow run of this change the stepped
@@ -740,7 +756,11 @@ Bandwidth on the transistors' gains (open)
    2. The same with the offset run on the divider's own edge: 4.24 to 5.82 MHz at typical
       (57.8 degrees), 3.76 to 5.80 MHz at slow (55.1 degrees) and 4.83 to 7.59 MHz at fast
       (55.8 degrees), the DC form 4.69 to 5.04, 3.62 to 4.07 and 5.52 to 6.18 MHz
-      (``signoff sim`` of model at the three corners, before the DN sink trim).
+      (``signoff sim`` of model at the three corners, before the DN sink trim). With the
+      trim and the offset run's longer first group, the clean-clone CI run of commit
+      b815fda reads 4.23 to 5.86 MHz (57.7 degrees), 3.78 to 5.59 MHz (55.7 degrees) and
+      5.92 to 7.20 MHz (56.9 degrees); fast's highest comes from the integral pump's DN
+      pulse gain of 1.32 at the lock Vi.
    3. Lowering Ip, Rp or Gp by the 8 % that fast needs would put slow's lowest crossover
       under 3.5 MHz (estimate from the runs of attempt 2): the corner spread of the loop gain,
       2.0 from slow to fast, is the whole width of the 3.5 to 7 MHz window. Most of it is Gp
@@ -760,7 +780,9 @@ Model from the state before the step
 Model against the whole deck at fast (open)
    At fast the transistors rest at -0.5 ps before the step on the repaired pumps (loop
    bench at fast, this change), and the model rests at -19 ps and reads 56.0 % from the
-   run's start (rerun of the comparison). The model takes its resting error from its offset
+   run's start (rerun of the comparison). In the clean-clone CI run of commit b815fda, with
+   the DN sink trim, the transistors rest at +1 ps and the model at -16 ps, 54.1 %, while
+   typical and slow read 17.7 and 15.6 %. The model takes its resting error from its offset
    run's net charge at the lock Vi, -0.32 fC a cycle into Vi there (-0.25 fC with twenty
    settled cycles), while the pumps bench, which drives the PFD from the real end of the
    divider, puts the zero of net charge within 10 ps of zero at fast in every sample. The

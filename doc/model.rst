@@ -341,24 +341,29 @@ run, and you can set ``SPICE_USERINIT_DIR`` to another folder that holds a copy.
 Results of the comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures of the loop bench in the clean-clone CI run of commit f782226, on the whole
-transistor loop. The phase error before the step is the one at the ninth edge, and the
-one after it the last of the 19.
+Figures of the loop bench in the clean-clone CI run of commit 651e599, on the whole
+transistor loop, with the model run from the lock run's start. The phase error before the
+step is the one at the ninth compared edge, and the one after it the last of the 19.
 
 =========================================  ==============  ==============  ==============
 Figure                                     Typical         Slow            Fast
 =========================================  ==============  ==============  ==============
-Model error (``model_error_pct``)          19.7 %          9.8 %           51.7 %
-Phase error before the step, transistor    10.3 ps         25.0 ps         -13.8 ps
-Phase error before the step, model         19.7 ps         21.0 ps         -0.2 ps
-Phase error at the last edge, transistor   -2.3 ps         9.3 ps          -27.0 ps
-Phase error at the last edge, model        9.4 ps          12.8 ps         -10.5 ps
+Model error (``model_error_pct``)          17.7 %          15.6 %          54.1 %
+Phase error before the step, transistor    17.5 ps         33.6 ps         0.9 ps
+Phase error before the step, model         11.0 ps         24.2 ps         -16.5 ps
+Phase error at the last edge, transistor   3.2 ps          18.0 ps         -10.3 ps
+Phase error at the last edge, model        3.2 ps          10.1 ps         -28.5 ps
 =========================================  ==============  ==============  ==============
 
-At fast the two sequences have nearly the same shape, and the difference is the 12 to
-17 ps between their resting errors. The model's resting error follows from the net charge
-that its offset run measures at zero error with a 170 ps feedback ramp, while the lock run
-has the divider's real edge.
+At fast the two sequences have nearly the same shape, and the difference is the 17 to
+18 ps between their resting errors. The model's resting error follows from the net charge
+that its offset run measures at zero error at the lock Vi, about -0.3 fC a cycle into Vi at
+fast, where the pumps bench, which drives the PFD from the real end of the divider, puts the
+zero of net charge within 10 ps of zero. The offset run has no divider, and its feedback pin
+is driven from a ramp through 1 kOhm; which of these gives the difference is not found.
+
+The clean-clone CI run of commit f782226, with the model started where the compared window
+begins and the offset run on a 170 ps feedback ramp, read 19.7, 9.8 and 51.7 %.
 
 Earlier results, on the two-run form of the loop bench (settling run with a fitted ring,
 then a transistor run started in lock) and DC pump gains in the linearised loop, read

@@ -22,15 +22,17 @@ The characteristics, with the run that gave each figure, are in the datasheet
 (`doc/datasheet.rst`). Every transistor figure there is from the schematics with estimated
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
-(`doc/model.rst`). In the clean-clone CI run of commit f782226 the whole loop locks on
-transistors at every corner within the 50 ps lock row, and the bandwidth-low, phase
-margin, relock, spur, ripple, power, band, bank-ratio, jitter and ring-lag rows are met.
-The bandwidth and phase margin are now taken on the gains that the transistors have: the
-pumps' charge per ps of error in pulses on either side of zero, and the ring's gain read
-within 25 ns of a tail step. On those gains the highest crossover is over 7 MHz at every
-corner. The static phase offset, the highest bandwidth, the first PFD pulse after a release
-from the power-up state and the model's agreement with the transistor loop at fast are not
-met yet, and `signoff/pending` gives the figures. The ring's load
+(`doc/model.rst`). In the clean-clone CI run of commit 651e599 the whole loop locks on
+transistors at every corner within the 50 ps lock row, and the static phase offset (at
+typical, with five mismatch samples), bandwidth-low, phase margin, relock, spur, ripple,
+power, band, bank-ratio, jitter and ring-lag rows are met. The bandwidth and phase margin
+are taken on the gains that the transistors have: the pumps' charge per ps of error in
+pulses on either side of zero, read with the divider's own feedback edge, and the ring's
+gain read within 25 ns of a tail step. On those gains the highest crossover is within 7 MHz
+at typical and slow and 7.20 MHz at fast. The highest bandwidth at fast, the first PFD pulse
+after a release from the power-up state, the model's agreement with the transistor loop at
+fast and the static phase offset at the slow corner (outside CI) are not met yet, and
+`signoff/pending` gives the figures. The ring's load
 bias has a start-up switch, so that the bank ratio after a ramp of vring from 0 V is read
 with the bias settled (`doc/failures.rst`, load bias noise). That switch is a
 transmission gate, because its nMOS alone left the ring dead at slow after `ring_en`. The
@@ -68,36 +70,38 @@ The loop bench runs the whole loop on transistors (about 490 devices) at every c
    8 cycles before the step, the edge before it and the 10 after it is printed as
    `model_error_pct`.
 
-In the clean-clone CI run of commit f782226 the lock run took about 23 CPU minutes at
-typical and slow and about 35 at fast (each bench's CPU count less its model comparison and
-ring runs), so at fast it is over the 30 minutes a corner for which the specification allows
-the whole deck. The two-run form for fast is not built (`signoff/pending`), and the whole
-deck is judged there too. `make loop CORNER=...` runs the same characterisation and lock run
+In the clean-clone CI run of commit 651e599 the lock run with the bench's ring runs took
+24.2 CPU minutes at typical, 22.2 at slow and 31.2 at fast (each bench's CPU count less its
+model comparison); the lock run is not timed apart from the ring runs, and in the run of
+commit b815fda the same count read 27.8, 25.5 and 35.0, so at fast it is not shown to be
+within the 30 minutes a corner for which the specification allows the whole deck. The
+two-run form for fast is not built (`signoff/pending`), and the whole deck is judged there
+too. `make loop CORNER=...` runs the same characterisation and lock run
 without the model comparison.
 
-Figures of the loop bench in the clean-clone CI run of commit f782226, on the schematics with estimated wire
-loads (the lock run is the deck that `make loop` runs):
+Figures of the loop bench in the clean-clone CI run of commit 651e599, on the schematics with
+estimated wire loads (the lock run is the deck that `make loop` runs):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Start band, Vi over the last 16 cycles before the step | 6, 0.6800 V | 3, 0.6965 V | 9, 0.5357 V |
-| Start error (ps) | 400.2 | 400.1 | 400.2 |
-| Lock error, largest over 16 cycles before the step (ps) | 18.0 | 35.5 | 13.8 |
-| Mean error over those cycles, positive with the feedback leading (ps) | 13.5 | 29.7 | -12.0 |
-| Time until the error stays within 50 ps (ns) | 368 | 464 | 232 |
-| Reference spur (dBc) | -46.4 | -46.1 | -62.6 |
-| Share of the 100 ps step removed 9 cycles later (%) | 112.7 | 115.8 | 113.3 |
-| Model against transistors after the step, RMS (%) | 19.7 | 9.8 | 51.7 |
-| Bench CPU, lock run and comparison (minutes) | 36.0 | 32.5 | 46.4 |
+| Start band, start Vi, Vi over the last 16 cycles before the step | 6, 0.7256 V, 0.6796 V | 3, 0.7407 V, 0.6958 V | 9, 0.5741 V, 0.5361 V |
+| Start error (ps) | 400.1 | 400.1 | 400.2 |
+| Lock error, largest over 16 cycles before the step (ps) | 26.6 | 47.4 | 3.4 |
+| Mean error over those cycles, positive with the feedback leading (ps) | 21.4 | 39.6 | 2.0 |
+| Time until the error stays within 50 ps (ns) | 416 | 536 | 272 |
+| Reference spur (dBc) | -47.6 | -48.0 | -53.4 |
+| Share of the 100 ps step removed 9 cycles later (%) | 114.4 | 115.7 | 111.2 |
+| Model against transistors around the step, RMS (%) | 17.7 | 15.6 | 54.1 |
+| Bench CPU, ring runs, lock run and comparison (minutes) | 30.8 | 28.4 | 40.2 |
 
-At slow the error is still falling about 0.6 ps a cycle over the 16 cycles before the step,
-so its lock error is read on the way down. At fast the model rests near 0 ps where the
-transistors rest at -12 ps, and that offset, not the step response, gives most of the
-51.7 % (`signoff/pending`). The lock-transient plot below is from the typical run.
-`make loop` itself was not run on these netlists. Its bench (`signoff sim benches/loop.toml
-loop_whole`) on the netlists before the divider, PFD and pump changes read a lock error of
-13.4 ps at typical and 13.9 ps at fast, in 24.2 and 31.0 CPU minutes with the ring runs,
-and 35.5 ps at slow on the netlists of this commit in 25.3 CPU minutes.
+At typical and slow the error is still falling over the 16 cycles before the step (from
+26.6 to 17.5 ps and from 47.4 to 33.6 ps), the tail of the pull-in from 400 ps while the
+ring's load bias is still moving, so the lock error is read on the way down; the slow corner
+holds the row with 2.6 ps to spare. After the step the error settles to about 3 and 18 ps.
+At fast the model rests near -16 ps where the transistors rest near +1 ps, and that offset,
+not the step response, gives most of the 54.1 % (`signoff/pending`). The lock-transient plot
+below is from the typical run of commit b815fda, whose loop decks and figures are the same.
+`make loop` itself was not run on these netlists; the loop bench's lock run is its deck.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -107,8 +111,10 @@ loop-open run, and the reference is placed on the first feedback edge of a secon
 run. The ripple bench runs the loop twice, with and without 20 mV at 10 MHz on vdd18, and
 takes the peak-to-peak of the edge-by-edge difference of the output clock's edges over
 13 reference cycles, so the part of the start transient common to both runs cancels. The
-power bench runs the core one level deep with an ammeter on every supply pin of every
-block and prints each block's power with the total.
+power bench runs the loop bench's own deck at N = 28 and reads its two supplies. It used to
+run the core one level deep with an ammeter on every block's supply pins, but on the PFD of
+commit b815fda that deck's transient ran past the bench's time-out (Design failures, "Power
+run past its time-out"), so it no longer gives each block's share.
 
 ### Jitter
 
@@ -128,42 +134,46 @@ The ring's swing control puts no amplifier noise on vbl above a few kHz. The rep
 amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
 currents are fed forward into vbl through copies of the stage tails that hang from vring
 through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
-f782226 the model bench at the slow corner gives 7.36 ps on the schematics, with the lock
+651e599 the model bench at the slow corner gives 7.98 ps on the schematics, with the lock
 point at band 3 and Vi = 0.676 V and the ring's figure of merit at 1 MHz -140 dBc/Hz. The
 loop is linearised there with the mean of the pumps' pulse gains in the two directions and
 the ring's dynamic gain. The parts of the estimate were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring devices, white | 3.43 |
-| integral path | 3.39 |
-| Rp and Gp | 2.74 |
-| vbl (swing control) | 2.57 |
-| loads, flicker | 2.27 |
-| pumps | 2.18 |
-| tail bias | 2.01 |
-| mirror inputs | 1.61 |
-| vrefp | 0.28 |
-| tail devices | 0.24 |
-| LDO output | 0.18 |
-| total | 7.36 |
+| ring devices, white | 3.72 |
+| integral path | 3.72 |
+| Rp and Gp | 3.02 |
+| vbl (swing control) | 2.84 |
+| loads, flicker | 2.54 |
+| tail bias | 2.21 |
+| pumps | 2.07 |
+| mirror inputs | 1.75 |
+| vrefp | 0.34 |
+| tail devices | 0.26 |
+| LDO output | 0.23 |
+| total | 7.98 |
 
-The pumps' term is over its 2.0 ps budget, because the full-swing PFD outputs hold both
-pumps on for about 290 ps at slow. The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
+The estimate rose from 7.36 ps (clean-clone CI run of commit f782226) with the pump and PFD
+changes of commit b815fda: every ring and path term rose 8 to 11 %, while the loop's lowest
+crossing at slow fell from 4.53 to 3.78 MHz on the measured pulse gains. The pumps'
+term is over its 2.0 ps budget, because the PFD holds both pumps on for about 300 ps at
+slow (the model's reset delay reads 296.6 ps). The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
 running and in lock (`pn_*_dbc` in its log). The plot below is from the model bench in the
-clean-clone CI run of commit 675d5d6, before the pump and loop changes of commit f782226,
-shrunk to a 64-colour palette as `make plots` does; it has not been remade.
+clean-clone CI run of commit 675d5d6, before the pump and loop changes of commits f782226
+and b815fda, shrunk to a 64-colour palette as `make plots` does; it has not been remade.
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
 ### CPU time
 
 The per-bench table below is from the clean-clone CI run of commit 5747a50, before the loop
-bench took the whole deck. In the clean-clone CI run of commit f782226 the benches that
-give their own CPU count read: loop 36.0 / 32.5 / 46.4 CPU minutes at typical / slow / fast
-(characterisation, lock run and model comparison), model 776 / 1068 / 1090 CPU seconds,
-ripple 18.8 CPU minutes at slow and power 7.8 at typical. The deck benches give no CPU
-count of their own, so the table is not redone for them.
+bench took the whole deck. In the clean-clone CI run of commit 651e599 the benches that
+give their own CPU count read: loop 30.8 / 28.4 / 40.2 CPU minutes at typical / slow / fast
+(characterisation, lock run and model comparison), model 676 / 939 / 948 CPU seconds,
+ripple 16.0 CPU minutes at slow, power 6.0 at typical, count 539 / 470 / 810 CPU seconds
+and bands 244 to 286 CPU seconds an instance. The deck benches give no CPU count of their
+own, so the table is not redone for them.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
@@ -188,7 +198,7 @@ Verilog. Both commands below set up a Python environment in `build/venv` from
 index) before they run.
 
 Run the loop bench at the typical corner (the whole transistor loop and the model
-comparison, 36 CPU minutes at typical in the last clean-clone CI run). It prints the lock figures and writes the lock-transient
+comparison, 31 CPU minutes at typical in the last clean-clone CI run). It prints the lock figures and writes the lock-transient
 plot `doc/img/lock_transient.png`:
 
 ```
@@ -202,8 +212,8 @@ other corners write `build/lock_transient_CORNER.png`. In the plot the phase err
 t_ref - t_fb, so a positive error means that the feedback edge leads. The plot marks the
 lock row's limit of 50 ps either way over the 16 cycles before the 100 ps reference step,
 marks the step, and shows the cycles around it with the model's errors from the same state.
-While `model_agreement` is missed at typical, the command ends with make's error status
-after it has printed the rows and written the plot.
+Where a loop row is missed at the run's corner (at fast, `model_agreement`), the command
+ends with make's error status after it has printed the rows and written the plot.
 
 Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
@@ -213,11 +223,13 @@ make check
 
 `.ci/run` installs the system packages that both need, runs `make check`, prints the
 pending list and, last, the CPU minutes of every process that it started. The clean-clone
-run of commit f782226, with no other simulation on the machine, ended in SIGNOFF OPEN
-(every failing item on the pending list) after 49 minutes of wall time on 8 cores, and its
-processes took 339.4 CPU minutes. That is over the architecture's CI budget of 285 CPU
+run of commit 651e599, with no other simulation on the machine, ended in SIGNOFF OPEN
+(every failing item on the pending list) after 45 minutes of wall time on 8 cores, and its
+processes took 300.7 CPU minutes. That is over the architecture's CI budget of 285 CPU
 minutes with the layout and the flow in, and over the 240 that 120 minutes on 2 cores
-give, before the layout and the flow are added. The review rows come in the order of their
+give, before the layout and the flow are added. The run of commit b815fda before it ended
+in SIGNOFF FAIL, because the power bench ran past its time-out (Design failures, "Power run
+past its time-out"). The review rows come in the order of their
 benches' run time, longest first, so that the short benches fill the last slots.
 `make loop CORNER=typical` (or `slow`, `fast`) runs the loop bench's lock run without the
 model comparison, and
