@@ -276,21 +276,22 @@ Pump charge in pulses
 
    Attempt 3 is now the design (PFD reset from both_late through a nor2, both_clear from an
    inv_2 ending UP and DN together through nand2_2 and inv_4, reset RC at 1.2 um, steering
-   switches of 1 and 0.5 um). The model bench's offset run on it first read 0.97 to 1.65 at
+   switches of 1 and 0.5 um). The model bench's offset run on it first read 0.87 to 1.65 at
    typical, because it still drove the feedback with a 170 ps ramp (next entry). With the
-   divider's own edge, the model bench reads 0.69 to 1.10 at typical, 0.75 to 1.30 at slow
-   and 0.63 to 1.46 at fast over the four Vi points, and 0.84 to 1.04, 0.79 to 1.21 and 0.98
-   to 1.32 at the lock Vi (``signoff sim`` of model at the three corners, this change), so
-   the pulse charge is not within 10 % of the DC current at every corner, and the loop is
-   judged on the gains as measured (Design failures, "Bandwidth on the transistors' gains").
-   The pumps' jitter term reads 2.08 ps at slow against their 2.0 ps budget.
+   divider's own edge, the model bench reads 0.69 to 1.10 at typical, 0.61 to 1.31 at slow
+   and 0.82 to 1.32 at fast over its four Vi points, and 0.82 to 1.04, 0.78 to 1.23 and 0.95
+   to 1.32 at its lock Vi (clean-clone CI run of commit 651e599), so the pulse charge is not
+   within 10 % of the DC current at every corner, and the loop is judged on the gains as
+   measured (Design failures, "Bandwidth on the transistors' gains"). The pumps' jitter term
+   reads 2.07 ps at slow against their 2.0 ps budget.
 
 Feedback ramp of the model's offset run
    The offset run drove the PFD's feedback pin through 1 kOhm from a 170 ps ramp, the edge
-   of the divider before its output was tapered. On the repaired pumps that read pulse gains
-   of 1.24 to 1.65 at typical; the same run with a 57 ps edge read 0.81 to 1.01, and with
-   twelve instead of six cycles at each error the same again (scratch offset runs at
-   typical), so the slow ramp, not settling, set the high gains. The model bench now reads
+   of the divider before its output was tapered. On the repaired pumps it read cp_int's
+   pulse gains at Vi = 0.6 V as 1.24 (UP) and 1.65 (DN) at typical; the same run with a
+   57 ps edge read 1.01 and 0.81, and with twelve instead of six cycles at each error 0.99
+   and 0.81 (scratch offset runs at typical), so the slow ramp, not settling, set the high
+   gains. The model bench now reads
    the divider's 10 to 90 % edge at the PFD's pin in its modulation run (56.3, 81.9 and
    39.1 ps at typical, slow and fast) and ramps the offset and PFD runs' feedback over it.
 

@@ -309,10 +309,11 @@ time step. A transistor ring left unkicked leaves its balanced point within a fe
 nanoseconds. The feedback source ramps over the divider's edge from the modulation run, as
 in the PFD run, because the PFD sets DN later on a slow edge than on a sharp one at the
 same pin crossing: with the 170 ps ramp that the run used before, the repaired pumps read
-pulse gains of 1.24 to 1.65 at typical, and with a 57 ps edge 0.81 to 1.01. The run has no
-divider, so the divider's switching on vdd12 and vss is not in it. Over the last two cycles at each offset, the charge into Vi is what the holding
-source takes up, and the charge into Vp is the mean of Vp less vrefp over Rp, against its
-value before the first edge.
+cp_int's pulse gains at Vi = 0.6 V as 1.24 and 1.65 at typical, and with a 57 ps edge 1.01
+and 0.81. The run has no divider, so the divider's switching on vdd12 and vss is not in it.
+Over the last two cycles at each offset, the charge into Vi is what the holding source takes
+up, and the charge into Vp is the mean of Vp less vrefp over Rp, against its value before
+the first edge.
 
 Two lines through the three charges of a Vi, meeting at zero offset, give the net charge
 per cycle at zero error and the charge per second of error with the feedback late (UP
