@@ -46,7 +46,7 @@ SLOW_BANDS = 10
 SWITCH_SETTLE = 0.45e-9
 PRESET_OFF = 0.1e-9
 CHARGE_START, CHARGE_STOP = 0.2e-9, 1.2e-9
-CI_NOMINAL = 3.1e-12
+CI_NOMINAL = 2.5e-12
 
 # The tail current follows a step of Vi with a time constant of about 5 ns at the slow corner
 CHARGED_START = 14e-9
@@ -105,6 +105,16 @@ OFFSET_MEASURED = 2
 # 18 ps later.
 OFFSET_FB_LEAD = 18e-12
 OFFSET_TOLERANCE = 15e-12
+# Largest time step of the offset run. At fast, with Vi held at the loop's lock Vi of
+# 0.536 V, the net charge into Vi at zero offset read -0.281, -0.091, -0.004 and
+# +0.011 fC a cycle at 40, 20, 10 and 5 ps (scratch reruns of the loop bench's offset deck,
+# clean-clone CI run of commit d710643), so 40 ps put the model's rest 23 ps off.
+# At 10 ps with the default reltol the run stopped on a time step of 1e-23 s, at a source
+# breakpoint mid-run or at the stop time, at every corner; with reltol 1e-4 and the stop
+# a quarter period before the next reference edge it ran through (scratch runs).
+OFFSET_STEP = 10e-12
+OFFSET_RELTOL = 1e-4
+OFFSET_TAIL = 0.75
 
 
 def say(message):
@@ -880,8 +890,10 @@ def offset_deck(fb_edge, held_vi=OFFSET_VI):
     ]
     vectors = ["v(ref_in)", "v(fb)", "i(Vsense_vi)", "v(xcontrol.vp)-v(xcontrol.vrefp)",
                "v(xcontrol.vi)"]
-    stop = plan[-1][0] + PFD_PERIOD
-    lines += loop_bench.control_lines("offset.dat", vectors, stop, 40e-12)
+    stop = plan[-1][0] + OFFSET_TAIL * PFD_PERIOD
+    control = loop_bench.control_lines("offset.dat", vectors, stop, OFFSET_STEP)
+    control.insert(1, f".options reltol={OFFSET_RELTOL:g}")
+    lines += control
     return "\n".join(lines) + "\n"
 
 

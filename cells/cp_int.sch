@@ -101,8 +101,8 @@ C {lab_pin.sym} 2120 570 0 1 {name=l32 lab=copy}
 C {lab_pin.sym} 2080 600 0 0 {name=l33 lab=dn_n}
 C {lab_pin.sym} 2120 630 0 1 {name=l34 lab=sink}
 C {lab_pin.sym} 2120 600 0 1 {name=l35 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
-T {44.7 um square: Ci = 3 pF} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {40 um square: Ci = 2.4 pF, the integral zero at a fifth to a seventh of the crossover, so the lock run settles within its window at slow} 40 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 1 {name=l46 lab=vi}
 C {lab_pin.sym} 0 930 0 1 {name=l47 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 900 0 0 {name=x5 VDD=vdd12 VSS=vss prefix=sg13g2_}

@@ -225,13 +225,13 @@ C {lab_pin.sym} 620 1170 0 1 {name=l134 lab=vring}
 C {lab_pin.sym} 580 1200 0 0 {name=l135 lab=di1}
 C {lab_pin.sym} 620 1230 0 1 {name=l136 lab=icopy}
 C {lab_pin.sym} 620 1200 0 1 {name=l137 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MGP1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm well above 1/RGP} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MGP1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, near weak inversion: RGP takes 54 to 65 % of vp - vrefp over the corners, against 22 to 31 % at 20 um with 0.9 kOhm} 940 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1170 0 1 {name=l138 lab=dp1}
 C {lab_pin.sym} 880 1200 0 0 {name=l139 lab=svp}
 C {lab_pin.sym} 920 1230 0 1 {name=l140 lab=sp1}
 C {lab_pin.sym} 920 1200 0 1 {name=l141 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MGP2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MGP2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MGP1} 1240 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1170 0 1 {name=l142 lab=dp2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l143 lab=svr}
@@ -243,8 +243,8 @@ C {lab_pin.sym} 1520 1170 0 1 {name=l146 lab=vring}
 C {lab_pin.sym} 1480 1200 0 0 {name=l147 lab=dp2}
 C {lab_pin.sym} 1520 1230 0 1 {name=l148 lab=dp2}
 C {lab_pin.sym} 1520 1200 0 1 {name=l149 lab=vring}
-C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=RGP w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets Gp with MPPO} 1840 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=RGP w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.6 kOhm, 0.2 V at the tail current: sets Gp with MPPO, same type as Rp, so Gp Rp moves less over corners} 1840 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 1170 0 1 {name=l150 lab=sp1}
 C {lab_pin.sym} 1800 1230 0 1 {name=l151 lab=sp2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MTP1 l=2u w=19.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -301,8 +301,8 @@ C {lab_pin.sym} 2120 1470 0 1 {name=l184 lab=ii_bias}
 C {lab_pin.sym} 2080 1500 0 0 {name=l185 lab=icopy}
 C {lab_pin.sym} 2120 1530 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 2120 1500 0 1 {name=l187 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNIP l=1u w=5.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2.6 x MNII: Ip lifts the slow bandwidth over 3.5 MHz} 40 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNIP l=1u w=8.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.1 x MNII: Ip sets the loop gain, centred between 3.5 and 7 MHz} 40 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 1 {name=l188 lab=ip_bias}
 C {lab_pin.sym} -20 1800 0 0 {name=l189 lab=icopy}
 C {lab_pin.sym} 20 1830 0 1 {name=l190 lab=vss}

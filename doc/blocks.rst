@@ -67,7 +67,8 @@ ib_ring, ib_ldo    50 uA and 10 uA, sunk by the bandgap from the pin. The receiv
                    last mirror (two 75 kHz sections), both shorted while fast_start is
                    asserted.
 ip_bias, ii_bias   sunk by ring_tune from the pump's pin, a fixed fraction of the ring's
-                   DC tail current. At a 3 mA lock current they are 26 uA and 10 uA. The
+                   DC tail current, Ip at 4.1 times Ii. At the typical lock point they
+                   are 44.9 uA and 10.9 uA (model bench, ``signoff sim``). The
                    pump holds a diode-connected pMOS to vdd12 on the pin and uses the
                    current as its UP and DN current, one to one.
 itail_i, itail_p   sourced by ring_tune into ring_core, which mirrors them to the ring
@@ -81,12 +82,16 @@ Loop values
 =======================  ============================================================
 Quantity                 Value
 =======================  ============================================================
-Ip, Rp, Cp               26 uA, 10 kOhm (rppd), 0.5 pF (cmim), inside cp_prop
-Ii, Ci                   10 uA, 3 pF (cmim), inside cp_int
-Gp, Gi                   3.75 mS and 1.8 mS of total ring tail current per volt of
-                         (vp - vrefp) and of vi, at a 3 mA lock current
+Ip, Rp, Cp               44.9 uA, 9.6 kOhm (rppd), 0.54 pF (cmim), inside cp_prop
+Ii, Ci                   10.9 uA, 2.5 pF (a 40 um square of cmim), inside cp_int
+Gp, Gi                   260 uS and 226 uS of total ring tail current per volt of
+                         (vp - vrefp) and of vi; Gp from an 80 um nMOS pair with
+                         3.6 kOhm of rppd between its sources
 Vi range, preset         0.3 to 0.9 V, 0.6 V
 =======================  ============================================================
+
+The values are at the typical lock point (model bench, ``signoff sim`` on the netlists of
+the Gp change); the slow and fast corners read Gp 197 and 326 uS and Ip 37.7 and 66.3 uA.
 
 Phase detector
 --------------

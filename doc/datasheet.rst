@@ -78,6 +78,9 @@ same corner, and every other figure from transistor simulation. The Run column g
 run: CI is the clean-clone CI run of commit 651e599, which runs the offset's five samples
 at typical only, and CI-1 the clean-clone CI run of commit e29892b, for rows whose circuits
 did not change since (the worst figure of each such row is the same in the run of 651e599).
+S is ``signoff sim`` of the loop, model, ring_mod, ripple and power benches at the corners
+shown, on the netlists with Gp set by RGP, Ip at 4.1 times the integral bias and Ci at
+2.4 pF, which no clean-clone CI run in this table has run yet.
 A blank cell was not run.
 
 .. list-table::
@@ -128,11 +131,11 @@ A blank cell was not run.
      - CI-1
    * - Lag of the ring behind a 50 MHz proportional-current tone
      - 2.34 deg
-     - 7.18 deg
+     - 6.94 deg
      - 0.62 deg
      - 15 deg
      - ring_mod
-     - CI-1
+     - CI-1, S at slow
    * - Bank ratio after vring ramps from 0 V
      - 3.92
      - 4.04
@@ -141,105 +144,104 @@ A blank cell was not run.
      - ring_ramp
      - CI-1
    * - Phase error at lock, whole loop at N = 24
-     - 26.6 ps
-     - 47.4 ps
-     - 3.4 ps
+     - 16.4 ps
+     - 36.1 ps
+     - 4.3 ps
      - 50 ps
      - loop
-     - CI
+     - S
    * - Phase error at the start of the lock run
-     - 400.1 ps
-     - 400.1 ps
      - 400.2 ps
+     - 400.1 ps
+     - 400.1 ps
      - 250 ps or more
      - loop
-     - CI
+     - S
    * - Reference spur at 3.0 GHz, lock run
-     - -47.6 dBc
-     - -48.0 dBc
-     - -53.4 dBc
+     - -57.3 dBc
+     - -56.2 dBc
+     - -59.9 dBc
      - -35 dBc
      - loop
-     - CI
+     - S
    * - Ring cycles per feedback period less 24, lock run
      - 0
      - 0
      - 0
      - 0
      - loop
-     - CI
+     - S
    * - Share of a 100 ps reference step removed 9 cycles later
-     - 114.4 %
-     - 115.7 %
-     - 111.2 %
+     - 113.8 %
+     - 116.9 %
+     - 113.6 %
      - 25 % or more
      - loop
-     - CI
-   * - Model against transistors around the reference step (RMS), missed at fast
-     - 17.7 %
-     - 15.6 %
-     - 54.1 %
+     - S
+   * - Model against transistors around the reference step (RMS)
+     - 8.4 %
+     - 14.6 %
+     - 9.8 %
      - 20 %
      - loop and agreement.py
-     - CI
-   * - Loop bandwidth on the pulse gains, lowest / highest over every N and band, missed
-       above 7 MHz at fast
-     - 4.23 / 5.86 MHz
-     - 3.78 / 5.59 MHz
-     - 5.92 / 7.20 MHz
+     - S
+   * - Loop bandwidth on the pulse gains, lowest / highest over every N and band
+     - 5.37 / 5.97 MHz
+     - 4.77 / 5.64 MHz
+     - 5.62 / 6.35 MHz
      - 3.5 to 7 MHz
      - model
-     - CI
+     - S
    * - Loop bandwidth on DC currents and the settled ring slope (information)
-     - 4.68 / 5.04 MHz
-     - 3.62 / 4.07 MHz
-     - 5.51 / 6.18 MHz
+     - 4.70 / 5.07 MHz
+     - 3.88 / 4.27 MHz
+     - 5.44 / 6.00 MHz
      -
      - model
-     - CI
+     - S
    * - Phase margin on the pulse gains, lowest over every N and band
-     - 57.7 deg
-     - 55.7 deg
-     - 56.9 deg
+     - 53.7 deg
+     - 52.9 deg
+     - 53.9 deg
      - 50 deg
      - model
-     - CI
+     - S
    * - Relock after any change of N, worst
-     - 0.736 us
-     - 1.016 us
-     - 0.872 us
+     - 0.608 us
+     - 0.760 us
+     - 0.632 us
      - 1.5 us
      - model
-     - CI
+     - S
    * - Integrated jitter, 10 kHz to 40 MHz, at 3.0 GHz (estimate)
      -
      - 7.98 ps
      -
-     - 10 ps at slow
+     - 7.68 ps
      - model, estimate
-     - CI
+     - S
    * - Time error added by 20 mV at 10 MHz on vdd18, peak to peak
      -
-     - 4.12 ps
+     - 6.03 ps
      -
      - 10 ps at slow
      - ripple
-     - CI
+     - S
    * - Power at N = 28, both supplies
-     - 24.54 mW
+     - 24.60 mW
      -
      -
      - 30 mW
      - power
-     - CI
+     - S
    * - Static phase offset, worst Vi, five mismatch samples; slow and fast from ``signoff sim``
        of pumps outside CI (scratch runs of commit b815fda's netlists), missed at slow
-     - 2.99 to 20.34 ps
+     - 2.96 to 20.34 ps
      - 29.5 to over 39 ps
      - 4.84 to 9.79 ps
      - 25 ps
      - pumps
-     - CI
+     - S at typical
    * - Lock window, lag and lead
      - 48.75 ps
      - 43.75 ps
@@ -335,5 +337,7 @@ div4_cml and the counter path (off in lock)   0.00        0.00
 Total                                         24.09       0.45
 ============================================  ==========  ==========
 
-The run of commit f782226 read 24.54 mW in all, and the run of the two supplies now reads
-the same 24.54 mW, against 30 mW.
+The run of commit f782226 read 24.54 mW in all, and the run of the two supplies read the
+same 24.54 mW in the clean-clone CI run of commit 651e599. With Gp set by RGP, Ip at 4.1
+times the integral bias and Ci at 2.4 pF it reads 24.09 mW on vdd18 and 0.52 mW on vdd12,
+24.60 mW in all, against 30 mW (``signoff sim`` of power at typical).

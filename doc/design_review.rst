@@ -227,9 +227,11 @@ First loop review
      - The loop gain was 12 to 14 % under the plan, and Gp followed MOS transconductance
        over the corners.
      - minor
-     - The model takes the ring's gain from ring runs. The proportional pump's bias copy
-       was raised to 2.6 times the integral one, which puts the slow corner's bandwidth over
-       3.5 MHz. Gp is still set by MOS transconductance (``review_l8`` in the pending list).
+     - The model takes the ring's gain from ring runs. Gp comes from an 80 um pair with
+       3.6 kOhm of rppd, Rp's type, between its sources, which takes 54 to 65 % of
+       vp - vrefp over the corners, and the proportional pump's bias copy is 4.1 times the
+       integral one. The rest of Gp still follows the pair's transconductance
+       (``review_l8`` in the pending list).
      - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` rows of the model bench
    * - L-9
      - Five lv nMOS in the bandgap had their drains on vdd18.
@@ -313,12 +315,13 @@ Second loop review
        form beside them. The PFD's flops now clear from the delayed both signal, after
        both_clear has ended UP and DN together, and the steering switches are half width;
        the offset and PFD runs drive the feedback over the divider's own edge, measured at
-       the PFD's pin. The pulse gain is still not within 10 % of the DC current at every
-       corner (Design failures, "Pump charge in pulses").
-     - ``bandwidth_low``, ``bandwidth_high`` (pending at fast) and ``phase_margin`` of the
-       ``model`` bench, with ``pulse_gain_*`` printed: at typical 1.04/0.84 (cp_int UP/DN)
-       and 1.00/0.82 (cp_prop), at slow 0.79/1.23 and 0.78/1.16, at fast 0.98/1.32 and
-       0.95/1.17 (clean-clone CI run of commit 651e599); model tests in
+       the PFD's pin. The offset run steps at 10 ps: at 40 ps it biased the pulse gains
+       and the net charge (Design failures, "Model against the whole deck at fast").
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the ``model`` bench,
+       with ``pulse_gain_*`` printed: at the lock Vi 1.09/1.12 (cp_int UP/DN) and 0.99/1.03
+       (cp_prop) at typical, 1.08/1.14 and 0.98/0.99 at slow, 1.09/1.09 and 1.00/1.01 at
+       fast (``signoff sim`` of model at the three corners, netlists of the Gp change); model
+       tests in
        ``tests/test_model_linear.py`` whose bandwidth follows a given pulse-gain table, and
        in ``tests/test_model_bench.py`` for the feedback-edge measurement
    * - S-3
@@ -333,7 +336,8 @@ Second loop review
        1.25 % under its mirror, which centres the zero of net charge over Vi. Its slope with
        Vi is not mended, so the slow corner still misses (Design failures, "Static offset
        still over 25 ps").
-     - ``pump_offset`` row, met at typical: 2.99 to 20.34 ps over five samples (clean-clone
+     - ``pump_offset`` row, met at typical: 2.96 to 20.34 ps over five samples (``signoff sim``
+       of pumps on the netlists of the Gp change; 2.99 to 20.34 ps in the clean-clone
        CI run of commit 651e599); 4.84 to 9.79 ps at fast and 29.5 to over 39 ps at slow
        (``signoff sim`` of pumps, pending ``pump_offset_slow``); logic-bench case
        ``lock_at_largest_offset`` at 39.07 ps, a listed miss
@@ -344,12 +348,13 @@ Second loop review
      - The loop bench's lock run is the whole deck at every corner, with the reference step
        for the model comparison after it has settled, and the settling run is gone. The
        model runs from the lock run's own start through the same step. The lock run with
-       the bench's ring runs takes 24.2 and 22.2 CPU minutes at typical and slow and 31.2 at
+       the bench's ring runs takes 24.4 and 22.1 CPU minutes at typical and slow and 33.8 at
        fast, so at fast it is not shown to be within the 30 minutes for which the
        specification allows it (pending ``loop_fast_whole_deck_time``).
      - ``lock``, ``lock_typical`` and ``model_agreement`` of the ``loop`` bench at every
-       corner: 26.6, 47.4 and 3.4 ps at typical, slow and fast, with the model's agreement
-       17.7, 15.6 and 54.1 % (pending at fast) (clean-clone CI run of commit 651e599)
+       corner: 16.4, 36.1 and 4.3 ps at typical, slow and fast, with the model's agreement
+       8.4, 14.6 and 9.8 % (``signoff sim`` of loop at the three corners, netlists
+       of the Gp change); ``make loop`` at the three corners, recorded in the README
    * - S-5
      - ``make lock`` printed nothing for about 23 minutes, reported ``model_agreement`` as
        met at typical while the README called the row not met, wrote the committed plot for
@@ -387,9 +392,9 @@ Third loop review
        inverters (83 ps edge at slow), the PFD's outputs swing fully (nand2_2 and inv_4 from
        each flop, ended together by both_clear, the flops cleared after it, reset RC 1.2 um)
        and the pump drivers are the _2 cells. The lock is judged on the whole deck (S-4).
-     - ``lock`` of the ``loop`` bench at every corner: 26.6, 47.4 and 3.4 ps at typical,
-       slow and fast (clean-clone CI run of commit 651e599); at slow the error is still
-       falling over the 16 cycles read, from 47.4 to 33.6 ps
+     - ``lock`` of the ``loop`` bench at every corner: 16.4, 36.1 and 4.3 ps at typical,
+       slow and fast (``signoff sim`` of loop, netlists of the Gp change, with Ci at 2.4 pF);
+       at slow the error is still falling over the 16 cycles read, from 36.1 to 27.5 ps
    * - T-1
      - Bandwidth and phase margin were met on a loop gain that the transistors do not have:
        the pumps' DC currents and the ring's settled slope, while the ring follows a tail
@@ -398,11 +403,12 @@ Third loop review
      - The model bench reads the ring's gain 15 to 25 ns after a 40 mV step of Vi against
        its settled gain at the lock point, carries the difference as a pole-zero pair at
        30 us in the linearised loop and the edge-by-edge model, and uses the pulse gains
-       (S-2). Ip, Rp and Gp are not re-sized: fast needs 8 % less gain and slow has 8 % to
-       spare, because Gp still follows MOS transconductance (review L8).
-     - ``bandwidth_high`` (pending at fast), ``bandwidth_low``, ``phase_margin`` and
-       ``model_agreement`` (pending at fast) at every corner: 4.23 to 5.86, 3.78 to 5.59 and
-       5.92 to 7.20 MHz and at least 57.7, 55.7 and 56.9 deg at typical, slow and fast,
-       against 4.68 to 5.04, 3.62 to 4.07 and 5.51 to 6.18 MHz in the DC form (clean-clone
-       CI run of commit 651e599); model tests whose bandwidth follows a given dynamic ring
+       (S-2). Gp is set mostly by a resistor of Rp's type (review L8), Ip is 4.1 times the
+       integral pump's bias, and Ci is 2.4 pF so that the pull-in ends within the lock
+       run's window at slow.
+     - ``bandwidth_high``, ``bandwidth_low``, ``phase_margin`` and ``model_agreement`` at
+       every corner: 5.37 to 5.97, 4.77 to 5.64 and 5.62 to 6.35 MHz and at least 53.7,
+       52.9 and 53.9 deg at typical, slow and fast, against 4.70 to 5.07, 3.88 to 4.27 and
+       5.44 to 6.00 MHz in the DC form (``signoff sim`` of model at the three corners,
+       netlists of the Gp change); model tests whose bandwidth follows a given dynamic ring
        gain

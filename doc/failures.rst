@@ -283,7 +283,12 @@ Pump charge in pulses
    to 1.32 at its lock Vi (clean-clone CI run of commit 651e599), so the pulse charge is not
    within 10 % of the DC current at every corner, and the loop is judged on the gains as
    measured (Design failures, "Bandwidth on the transistors' gains"). The pumps' jitter term
-   reads 2.07 ps at slow against their 2.0 ps budget.
+   reads 2.07 ps at slow against their 2.0 ps budget. Those offset runs stepped at 40 ps,
+   which biased the pulse gains (Design failures, "Model against the whole deck at fast");
+   at 10 ps, on the Gp, Ip and Ci of this change, the model bench reads 0.98 to 1.14 at the
+   lock Vi at every corner, and 0.77 to 1.16 over its four Vi points (``signoff sim`` of
+   model at the three corners), so the pulse charge is within 10 % of the DC current at the
+   lock Vi except cp_int's DN side at typical and slow (1.12 and 1.14).
 
 Feedback ramp of the model's offset run
    The offset run drove the PFD's feedback pin through 1 kOhm from a 170 ps ramp, the edge
@@ -741,7 +746,7 @@ Jitter estimate over the limit (open)
    and amplifier, and longer loads where the band top allows, while keeping the replica
    loop's 50 MHz bandwidth.
 
-Bandwidth on the transistors' gains (open)
+Bandwidth on the transistors' gains
    The linearised loop took the pumps' DC currents and the ring's settled slope. The model
    bench now measures each pump's charge per ps of error on both sides of zero at the lock
    Vi, and the ring's gain 15 to 25 ns after a 40 mV step of Vi against its settled gain
@@ -766,7 +771,22 @@ Bandwidth on the transistors' gains (open)
       under 3.5 MHz (estimate from the runs of attempt 2): the corner spread of the loop gain,
       2.0 from slow to fast, is the whole width of the 3.5 to 7 MHz window. Most of it is Gp
       (310 to 576 uS), which MOS transconductance still sets (review L8), so the fix is a Gp
-      that does not follow the corner, not a smaller loop gain. Not built.
+      that does not follow the corner, not a smaller loop gain.
+   4. Gp set by its resistor. The transconductor's pair of 20 um with 0.9 kOhm between its
+      sources left 69 to 78 % of vp - vrefp across the pair's own gate-source voltages, so
+      Gp followed the tail current and the temperature of weak inversion. The pair is now
+      80 um wide and RGP 3.6 kOhm (14 squares of rppd, the type of Rp), which takes 54 to
+      65 % of the swing over the corners (scratch DC runs of the model bench's deck), so
+      Gp Rp spreads 1.22 from slow to fast instead of 1.39. Gp falls to 197, 260 and
+      326 uS, and Ip is raised from 2.6 to 4.1 times the integral pump's bias. On the
+      offset run of that time (40 ps steps, see "Model against the whole deck at fast") the
+      model bench read 3.89 to 6.65, 4.19 to 5.71 and 5.86 to 6.58 MHz at typical, slow and
+      fast (``signoff sim`` of model at the three corners). With Ci at 2.4 pF (see "Pull-in
+      tail at slow") and the offset run at 10 ps, the pulse gains read 0.98 to 1.14 at the
+      lock Vi and the model bench reads 5.37 to 5.97 MHz (53.7 degrees), 4.77 to 5.64 MHz
+      (52.9 degrees) and 5.62 to 6.35 MHz (53.9 degrees), the DC form 4.70 to 5.07, 3.88 to
+      4.27 and 5.44 to 6.00 MHz (``signoff sim`` of model at the three corners on this
+      change).
 
 Model from the state before the step
    With the pulse repair the loop at slow is slower, and over the 16 cycles before the step
@@ -778,7 +798,7 @@ Model from the state before the step
    19.0 % at slow and typical on the same runs (``benches/agreement.py`` rerun on the loop
    bench's runs of this change).
 
-Model against the whole deck at fast (open)
+Model against the whole deck at fast
    At fast the transistors rest at -0.5 ps before the step on the repaired pumps (loop
    bench at fast, this change), and the model rests at -19 ps and reads 56.0 % from the
    run's start (rerun of the comparison). In the clean-clone CI run of commit b815fda, with
@@ -789,10 +809,49 @@ Model against the whole deck at fast (open)
    divider, puts the zero of net charge within 10 ps of zero at fast in every sample. The
    offset run drives the feedback pin from a ramp through 1 kOhm, so its pin edge is slower
    than the divider's, and it has no divider switching on vdd12 and vss; which of these gives
-   the difference is not found. The next step is an offset run driven by the real end of the
-   divider, as the pumps bench is. A scratch form that held the lock Vi first, from the
+   the difference is not found. A scratch form that held the lock Vi first, from the
    operating point, read 11.7 % at fast only because its first group was not settled (the
    entry above), and was not kept.
+
+   The cause was the offset run's largest time step of 40 ps. Rerun from the comparison's
+   own deck at fast (Vi held at the lock Vi of 0.536 V), the net charge at zero error read
+   -0.281, -0.091, -0.004 and +0.011 fC a cycle at 40, 20, 10 and 5 ps, and the same deck
+   with the feedback through 50 Ohm instead of 1 kOhm read -0.165 fC at 40 ps (scratch
+   reruns of the clean-clone CI run of commit d710643). The step also biased the pulse
+   gains: at 10 ps they read 0.98 to 1.14 at the lock Vi at every corner, where 40 ps gave
+   0.72 to 1.32. The offset run now steps at 10 ps, so every pulse gain and net charge
+   quoted above at 40 ps is a figure of that step, not of the pumps. With the Gp, Ip and
+   Ci changes of this change the model rests at 11.2, 19.2 and 5.5 ps before the step where
+   the transistors read 12.0 to 16.4, 27.5 to 36.1 and 3.7 to 4.3 ps, and the agreement
+   reads 8.4, 14.6 and 9.8 % at typical, slow and fast (``signoff sim`` of loop at the three
+   corners).
+
+Offset run stopped on a time step
+   At 10 ps the offset run stopped with a time step of about 1e-23 s at every corner: in
+   the middle of the run, at a breakpoint of the feedback source (164.007 ns at typical),
+   or at its stop time. Steps of 8 and 12 ps, Gear integration, a minimum breakpoint
+   spacing of 1 ps and the fitted ring's behavioural load replaced by the ring's mirror
+   input devices stopped the same way; trtol 1 and reltol 1e-4 ran to the stop time and
+   stopped there. With reltol 1e-4 and the run ending a quarter period before the
+   reference edge after its last planned one, it ran through at typical, slow and fast in
+   4.8 to 4.9 CPU minutes, against about 1.5 at 40 ps (scratch runs of the loop bench's
+   offset decks).
+
+Pull-in tail at slow
+   After the Gp change the whole deck at slow read a lock error of 56.4 ps, falling from
+   56.4 to 39.2 ps over the 16 cycles before the step (loop bench at slow, this change,
+   Ci at 3 pF): the integral zero had fallen to 0.53 MHz, and the pull-in from 400 ps had
+   not ended. The attempts:
+
+   1. The integral pump's bias copy raised 1.25 times: ``pump_offset`` at typical read 9.64
+      to 26.67 ps over its five samples against 25 ps, a row once met, and at slow no
+      sample's net charge changed sign over the bench's sweep (``signoff sim`` of pumps at
+      typical and slow), because cp_int's bias points move with its current. Not kept.
+   2. Ci from 3 to 2.4 pF (a 40 um square), which raises the zero 1.25 times without
+      touching the pumps: the model bench reads the zero at 1.03, 0.82 and 1.00 MHz at
+      typical, slow and fast, the phase margin at least 52.9 degrees, and the loop bench's
+      lock run at slow 36.1 ps, falling to 27.5 ps (``signoff sim`` of model and loop on
+      this change). Kept.
 
 Relock stretch at slow
    With the ring's slow term in the model, relock at slow reads 1.000 us with two counts

@@ -219,42 +219,44 @@ CPU time                               1010 s          1604 s          1313 s
 That run took the bandwidth and phase margin from the pumps' DC currents and the law's
 slope, before the pulse gains and the slow term were added.
 
-Figures of the ``model`` bench on the pulse gains and the ring's slow term, in the
-clean-clone CI run of commit f782226, on the schematics with estimated wire loads. The
-pulse gains and ring gains are those at the lock point of N = 24. CPU time is the bench's
-own count.
+Figures of the ``model`` bench on the pulse gains and the ring's slow term, from
+``signoff sim`` of model at each corner on the netlists of the Gp change (Gp set by RGP, Ip
+at 4.1 times the integral bias, Ci at 2.4 pF, offset run at a 10 ps step), on the
+schematics with estimated wire loads. The pulse gains and ring gains are those at the lock
+point of N = 24. CPU time is the bench's own count.
 
 =====================================  ==============  ==============  ==============  ==========
 Figure                                 Typical         Slow            Fast            Limit
 =====================================  ==============  ==============  ==============  ==========
-Lock point at N = 24 (band, Vi)        6, 0.651 V      3, 0.656 V      10, 0.677 V
-Pulse gain, cp_int UP / DN             1.16 / 1.57     0.75 / 1.67     1.43 / 1.44
-Pulse gain, cp_prop UP / DN            0.96 / 1.41     0.96 / 1.51     1.52 / 1.05
-Ring gain within 25 ns of a Vi step    6.24 MHz/uA     8.04 MHz/uA     4.76 MHz/uA
-Ring gain settled                      5.45 MHz/uA     6.29 MHz/uA     4.64 MHz/uA
-Slope of the band's law                6.24 MHz/uA     8.01 MHz/uA     4.76 MHz/uA
-Bandwidth, lowest (lower direction)    5.42 MHz        4.53 MHz        5.49 MHz        3.5 MHz
-Bandwidth, highest (higher direction)  7.63 MHz        7.19 MHz        9.55 MHz        7.0 MHz
-Phase margin, lowest                   52.6 deg        51.1 deg        50.9 deg        50 deg
-Closed-loop -3 dB, highest             15.24 MHz       14.37 MHz       19.62 MHz
-DC form: bandwidth, lowest             4.69 MHz        3.63 MHz        5.52 MHz
-DC form: bandwidth, highest            5.05 MHz        4.08 MHz        6.19 MHz
-DC form: phase margin, lowest          59.6 deg        59.4 deg        59.3 deg
-Relock, worst change of N              0.632 us        1.000 us        0.904 us        1.5 us
-Counts, most for one change of N       1               2               1               3
-Jitter at 3.0 GHz (estimate)           not run         7.36 ps         not run         10 ps
-CPU time                               776 s           1068 s          1090 s
+Lock point at N = 24 (band, Vi)        6, 0.642 V      3, 0.649 V      10, 0.667 V
+Pulse gain, cp_int UP / DN             1.09 / 1.12     1.08 / 1.14     1.09 / 1.09
+Pulse gain, cp_prop UP / DN            0.99 / 1.03     0.98 / 0.99     1.00 / 1.01
+Ring gain within 25 ns of a Vi step    6.23 MHz/uA     8.03 MHz/uA     4.76 MHz/uA
+Ring gain settled                      5.45 MHz/uA     6.30 MHz/uA     4.65 MHz/uA
+Slope of the band's law                6.23 MHz/uA     8.01 MHz/uA     4.76 MHz/uA
+Bandwidth, lowest (lower direction)    5.37 MHz        4.77 MHz        5.62 MHz        3.5 MHz
+Bandwidth, highest (higher direction)  5.97 MHz        5.64 MHz        6.35 MHz        7.0 MHz
+Phase margin, lowest                   53.7 deg        52.9 deg        53.9 deg        50 deg
+Closed-loop -3 dB, highest             11.43 MHz       10.93 MHz       12.01 MHz
+DC form: bandwidth, lowest             4.70 MHz        3.88 MHz        5.44 MHz
+DC form: bandwidth, highest            5.07 MHz        4.27 MHz        6.00 MHz
+DC form: phase margin, lowest          56.2 deg        56.4 deg        55.5 deg
+Relock, worst change of N              0.608 us        0.760 us        0.632 us        1.5 us
+Counts, most for one change of N       1               1               1               3
+Jitter at 3.0 GHz (estimate)           not run         7.68 ps         not run         10 ps
+CPU time                               830 s           1092 s          1073 s
 =====================================  ==============  ==============  ==============  ==========
 
-The pulse gains are far from one and differ between UP and DN, so at one operating point
-the higher-gain direction crosses 1.28 to 1.67 times as high as the other. The ring step reads the same dynamic
+The pulse gains are within 1.0 to 1.14 at the lock point. Before the offset run stepped at
+10 ps, its 40 ps step gave 0.72 to 1.67 and made the higher-gain direction cross up to 1.67
+times as high as the other (clean-clone CI run of commit f782226, Design failures, "Model
+against the whole deck at fast"). The ring step reads the same dynamic
 gain as the slope of the band's law, within 0.4 %, because the law's points away from the
 preset are read 14 to 45 ns after Vi has left it. The law is therefore the ring's map just
 after a preset, and its frequency at the lock point is 0.35 to 0.77 % above that of the
-ring settled at the same Vi (2.9992 against 2.9817 GHz at typical). With the slow term the
-model's relock at slow takes 1.000 us and two counts (24 to 16), against 0.912 us and one
-count with the term left out of the same parameters. At typical and fast the term leaves
-the relock time as it was (0.632 and 0.904 us).
+ring settled at the same Vi (2.9992 against 2.9817 GHz at typical, an earlier run). With
+the integral zero raised by the smaller Ci, relock at slow takes 0.760 us and one count,
+under the 0.8 us stretch row at every corner.
 
 
 Comparison with the transistor loop
@@ -306,7 +308,10 @@ from the operating point), then with the feedback 60 ps late and 60 ps early for
 each. The tail outputs go into a fitted ring
 (``behavioural/culvr_clock_fit.spice``) with its divider held, so the run needs no GHz
 time step. A transistor ring left unkicked leaves its balanced point within a few
-nanoseconds. The feedback source ramps over the divider's edge from the modulation run, as
+nanoseconds. The run steps at 10 ps at most, with reltol 1e-4, and ends a quarter period
+before the reference edge after its last planned one: at 40 ps the net charge at zero
+error read 0.28 fC a cycle off at fast, and at 10 ps with the default reltol the run stopped
+on a time step of 1e-23 s (Design failures, "Offset run stopped on a time step"). The feedback source ramps over the divider's edge from the modulation run, as
 in the PFD run, because the PFD sets DN later on a slow edge than on a sharp one at the
 same pin crossing: with the 170 ps ramp that the run used before, the repaired pumps read
 cp_int's pulse gains at Vi = 0.6 V as 1.24 and 1.65 at typical, and with a 57 ps edge 1.01

@@ -440,6 +440,19 @@ def test_offset_deck_ramps_over_the_divider_edge(monkeypatch):
             bench.offset_deck(edge)
 
 
+def test_offset_deck_steps_at_10_ps(monkeypatch):
+    # At 40 ps the net charge at zero offset read 0.28 fC a cycle off at fast
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.offset_deck(60e-12)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[-1]) == pytest.approx(10e-12)
+    assert ".options reltol=0.0001\n" in deck
+    # The run ends a quarter period before the reference edge after the last planned one
+    last = bench.offset_plan()[-1][0]
+    assert float(tran.split()[2]) == pytest.approx(last + 0.75 * bench.PFD_PERIOD, abs=1e-13)
+
+
 def test_pfd_deck_ramps_the_feedback_over_the_divider_edge(monkeypatch):
     # The reference keeps its 50 ps ramp, and a 40 ps edge from 10 to 90 % is a 50 ps ramp
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")

@@ -22,16 +22,20 @@ The characteristics, with the run that gave each figure, are in the datasheet
 (`doc/datasheet.rst`). Every transistor figure there is from the schematics with estimated
 wire loads, because no block is drawn yet. Model figures come from the `model` bench, which
 measures the blocks at its corner and then runs the edge-by-edge model in `model/`
-(`doc/model.rst`). In the clean-clone CI run of commit 651e599 the whole loop locks on
-transistors at every corner within the 50 ps lock row, and the static phase offset (at
-typical, with five mismatch samples), bandwidth-low, phase margin, relock, spur, ripple,
-power, band, bank-ratio, jitter and ring-lag rows are met. The bandwidth and phase margin
-are taken on the gains that the transistors have: the pumps' charge per ps of error in
-pulses on either side of zero, read with the divider's own feedback edge, and the ring's
-gain read within 25 ns of a tail step. On those gains the highest crossover is within 7 MHz
-at typical and slow and 7.20 MHz at fast. The highest bandwidth at fast, the first PFD pulse
-after a release from the power-up state, the model's agreement with the transistor loop at
-fast and the static phase offset at the slow corner (outside CI) are not met yet, and
+(`doc/model.rst`). In `signoff sim` runs of the loop and model benches at every corner on
+this change the whole loop locks on transistors within the 50 ps lock row (16.4, 36.1 and
+4.3 ps at typical, slow and fast), the model agrees with it within 20 % (8.4, 14.6 and
+9.8 %), and the bandwidth and phase-margin rows are met in every band: the crossover lies
+at 5.37 to 5.97, 4.77 to 5.64 and 5.62 to 6.35 MHz with at least 52.9 degrees. These are
+taken on the gains that the transistors have: the pumps' charge per ps of error in pulses
+on either side of zero, read with the divider's own feedback edge at a 10 ps step, and the
+ring's gain read within 25 ns of a tail step. Gp is set by a degenerated pair with a
+resistor of Rp's type, so that Gp Rp moves less over the corners, Ip is 4.1 times the
+integral pump's bias and Ci is 2.4 pF. In the clean-clone CI run of commit 651e599 the
+static phase offset (at typical, with five mismatch samples), relock, spur, ripple, power,
+band, bank-ratio, jitter and ring-lag rows are met. The first PFD pulse after a release
+from the power-up state and the static phase offset at the slow corner (outside CI) are
+not met yet, and
 `signoff/pending` gives the figures. The ring's load
 bias has a start-up switch, so that the bank ratio after a ramp of vring from 0 V is read
 with the bias settled (`doc/failures.rst`, load bias noise). That switch is a
@@ -70,38 +74,40 @@ The loop bench runs the whole loop on transistors (about 490 devices) at every c
    8 cycles before the step, the edge before it and the 10 after it is printed as
    `model_error_pct`.
 
-In the clean-clone CI run of commit 651e599 the lock run with the bench's ring runs took
-24.2 CPU minutes at typical, 22.2 at slow and 31.2 at fast (each bench's CPU count less its
-model comparison); the lock run is not timed apart from the ring runs, and in the run of
-commit b815fda the same count read 27.8, 25.5 and 35.0, so at fast it is not shown to be
-within the 30 minutes a corner for which the specification allows the whole deck. The
-two-run form for fast is not built (`signoff/pending`), and the whole deck is judged there
-too. `make loop CORNER=...` runs the same characterisation and lock run
-without the model comparison.
+`make loop CORNER=...` runs the same characterisation and lock run without the model
+comparison. On the netlists of this change it took 29.5, 26.7 and 36.2 CPU minutes at
+typical, slow and fast (one run a corner, the three side by side on an 8-core machine with
+up to six other runs beside them), reading lock errors of 16.4, 36.1 and 4.3 ps, the same
+as the loop bench's lock runs.
+In the loop bench the lock run with the bench's ring runs took 24.4, 22.1 and 33.8 CPU
+minutes (each bench's CPU count less its model comparison, `signoff sim` of loop on this
+change). So at fast the whole deck is not shown to be within the 30 minutes a corner for
+which the specification allows it; the two-run form for fast is not built
+(`signoff/pending`), and the whole deck is judged there too.
 
-Figures of the loop bench in the clean-clone CI run of commit 651e599, on the schematics with
-estimated wire loads (the lock run is the deck that `make loop` runs):
+Figures of the loop bench from `signoff sim` of loop at each corner on this change, on the
+schematics with estimated wire loads (the lock run is the deck that `make loop` runs):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Start band, start Vi, Vi over the last 16 cycles before the step | 6, 0.7256 V, 0.6796 V | 3, 0.7407 V, 0.6958 V | 9, 0.5741 V, 0.5361 V |
-| Start error (ps) | 400.1 | 400.1 | 400.2 |
-| Lock error, largest over 16 cycles before the step (ps) | 26.6 | 47.4 | 3.4 |
-| Mean error over those cycles, positive with the feedback leading (ps) | 21.4 | 39.6 | 2.0 |
-| Time until the error stays within 50 ps (ns) | 416 | 536 | 272 |
-| Reference spur (dBc) | -47.6 | -48.0 | -53.4 |
-| Share of the 100 ps step removed 9 cycles later (%) | 114.4 | 115.7 | 111.2 |
-| Model against transistors around the step, RMS (%) | 17.7 | 15.6 | 54.1 |
-| Bench CPU, ring runs, lock run and comparison (minutes) | 30.8 | 28.4 | 40.2 |
+| Start band, start Vi, Vi before the step | 6, 0.7154 V, 0.6680 V | 3, 0.7312 V, 0.6848 V | 10, 0.7360 V, 0.6836 V |
+| Start error (ps) | 400.2 | 400.1 | 400.1 |
+| Lock error, largest over 16 cycles before the step (ps) | 16.4 | 36.1 | 4.3 |
+| Mean error over those cycles, positive with the feedback leading (ps) | 13.7 | 31.3 | 4.0 |
+| Time until the error stays within 50 ps (ns) | 336 | 456 | 240 |
+| Reference spur (dBc) | -57.3 | -56.2 | -59.9 |
+| Share of the 100 ps step removed 9 cycles later (%) | 113.8 | 116.9 | 113.6 |
+| Model against transistors around the step, RMS (%) | 8.4 | 14.6 | 9.8 |
+| Bench CPU, ring runs, lock run and comparison (minutes) | 38.2 | 35.4 | 52.3 |
 
 At typical and slow the error is still falling over the 16 cycles before the step (from
-26.6 to 17.5 ps and from 47.4 to 33.6 ps), the tail of the pull-in from 400 ps while the
-ring's load bias is still moving, so the lock error is read on the way down; the slow corner
-holds the row with 2.6 ps to spare. After the step the error settles to about 3 and 18 ps.
-At fast the model rests near -16 ps where the transistors rest near +1 ps, and that offset,
-not the step response, gives most of the 54.1 % (`signoff/pending`). The lock-transient plot
-below is from the typical run of commit b815fda, whose loop decks and figures are the same.
-`make loop` itself was not run on these netlists; the loop bench's lock run is its deck.
+16.4 to 12.0 ps and from 36.1 to 27.5 ps), the tail of the pull-in from 400 ps while the
+ring's load bias is still moving, so the lock error is read on the way down. After the step
+the error settles to about -2, 11 and -10 ps. The model, run from the same start, rests at
+11.2, 19.2 and 5.5 ps before the step. The comparison's CPU count grew from 6 to 9 minutes
+a corner to 13 to 18, because its offset run now steps at 10 ps (Design failures, "Model
+against the whole deck at fast"). The lock-transient plot below is drawn by `benches/plot_loop.py`
+from the typical run in the table.
 
 ![Lock transient](doc/img/lock_transient.png)
 
@@ -133,31 +139,31 @@ transfer through the model's linearised loop.
 The ring's swing control puts no amplifier noise on vbl above a few kHz. The replica
 amplifier reaches vbl through 2 MOhm and a 15 pF coupling capacitor, and the tail
 currents are fed forward into vbl through copies of the stage tails that hang from vring
-through an rsil (`doc/failures.rst`, load bias noise). In the clean-clone CI run of commit
-651e599 the model bench at the slow corner gives 7.98 ps on the schematics, with the lock
-point at band 3 and Vi = 0.676 V and the ring's figure of merit at 1 MHz -140 dBc/Hz. The
+through an rsil (`doc/failures.rst`, load bias noise). In `signoff sim` of the model bench
+at the slow corner on this change the estimate is 7.68 ps on the schematics, with the lock
+point at band 3 and Vi = 0.667 V and the ring's figure of merit at 1 MHz -140.1 dBc/Hz. The
 loop is linearised there with the mean of the pumps' pulse gains in the two directions and
 the ring's dynamic gain. The parts of the estimate were:
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring devices, white | 3.72 |
-| integral path | 3.72 |
-| Rp and Gp | 3.02 |
-| vbl (swing control) | 2.84 |
-| loads, flicker | 2.54 |
-| tail bias | 2.21 |
-| pumps | 2.07 |
-| mirror inputs | 1.75 |
-| vrefp | 0.34 |
+| ring devices, white | 3.69 |
+| integral path | 3.64 |
+| vbl (swing control) | 2.77 |
+| Rp and Gp | 2.68 |
+| loads, flicker | 2.45 |
+| pumps | 2.12 |
+| tail bias | 1.88 |
+| mirror inputs | 1.73 |
+| vrefp | 0.29 |
 | tail devices | 0.26 |
-| LDO output | 0.23 |
-| total | 7.98 |
+| LDO output | 0.21 |
+| total | 7.68 |
 
-The estimate rose from 7.36 ps (clean-clone CI run of commit f782226) with the pump and PFD
-changes of commit b815fda: every ring and path term rose 8 to 11 %, while the loop's lowest
-crossing at slow fell from 4.53 to 3.78 MHz on the measured pulse gains. The pumps'
-term is over its 2.0 ps budget, because the PFD holds both pumps on for about 300 ps at
+In the clean-clone CI run of commit 651e599, before the Gp, Ip and Ci change and the offset
+run's 10 ps step, the estimate read 7.98 ps. The Rp and Gp term fell from 3.02 to 2.68 ps
+with Gp from 310 to 197 uS at slow. The pumps' term is over its 2.0 ps budget, because the
+PFD holds both pumps on for about 300 ps at
 slow (the model's reset delay reads 296.6 ps). The model bench also prints each source as phase noise at 100 kHz, 1 MHz and 10 MHz, free
 running and in lock (`pn_*_dbc` in its log). The plot below is from the model bench in the
 clean-clone CI run of commit 675d5d6, before the pump and loop changes of commits f782226
@@ -173,7 +179,12 @@ give their own CPU count read: loop 30.8 / 28.4 / 40.2 CPU minutes at typical / 
 (characterisation, lock run and model comparison), model 676 / 939 / 948 CPU seconds,
 ripple 16.0 CPU minutes at slow, power 6.0 at typical, count 539 / 470 / 810 CPU seconds
 and bands 244 to 286 CPU seconds an instance. The deck benches give no CPU count of their
-own, so the table is not redone for them.
+own, so the table is not redone for them. On this change `signoff sim` reads loop 38.2 /
+35.4 / 52.3 CPU minutes and model 830 / 1092 / 1073 CPU seconds: the offset run at a 10 ps
+step takes about 4.9 CPU minutes where it took about 1.5, once in each of the two benches
+at each corner. CI's whole CPU total (printed by `.ci/run`) was 307.1 CPU minutes in the
+clean-clone CI run of commit d710643, over the architecture's budget, and this change adds
+to it; bringing it within the budget is open.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
