@@ -5,7 +5,9 @@ CULVR ring power-up with the bank selected
 * Supplies
 Vvdd18 vdd18 0 {vdd}
 Vvdd12 vdd12 0 {vdd12}
-Vregulator regulated 0 PWL(0 0 20n 1.5)
+* The regulator's output rises from 0 V with a 7 ns time constant (95 % at 21 ns). A 20 ns
+* linear ramp stopped at slow on a time step at its corner once Gp was set by RGP.
+Vregulator regulated 0 EXP(0 1.5 0 7n 1 1n)
 Rregulator regulated vring 2
 
 * Tuning inputs and references
@@ -65,7 +67,10 @@ Xrr vdd18 lo_p 0 rppd w=1e-6 l=5.5e-6 m=1 b=0
 
 .meas tran inner_peak_v MAX v(xdut.x13p) FROM=0 TO=430n
 .meas tran inner_end_v FIND v(xdut.x13p) AT=430n
-.meas tran t_start WHEN i(Vsense_i)=250u RISE=1
+* Time at which the integral tail line reaches 100 uA, after the first 1 ns: at 250 uA from
+* time zero it read the first time step of the uic start, and at slow the settled line sits
+* under 250 uA
+.meas tran t_start WHEN i(Vsense_i)=100u RISE=1 TD=1n
 .meas tran start_ns PARAM='t_start*1e9'
 .meas tran a1 WHEN v(ph_p)=v(ph_n) RISE=1 TD=430n
 .meas tran a2 WHEN v(ph_p)=v(ph_n) RISE=9 TD=430n

@@ -78,7 +78,7 @@ same corner, and every other figure from transistor simulation. The Run column g
 run: CI is the clean-clone CI run of commit 651e599, which runs the offset's five samples
 at typical only, and CI-1 the clean-clone CI run of commit e29892b, for rows whose circuits
 did not change since (the worst figure of each such row is the same in the run of 651e599).
-S is ``signoff sim`` of the loop, model, ring_mod, ripple and power benches at the corners
+S is ``signoff sim`` of the loop, model, ring_mod, ring_ramp, ripple and power benches at the corners
 shown, on the netlists with Gp set by RGP, Ip at 4.1 times the integral bias and Ci at
 2.4 pF, which no clean-clone CI run in this table has run yet.
 A blank cell was not run.
@@ -136,13 +136,13 @@ A blank cell was not run.
      - 15 deg
      - ring_mod
      - CI-1, S at slow
-   * - Bank ratio after vring ramps from 0 V
+   * - Bank ratio after vring rises from 0 V (7 ns time constant)
      - 3.92
      - 4.04
-     - 3.68
+     - 3.67
      - 3.6 or more
      - ring_ramp
-     - CI-1
+     - S
    * - Phase error at lock, whole loop at N = 24
      - 16.4 ps
      - 36.1 ps

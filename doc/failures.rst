@@ -89,6 +89,18 @@ Supply gain of ring_tune
    and matched diode loads on the dump sides, and later with a weak-inversion diode stack
    for the cascode bias, which had moved 7 mV per 100 mV of vring (now about 2.5 %/V).
 
+Power-up ramp stopped on a time step
+   With Gp set by RGP (80 um pair, 3.6 kOhm), the ring_ramp bench at slow stopped at 20 ns,
+   the corner of its 20 ns linear ramp of the regulator's output, on a time step of 5e-24 s
+   at a tail HBT of the ring (clean-clone CI run of commit bf72f8c); typical and fast ran.
+   The corner moved to 19 and 21 ns stopped at 19 ns. With reltol 1e-4, or with the output
+   rising from 0 V with a 7 ns time constant, the run went through, and the bank ratio read
+   4.04 as before, but the start-time measure found no crossing: at 250 uA from time zero it
+   had read the first time step of the uic start (3 ps), and at slow the settled integral
+   tail line sits under 250 uA. The ramp is now the 7 ns exponential, and the start time is
+   read at 100 uA after the first nanosecond (``signoff sim`` of ring_ramp at the three
+   corners).
+
 Ring supply gain of 680 MHz/V (DR-1)
    The replica amplifier's output nMOS had its drain on a node that follows vring, at
    L = 0.26 um, so the swing offset moved 11 mV per 100 mV of vring. Fixed with an npn copy
@@ -429,7 +441,10 @@ Static offset still over 25 ps (open)
    sweep in two, and at 0.3 V the feedback leads by up to 36.9 ps (``signoff sim`` of pumps
    with five samples at each corner, this change). The trim centres the offset over Vi; it
    does not remove its slope with Vi, which comes from the steering switches near the ends of
-   their gate swing on 1.14 V. The row is judged in CI at typical.
+   their gate swing on 1.14 V. The row is judged in CI at typical. On the netlists of the Gp
+change the slow samples read the same, and an integral pump bias raised 1.25 times, tried
+for the slow pull-in, left no zero within the sweep in any slow sample and took typical to
+26.67 ps (Design failures, "Pull-in tail at slow"), so it was not kept.
 
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the

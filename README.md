@@ -184,7 +184,10 @@ own, so the table is not redone for them. On this change `signoff sim` reads loo
 step takes about 4.9 CPU minutes where it took about 1.5, once in each of the two benches
 at each corner. CI's whole CPU total (printed by `.ci/run`) was 307.1 CPU minutes in the
 clean-clone CI run of commit d710643, over the architecture's budget, and this change adds
-to it; bringing it within the budget is open.
+to it; bringing it within the budget is open. The clean-clone CI run of commit bf72f8c took
+50 minutes on 8 cores and stopped at the ring_ramp bench's slow run (a time step at the
+corner of its supply ramp, Design failures, "Power-up ramp stopped on a time step"), so it
+printed no CPU total; every other row it ran was met or on the pending list.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
