@@ -268,7 +268,7 @@ def run_law(folder, band):
     for name in ("preset", f"vi{round(loop_bench.VI_LOW * 10)}",
                  f"vi{round(loop_bench.VI_HIGH * 10)}"):
         data = measure.read_wrdata(folder / f"band{band:02d}_{name}.dat")
-        f_ring, current, _ = loop_bench.ring_figures(data)
+        f_ring, current = loop_bench.ring_figures(data)
         points.append((current, f_ring))
     currents, frequencies = zip(*points)
     return BandLaw(currents, frequencies)

@@ -170,12 +170,11 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP, n=N_DIV):
         "Xcontrol vdd18 vdd12 0 ref_in fb div_hold loop_en preset bias_en fast_start ldo_en",
         "+ ring_en vring vbcml itail_i itail_p up_late dn_late culvr_control",
         "",
-        "* Ammeters on the tail inputs and the ring supply",
+        "* Ammeters on the tail inputs",
         "Vsense_i itail_i ring_i 0",
         "Vsense_p itail_p ring_p 0",
-        "Vsense_r vring ring_s 0",
         "",
-        "Xclock vdd18 vdd12 0 ring_s vbcml ring_i ring_p band0 band1 band2 band3 m0 m1 m2",
+        "Xclock vdd18 vdd12 0 vring vbcml ring_i ring_p band0 band1 band2 band3 m0 m1 m2",
         "+ div_hold cnt_en clk_p clk_n fb quarter_p quarter_n culvr_clock",
         "Xw5 fb 0 cparasitic C=15f",
         "Xw11 vbcml 0 cparasitic C=50f",
@@ -185,7 +184,7 @@ def ring_deck(band, vi=None, release_at=None, stop=RING_STOP, n=N_DIV):
     if vi is not None:
         lines += [f".ic v(xcontrol.vi)={vi:.4f}", ""]
     vectors = ["v(xclock.osc_p)-v(xclock.osc_n)", "v(fb)", "i(Vsense_i)+i(Vsense_p)",
-               "i(Vsense_r)", "v(xcontrol.vi)"]
+               "v(xcontrol.vi)"]
     lines += control_lines("ring.dat", vectors, stop, ring_step(n))
     return "\n".join(lines) + "\n"
 
@@ -331,13 +330,11 @@ def search_band(preset_frequency, target, bands=16):
 
 
 def ring_figures(data, start=RING_START):
-    """Frequency, tail input current and ring supply current of a ring run."""
+    """Frequency and tail input current of a ring run."""
     time_s = data[:, 0]
     frequency = measure.frequency(time_s, data[:, 1], level=0.0, start=start)
-    window = time_s >= start
-    current = float(np.mean(data[window, 3]))
-    supply = float(np.mean(data[window, 4]))
-    return frequency, current, supply
+    current = float(np.mean(data[time_s >= start, 3]))
+    return frequency, current
 
 
 def first_feedback_edge(data, vdd12, after):
@@ -361,12 +358,12 @@ def say(message):
 
 
 def characterise(folder, n=N_DIV):
-    """Band search, then the start band's law, supply current and tuning curve."""
+    """Band search, then the start band's law and tuning curve."""
     frequencies = {}
 
     def preset_frequency(band):
         data = run_ngspice(folder, f"band{band:02d}_preset", ring_deck(band, n=n))
-        frequencies[band] = ring_figures(data) + (float(np.mean(data[data[:, 0] >= RING_START, 5])),)
+        frequencies[band] = ring_figures(data) + (float(np.mean(data[data[:, 0] >= RING_START, 4])),)
         say(f"band {band:2d} at the preset: {frequencies[band][0] / 1e9:.4f} GHz")
         return frequencies[band][0]
 
@@ -374,7 +371,7 @@ def characterise(folder, n=N_DIV):
     say(f"start band {band}")
 
     # Fit the start band over the Vi range
-    points = {frequencies[band][3]: frequencies[band][:3]}
+    points = {frequencies[band][2]: frequencies[band][:2]}
     for vi in (VI_LOW, VI_HIGH):
         data = run_ngspice(folder, f"band{band:02d}_vi{round(vi * 10)}",
                            ring_deck(band, vi=vi, n=n))
@@ -382,10 +379,9 @@ def characterise(folder, n=N_DIV):
         say(f"band {band:2d} at Vi = {vi} V: {points[vi][0] / 1e9:.4f} GHz, "
             f"{points[vi][1] * 1e6:.1f} uA")
     vi = np.array(sorted(points))
-    f_ring, current, supply = (np.array([points[v][k] for v in vi]) for k in range(3))
+    f_ring, current = (np.array([points[v][k] for v in vi]) for k in range(2))
     law = BandLaw(current, f_ring)
-    supply_fit = np.polyfit(current, supply, 1)[::-1]
-    return band, law, supply_fit, vi, f_ring
+    return band, law, vi, f_ring
 
 
 def main():
@@ -408,7 +404,7 @@ def main():
         return power(folder, vdd12)
     say(f"loop at {corner}: characterising the ring")
 
-    band, law, _, vi_points, f_points = characterise(folder)
+    band, law, vi_points, f_points = characterise(folder)
     vi0 = vi_for_frequency(vi_points, f_points, F_TARGET * (1 + START_OFFSET))
     say(f"law: ln f = {law.coefficients[0]:.4f} + {law.coefficients[1]:.4f} x "
         f"+ {law.coefficients[2]:.4f} x^2, x = ln(I / {law.scale * 1e6:.1f} uA); "
@@ -538,7 +534,7 @@ def start_in_lock(folder, vdd12, n, title, step=None, curve=None):
     target = n * F_REF
     step = step or ring_step(n)
     if curve is None:
-        band, _, _, vi_points, f_points = characterise(folder, n)
+        band, _, vi_points, f_points = characterise(folder, n)
     else:
         band, vi_points, f_points = curve
     vi = vi_for_frequency(vi_points, f_points, target)

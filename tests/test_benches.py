@@ -64,19 +64,18 @@ def test_reference_pwl_steps_late_edges():
     assert all(b > a for a, b in zip(times, times[1:]))
 
 
-def ring_record(f_ring=3.0e9, current=400e-6, supply=3.8e-3, fb_edge=9e-9):
+def ring_record(f_ring=3.0e9, current=400e-6, fb_edge=9e-9):
     time_s = np.arange(0, 12e-9, 2e-12)
     osc = 0.3 * np.sin(2 * np.pi * f_ring * time_s)
     fb = np.where(time_s >= fb_edge, 1.2, 0.0)
     return np.column_stack([time_s, osc, fb, np.full_like(time_s, current),
-                            np.full_like(time_s, supply), np.full_like(time_s, 0.6)])
+                            np.full_like(time_s, 0.6)])
 
 
 def test_ring_figures_known_record():
-    frequency, current, supply = loop.ring_figures(ring_record())
+    frequency, current = loop.ring_figures(ring_record())
     assert frequency == pytest.approx(3.0e9, rel=1e-4)
     assert current == pytest.approx(400e-6)
-    assert supply == pytest.approx(3.8e-3)
 
 
 def test_first_feedback_edge_after_release():
@@ -783,7 +782,7 @@ def test_ripple_runs_its_pilots_and_pair_again_at_the_smaller_step(monkeypatch, 
 
     def characterise(folder, n):
         curves.append(n)
-        return 3, None, None, np.array([0.3, 0.9]), np.array([2.5e9, 3.5e9])
+        return 3, None, np.array([0.3, 0.9]), np.array([2.5e9, 3.5e9])
 
     def deck(band, vi, stop, step, reference, closed, title, data, n=loop.N_DIV, vdd18=None):
         return {"data": data, "step": step, "stop": stop}
