@@ -40,22 +40,35 @@ class LoopParams:
         """Typical-corner values, typed in from the model bench at typical on the schematic.
 
         The run is `signoff sim` of bench model (benches/model.py) at the typical corner,
-        with the netlists of 18:20 UTC on 20 December 2026 (889 CPU s). Ring: every band at
-        the preset Vi, bands 3 to 14 also at Vi = 0.3 and 0.9 V, tail input current 329.2,
-        396.8 and 459.7 uA at the three points; bands 0 to 2 and 15 take the shape of
-        their nearest measured band. Gp, the pump tables and Rp from its DC sweeps, Cp and
-        Ci from its AC run, the reset delay and the lead window from its PFD run, the ring's
-        lag at 50 MHz and the divider latency from its modulation run. The lag window did
-        not bracket in that run, so it is the pfd_window bench's 46.3 ps. The preset time
-        constant gives the bandgap_preset bench's 1.5 mV after 16 ns from 0.3 V.
+        on the netlists of commit fa99e8e built on 23 December 2026 (cpu_s = 783). Every
+        value is the bench's own fit, read from the params.pkl it writes beside its decks
+        and rounded to five significant digits, six for the ring's sweeps because the
+        three-point laws follow their rounding. Ring: every band at the preset Vi (0.60314 V),
+        bands 3 to 14 also at Vi = 0.3 and 0.9 V, each with its own tail input current;
+        bands 0 to 2 and 15 take the shape of their nearest measured band. Gp, vrefp and
+        both pumps' DC tables from its DC sweeps, with the tail current against Vi fitted as
+        a cubic. Rp, Cp and Ci from its AC run, the reset delay and both lock windows from
+        its PFD run, and the ring's lags at 50 and 100 MHz and the divider latency from its
+        modulation run. The net charge at zero error and the pulse gains on each side come
+        from its offset run at Vi = 0.3, 0.6, 0.6421 (the lock at N = 24 in band 6) and
+        0.9 V, and the ring's gain 15 to 25 ns after a tail step and once settled, over the
+        slope of the band's law, from its step runs at that lock. The preset time constant
+        gives the bandgap_preset bench's 1.5 mV after 16 ns from 0.3 V.
         """
-        currents = (329.2e-6, 396.8e-6, 459.7e-6)
-        preset = (6.0898, 5.2665, 4.5885, 4.0464, 3.6088, 3.2457, 2.9451, 2.6931, 2.4933,
-                  2.3038, 2.1438, 2.0025, 1.8846, 1.7714, 1.6754, 1.5858)
-        low = {3: 3.4974, 4: 3.1185, 5: 2.8006, 6: 2.5391, 7: 2.3182, 8: 2.1561, 9: 1.9839,
-               10: 1.8459, 11: 1.7213, 12: 1.6211, 13: 1.5228, 14: 1.4410}
-        high = {3: 4.5207, 4: 4.0426, 5: 3.6431, 6: 3.3078, 7: 3.0275, 8: 2.7986, 9: 2.5908,
-                10: 2.4115, 11: 2.2536, 12: 2.1207, 13: 1.9954, 14: 1.8851}
+        # Ring sweeps: frequency (GHz) at the preset, 0.3 V and 0.9 V, and tail input
+        # current (uA) at 0.3 V, the preset and 0.9 V
+        preset = (5.98169, 5.19363, 4.54034, 4.01643, 3.58989, 3.23798, 2.94455, 2.69594,
+                  2.50408, 2.31142, 2.15264, 2.01216, 1.89412, 1.78273, 1.68595, 1.59762)
+        currents = {3: (337.256, 398.795, 460.235), 4: (335.793, 398.807, 460.829),
+                    5: (334.857, 398.790, 461.055), 6: (334.148, 398.797, 461.164),
+                    7: (333.582, 398.782, 461.186), 8: (333.188, 398.829, 461.183),
+                    9: (332.841, 398.796, 461.089), 10: (332.537, 398.793, 460.989),
+                    11: (332.282, 398.789, 460.820), 12: (332.128, 398.791, 460.669),
+                    13: (332.006, 398.788, 460.496), 14: (331.932, 398.793, 460.348)}
+        low = {3: 3.50482, 4: 3.12321, 5: 2.80007, 6: 2.53648, 7: 2.31533, 8: 2.15258,
+               9: 1.98065, 10: 1.84117, 11: 1.71695, 12: 1.61761, 13: 1.51928, 14: 1.43582}
+        high = {3: 4.50727, 4: 4.04903, 5: 3.65950, 6: 3.33138, 7: 3.05613, 8: 2.83534,
+                9: 2.62138, 10: 2.44246, 11: 2.28429, 12: 2.14833, 13: 2.02392, 14: 1.91484}
 
         # Bands outside the measured range take the shape of the nearest one
         laws = []
@@ -63,32 +76,58 @@ class LoopParams:
             model = min(max(band, 3), 14)
             scale = preset[band] / preset[model]
             points = [1e9 * scale * f for f in (low[model], preset[model], high[model])]
-            laws.append(BandLaw(currents, points))
+            laws.append(BandLaw([1e-6 * i for i in currents[model]], points))
 
-        vi_points = (0.3, 0.6035, 0.9)
-        tune_dc = np.polynomial.polynomial.polyfit(vi_points, currents, 2)
-        tune = Tune(tuple(tune_dc), 441.5e-6)
+        # Tail input current against Vi at Vp = vrefp, DC
+        vi = tuple(0.3 + 0.05 * k for k in range(13))
+        tail = (330.74, 341.77, 352.94, 364.19, 375.48, 386.79, 398.08, 409.33, 420.49,
+                431.52, 442.27, 452.54, 462.11)
+        tune_dc = np.polynomial.polynomial.polyfit(vi, [1e-6 * i for i in tail], 3)
+        tune = Tune(tuple(tune_dc), 260.42e-6)
 
-        # Pump tables: cp_prop with Vi at the preset, cp_int with its own Vi
-        vp = (0.087, 0.287, 0.587, 0.887, 0.987)
-        proportional = Pump(vp, (24.371e-6, 23.964e-6, 23.117e-6, 21.715e-6, 20.652e-6),
-                            (1.52e-6, 21.101e-6, 21.901e-6, 21.498e-6, 21.388e-6),
-                            (tune.dc(0.6035),) * len(vp))
-        vi = (0.2, 0.3, 0.6, 0.9, 1.0)
-        integral = Pump(vi, (9.22e-6, 9.797e-6, 11.546e-6, 12.979e-6, 13.07e-6),
-                        (7.531e-6, 8.918e-6, 10.929e-6, 12.531e-6, 12.857e-6),
-                        tuple(tune.dc(v) for v in vi))
+        # Pump tables (uA): cp_prop against Vp with Vi at 0.6 V, cp_int against its own Vi
+        vrefp = 0.61918
+        vp = tuple(vrefp + 0.05 * k for k in range(-8, 11))
+        prop_up = (54.057, 53.871, 53.678, 53.477, 53.268, 53.048, 52.817, 52.573, 52.312,
+                   52.029, 51.716, 51.360, 50.940, 50.432, 49.792, 48.848, 46.562, 39.632,
+                   26.260)
+        prop_down = (44.338, 45.443, 46.182, 46.713, 47.041, 47.187, 47.203, 47.147, 47.060,
+                     46.959, 46.854, 46.748, 46.642, 46.538, 46.435, 46.333, 46.234, 46.136,
+                     46.041)
+        int_up = (9.9941, 10.297, 10.600, 10.901, 11.199, 11.494, 11.782, 12.061, 12.330,
+                  12.584, 12.820, 13.030, 13.200)
+        int_down = (8.6434, 8.9132, 9.1863, 9.4618, 9.7380, 10.014, 10.288, 10.560, 10.831,
+                    11.098, 11.360, 11.612, 11.848)
+
+        # Net charge (fC) at zero error and pulse over DC current, late and early
+        lock_vi = (0.3, 0.6, 0.6421, 0.9)
+        proportional = Pump(vp, tuple(1e-6 * i for i in prop_up),
+                            tuple(1e-6 * i for i in prop_down), (tune.dc(0.6),) * len(vp),
+                            lock_vi=lock_vi,
+                            lock_charge=tuple(1e-15 * q for q in (0.58480, 0.96849, 0.91962,
+                                                                  1.4586)),
+                            up_gain=(1.0208, 0.96713, 0.99012, 0.88037),
+                            down_gain=(1.0852, 1.0645, 1.0300, 1.0940))
+        integral = Pump(vi, tuple(1e-6 * i for i in int_up), tuple(1e-6 * i for i in int_down),
+                        tuple(tune.dc(v) for v in vi),
+                        lock_vi=lock_vi,
+                        lock_charge=tuple(1e-15 * q for q in (0.097556, 0.14395, 0.11370,
+                                                              -0.046361)),
+                        up_gain=(1.0806, 1.0244, 1.0877, 0.91413),
+                        down_gain=(1.0777, 1.1679, 1.1200, 0.96708))
 
         return cls(
             ring=Ring(laws),
-            dynamics=RingDynamics.from_response(50e6, 45.9),
+            dynamics=RingDynamics.from_two_lags((50e6, 100e6), (34.094, 60.106)),
             tune=tune,
             proportional_pump=proportional,
             integral_pump=integral,
-            filter=Filter(rp=9.576e3, cp=0.541e-12, ci=3.075e-12, vrefp=0.5876),
-            pfd=Pfd(reset_delay=537.1e-12, window_lead=54e-12, window_lag=46.3e-12),
-            divider=Divider(extra_cycles=0.347, delay=174.2e-12),
-            preset=Preset(voltage=0.6035, tau=16e-9 / math.log(300 / 1.5)),
+            filter=Filter(rp=9.5752e3, cp=0.54351e-12, ci=2.4746e-12, vrefp=vrefp),
+            pfd=Pfd(reset_delay=226.04e-12, window_lead=53.180e-12, window_lag=26.724e-12),
+            divider=Divider(extra_cycles=-1.6360, delay=227.44e-12),
+            preset=Preset(voltage=0.60314, tau=16e-9 / math.log(300 / 1.5)),
+            supply=1.2,
+            slow=RingSlow(dynamic=1.0003, settled=0.87487, tau=30e-6),
         )
 
 

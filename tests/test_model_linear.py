@@ -115,7 +115,7 @@ def test_typical_loop_is_near_its_design():
     vi = lock_vi(params, 6, 24)
     assert 0.62 < vi < 0.68
     loop = linearise(params, 6, 24, vi)
-    assert loop.beta == pytest.approx(0.19, rel=0.03)
+    assert loop.beta == pytest.approx(0.23, rel=0.03)
     assert 3.5e6 < loop.unity_gain_hz() < 6e6
     assert 50 < loop.phase_margin_deg() < 70
     assert lock_vi(params, 0, 16) is None

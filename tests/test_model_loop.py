@@ -156,13 +156,17 @@ def test_typical_loop_locks_at_24():
     loop.reference_cycle(band=6, n=N, loop_en=False, preset=True, div_hold=True)
     results = [loop.reference_cycle(band=6, n=N, loop_en=True, preset=False, div_hold=False)
                for _ in range(150)]
-    assert results[1].phase_error_s > 250e-12
+    # The divider's first edge after release comes 1.6 ring cycles before N
+    assert results[1].phase_error_s < -150e-12
     assert np.mean([r.ring_cycles for r in results[-16:]]) == pytest.approx(N, abs=1e-3)
 
-    # The integral pump's UP exceeds DN, so the feedback leads until the charges balance
-    up, down = params.integral_pump.currents(loop.vi, params.tune.dc(loop.vi))
-    offset = -params.pfd.reset_delay * (up / down - 1)
-    assert offset < -10e-12
+    # The integral pump's net charge at zero error is positive, so the feedback leads until
+    # the DN pulse cancels it
+    pump = params.integral_pump
+    charge = np.interp(loop.vi, pump.lock_vi, pump.lock_charge)
+    _, down = pump.currents(loop.vi, params.tune.dc(loop.vi), loop.vi)
+    offset = -charge / down
+    assert offset < -8e-12
     assert [r.phase_error_s for r in results[-16:]] == pytest.approx([offset] * 16, abs=1.5e-12)
 
 
