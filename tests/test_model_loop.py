@@ -166,7 +166,7 @@ def test_typical_loop_locks_at_24():
     charge = np.interp(loop.vi, pump.lock_vi, pump.lock_charge)
     _, down = pump.currents(loop.vi, params.tune.dc(loop.vi), loop.vi)
     offset = -charge / down
-    assert offset < -8e-12
+    assert offset == pytest.approx(-9.68e-12, abs=0.1e-12)
     assert [r.phase_error_s for r in results[-16:]] == pytest.approx([offset] * 16, abs=1.5e-12)
 
 
