@@ -318,7 +318,7 @@ First group of the offset run after its operating point
    cycles read -0.25 fC and 1.08 and 1.06 (scratch offset runs at fast). At typical six and
    twelve cycles read the same. The first group now runs twenty cycles.
 
-Lock at the largest pump offset (open)
+Lock at the largest pump offset
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
    loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean
    cycles it needs and lock is never asserted (logic bench, listed miss
@@ -331,6 +331,11 @@ Lock at the largest pump offset (open)
    offsets outside the bench's sweep), and at that lag 21.6 % of the cycles are flagged, the
    longest clean run is 31 cycles against the 32 the detector needs, and lock never asserts
    (``signoff sim`` of logic at typical).
+
+   With the rebuilt dump-line buffer the largest offset is the feedback 24.79 ps early
+   (slow, sample 5, Vi = 0.3 V), and at that error the case locks 35 cycles after the loop
+   closes, flags 0.1 % of the 10,064 cycles and holds lock throughout (``signoff sim`` of
+   logic at typical), so it is no longer a listed miss.
 
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a
@@ -411,7 +416,7 @@ DN short at Vi = 0.3 V (L-5)
    through a wide-swing cascode (W/L = 8, L = 2 um), and DN is within 2 % of UP from 0.3 to
    0.9 V at every corner.
 
-Static offset still over 25 ps (open)
+Static offset over 25 ps at slow
    With the currents matched, five mismatch samples at typical read 12.3 to 42.9 ps and the
    slow corner 55.9 ps at Vi = 0.9 V. The PFD then held both pumps on for 550 to 780 ps, so
    each percent of UP/DN mismatch cost 5 to 8 ps, and the sink devices run in weak inversion
@@ -422,29 +427,54 @@ Static offset still over 25 ps (open)
    The feedback in that bench came from a kit buffer with a fast edge. The bench now takes
    it from the real end of the divider (div23_cmos set to divide by 3, with its cmos2cml
    return and the wire loads of the core), and first measures the feedback edge, so that the
-   reference steps from 40 ps early to 40 ps late at the pins. With the PFD output and
-   drivers of the static-error repair, five samples read 10.2 to 28.1 ps at typical, 17.0
-   to 33.9 ps at slow and 14.9 to 28.7 ps at fast, every miss at Vi = 0.9 V, where the DN
-   switches' threshold sits near the top of their gate swing (``signoff sim`` of pumps with
-   five samples at each corner). A run with cell 2 and cml2cmos in the bench took 6.8 CPU
-   minutes a sample and stopped on a time step at a 20 ps largest step, so the bench clocks
-   cell 3 from a kit buffer and keeps a 10 ps step. It takes about 5 CPU minutes a sample,
-   against the 1 minute that the CI budget allows.
+   reference steps from 40 ps early to 40 ps late at the pins. A run with cell 2 and
+   cml2cmos in the bench took 6.8 CPU minutes a sample and stopped on a time step at a 20 ps
+   largest step, so the bench clocks cell 3 from a kit buffer and keeps a 10 ps step. It
+   takes about 5 CPU minutes a sample, against the 1 minute that the CI budget allows.
 
-   On the pulse repair (PFD reset from both_late, half-width steering switches) five samples
-   read 6.78 to 26.14 ps at typical. The zero of net charge moves with Vi in every sample:
-   its means over the samples are -4.3, +2.3 and +15.8 ps (feedback lagging) at Vi = 0.3, 0.6
-   and 0.9 V. A DN sink 2.5 % under its mirror moved every zero about 11 ps earlier (3 of 5
-   samples run); at 1.25 % under it the five samples read 2.99 to 20.34 ps at typical and
-   4.84 to 9.79 ps at fast, and that is the design. At slow the row is still missed: the
-   zero at Vi = 0.9 V lies 29.5 to 39.1 ps late in three samples and outside the bench's
-   sweep in two, and at 0.3 V the feedback leads by up to 36.9 ps (``signoff sim`` of pumps
-   with five samples at each corner, this change). The trim centres the offset over Vi; it
-   does not remove its slope with Vi, which comes from the steering switches near the ends of
-   their gate swing on 1.14 V. The row is judged in CI at typical. On the netlists of the Gp
-change the slow samples read the same, and an integral pump bias raised 1.25 times, tried
-for the slow pull-in, left no zero within the sweep in any slow sample and took typical to
-26.67 ps (Design failures, "Pull-in tail at slow"), so it was not kept.
+   The row is judged in CI at typical. At slow it was missed through three attempts and met
+   at the fourth (``signoff sim`` of pumps with five samples at each corner unless a step
+   says otherwise):
+
+   1. PFD outputs and pump drivers of the static-error repair (netlists of commit f782226):
+      10.2 to 28.1 ps at typical, 17.0 to 33.9 ps at slow and 14.9 to 28.7 ps at fast,
+      every miss at Vi = 0.9 V.
+   2. PFD reset from its delayed both signal and half-width steering switches (the pulse
+      repair), then the DN sink 1.25 % under its mirror (commit b815fda, kept for the pulse
+      gains): 2.99 to 20.34 ps at typical and 4.84 to 9.79 ps at fast. At slow the zero at
+      Vi = 0.9 V lies 29.5 to 39.1 ps late in three samples and outside the bench's sweep in
+      two, and at 0.3 V the feedback leads by up to 36.9 ps. The trim centres the offset
+      over Vi but leaves its slope with Vi. An integral pump bias raised 1.25 times, tried
+      later for the slow pull-in, left no zero within the sweep in any slow sample and took
+      typical to 26.67 ps (Design failures, "Pull-in tail at slow"), so it was not kept.
+   3. Complementary steering switches (not kept). The four steering switches of cp_int were
+      made transmission gates, a 0.5 um nMOS beside each pMOS switch and a 1 um pMOS beside
+      each nMOS switch, equally strong at Vi = 0.3 and 0.9 V on 1.14 V, with the dump halves
+      driven one inverter later so that each output half closes first. Without mismatch the
+      zero of net charge read -87, -12.9 and +90 ps at slow, -69, -8.2 and +33.7 ps at
+      typical and -56, -7.3 and +16.6 ps at fast at Vi = 0.3, 0.6 and 0.9 V, the end values
+      from a line through the sweep because no zero lay within it (``signoff sim`` of pumps
+      without samples). The pump that loses charge is the one whose switch is strong, so a
+      stronger switch widens the UP/DN gap, and the slope was never set by the switches'
+      gate drive.
+
+   4. Dump-line buffer rebuilt (the design). In a scratch run of cp_int alone at slow (Vi
+      held by a source, 180 ps pulses) the dump line sat 12.7 mV above Vi at 0.3 V and
+      20.2 mV below it at 0.9 V, because the short input pairs of its buffer ran near
+      triode at the ends of the Vi range. Each switching moves the source or sink node
+      between the dump line and Vi, and that charge lands in Vi every cycle. With the dump
+      line held at Vi the same run read +4.7, -4.6 and -18.0 ps at Vi = 0.3, 0.6 and 0.9 V
+      instead of -15.1, -3.6 and +27.7 ps. The buffer is now built from composite nMOS and
+      pMOS inputs (a long lower device under a short upper one, so the lower pair sees
+      equal drain voltages) with weak-inversion mirror loads, on the same two 10 uA tails.
+      It holds the dump line within +4 to -8 mV of Vi at the three corners, most of the
+      rest at the crossover near 0.6 V. Five samples read 6.86 to 24.79 ps at slow, 7.26
+      to 15.83 ps at typical and 4.76 to 13.88 ps at fast, so fast is worse than its
+      9.79 ps before and slow meets the row by only 0.21 ps. With the dump line held
+      exactly at Vi the pump alone falls by 23 to 28 ps from 0.3 to 0.9 V, and the old
+      buffer's offset had partly cancelled that at typical and fast, so the remaining slope
+      is in the pump. The new buffer adds 58 to 77 fF at Vi and settles a 20 mV step of Vi
+      in 25 to 30 ns at slow, against about 10 ns before (scratch runs).
 
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the

@@ -116,8 +116,8 @@ current of the loop's starting state. The effective current is the starting curr
 the tail current. A step therefore moves the ring at the dynamic gain at once and at the
 settled gain after many time constants. Inside a piece the settled part is a ramp at its
 rate at the start of the piece, and at the end of the piece it is moved by the mean tail
-current over the piece. Without a ``RingSlow`` (``LoopParams.typical()``), the ring follows
-its law at the tail current itself.
+current over the piece. Without a ``RingSlow`` the ring follows its law at the tail current
+itself.
 
 ``div_hold`` resets the PFD and clears every edge in flight. When it falls, the divider
 restarts on that period's reference edge, and that edge does not set UP, so the first
@@ -325,8 +325,8 @@ per cycle at zero error and the charge per second of error with the feedback lat
 alone) and early (DN alone). The ``Pump`` class keeps them against Vi as ``lock_charge``
 and as ``up_gain`` and ``down_gain`` over the DC currents. The loop multiplies each pump's
 DC current by its gain at the loop's Vi, and at every PFD reset adds the charge that brings
-a zero-error cycle to the measured net charge. ``LoopParams.typical()`` has no tables, so
-its pumps give their DC currents alone. The linearised loop takes the same gains at the
+a zero-error cycle to the measured net charge. A ``Pump`` built without these tables gives
+its DC currents alone. The linearised loop takes the same gains at the
 lock Vi of each band and N.
 
 Given the loop run's Vi before the step, the comparison also adds it to the offset run's
