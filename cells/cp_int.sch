@@ -120,84 +120,60 @@ C {lab_pin.sym} 920 870 0 1 {name=l52 lab=vi}
 C {lab_pin.sym} 880 900 0 0 {name=l53 lab=preset_n}
 C {lab_pin.sym} 920 930 0 1 {name=l54 lab=vpreset}
 C {lab_pin.sym} 920 900 0 1 {name=l55 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W = L = 2 um: bottom of the composite nMOS input, long for gain} 40 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l134 lab=nca}
-C {lab_pin.sym} -20 1200 0 0 {name=l135 lab=vi}
-C {lab_pin.sym} 20 1230 0 1 {name=l136 lab=ntail}
-C {lab_pin.sym} 20 1200 0 1 {name=l137 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M13 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 4 um: pair works above 0.5 V} 40 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l56 lab=nload}
+C {lab_pin.sym} -20 1200 0 0 {name=l57 lab=vi}
+C {lab_pin.sym} 20 1230 0 1 {name=l58 lab=ntail}
+C {lab_pin.sym} 20 1200 0 1 {name=l59 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M12} 340 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1170 0 1 {name=l138 lab=ncb}
-C {lab_pin.sym} 280 1200 0 0 {name=l139 lab=copy}
-C {lab_pin.sym} 320 1230 0 1 {name=l140 lab=ntail}
-C {lab_pin.sym} 320 1200 0 1 {name=l141 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M14 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W = 32 um: weak inversion, so nload sits high and M15 stays saturated at Vi = 0.9 V} 640 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1170 0 1 {name=l142 lab=vdd12}
-C {lab_pin.sym} 580 1200 0 0 {name=l143 lab=nload}
-C {lab_pin.sym} 620 1230 0 1 {name=l144 lab=nload}
-C {lab_pin.sym} 620 1200 0 1 {name=l145 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M15 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l60 lab=copy}
+C {lab_pin.sym} 280 1200 0 0 {name=l61 lab=copy}
+C {lab_pin.sym} 320 1230 0 1 {name=l62 lab=ntail}
+C {lab_pin.sym} 320 1200 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W = 8 um, L = 1 um: load of the nMOS pair} 640 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1170 0 1 {name=l64 lab=vdd12}
+C {lab_pin.sym} 580 1200 0 0 {name=l65 lab=nload}
+C {lab_pin.sym} 620 1230 0 1 {name=l66 lab=nload}
+C {lab_pin.sym} 620 1200 0 1 {name=l67 lab=vdd12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M15 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M14} 940 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 1170 0 1 {name=l146 lab=vdd12}
-C {lab_pin.sym} 880 1200 0 0 {name=l147 lab=nload}
-C {lab_pin.sym} 920 1230 0 1 {name=l148 lab=copy}
-C {lab_pin.sym} 920 1200 0 1 {name=l149 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M24 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L = 16: VGS well under that of M12, so M12 and M13 see equal drains at any Vi} 1240 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1470 0 1 {name=l150 lab=nload}
-C {lab_pin.sym} 1180 1500 0 0 {name=l151 lab=vi}
-C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=nca}
-C {lab_pin.sym} 1220 1500 0 1 {name=l153 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=M25 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches M24} 1540 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1470 0 1 {name=l154 lab=copy}
-C {lab_pin.sym} 1480 1500 0 0 {name=l155 lab=copy}
-C {lab_pin.sym} 1520 1530 0 1 {name=l156 lab=ncb}
-C {lab_pin.sym} 1520 1500 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 920 1170 0 1 {name=l68 lab=vdd12}
+C {lab_pin.sym} 880 1200 0 0 {name=l69 lab=nload}
+C {lab_pin.sym} 920 1230 0 1 {name=l70 lab=copy}
+C {lab_pin.sym} 920 1200 0 1 {name=l71 lab=vdd12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M16 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M4: 10 uA tail} 1240 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1170 0 1 {name=l72 lab=ntail}
 C {lab_pin.sym} 1180 1200 0 0 {name=l73 lab=nbias}
 C {lab_pin.sym} 1220 1230 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l75 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M17 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W = 4 um, L = 2 um: bottom of the composite pMOS input, long for gain} 1540 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1170 0 1 {name=l158 lab=ptail}
-C {lab_pin.sym} 1480 1200 0 0 {name=l159 lab=vi}
-C {lab_pin.sym} 1520 1230 0 1 {name=l160 lab=pca}
-C {lab_pin.sym} 1520 1200 0 1 {name=l161 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=M18 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M17 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W = 8 um: pair works below 0.7 V} 1540 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1170 0 1 {name=l76 lab=ptail}
+C {lab_pin.sym} 1480 1200 0 0 {name=l77 lab=vi}
+C {lab_pin.sym} 1520 1230 0 1 {name=l78 lab=pload}
+C {lab_pin.sym} 1520 1200 0 1 {name=l79 lab=vdd12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=M18 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M17} 1840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 1170 0 1 {name=l162 lab=ptail}
-C {lab_pin.sym} 1780 1200 0 0 {name=l163 lab=copy}
-C {lab_pin.sym} 1820 1230 0 1 {name=l164 lab=pcb}
-C {lab_pin.sym} 1820 1200 0 1 {name=l165 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M19 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W = 12 um, L = 2 um: weak inversion, so M20 stays saturated at Vi = 0.3 V} 40 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1470 0 1 {name=l166 lab=pload}
-C {lab_pin.sym} -20 1500 0 0 {name=l167 lab=pload}
-C {lab_pin.sym} 20 1530 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} 20 1500 0 1 {name=l169 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M20 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l80 lab=ptail}
+C {lab_pin.sym} 1780 1200 0 0 {name=l81 lab=copy}
+C {lab_pin.sym} 1820 1230 0 1 {name=l82 lab=copy}
+C {lab_pin.sym} 1820 1200 0 1 {name=l83 lab=vdd12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M19 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W = 3 um, L = 1 um: load of the pMOS pair} 40 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1470 0 1 {name=l84 lab=pload}
+C {lab_pin.sym} -20 1500 0 0 {name=l85 lab=pload}
+C {lab_pin.sym} 20 1530 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l87 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M20 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M19} 340 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1470 0 1 {name=l170 lab=copy}
-C {lab_pin.sym} 280 1500 0 0 {name=l171 lab=pload}
-C {lab_pin.sym} 320 1530 0 1 {name=l172 lab=vss}
-C {lab_pin.sym} 320 1500 0 1 {name=l173 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=M26 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L = 32: VSG well under that of M17, so M17 and M18 see equal drains at any Vi} 1840 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 1470 0 1 {name=l174 lab=pca}
-C {lab_pin.sym} 1780 1500 0 0 {name=l175 lab=vi}
-C {lab_pin.sym} 1820 1530 0 1 {name=l176 lab=pload}
-C {lab_pin.sym} 1820 1500 0 1 {name=l177 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=M27 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches M26} 2140 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 1470 0 1 {name=l178 lab=pcb}
-C {lab_pin.sym} 2080 1500 0 0 {name=l179 lab=copy}
-C {lab_pin.sym} 2120 1530 0 1 {name=l180 lab=copy}
-C {lab_pin.sym} 2120 1500 0 1 {name=l181 lab=vdd12}
+C {lab_pin.sym} 320 1470 0 1 {name=l88 lab=copy}
+C {lab_pin.sym} 280 1500 0 0 {name=l89 lab=pload}
+C {lab_pin.sym} 320 1530 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 320 1500 0 1 {name=l91 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=M21 l=3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of M1: 10 uA tail} 640 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1470 0 1 {name=l92 lab=vdd12}
