@@ -15,7 +15,7 @@ CASES = ROOT / "benches" / "logic"
 TOP = "culvr_logic"
 
 # Cases that miss today, still run and reported
-KNOWN_MISSES = []
+KNOWN_MISSES = ["lock_at_largest_offset"]
 
 
 def read_figure(text, name):

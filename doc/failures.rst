@@ -318,7 +318,7 @@ First group of the offset run after its operating point
    cycles read -0.25 fC and 1.08 and 1.06 (scratch offset runs at fast). At typical six and
    twelve cycles read the same. The first group now runs twenty cycles.
 
-Lock at the largest pump offset
+Lock at the largest pump offset (open)
    With the pumps' 47 ps offset and 6 ps rms of phase noise, 70.5 % of the cycles after the
    loop closes flag a lag beyond the 43.75 ps window, so the detector never sees the 32 clean
    cycles it needs and lock is never asserted (logic bench, listed miss
@@ -332,10 +332,10 @@ Lock at the largest pump offset
    longest clean run is 31 cycles against the 32 the detector needs, and lock never asserts
    (``signoff sim`` of logic at typical).
 
-   With the rebuilt dump-line buffer the largest offset is the feedback 24.79 ps early
-   (slow, sample 5, Vi = 0.3 V), and at that error the case locks 35 cycles after the loop
-   closes, flags 0.1 % of the 10,064 cycles and holds lock throughout (``signoff sim`` of
-   logic at typical), so it is no longer a listed miss.
+   With the rebuilt dump-line buffer, which was not kept (Design failures, "Static
+   offset over 25 ps at slow (open)"), the largest offset was the feedback 24.79 ps early,
+   and at that error the case locked 35 cycles after the loop closed and held
+   (``signoff sim`` of logic at typical on that buffer).
 
 Cascode bias deadlock
    The cascode bias needed the current that it enabled, so the ring stayed dead after a
@@ -416,7 +416,7 @@ DN short at Vi = 0.3 V (L-5)
    through a wide-swing cascode (W/L = 8, L = 2 um), and DN is within 2 % of UP from 0.3 to
    0.9 V at every corner.
 
-Static offset over 25 ps at slow
+Static offset over 25 ps at slow (open)
    With the currents matched, five mismatch samples at typical read 12.3 to 42.9 ps and the
    slow corner 55.9 ps at Vi = 0.9 V. The PFD then held both pumps on for 550 to 780 ps, so
    each percent of UP/DN mismatch cost 5 to 8 ps, and the sink devices run in weak inversion
@@ -432,13 +432,13 @@ Static offset over 25 ps at slow
    largest step, so the bench clocks cell 3 from a kit buffer and keeps a 10 ps step. It
    takes about 5 CPU minutes a sample, against the 1 minute that the CI budget allows.
 
-   The row is judged in CI at typical. At slow it was missed through three attempts and met
-   at the fourth (``signoff sim`` of pumps with five samples at each corner unless a step
+   The row is judged in CI at typical, where it is met. At slow it is still missed after
+   four attempts (``signoff sim`` of pumps with five samples at each corner unless a step
    says otherwise):
 
    1. PFD outputs and pump drivers of the static-error repair (netlists of commit f782226):
       10.2 to 28.1 ps at typical, 17.0 to 33.9 ps at slow and 14.9 to 28.7 ps at fast,
-      every miss at Vi = 0.9 V.
+      every miss at Vi = 0.9 V. This is the best slow figure of a design that was kept.
    2. PFD reset from its delayed both signal and half-width steering switches (the pulse
       repair), then the DN sink 1.25 % under its mirror (commit b815fda, kept for the pulse
       gains): 2.99 to 20.34 ps at typical and 4.84 to 9.79 ps at fast. At slow the zero at
@@ -457,24 +457,29 @@ Static offset over 25 ps at slow
       without samples). The pump that loses charge is the one whose switch is strong, so a
       stronger switch widens the UP/DN gap, and the slope was never set by the switches'
       gate drive.
-
-   4. Dump-line buffer rebuilt (the design). In a scratch run of cp_int alone at slow (Vi
-      held by a source, 180 ps pulses) the dump line sat 12.7 mV above Vi at 0.3 V and
-      20.2 mV below it at 0.9 V, because the short input pairs of its buffer ran near
-      triode at the ends of the Vi range. Each switching moves the source or sink node
-      between the dump line and Vi, and that charge lands in Vi every cycle. With the dump
-      line held at Vi the same run read +4.7, -4.6 and -18.0 ps at Vi = 0.3, 0.6 and 0.9 V
-      instead of -15.1, -3.6 and +27.7 ps. The buffer is now built from composite nMOS and
-      pMOS inputs (a long lower device under a short upper one, so the lower pair sees
-      equal drain voltages) with weak-inversion mirror loads, on the same two 10 uA tails.
-      It holds the dump line within +4 to -8 mV of Vi at the three corners, most of the
-      rest at the crossover near 0.6 V. Five samples read 6.86 to 24.79 ps at slow, 7.26
-      to 15.83 ps at typical and 4.76 to 13.88 ps at fast, so fast is worse than its
-      9.79 ps before and slow meets the row by only 0.21 ps. With the dump line held
-      exactly at Vi the pump alone falls by 23 to 28 ps from 0.3 to 0.9 V, and the old
-      buffer's offset had partly cancelled that at typical and fast, so the remaining slope
-      is in the pump. The new buffer adds 58 to 77 fF at Vi and settles a 20 mV step of Vi
-      in 25 to 30 ns at slow, against about 10 ns before (scratch runs).
+   4. Dump-line buffer rebuilt (not kept). In a scratch run of cp_int alone at slow (Vi held
+      by a source, 180 ps pulses) the dump line sat 12.7 mV above Vi at 0.3 V and 20.2 mV
+      below it at 0.9 V, because the short input pairs of its buffer ran near triode at the
+      ends of the Vi range. Each switching moves the source or sink node between the dump
+      line and Vi, and that charge lands in Vi every cycle. With the dump line held at Vi
+      the same run read +4.7, -4.6 and -18.0 ps at Vi = 0.3, 0.6 and 0.9 V instead of -15.1,
+      -3.6 and +27.7 ps. The buffer was rebuilt from composite nMOS and pMOS inputs (a long
+      lower device under a short upper one, so the lower pair sees equal drain voltages)
+      with weak-inversion mirror loads, on the same two 10 uA tails. It held the dump line
+      within +4 to -8 mV of Vi at the three corners, most of the rest at the crossover near
+      0.6 V. Five samples read 6.86 to 24.79 ps at slow, 7.26 to 15.83 ps at typical and
+      4.76 to 13.88 ps at fast, so fast was worse than its 9.79 ps before and slow met the
+      row by only 0.21 ps. With the dump line held exactly at Vi the pump alone falls by 23
+      to 28 ps from 0.3 to 0.9 V, and the old buffer's offset had partly cancelled that at
+      typical and fast, so the remaining slope is in the pump. That buffer added 58 to 77 fF
+      at Vi and settled a 20 mV step of Vi in 25 to 30 ns at slow, against about 10 ns
+      before (scratch runs). With it the model bench's offset run read cp_int's pulse gains
+      at the lock Vi as 1.35 (UP) and 0.82 (DN) where they had been 1.09 and 1.12, and the
+      phase margin at typical fell to 49.9 deg against the row's 50 (``signoff sim`` of
+      model at typical, commit 71fdd49), probably because the slower buffer lets each
+      pulse's switching charge move the dump line (not run apart), so the buffer was
+      reverted. A capacitor on the dump line, so that the buffer only has to follow Vi and
+      the switching charge moves the line by well under a millivolt, is the next step.
 
 First feedback edge after a held power-up state
    The AC-coupled converter in the chain re-biased a held input to its trip point, so at the

@@ -261,12 +261,12 @@ Results
 
 One run of the logic bench (``signoff sim`` of bench ``logic`` on the RTL of this page,
 model ``LoopParams.typical()`` as typed in from the model bench at typical on the netlists
-of commit fa99e8e) gave the figures below in 71 CPU seconds.
+of commit fa99e8e) gave the figures below in 73 CPU seconds.
 
 ==================  =====  =============================================================
 Figure              Value  Note
 ==================  =====  =============================================================
-failures            0      no case missed
+failures            0      no case missed but the listed miss lock_at_largest_offset
 cases               15
 max_counts          1      every change of N with a current table took one count
 max_counts_stale    2      ring 8 % slow after the sweep

@@ -118,7 +118,7 @@ def test_listed_misses_are_cases_of_the_bench():
     cases = {node.name for node in ast.walk(tree) if isinstance(node, ast.AsyncFunctionDef)
              and any("cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list)}
     assert "cold_start" in cases
-    assert set(logic.KNOWN_MISSES) <= cases
+    assert logic.KNOWN_MISSES and set(logic.KNOWN_MISSES) <= cases
     assert len(set(logic.KNOWN_MISSES)) == len(logic.KNOWN_MISSES)
 
 

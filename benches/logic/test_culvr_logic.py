@@ -31,11 +31,12 @@ START_BOUND = 2 * STAGE_CYCLES + LDO_CYCLES + SETTLE_CYCLES + 16 * (GATE_CYCLES 
 LOCK_BOUND = 500
 QUIET_CYCLES = 400
 
-# Phase error at the largest pump offset: the feedback 24.79 ps early, the pumps bench's zero
-# of net charge at Vi = 0.3 V, slow, sample 5, with the feedback from the real divider
-# (signoff sim of pumps at the three corners with five samples, on the composite-input
-# dump-line buffer)
-PUMP_OFFSET = -24.79e-12
+# Phase error at the largest pump offset: 39.07 ps, the pumps bench's zero of net charge at
+# Vi = 0.9 V, slow, sample 5, with the feedback from the real divider (signoff sim of pumps
+# at the three corners with five samples, on the PFD reset from its delayed both signal and
+# the half-width steering switches); samples 1 and 3 at slow have no zero of net charge
+# within the bench's sweep at 0.9 V, so their offsets are larger still and not known
+PUMP_OFFSET = 39.07e-12
 PHASE_NOISE_RMS = 6e-12
 LOCK_WINDOW = 43.75e-12  # narrowest window of pfd_window at the CI corners (slow and fast)
 OFFSET_SEED = 47
@@ -635,6 +636,7 @@ def hold_figures(history, drawn, closed, span, window):
 @cocotb.test()
 async def lock_at_largest_offset(dut):
     async def body(h):
+        # Take the offset as a lag, because the pumps bench gives its size only
         noise = random.Random(OFFSET_SEED)
         h.window = LOCK_WINDOW
         h.phase_error = lambda: noise.gauss(PUMP_OFFSET, PHASE_NOISE_RMS)
