@@ -334,8 +334,10 @@ Second loop review
        from the real end of the divider (div23_cmos with its cmos2cml return). The PFD's
        outputs and the pump drivers swing fully on the shortest pulse, and the DN sink sits
        1.25 % under its mirror, which centres the zero of net charge over Vi. Its slope with
-       Vi is not mended, so the slow corner still misses (Design failures, "Static offset
-       still over 25 ps").
+       Vi is not mended, so the slow corner still misses after four recorded attempts
+       (Design failures, "Static offset over 25 ps at slow (open)"). The slope follows the
+       dump line's offset from Vi: a rebuilt dump-line buffer met 25 ps at every corner but
+       took the phase margin at typical to 49.9 deg and was not kept.
      - ``pump_offset`` row, met at typical: 2.96 to 20.34 ps over five samples (``signoff sim``
        of pumps on the netlists of the Gp change; 2.99 to 20.34 ps in the clean-clone
        CI run of commit 651e599); 4.84 to 9.79 ps at fast and 29.5 to over 39 ps at slow
