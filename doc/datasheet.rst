@@ -80,7 +80,8 @@ at typical only, and CI-1 the clean-clone CI run of commit e29892b, for rows who
 did not change since (the worst figure of each such row is the same in the run of 651e599).
 S is ``signoff sim`` of the loop, model, ring_mod, ring_ramp, ripple and power benches at the corners
 shown, on the netlists with Gp set by RGP, Ip at 4.1 times the integral bias and Ci at
-2.4 pF, which no clean-clone CI run in this table has run yet.
+2.4 pF. The clean-clone CI run of commit 2a995da, on the same netlists, gave the same
+figures for every row that it runs.
 A blank cell was not run.
 
 .. list-table::

@@ -187,7 +187,11 @@ clean-clone CI run of commit d710643, over the architecture's budget, and this c
 to it; bringing it within the budget is open. The clean-clone CI run of commit bf72f8c took
 50 minutes on 8 cores and stopped at the ring_ramp bench's slow run (a time step at the
 corner of its supply ramp, Design failures, "Power-up ramp stopped on a time step"), so it
-printed no CPU total; every other row it ran was met or on the pending list.
+printed no CPU total; every other row it ran was met or on the pending list. The
+clean-clone CI run of commit 2a995da (the same netlists, with the LoopParams.typical() of
+the logic bench typed in again) ended in SIGNOFF OPEN after 51 minutes on 8 cores with
+every failing item on the pending list, every loop and model figure as in the tables
+above, and 341.4 CPU minutes, so CI is 101 CPU minutes over the architecture's 240.
 
 | Bench | CPU | Bench | CPU |
 |---|---|---|---|
